@@ -1,0 +1,84 @@
+PYTHON ?= .venv/bin/python
+UFC = $(PYTHON) -m ufcellpower.cli
+CORNER ?= nominal-bench
+RAW ?= build/raw
+RUN ?= build/run
+LIBERTY ?= liberty
+MERGED ?= build/lib
+
+# CELLS BUILT SO FAR, PER LIBRARY
+hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4
+own1v8_CELLS ?= ufc_inv_svt_1
+LIBRARIES ?= hd-plain own1v8
+
+# The CI sample is chosen by name and count, never by the commit.
+SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 own1v8/ufc_inv_svt_1
+
+cells_of = $(foreach cell,$($(1)_CELLS),$(1)/$(CORNER)/$(cell))
+ALL = $(foreach library,$(LIBRARIES),$(call cells_of,$(library)))
+RAW_FILES = $(foreach entry,$(ALL),$(RAW)/$(entry)/arcs.csv)
+CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(word 1,$(subst /, ,$(entry)))/$(word 3,$(subst /, ,$(entry))).lib)
+
+BENCH_SOURCES = $(wildcard decks/*.sp) inputs/cells.toml inputs/corners.toml inputs/transient.toml
+CODE = $(wildcard src/ufcellpower/*.py)
+
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa signoff convergence clean
+.SECONDEXPANSION:
+
+# SET-UP
+# A virtual environment inside the clone, so that nothing outside it changes.
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+lib: write
+	$(MAKE) merge
+
+characterise: $(RAW_FILES)
+
+write: $(CELL_LIBS)
+
+# Merging reads the per-cell files as they stand, committed or just written, and never re-runs a bench.
+merge:
+	$(foreach library,$(LIBRARIES),$(UFC) merge --liberty $(LIBERTY) --out $(MERGED) --library $(library) --corner $(CORNER) &&) true
+
+# RAW RESULTS
+# The stem is LIBRARY/CORNER/CELL; one ngspice session at a time per cell, in its own run folder.
+$(RAW)/%/arcs.csv: $(BENCH_SOURCES) $(CODE)
+	$(UFC) characterise --raw $(RAW) --run $(RUN) --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+
+# PER-CELL LIBRARIES
+# The stem is CORNER/LIBRARY/CELL.
+$(LIBERTY)/%.lib: $(RAW)/$$(word 2,$$(subst /, ,$$*))/$$(word 1,$$(subst /, ,$$*))/$$(word 3,$$(subst /, ,$$*))/arcs.csv templates/library.lib.j2 $(CODE)
+	$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 2,$(subst /, ,$*)) --corner $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+
+# CI SAMPLE
+# Characterised and written under build/ so that signoff's rebuilt check compares it with liberty/.
+sample:
+	$(MAKE) write LIBERTY=build/liberty LIBRARIES="$(sort $(foreach entry,$(SAMPLE),$(word 1,$(subst /, ,$(entry)))))" \
+		$(foreach library,hd-plain own1v8,$(library)_CELLS="$(foreach entry,$(filter $(library)/%,$(SAMPLE)),$(word 2,$(subst /, ,$(entry))))")
+
+# Planted faults rebuild the sample's committed files from raw results, without ngspice.
+rewrite-sample:
+	$(foreach entry,$(SAMPLE),$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 1,$(subst /, ,$(entry))) --corner $(CORNER) $(word 2,$(subst /, ,$(entry))) &&) true
+	$(MAKE) merge
+
+convergence:
+	$(UFC) convergence
+
+test:
+	$(PYTHON) -m pytest -q tests/unit
+
+qa:
+	$(PYTHON) -m pytest -q tests/proof
+
+signoff: merge
+	signoff run signoff/hd.toml
+	signoff run signoff/own1v8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import UfcError
+
+RAW = Path("build/raw")
+RUN = Path("build/run")
+LIBERTY = Path("liberty")
+MERGED = Path("build/lib")
+MISSES = Path("reports/misses.csv")
+
+
+def cell_arguments(parser):
+    parser.add_argument("--library", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("cell")
+
+
+def run_characterise(args):
+    from . import characterise
+    raw = args.raw / args.library / args.corner / args.cell
+    run = args.run / args.library / args.corner / args.cell
+    characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
+    print(f"characterised {args.cell} of {args.library} at {args.corner} into {raw}")
+
+
+def run_write(args):
+    from . import write
+    out = write.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out)
+    print(f"wrote {out}")
+
+
+def run_merge(args):
+    from . import write
+    out = write.merge_library(Path.cwd(), args.library, args.corner, args.liberty, args.out, args.misses)
+    print(f"merged {out}")
+
+
+def run_convergence(args):
+    from . import convergence
+    convergence.run(Path.cwd(), args.cell, args.library, args.corner, args.run, " ".join(sys.argv[1:]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ufcellpower")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="run the benches of one cell into raw results")
+    cell_arguments(command)
+    command.add_argument("--raw", type=Path, default=RAW)
+    command.add_argument("--run", type=Path, default=RUN)
+    command.set_defaults(action=run_characterise)
+
+    command = commands.add_parser("write", help="write one cell's library from its raw results")
+    cell_arguments(command)
+    command.add_argument("--raw", type=Path, default=RAW)
+    command.add_argument("--out", type=Path, default=LIBERTY)
+    command.set_defaults(action=run_write)
+
+    command = commands.add_parser("merge", help="merge the per-cell libraries of a library and corner")
+    command.add_argument("--library", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--liberty", type=Path, default=LIBERTY)
+    command.add_argument("--out", type=Path, default=MERGED)
+    command.add_argument("--misses", type=Path, default=MISSES)
+    command.set_defaults(action=run_merge)
+
+    command = commands.add_parser("convergence", help="pick the transient settings every bench uses")
+    command.add_argument("--library", default="hd-plain")
+    command.add_argument("--corner", default="nominal-bench")
+    command.add_argument("--run", type=Path, default=RUN / "convergence")
+    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__inv_4")
+    command.set_defaults(action=run_convergence)
+
+    args = parser.parse_args(argv)
+    try:
+        args.action(args)
+    except UfcError as error:
+        print(f"ufcellpower {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

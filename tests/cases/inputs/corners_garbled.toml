@@ -1,0 +1,6 @@
+[[corner]]
+name = "nominal-bench"
+process = "tt"
+temperature = 25.0
+supply = { 1v8 = 1.80, 3v3 = 3.30
+header = "sky130_fd_sc_hd__tt_025C_1v80"

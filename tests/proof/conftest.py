@@ -1,0 +1,26 @@
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def committed_cells():
+    cells = []
+    for path in sorted((ROOT / "liberty").glob("*/*/*.lib")):
+        corner, library = path.parts[-3], path.parts[-2]
+        cells.append(pytest.param(corner, library, path.stem, id=f"{corner}/{library}/{path.stem}"))
+    return cells
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def run_folder(request):
+    name = request.node.name.replace("/", "_").replace("[", "_").replace("]", "")
+    folder = ROOT / "build" / "qa" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder

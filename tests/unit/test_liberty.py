@@ -1,0 +1,318 @@
+import itertools
+import shutil
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ufcellpower.errors import InputError
+from ufcellpower.header import read_header
+from ufcellpower.kit import load_kit
+from ufcellpower.liberty import (
+    internal_energy,
+    largest_transition,
+    load_energy,
+    point_energy,
+    slowest_delay,
+    supply_energy,
+    write_library,
+)
+from ufcellpower.raw import ArcPoint, read_raw, write_raw
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "liberty"
+NAND2 = CASES / "raw" / "own1v8" / "nominal-bench" / "ufc_nand2_svt_1"
+XNOR2 = CASES / "raw" / "hd-plain" / "nominal-bench" / "sky130_fd_sc_hd__xnor2_1"
+SLEWS = [1e-11, 1e-10, 1e-09]
+LOADS = [1e-15, 1e-14, 1e-13]
+OWN1V8 = SimpleNamespace(name="own1v8", supply="1v8")
+OWN3V3 = SimpleNamespace(name="own3v3", supply="3v3")
+HD_PLAIN = SimpleNamespace(name="hd-plain", supply="1v8")
+
+
+def load_corners():
+    with open(ROOT / "inputs" / "corners.toml", "rb") as handle:
+        entries = tomllib.load(handle)["corner"]
+    return {
+        entry["name"]: SimpleNamespace(outside_model_range=entry.get("outside_model_range"), **{
+            key: entry[key] for key in ("name", "process", "temperature", "supply", "header")
+        })
+        for entry in entries
+    }
+
+
+CORNERS = load_corners()
+NOMINAL = CORNERS["nominal-bench"]
+COLD = CORNERS["flight-cold"]
+
+
+@pytest.fixture(scope="module")
+def headers():
+    kit = load_kit("sky130")
+    cells = ["sky130_fd_sc_hd__xnor2_1", "ufc_nand2_svt_1"]
+    return {name: read_header(kit, corner, cells) for name, corner in CORNERS.items()}
+
+
+def write(raw, headers, corner, library, path):
+    command = f"ufcellpower write --library {library.name} --corner {corner.name} {raw.cell}"
+    write_library(raw, headers[corner.name], corner, library, path, command)
+    return path.read_text()
+
+
+def group(parent, kind, **attributes):
+    found = [
+        child for child in parent.groups
+        if child.group_name == kind
+        and all(str(child.get(key, "")).strip('"') == value for key, value in attributes.items())
+    ]
+    assert len(found) == 1, (kind, attributes, len(found))
+    return found[0]
+
+
+def values(table):
+    return table.get_array("values").tolist()
+
+
+# ENERGY ACCOUNTING
+
+def test_supply_energy_takes_off_the_leakage_of_the_window():
+    assert supply_energy(1.8, 1e-14, 2e-9, 1e-9, 4e-9) == pytest.approx(1.8e-14 - 6e-18)
+
+
+def test_load_energy_on_a_rising_output_only():
+    assert load_energy(1.8, 1e-14, 0.001, 1.799, "rise") == pytest.approx(1.8 * 1e-14 * 1.798)
+    assert load_energy(1.8, 1e-14, 1.799, 0.001, "fall") == 0.0
+
+
+def test_internal_energy_of_a_point_by_hand():
+    raw = SimpleNamespace(vdd=1.8, leakage={"A": SimpleNamespace(power_w=5e-9)})
+    common = dict(related_pin="A", when="", slew_s=1e-10, load_f=1e-14, delay_s=5e-11,
+                  transition_s=6e-11, t_start_s=1e-9, t_end_s=3e-9, ground_charge_c=0.0, final_state="A")
+    rising = ArcPoint(output="Y", input_edge="rise", output_edge="rise", sense="positive_unate",
+                      supply_charge_c=2.5e-14, vout_start_v=0.0, vout_end_v=1.8, **common)
+    falling = ArcPoint(output="Y", input_edge="fall", output_edge="fall", sense="positive_unate",
+                       supply_charge_c=2.5e-15, vout_start_v=1.8, vout_end_v=0.0, **common)
+    window_leakage = 5e-9 * 2e-9
+    assert point_energy(raw, rising) == pytest.approx(1.8 * 2.5e-14 - window_leakage - 1.8 * 1e-14 * 1.8)
+    assert point_energy(raw, falling) == pytest.approx(1.8 * 2.5e-15 - window_leakage)
+    assert internal_energy(3e-15, 1e-15) == pytest.approx(2e-15)
+
+
+# PICKERS
+
+SLOW_LOW_LOAD = [[3.0, 1.0], [2.0, 1.0]]
+SLOW_HIGH_LOAD = [[1.0, 4.0], [1.0, 5.0]]
+
+
+@pytest.mark.parametrize("picker", [slowest_delay, largest_transition])
+def test_pickers_in_both_orders(picker):
+    expected = [[3.0, 4.0], [2.0, 5.0]]
+    assert picker([SLOW_LOW_LOAD, SLOW_HIGH_LOAD]) == expected
+    assert picker([SLOW_HIGH_LOAD, SLOW_LOW_LOAD]) == expected
+
+
+def test_pickers_refuse_nothing_and_mismatched_tables():
+    with pytest.raises(ValueError):
+        slowest_delay([])
+    with pytest.raises(ValueError):
+        largest_transition([[[1.0, 2.0]], [[1.0]]])
+
+
+# WRITTEN LIBRARY
+
+def test_units_and_energy_of_the_xnor2(tmp_path, headers):
+    text = write(read_raw(XNOR2), headers, NOMINAL, HD_PLAIN, tmp_path / "xnor2.lib")
+    library = parse_liberty(text)
+    cell = group(library, "cell")
+    assert float(cell["area"]) == pytest.approx(8.7584)
+
+    # leakage in nW
+    assert float(group(cell, "leakage_power", when="!A&!B")["value"]) == pytest.approx(6.2e-3)
+    assert float(cell["cell_leakage_power"]) == pytest.approx((6.2 + 5.1 + 7.4 + 8.8) / 4 * 1e-3)
+    # capacitance in pF
+    pin_a = group(cell, "pin", direction="input", capacitance="0.00165")
+    assert float(pin_a["rise_capacitance"]) == pytest.approx(1.7e-3)
+    output = group(cell, "pin", direction="output")
+    assert float(output["max_capacitance"]) == pytest.approx(0.1)
+
+    # time in ns
+    timing = group(output, "timing", related_pin="A", timing_sense="negative_unate")
+    fall = group(timing, "cell_fall")
+    assert fall.get_array("index_1").tolist() == [[0.01, 0.1, 1.0]]
+    assert fall.get_array("index_2").tolist() == [[0.001, 0.01, 0.1]]
+    assert values(fall)[0][0] == pytest.approx(0.0225)
+    assert str(fall.args[0]).strip('"') == "del_1_7_7"
+
+    # energy in pJ
+    # The raw xnor2 was built so that its internal energy is 2 fJ, plus 1.5 fJ per slew step, plus 0.02 times
+    # the load in volts squared, once the load and the window's leakage are taken off.
+    for when, offset in (("!B", 0.0), ("B", 2e-16)):
+        power = group(output, "internal_power", related_pin="A", when=when)
+        for kind in ("rise_power", "fall_power"):
+            table = group(power, kind)
+            assert str(table.args[0]).strip('"') == "power_outputs_1"
+            for row, column in itertools.product(range(3), range(3)):
+                expected = 2e-15 + 1.5e-15 * row + 0.02 * LOADS[column] + offset
+                assert values(table)[row][column] == pytest.approx(expected / 1e-12, rel=1e-9)
+
+
+def test_one_timing_group_per_related_pin_and_sense(tmp_path, headers):
+    text = write(read_raw(XNOR2), headers, NOMINAL, HD_PLAIN, tmp_path / "xnor2.lib")
+    output = group(group(parse_liberty(text), "cell"), "pin", direction="output")
+    timings = {(str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"'))
+               for timing in output.get_groups("timing")}
+    assert timings == {("A", "negative_unate"), ("A", "positive_unate"),
+                       ("B", "negative_unate"), ("B", "positive_unate")}
+    assert len(output.get_groups("internal_power")) == 4
+
+
+def test_rewrite_is_byte_identical(tmp_path, headers):
+    first = write(read_raw(NAND2), headers, NOMINAL, OWN1V8, tmp_path / "first.lib")
+    header = read_header(load_kit("sky130"), NOMINAL, ["ufc_nand2_svt_1"])
+    second = write(read_raw(NAND2), {NOMINAL.name: header}, NOMINAL, OWN1V8, tmp_path / "second.lib")
+    assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
+    assert first == second
+
+
+def test_own_cell_has_no_area_and_nominal_comment(tmp_path, headers):
+    text = write(read_raw(NAND2), headers, NOMINAL, OWN1V8, tmp_path / "nand2.lib")
+    assert "area" not in text
+    assert "lies outside" not in text
+    assert text.startswith("/*\n * Generated by ufcellpower")
+    assert " * Command: ufcellpower write --library own1v8 --corner nominal-bench ufc_nand2_svt_1\n" in text
+    library = parse_liberty(text)
+    assert str(library.args[0]).strip('"') == "ufcellpower_own1v8_nominal_bench"
+    assert str(library["default_operating_conditions"]).strip('"') == "nominal_bench"
+
+
+def raw_at(tmp_path, corner, library, vdd):
+    folder = tmp_path / library / corner.name / "ufc_nand2_svt_1"
+    shutil.copytree(NAND2, folder)
+    text = (folder / "cell.json").read_text()
+    for old, new in (('"own1v8"', f'"{library}"'), ('"nominal-bench"', f'"{corner.name}"'),
+                     ('"tt"', f'"{corner.process}"'), ('"temperature": 25.0', f'"temperature": {corner.temperature!r}'),
+                     ('"vdd": 1.8', f'"vdd": {vdd!r}')):
+        text = text.replace(old, new)
+    (folder / "cell.json").write_text(text)
+    return read_raw(folder)
+
+
+@pytest.mark.parametrize("corner, library, supply", [
+    (COLD, OWN1V8, 1.6),
+    (NOMINAL, OWN3V3, 3.3),
+    (COLD, OWN3V3, 3.0),
+])
+def test_conditions_come_from_the_corner_list(tmp_path, headers, corner, library, supply):
+    raw = raw_at(tmp_path, corner, library.name, supply)
+    text = write(raw, headers, corner, library, tmp_path / "out.lib")
+    parsed = parse_liberty(text)
+    condition = corner.name.replace("-", "_")
+    assert str(parsed.args[0]).strip('"') == f"ufcellpower_{library.name}_{condition}"
+    assert float(parsed["nom_voltage"]) == supply
+    assert float(parsed["nom_temperature"]) == corner.temperature
+    assert float(parsed["nom_process"]) == 1.0
+    conditions = group(parsed, "operating_conditions")
+    assert str(conditions.args[0]).strip('"') == condition
+    assert float(conditions["voltage"]) == supply
+    maps = {str(name).strip('"'): float(value) for name, value in parsed.get_attributes("voltage_map")}
+    assert maps == {"VPWR": supply, "VPB": supply, "VGND": 0.0, "VNB": 0.0}
+    assert ("lies outside" in text) == (corner is COLD)
+
+
+def test_flight_cold_comment_carries_the_model_range_sentence(tmp_path, headers):
+    text = write(raw_at(tmp_path, COLD, "own1v8", 1.6), headers, COLD, OWN1V8, tmp_path / "cold.lib")
+    comment = text[:text.index("*/")]
+    assert COLD.outside_model_range in comment
+
+
+def test_raw_from_another_corner_is_refused(tmp_path, headers):
+    raw = raw_at(tmp_path, COLD, "own1v8", 1.6)
+    with pytest.raises(InputError, match=r"cell\.json: corner is flight-cold, expected nominal-bench"):
+        write(raw, headers, NOMINAL, OWN1V8, tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_raw_with_another_supply_is_refused(tmp_path, headers):
+    raw = raw_at(tmp_path, NOMINAL, "own1v8", 1.7)
+    with pytest.raises(InputError, match=r"cell\.json: vdd is 1\.7 V"):
+        write(raw, headers, NOMINAL, OWN1V8, tmp_path / "out.lib")
+
+
+# SYNTHETIC CELLS
+
+def state_text(state, order):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
+
+
+def synthetic_raw(folder, cell, inputs, function, evaluate, timing):
+    arcs = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = evaluate({**side, pin: 0}), evaluate({**side, pin: 1})
+            if low == high:
+                continue
+            sense = "positive_unate" if high else "negative_unate"
+            when = state_text(side, others)
+            for input_edge in ("rise", "fall"):
+                rising_input = input_edge == "rise"
+                output_edge = input_edge if high else ("fall" if rising_input else "rise")
+                for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
+                    delay, transition = timing(pin, when, row, column)
+                    arcs.append(dict(
+                        output="Y", related_pin=pin, when=when, input_edge=input_edge, output_edge=output_edge,
+                        sense=sense, slew_s=slew, load_f=load, delay_s=delay, transition_s=transition,
+                        t_start_s=1e-9, t_end_s=3e-9, supply_charge_c=1e-15, ground_charge_c=1e-15,
+                        vout_start_v=0.0 if output_edge == "rise" else 1.8,
+                        vout_end_v=1.8 if output_edge == "rise" else 0.0,
+                        final_state=state_text({**side, pin: int(rising_input)}, inputs),
+                    ))
+    leakage = [
+        dict(when=state_text(dict(zip(inputs, levels)), inputs), power_w=1e-12, gmin_s=1e-15, steps=3)
+        for levels in itertools.product((0, 1), repeat=len(inputs))
+    ]
+    caps = [dict(pin=pin, rise_capacitance_f=2e-15, fall_capacitance_f=2e-15) for pin in inputs]
+    info = dict(
+        cell=cell, library="own1v8", corner="nominal-bench", process="tt", temperature=25.0, vdd=1.8,
+        ports=inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"], function={"Y": function}, slews_s=SLEWS,
+        loads_f=LOADS, max_capacitance_f=1e-13, area_um2=None, settings={},
+    )
+    return write_raw(folder, info, arcs, leakage, caps)
+
+
+def aoi21_timing(pin, when, row, column):
+    # Pin C's slowest state is !A&B at the smallest load and !A&!B at the largest.
+    picks = {
+        "!A&!B": (10e-12 + 10e-12 * column, 20e-12 + 10e-12 * row),
+        "!A&B": (40e-12 - 10e-12 * column, 50e-12 - 10e-12 * row),
+        "A&!B": (5e-12, 5e-12),
+    }
+    return picks.get(when, (30e-12, 30e-12))
+
+
+def test_timing_holds_the_slowest_state_and_largest_transition(tmp_path, headers):
+    raw = synthetic_raw(tmp_path / "aoi21", "ufc_aoi21_svt_1", ["A", "B", "C"], "!((A & B) | C)",
+                        lambda state: int(not ((state["A"] and state["B"]) or state["C"])), aoi21_timing)
+    text = write(raw, headers, NOMINAL, OWN1V8, tmp_path / "aoi21.lib")
+    output = group(group(parse_liberty(text), "cell"), "pin", direction="output")
+    timing = group(output, "timing", related_pin="C")
+    for kind in ("cell_rise", "cell_fall"):
+        assert values(group(timing, kind)) == [[0.04, 0.03, 0.03]] * 3
+    for kind in ("rise_transition", "fall_transition"):
+        assert values(group(timing, kind)) == [[0.05] * 3, [0.04] * 3, [0.04] * 3]
+    assert len([power for power in output.get_groups("internal_power")
+                if str(power["related_pin"]).strip('"') == "C"]) == 3
+
+
+def test_one_input_cell_has_no_when(tmp_path, headers):
+    raw = synthetic_raw(tmp_path / "inv", "ufc_inv_svt_1", ["A"], "!A",
+                        lambda state: int(not state["A"]), lambda pin, when, row, column: (2e-11, 3e-11))
+    text = write(raw, headers, NOMINAL, OWN1V8, tmp_path / "inv.lib")
+    output = group(group(parse_liberty(text), "cell"), "pin", direction="output")
+    power = group(output, "internal_power", related_pin="A")
+    assert "when" not in power
+    assert len(output.get_groups("timing")) == 1
+    assert [str(leak["when"]).strip('"') for leak in group(parse_liberty(text), "cell").get_groups("leakage_power")] == ["!A", "A"]
