@@ -6,10 +6,11 @@ RUN ?= build/run
 LIBERTY ?= liberty
 MERGED ?= build/lib
 
-# CELLS BUILT SO FAR, PER LIBRARY
-hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4
+# CELLS OF THE WRITTEN LIBRARIES
+# A cell listed in reports/misses.csv stays out of these lists until it passes.
+hd-plain_CELLS ?=
 own1v8_CELLS ?= ufc_inv_svt_1
-LIBRARIES ?= hd-plain own1v8
+LIBRARIES ?= own1v8
 
 # The CI sample is chosen by name and count, never by the commit.
 SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 own1v8/ufc_inv_svt_1
@@ -63,8 +64,10 @@ sample:
 		$(foreach library,hd-plain own1v8,$(library)_CELLS="$(foreach entry,$(filter $(library)/%,$(SAMPLE)),$(word 2,$(subst /, ,$(entry))))")
 
 # Planted faults rebuild the sample's committed files from raw results, without ngspice.
+WRITTEN_SAMPLE = $(foreach entry,$(SAMPLE),$(if $(filter $(word 2,$(subst /, ,$(entry))),$($(word 1,$(subst /, ,$(entry)))_CELLS)),$(entry)))
+
 rewrite-sample:
-	$(foreach entry,$(SAMPLE),$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 1,$(subst /, ,$(entry))) --corner $(CORNER) $(word 2,$(subst /, ,$(entry))) &&) true
+	$(foreach entry,$(WRITTEN_SAMPLE),$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 1,$(subst /, ,$(entry))) --corner $(CORNER) $(word 2,$(subst /, ,$(entry))) &&) true
 	$(MAKE) merge
 
 convergence:
@@ -73,7 +76,7 @@ convergence:
 test:
 	$(PYTHON) -m pytest -q tests/unit
 
-qa:
+qa: sample merge
 	$(PYTHON) -m pytest -q tests/proof
 
 signoff: merge

@@ -1,3 +1,4 @@
+import csv
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,18 @@ def committed_cells():
     for path in sorted((ROOT / "liberty").glob("*/*/*.lib")):
         corner, library = path.parts[-3], path.parts[-2]
         cells.append(pytest.param(corner, library, path.stem, id=f"{corner}/{library}/{path.stem}"))
+    return cells
+
+
+def listed_misses():
+    cells = []
+    with open(ROOT / "reports" / "misses.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["figure"] != "unseen points":
+                continue
+            mark = pytest.mark.xfail(strict=True, reason=f"listed miss: {row['error']}, {row['reason']}")
+            cells.append(pytest.param(row["corner"], row["library"], row["cell"], marks=mark,
+                                      id=f"{row['corner']}/{row['library']}/{row['cell']}"))
     return cells
 
 

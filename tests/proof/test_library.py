@@ -5,9 +5,10 @@ import pytest
 from ufcellpower import qa
 from ufcellpower.inputs import load_cells, load_corners
 
-from conftest import ROOT, committed_cells
+from conftest import ROOT, committed_cells, listed_misses
 
 CELLS = committed_cells()
+MISSES = listed_misses()
 
 
 def record(run_folder, comparisons):
@@ -31,6 +32,16 @@ def test_committed_library_is_not_empty():
 @pytest.mark.parametrize("corner, library, cell", CELLS)
 def test_unseen_points(corner, library, cell, root, run_folder):
     comparisons = qa.unseen_points(root, cell, library, corner, root / "liberty", run_folder)
+    record(run_folder, comparisons)
+    failed = [c for c in comparisons if not c.passed]
+    assert not failed, summary(failed)
+
+
+# A listed miss is measured again on the sample that CI has just rebuilt under build/liberty. Strict
+# xfail turns a miss that starts to pass into a failure, so its row is then removed.
+@pytest.mark.parametrize("corner, library, cell", MISSES)
+def test_listed_miss_still_misses(corner, library, cell, root, run_folder):
+    comparisons = qa.unseen_points(root, cell, library, corner, root / "build" / "liberty", run_folder)
     record(run_folder, comparisons)
     failed = [c for c in comparisons if not c.passed]
     assert not failed, summary(failed)

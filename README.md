@@ -1,0 +1,59 @@
+# ufcellpower
+
+ufcellpower characterises sky130 standard cells from their transistor netlists with ngspice and
+writes Liberty that OpenSTA and Yosys read: NLDM delay and transition tables, internal power per
+related pin and side state, leakage per input state, pin capacitance, functions and timing senses.
+Every number in a written library comes from this project's own ngspice runs.
+
+## Set-up
+
+On a fresh Debian machine with the tools listed below:
+
+| what | command |
+|---|---|
+| run the main job (characterise, write, merge) on the local default | `make setup lib` |
+| pass the tests | `make setup test` |
+
+`make setup` creates a virtual environment in `.venv` inside the clone and installs the package with
+its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
+runs the proofs and signs off.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | every bench |
+| sky130A under `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`), hd SPICE, LEF and Liberty headers |
+| `signoff` | the project's sign-off: `make signoff` or `signoff run signoff/NAME.toml` |
+| Python 3.11, GNU make, patch | the package, the job graph, the planted faults |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which CI prints on every run.
+
+Python packages: numpy, scipy, lmfit, jinja2, liberty-parser, pandas and matplotlib, with pytest for
+the tests. All are served by PyPI under these names.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
+| `test` | unit tests, no ngspice |
+| `qa` | proofs on direct ngspice runs: unseen points, leakage against a lower gmin, internal energy by hand |
+| `signoff` | `signoff run` for each configuration |
+| `sample` | the CI sample, characterised and written under `build/` |
+| `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
+
+## Layout
+
+| path | holds |
+|---|---|
+| `inputs/` | cell list, corner list, transient settings |
+| `cells/` | the project's own netlists |
+| `decks/` | SPICE deck templates of the benches |
+| `templates/` | the Liberty template |
+| `liberty/CORNER/LIB/CELL.lib` | per-cell libraries, generated and committed |
+| `signoff/` | signoff configurations, locked limits and the pending list |
+| `spec/accuracy.toml` | the accuracy bounds, locked |
+| `reports/` | short reports and `misses.csv` |
+| `build/` | raw results, run folders, merged libraries (not committed) |
