@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa signoff convergence clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -44,8 +44,11 @@ characterise: $(RAW_FILES)
 write: $(CELL_LIBS)
 
 # Merging reads the per-cell files as they stand, committed or just written, and never re-runs a bench.
+# Every library folder present is merged, so a stale file of a listed miss is refused wherever it lies.
+MERGE_LIBRARIES = $(sort $(LIBRARIES) $(notdir $(wildcard $(LIBERTY)/$(CORNER)/*)))
+
 merge:
-	$(foreach library,$(LIBRARIES),$(UFC) merge --liberty $(LIBERTY) --out $(MERGED) --library $(library) --corner $(CORNER) &&) true
+	$(foreach library,$(MERGE_LIBRARIES),$(UFC) merge --liberty $(LIBERTY) --out $(MERGED) --library $(library) --corner $(CORNER) &&) true
 
 # RAW RESULTS
 # The stem is LIBRARY/CORNER/CELL; one ngspice session at a time per cell, in its own run folder.
@@ -78,6 +81,10 @@ test:
 
 qa: sample merge
 	$(PYTHON) -m pytest -q tests/proof
+
+# The committed libraries alone against direct runs, without rebuilding the sample
+qa-committed:
+	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "unseen_points"
 
 signoff: merge
 	signoff run signoff/hd.toml
