@@ -53,7 +53,7 @@ merge:
 # RAW RESULTS
 # The stem is LIBRARY/CORNER/CELL; one ngspice session at a time per cell, in its own run folder.
 $(RAW)/%/arcs.csv: $(BENCH_SOURCES) $(CODE)
-	$(UFC) characterise --raw $(RAW) --run $(RUN) --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+	$(UFC) characterise --raw $(RAW) --run $(RUN) --liberty $(LIBERTY) --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
 # PER-CELL LIBRARIES
 # The stem is CORNER/LIBRARY/CELL.

@@ -155,15 +155,20 @@ def find_max_capacitance(bench, slew, target):
         v_low=number(bench.vdd * low_pct / 100), v_high=number(bench.vdd * high_pct / 100),
         target=number(target),
     )
-    result = session.points.get("result")
+    return check_bisection(session.points.get("result"), target, session.deck)
+
+
+def check_bisection(result, target, source):
     if not result or any(key not in result for key in ("phase", "bisections", "low", "high", "below", "above")):
-        raise MeasurementError(f"{session.deck}: no bisection result")
+        raise MeasurementError(f"{source}: no bisection result")
     if result["phase"] != 1:
-        raise MeasurementError(f"{session.deck}: no load up to {result['low']:.3g} F reached a transition of {target:.3g} s")
+        raise MeasurementError(f"{source}: no load up to {result['low']:.3g} F reached a transition of {target:.3g} s")
     if result["bisections"] != MAX_CAP_STEPS:
-        raise MeasurementError(f"{session.deck}: {result['bisections']:g} bisections instead of {MAX_CAP_STEPS}")
+        raise MeasurementError(f"{source}: {result['bisections']:g} bisections instead of {MAX_CAP_STEPS}")
     if not result["below"] <= target < result["above"]:
-        raise MeasurementError(f"{session.deck}: bracket {result['below']:.4g} s to {result['above']:.4g} s misses {target:.4g} s")
+        raise MeasurementError(f"{source}: bracket {result['below']:.4g} s to {result['above']:.4g} s misses {target:.4g} s")
+    if not 0 < result["low"] < result["high"]:
+        raise MeasurementError(f"{source}: load bracket {result['low']:.4g} F to {result['high']:.4g} F is empty")
     return result["low"]
 
 

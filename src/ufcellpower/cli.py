@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -21,7 +22,18 @@ def run_characterise(args):
     from . import characterise
     raw = args.raw / args.library / args.corner / args.cell
     run = args.run / args.library / args.corner / args.cell
-    characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
+    written = args.liberty / args.corner / args.library / f"{args.cell}.lib"
+    # A failed run must not leave an older library of the cell behind, so the raw results and the
+    # per-cell library go before the benches run and stay gone if any of them fails.
+    shutil.rmtree(raw, ignore_errors=True)
+    try:
+        characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
+    except Exception:
+        shutil.rmtree(raw, ignore_errors=True)
+        if written.exists():
+            written.unlink()
+            print(f"removed {written}; list the cell in reports/misses.csv and signoff/pending", file=sys.stderr)
+        raise
     print(f"characterised {args.cell} of {args.library} at {args.corner} into {raw}")
 
 
@@ -50,6 +62,7 @@ def main(argv=None):
     cell_arguments(command)
     command.add_argument("--raw", type=Path, default=RAW)
     command.add_argument("--run", type=Path, default=RUN)
+    command.add_argument("--liberty", type=Path, default=LIBERTY)
     command.set_defaults(action=run_characterise)
 
     command = commands.add_parser("write", help="write one cell's library from its raw results")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from . import characterise as ch
 from . import header as headers
@@ -46,7 +46,10 @@ def read_table(group, name, path):
     table = tables[0]
     index_1 = [float(v) for v in np.ravel(table.get_array("index_1"))]
     index_2 = [float(v) for v in np.ravel(table.get_array("index_2"))]
-    values = np.asarray(table.get_array("values"), dtype=float)
+    try:
+        values = np.asarray(table.get_array("values"), dtype=float)
+    except ValueError:
+        raise InputError(path, None, f"{name} values are not {len(index_1)} rows of {len(index_2)} numbers")
     if values.shape != (len(index_1), len(index_2)) or not np.all(np.isfinite(values)):
         raise InputError(path, None, f"{name} table has shape {values.shape} for a {len(index_1)} x {len(index_2)} grid")
     return Table(index_1, index_2, values.tolist())
@@ -69,12 +72,18 @@ def read_written(path, cell):
     path = Path(path)
     if not path.exists():
         raise InputError(path, None, "missing library")
-    library = parse_liberty(path.read_text())
-    time_s = unit(library["time_unit"], "s")
-    load_unit = library["capacitive_load_unit"]
-    capacitance_f = float(load_unit[0]) * headers.capacitance_scale(text_of(load_unit[1]))
-    energy_j = unit(library["voltage_unit"], "V") * capacitance_f
-    leakage_w = unit(library["leakage_power_unit"], "W")
+    try:
+        library = parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise InputError(path, getattr(error, "line_num", 0) + 1, f"cannot parse the library: {error}")
+    try:
+        time_s = unit(library["time_unit"], "s")
+        load_unit = library["capacitive_load_unit"]
+        capacitance_f = float(load_unit[0]) * headers.capacitance_scale(text_of(load_unit[1]))
+        energy_j = unit(library["voltage_unit"], "V") * capacitance_f
+        leakage_w = unit(library["leakage_power_unit"], "W")
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise InputError(path, None, f"cannot read the library's units: {error!r}") from error
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise InputError(path, None, f"cell {cell} is not in the library")
@@ -85,6 +94,8 @@ def read_written(path, cell):
         if text_of(pin["direction"]) != "output":
             continue
         output = text_of(pin.args[0])
+        if pin.get("max_capacitance") is None:
+            raise InputError(path, None, f"output {output} has no max_capacitance")
         max_capacitance = float(pin["max_capacitance"]) * capacitance_f
         for arc in pin.get_groups("timing"):
             key = (output, text_of(arc["related_pin"]), text_of(arc["timing_sense"]))
@@ -104,7 +115,10 @@ def read_written(path, cell):
 
 def read_spec(root):
     path = Path(root) / "spec" / "accuracy.toml"
-    return tomllib.loads(path.read_text())
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(path, None, f"cannot read the accuracy bounds: {error}") from error
 
 
 def allowed(value, percent, absolute):
@@ -157,6 +171,30 @@ def worst(comparisons):
     if not comparisons:
         raise MeasurementError("no comparison to judge")
     return max(comparisons, key=lambda c: (abs(c.error) / c.limit, c.figure, c.group))
+
+
+LISTED_ERROR_SHARE = 0.1
+
+
+def percent_error(comparison):
+    if comparison.direct == 0:
+        raise MeasurementError(f"{comparison.cell} {comparison.figure}: direct value is zero")
+    return 100.0 * comparison.error / abs(comparison.direct)
+
+
+def check_listed_error(worst_comparison, listed):
+    """A listed miss must still show the error its row gives, within a tenth of it, so that the
+    pending list never carries a stale figure."""
+    try:
+        listed_pct = float(str(listed).strip().rstrip("%"))
+    except ValueError as error:
+        raise MeasurementError(f"listed error {listed!r} is not a percentage") from error
+    fresh = abs(percent_error(worst_comparison))
+    if abs(fresh - abs(listed_pct)) > LISTED_ERROR_SHARE * abs(listed_pct):
+        raise MeasurementError(
+            f"{worst_comparison.cell}: the worst error is now {fresh:.2f}% ({worst_comparison.figure}), "
+            f"its row lists {listed}; update reports/misses.csv and signoff/pending")
+    return fresh
 
 
 def unseen_points(root, cell_name, library, corner_name, liberty_root, run_folder):

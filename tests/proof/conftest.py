@@ -20,8 +20,11 @@ def listed_misses():
         for row in csv.DictReader(handle):
             if row["figure"] != "unseen points":
                 continue
-            mark = pytest.mark.xfail(strict=True, reason=f"listed miss: {row['error']}, {row['reason']}")
-            cells.append(pytest.param(row["corner"], row["library"], row["cell"], marks=mark,
+            # Only the assertion of a still-missing table counts as the expected failure. A miss that
+            # cannot be measured again, or whose error has moved from its row, fails.
+            mark = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                     reason=f"listed miss: {row['error']}, {row['reason']}")
+            cells.append(pytest.param(row["corner"], row["library"], row["cell"], row["error"], marks=mark,
                                       id=f"{row['corner']}/{row['library']}/{row['cell']}"))
     return cells
 

@@ -39,11 +39,13 @@ def test_unseen_points(corner, library, cell, root, run_folder):
 
 # A listed miss is measured again on the sample that CI has just rebuilt under build/liberty. Strict
 # xfail turns a miss that starts to pass into a failure, so its row is then removed.
-@pytest.mark.parametrize("corner, library, cell", MISSES)
-def test_listed_miss_still_misses(corner, library, cell, root, run_folder):
+@pytest.mark.parametrize("corner, library, cell, listed", MISSES)
+def test_listed_miss_still_misses(corner, library, cell, listed, root, run_folder):
     comparisons = qa.unseen_points(root, cell, library, corner, root / "build" / "liberty", run_folder)
     record(run_folder, comparisons)
     failed = [c for c in comparisons if not c.passed]
+    if failed:
+        qa.check_listed_error(qa.worst(failed), listed)
     assert not failed, summary(failed)
 
 

@@ -1,0 +1,232 @@
+Design review table
+===================
+
+Each finding against the plan, with its failing case, severity, the fix or the reason for none, and
+the test or run that covers it. A finding whose part is not built yet names the row of
+``signoff/pending`` that holds it.
+
+First round, before any code
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A window that waits for the output to settle within 1% of its final value asks for
+       femtoamperes of leakage, far below ngspice's current tolerance, so no point would settle.
+     - high
+     - The window ends after the ramp, with the output within 0.1% of VDD of its rail and the supply
+       current below 0.1% of its peak. The load term uses the charge delivered in the window.
+     - ``tests/unit/test_energy.py`` (each limit just inside and just past). The flight-cold point
+       at slew 1.5 ns waits for ``ufcellpower:corner:hd-plain/flight-cold``.
+   * - R2
+     - The default gmin of 1e-12 S adds more current per junction than a unit cell leaks.
+     - high
+     - Leakage ``.op`` steps gmin and abstol down tenfold until a step moves it by less than 1%.
+     - ``tests/unit/test_energy.py`` (the 1% rule both sides) and
+       ``tests/proof/test_library.py::test_leakage_against_lower_gmin`` (every state against a run a
+       decade below the ladder's lowest gmin). Flight-cold waits for its corner row.
+   * - R3
+     - The closed form has no defined result where the solver gives exactly zero, and no branch for a
+       slope of zero or less, an overshoot past t3 or a complex Taylor root.
+     - high
+     - Named zero and clamp branches, exact zero where the solver is zero.
+     - Not built: ``ufcellpower:part:closed-form``.
+   * - R4
+     - Summing the rail currents of a whole cell books inner-stage switching and Miller current as
+       short-circuit energy, about 36 fJ on buf_8.
+     - high
+     - Per-stage 0 V sources and a per-stage minimum.
+     - Not built: ``ufcellpower:part:short-circuit-split``.
+   * - R5
+     - The strict fall of short-circuit energy with load is decided by noise where it is zero.
+     - medium
+     - Judged only above 1 fJ at the smallest load.
+     - Not built: ``ufcellpower:part:closed-form-ngspice``.
+   * - R6
+     - A cell left out at a corner breaks the timed-path chain, so the path gate never runs.
+     - medium
+     - Chains built from the cells present, with the removed stage listed.
+     - Not built: ``ufcellpower:part:timed-paths``.
+   * - R7
+     - Faults that patch code without a build leave the copy's Liberty clean.
+     - high
+     - Raw results keep charges and ``write`` subtracts, so a build rewrites from raw.
+     - ``signoff/own1v8.toml``: the energy-unit fault rebuilds with ``make rewrite-sample`` and
+       fails ``arcs``, the doubled NMOS length needs no build and fails ``arcs``. The xnor2 swap and
+       the load-charge fault wait for ``ufcellpower:fault:xnor2-power-swap`` and
+       ``ufcellpower:fault:load-charge-left-in``.
+   * - R8
+     - A verbatim kit header gives own3v3 1.8 V and flight-cold -40 C in its conditions.
+     - medium
+     - Conditions, nominal values and voltage maps come from the corner list.
+     - ``tests/unit/test_liberty.py`` (own1v8 at flight-cold, own3v3 at both corners) and
+       signoff's conditions item at nominal-bench. own3v3 waits for ``ufcellpower:library:own3v3``.
+   * - R9
+     - CI time was feared for ``reset`` after ``alterparam``.
+     - low
+     - None needed; measured at about 0.1 s a point.
+     - ``reports/ci-budget.md``.
+   * - R10
+     - A coarse time step moves supply energy by 7% at the fastest input, and signoff samples the
+       arithmetic midpoint between grid points.
+     - medium
+     - Convergence study at the worst points, accepted at a quarter of the bound. Refinement at
+       arithmetic midpoints.
+     - ``reports/convergence.md`` for inv_4 at nominal-bench. buf_8 and flight-cold wait for their
+       rows, refinement for ``ufcellpower:part:grid-refinement``.
+   * - R11
+     - A session that keeps every plot grows to gigabytes.
+     - medium
+     - Save only the input, the output and the supply currents, destroy each plot.
+     - Peak memory of the longest session in ``reports/ci-budget.md``.
+   * - R12
+     - The kit writes one power group per related pin, we write one per side state, and the choice
+       of state decides the 40% gate.
+     - medium
+     - Mean over side states with equal weights, smallest and largest state beside it.
+     - Not built: ``ufcellpower:part:kit-internal-power``.
+
+Second round, cases from reading the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A factor of 2 or swapped edges in ``short_circuit_power`` pass every gating row, because the
+       load test holds after either error and the closed-form comparison reads ngspice, not the
+       written tables.
+     - high
+     - A gate on both edges of the written short-circuit tables against an independent
+       channel-current integral at one slow-slew point, within 10%, for an inverter and buf_8.
+     - Not built: ``ufcellpower:case:short-circuit-edges``.
+   * - S2
+     - An old committed library 20% high in energy passes signoff's factor of 1.35 when CI checks only
+       the sample.
+     - high
+     - The unseen-point proof runs in CI on every committed per-cell library at every corner.
+     - ``tests/proof/test_library.py::test_unseen_points`` and the fault
+       ``stale_committed_energy`` in ``signoff/own1v8.toml``.
+   * - S3
+     - The plan lets a bound be widened to twice its value with a measured reason, so a measured miss
+       could become its own bound.
+     - high
+     - No code reads a wider bound, and a miss leaves its cell out.
+     - ``tests/unit/test_bounds_policy.py``. inv_4's unseen-point miss was handled so.
+   * - S4
+     - A cell that misses stays in the merged library through its old committed file.
+     - high
+     - ``merge`` refuses a per-cell file of a cell listed in ``reports/misses.csv``, in every
+       library folder present.
+     - ``tests/unit/test_merge.py`` and the fault ``stale_file_of_listed_miss`` in
+       ``signoff/hd.toml``.
+   * - S5
+     - With VDD = 1.8 V and VTHN = VTHP = 0.6 V, tn = tau/3 equals tp/2, so the slope S divides by
+       zero.
+     - high
+     - Match S at (tn + tp)/2 as a named branch, and run the 3% solver comparison with each
+       flavour's fitted parameters too.
+     - Not built: ``ufcellpower:case:closed-form-slope``.
+   * - S6
+     - Two fits under ``make -j`` each rewrite ``models/alpha_power.csv`` and the last one restores
+       the other corner's old rows.
+     - medium
+     - Each fit writes only ``build/fit/CORNER/``. One rule builds the shared file from both.
+     - Not built: ``ufcellpower:case:fit-per-corner``.
+
+Third round, the changed plan
+-----------------------------
+
+One reading of the plan with the changes of ``doc/design.rst`` and the requirements alone, hunting
+ordinary operation, limits and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A listed miss measured as a strict expected failure passes whatever goes wrong: a miss outside
+       the CI sample has no rebuilt table and its read error counts as the expected failure, and an
+       error that grows from 6.9% to 40% keeps CI green with the old figure on the list.
+     - high
+     - Only an assertion of a still-missing table is the expected failure, so a read error fails. The
+       fresh worst error must lie within a tenth of the listed one, or the test fails and asks for
+       the row to be updated.
+     - ``tests/proof/test_library.py::test_listed_miss_still_misses`` and
+       ``tests/unit/test_qa.py``.
+   * - D2
+     - A cell whose run fails (a point past the third window doubling, an ngspice error) keeps its
+       older committed library, which merge then ships.
+     - high
+     - ``characterise`` removes the cell's raw results and per-cell library before the benches run
+       and leaves them removed if any bench fails.
+     - ``tests/unit/test_bisection_and_cli.py``.
+   * - D3
+     - If ``write`` could only write ``liberty/``, CI's rebuild would overwrite the committed file and
+       compare it with itself.
+     - none
+     - None needed. The CI sample is written under ``build/liberty`` and compared with ``liberty/`` by
+       ``[[rebuilt]]``.
+     - ``signoff/own1v8.toml``.
+   * - D4
+     - With 24 cells at two corners, the unseen-point proof over every committed library could take a
+       large share of the 60 minutes on 2 cores.
+     - medium
+     - None yet. Two cells take about half a minute. Each issue that adds cells measures CI again.
+     - ``reports/ci-budget.md``.
+   * - D5
+     - ``reports/misses.csv`` and ``signoff/pending`` could drift apart, and a deleted per-cell file
+       with no row would leave the pending list short.
+     - medium
+     - A check that every cell of the specification at every corner has a per-cell library or a
+       pending row, never both, and that misses and their rows match.
+     - ``tests/unit/test_coverage.py``, run on the repository by ``make test``.
+   * - D6
+     - If the VPB current were not saved, each edge's internal energy would move by the PMOS drain
+       junction charge.
+     - none
+     - None needed. The arc bench saves and integrates the VPB and VNB sources beside VPWR and VGND.
+     - ``decks/arc.sp``.
+   * - D7
+     - "Not well inside tn to tp" has no number, and the slope may be matched outside region 2.
+     - medium
+     - The closed-form part sets the limit in its configuration and tests both sides of it.
+     - Not built: ``ufcellpower:case:closed-form-slope``.
+   * - D8
+     - The bisection for max_capacitance needs a window before it knows max_capacitance.
+     - none
+     - None needed. The bisection deck sizes each window from the slowest transition seen at its
+       upper bracket and stops after 12 expansions or 12 bisections. The result is refused past any
+       of its limits.
+     - ``tests/unit/test_bisection_and_cli.py``.
+   * - D9
+     - The settings study judges no short-circuit energy and covers only inv_4 at nominal-bench.
+     - medium
+     - The study stops after six halvings and fails. Short-circuit energy, buf_8 and flight-cold join
+       it with their parts.
+     - ``tests/unit/test_convergence.py``. The rest waits for
+       ``ufcellpower:part:short-circuit-split`` and ``ufcellpower:corner:hd-plain/flight-cold``.
+   * - D10
+     - A short-circuit edge gate within 10% misses a swap where the edges differ by less than that.
+     - low
+     - The gate names its cell, corner, slew and load, needs edges that differ by at least 25%, and
+       comes with planted swap and doubling faults.
+     - Not built: ``ufcellpower:case:short-circuit-edges``.

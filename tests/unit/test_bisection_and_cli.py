@@ -1,0 +1,54 @@
+import pytest
+
+from ufcellpower import characterise, cli
+from ufcellpower.errors import MeasurementError
+
+TARGET = 1.5e-9
+
+
+def result(**changes):
+    values = dict(phase=1.0, bisections=float(characterise.MAX_CAP_STEPS), low=183.05e-15,
+                  high=183.11e-15, below=1.4995e-9, above=1.5001e-9)
+    values.update(changes)
+    return values
+
+
+def test_a_good_bracket_gives_its_lower_load():
+    assert characterise.check_bisection(result(), TARGET, "deck") == pytest.approx(183.05e-15)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(phase=0.0), "no load up to"),
+    (dict(bisections=11.0), "11 bisections"),
+    (dict(below=1.5000001e-9), "misses"),
+    (dict(above=1.5e-9), "misses"),
+    (dict(low=183.2e-15), "is empty"),
+])
+def test_a_bracket_just_past_each_limit_fails(changes, message):
+    with pytest.raises(MeasurementError, match=message):
+        characterise.check_bisection(result(**changes), TARGET, "deck")
+
+
+def test_a_missing_result_fails():
+    with pytest.raises(MeasurementError, match="no bisection result"):
+        characterise.check_bisection(None, TARGET, "deck")
+    with pytest.raises(MeasurementError, match="no bisection result"):
+        characterise.check_bisection({"phase": 1.0}, TARGET, "deck")
+
+
+def test_a_failed_characterisation_removes_the_old_library(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    old = tmp_path / "liberty" / "nominal-bench" / "own1v8" / "ufc_inv_svt_1.lib"
+    old.parent.mkdir(parents=True)
+    old.write_text("library (old) { }\n")
+    raw = tmp_path / "build" / "raw" / "own1v8" / "nominal-bench" / "ufc_inv_svt_1"
+    raw.mkdir(parents=True)
+    (raw / "arcs.csv").write_text("old\n")
+
+    def fails(*args):
+        raise MeasurementError("a point did not settle")
+
+    monkeypatch.setattr(characterise, "characterise_cell", fails)
+    assert cli.main(["characterise", "--library", "own1v8", "--corner", "nominal-bench", "ufc_inv_svt_1"]) == 1
+    assert not old.exists()
+    assert not raw.exists()
