@@ -1,4 +1,3 @@
-import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,7 +6,7 @@ import jinja2
 
 from . import energy, header as headers, inputs, logic, ngspice, raw
 from . import kit as kits
-from .errors import InputError, MeasurementError, SimulationError
+from .errors import InputError, MeasurementError
 
 RAMP_SHARE = 0.6
 DELAY_START = 20e-12
@@ -386,18 +385,13 @@ def bench_thresholds(header):
 
 def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
     root = Path(root)
-    cells = inputs.load_cells(root / "inputs" / "cells.toml", root)
-    corners = inputs.load_corners(root / "inputs" / "corners.toml", cells)
-    cell = cells.get(cell_name, library)
-    corner = corners.corner(corner_name)
-    kit = kits.load_kit(cells.kit)
+    target = headers.load_target(root, cell_name, library, corner_name)
+    cell, kit, header = target.cell, target.kit, target.header
     inputs.check_netlist(cell, kit, root)
-    header = headers.read_header(kit, corner, [cell.name])
-    vdd = corner.supply[cells.libraries[library].supply]
     if transient is None:
         transient = read_transient(root / "inputs" / "transient.toml")
-    bench = Bench(cell, corner, library, vdd, cell.netlist_path(kit, root), kit, root, Path(run_folder),
-                  transient, bench_thresholds(header))
+    bench = Bench(cell, target.corner, library, target.vdd, cell.netlist_path(kit, root), kit, root,
+                  Path(run_folder), transient, bench_thresholds(header))
     return bench, header
 
 

@@ -370,3 +370,32 @@ def index(table, name, path, line):
         return tuple(float(value) for value in text.split(","))
     except ValueError:
         raise InputError(path, line, f"{table.group_name} {name} is not a list of numbers: {text}")
+
+
+@dataclass(frozen=True)
+class Target:
+    cells: object
+    cell: object
+    corner: object
+    kit: object
+    header: KitHeader
+
+    @property
+    def library(self):
+        return self.cells.libraries[self.cell.library]
+
+    @property
+    def vdd(self):
+        return self.corner.supply[self.library.supply]
+
+
+def load_target(root, cell_name, library, corner_name):
+    from . import inputs
+    from . import kit as kits
+    root = Path(root)
+    cells = inputs.load_cells(root / "inputs" / "cells.toml", root)
+    corners = inputs.load_corners(root / "inputs" / "corners.toml", cells)
+    cell = cells.get(cell_name, library)
+    corner = corners.corner(corner_name)
+    kit = kits.load_kit(cells.kit)
+    return Target(cells, cell, corner, kit, read_header(kit, corner, [cell.name]))
