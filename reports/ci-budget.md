@@ -1,0 +1,28 @@
+# CI budget
+
+Measured on one run of `.ci/run` on a clean clone of commit f875b76, under `taskset -c 0,1` with an
+empty HOME. The step times come from the timestamps that the script prints, rounded to a tenth of a
+minute. The Python packages came from PyPI in this run, which is most of the set-up step.
+
+| step | minutes |
+|---|---|
+| system packages (already present, checked only) | 0.0 |
+| set-up (virtual environment, packages) and 324 unit tests | 1.0 |
+| characterise the sample into `build/` (inv_4 and ufc_inv_svt_1, 9 ngspice sessions) | 1.9 |
+| merge the committed per-cell libraries | 0.0 |
+| proofs on direct runs (4 passed, 1 listed miss) | 0.7 |
+| `signoff run signoff/hd.toml` (one fault) | 0.3 |
+| `signoff run signoff/own1v8.toml` (three faults) | 0.8 |
+| whole run, wall clock | 4.7 |
+
+The limit is 60 minutes on 2 cores.
+
+## Sessions
+
+| session | seconds | peak memory |
+|---|---|---|
+| longest: arcs of sky130_fd_sc_hd__inv_4, 98 transients | 23.4 | 100 MB |
+| largest memory: any session of ufc_inv_svt_1 | 7.7 to 15.6 | 100 MB |
+
+Every session's peak is the model load of about 100 MB. The transients add nothing visible, because
+each bench destroys its plot after measuring it.
