@@ -19,10 +19,10 @@ The limit is 60 minutes on 2 cores.
 
 ## Sessions
 
-| session | seconds | peak memory |
-|---|---|---|
-| longest: arcs of sky130_fd_sc_hd__inv_4, 98 transients | 23.4 | 100 MB |
-| largest memory: any session of ufc_inv_svt_1 | 7.7 to 15.6 | 100 MB |
+| cell | sessions | longest session | seconds | largest peak memory |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_4 | 4 | arcs, 98 transients | 23.4 | 100.3 MiB |
+| ufc_inv_svt_1 | 5 | max_capacitance bisection | 15.6 | 100.4 MiB |
 
-Every session's peak is the model load of about 100 MB. The transients add nothing visible, because
-each bench destroys its plot after measuring it.
+Every session peaks at about the size of the model load. The transients add little, because each
+bench destroys its plot once it is measured.
