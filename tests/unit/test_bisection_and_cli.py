@@ -52,3 +52,30 @@ def test_a_failed_characterisation_removes_the_old_library(tmp_path, monkeypatch
     assert cli.main(["characterise", "--library", "own1v8", "--corner", "nominal-bench", "ufc_inv_svt_1"]) == 1
     assert not old.exists()
     assert not raw.exists()
+
+
+# TRANSIENT SETTINGS
+
+def test_the_committed_settings_read():
+    from pathlib import Path
+    settings = characterise.read_transient(Path(__file__).resolve().parents[2] / "inputs" / "transient.toml")
+    assert settings.method == "gear" and settings.step > 0 and 0 < settings.reltol < 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[transient\nstep_s = 4e-12\n", "garbled"),
+    ("[transient]\nstep_s = 4e-12\nmethod = \"gear\"\n", "needs step_s, reltol and method"),
+    ("[transient]\nstep_s = \"fast\"\nreltol = 1e-4\nmethod = \"gear\"\n", "needs step_s, reltol and method"),
+])
+def test_garbled_settings_fail(tmp_path, text, message):
+    from ufcellpower.errors import InputError
+    path = tmp_path / "transient.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        characterise.read_transient(path)
+
+
+def test_missing_settings_fail(tmp_path):
+    from ufcellpower.errors import InputError
+    with pytest.raises(InputError, match="run `ufcellpower convergence` first"):
+        characterise.read_transient(tmp_path / "transient.toml")
