@@ -23,8 +23,8 @@ def run_characterise(args):
     raw = args.raw / args.library / args.corner / args.cell
     run = args.run / args.library / args.corner / args.cell
     written = args.liberty / args.corner / args.library / f"{args.cell}.lib"
-    # A failed run must not leave an older library of the cell behind, so the raw results and the
-    # per-cell library go before the benches run and stay gone if any of them fails.
+    # A failed run must not leave an older library of the cell behind. Old raw results go before the
+    # benches run, and if any bench fails the per-cell library goes too.
     shutil.rmtree(raw, ignore_errors=True)
     try:
         characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)

@@ -1,9 +1,9 @@
-import csv
 import re
 from pathlib import Path
 
 from .errors import InputError
 from .inputs import load_cells, load_corners
+from .merge import read_misses
 
 KEY = re.compile(r"^(\S+)\s+(\S.*)$")
 SIGNOFF_CONFIGS = {"hd-plain": "hd", "hd-extracted": "hd", "own1v8": "own1v8", "own3v3": "own3v3"}
@@ -20,14 +20,6 @@ def read_pending(path):
             raise InputError(path, number, "a row is a key and a reason of three words or more")
         rows.append((match.group(1), match.group(2), number))
     return rows
-
-
-def read_misses(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"library", "corner", "cell", "figure", "error", "reason"} <= set(reader.fieldnames):
-            raise InputError(path, 1, "misses need the columns library, corner, cell, figure, error and reason")
-        return [(row["library"], row["corner"], row["cell"], number) for number, row in enumerate(reader, 2)]
 
 
 def pending_covers(keys, library, corner, cell):
@@ -61,13 +53,14 @@ def check(root):
                 problems.append(f"{cell.library}/{corner.name}/{cell.name} is both written and pending")
             if not written and not listed:
                 problems.append(f"{cell.library}/{corner.name}/{cell.name} is neither written nor pending")
-    for library, corner, cell, line in misses:
-        if f"ufcellpower:miss:{library}/{corner}/{cell}" not in keys:
-            problems.append(f"reports/misses.csv line {line}: {library}/{corner}/{cell} has no ufcellpower:miss row")
+    for miss in misses:
+        if f"ufcellpower:miss:{miss.library}/{miss.corner}/{miss.cell}" not in keys:
+            problems.append(f"reports/misses.csv line {miss.line}: {miss.library}/{miss.corner}/{miss.cell} "
+                            "has no ufcellpower:miss row")
     for key in keys:
         if key.startswith("ufcellpower:miss:"):
             library, corner, cell = key.split(":", 2)[2].split("/")
-            if not any(m[:3] == (library, corner, cell) for m in misses):
+            if not any((m.library, m.corner, m.cell) == (library, corner, cell) for m in misses):
                 problems.append(f"{key} has no row in reports/misses.csv")
     for path in sorted((root / "liberty").glob("*/*/*.lib")):
         corner, library, cell = path.parts[-3], path.parts[-2], path.stem

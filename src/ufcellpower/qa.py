@@ -11,6 +11,7 @@ from . import characterise as ch
 from . import header as headers
 from . import liberty, logic, ngspice
 from .errors import InputError, MeasurementError
+from .convergence import allowed
 from .interpolate import bilinear
 
 SEED = 20261219
@@ -121,10 +122,6 @@ def read_spec(root):
         raise InputError(path, None, f"cannot read the accuracy bounds: {error}") from error
 
 
-def allowed(value, percent, absolute):
-    return max(abs(value) * percent / 100.0, absolute)
-
-
 # UNSEEN POINTS
 
 def draw_points(index_1, index_2, count, cell, group):
@@ -221,7 +218,6 @@ def unseen_points(root, cell_name, library, corner_name, liberty_root, run_folde
     by_arc = {}
     for (_, _, _), (arc, slew, load, point) in results.items():
         by_arc[(arc.index, ch.number(slew), ch.number(load))] = point
-    leakage = {when: value for when, value in written.leakage.items()}
 
     # DELAY AND TRANSITION, SLOWEST SIDE STATE
     for key, members in groups.items():
@@ -245,7 +241,7 @@ def unseen_points(root, cell_name, library, corner_name, liberty_root, run_folde
         name = f"{arc.output_edge}_power"
         for slew, load in drawn[(arc.output, arc.related, arc.sense)]:
             point = by_arc[(arc.index, ch.number(slew), ch.number(load))]
-            supply = liberty.supply_energy(bench.vdd, point["qsupply"], leakage[arc.final_state], ch.DELAY_START, point["tend"])
+            supply = liberty.supply_energy(bench.vdd, point["qsupply"], written.leakage[arc.final_state], ch.DELAY_START, point["tend"])
             direct = liberty.internal_energy(supply, liberty.load_energy(bench.vdd, load, point["vstart"], point["vend"], arc.output_edge))
             table = tables[name].at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
             group = f"{arc.output}/{arc.related}/{arc.when or '-'}"

@@ -63,5 +63,5 @@ def test_a_garbled_pending_row(project):
 
 def test_misses_without_their_columns(project):
     (project / "reports" / "misses.csv").write_text("library,corner,cell\n")
-    with pytest.raises(InputError, match="columns"):
+    with pytest.raises(InputError, match="missing column"):
         coverage.check(project)
