@@ -8,6 +8,7 @@ from . import energy, header as headers, inputs, logic, ngspice, raw
 from . import kit as kits
 from .errors import InputError, MeasurementError
 
+# The 20% to 80% slew spans 0.6 of a straight rail-to-rail ramp, so the bench's ramp lasts slew / 0.6.
 RAMP_SHARE = 0.6
 DELAY_START = 20e-12
 SETTLE_BASE = 1e-9
@@ -23,19 +24,22 @@ MAX_CAP_STEPS = 12
 MAX_CAP_EXPANSIONS = 12
 MAX_CAP_EXPANSION_FACTOR = 4
 MAX_CAP_SETTLE_TRANSITIONS = 10
-MAX_CAP_STEP_SHARE = 1.0 / 200.0
 LOGIC_SHARE = 0.1
 
 
 @dataclass
 class Transient:
     step: float
+    step_per_ramp: float
     reltol: float
     method: str
     source: str = ""
 
     def options(self):
         return f"method={self.method} reltol={self.reltol:g}"
+
+    def step_for(self, ramp):
+        return min(self.step, self.step_per_ramp * ramp)
 
 
 def read_transient(path):
@@ -48,9 +52,14 @@ def read_transient(path):
         raise InputError(path, None, f"garbled file: {error}") from error
     try:
         table = data["transient"]
-        return Transient(float(table["step_s"]), float(table["reltol"]), str(table["method"]), str(path))
+        settings = Transient(float(table["step_s"]), float(table["step_per_ramp"]), float(table["reltol"]),
+                             str(table["method"]), str(path))
     except (KeyError, TypeError, ValueError) as error:
-        raise InputError(path, None, f"[transient] needs step_s, reltol and method: {error}") from error
+        raise InputError(path, None, f"[transient] needs step_s, step_per_ramp, reltol and method: {error}") from error
+    for name in ("step", "step_per_ramp", "reltol"):
+        if not 0 < getattr(settings, name) < 1:
+            raise InputError(path, None, f"[transient] {name} is {getattr(settings, name):g}, outside 0 to 1")
+    return settings
 
 
 def number(value):
@@ -137,9 +146,8 @@ def check_truth_table(bench):
 
 def find_max_capacitance(bench, slew, target):
     output = bench.cell.outputs[0]
-    expr = bench.cell.expression(output)
     related = bench.cell.inputs[0]
-    state = logic.side_states(expr, bench.cell.inputs, related)[0]
+    state = logic.side_states(bench.cell.expression(output), bench.cell.inputs, related)[0]
     start = bench.level(state.sense == "negative_unate")
     end = bench.level(state.sense != "negative_unate")
     low_pct, high_pct = bench.thresholds["slew_lower_rise"], bench.thresholds["slew_upper_rise"]
@@ -150,7 +158,7 @@ def find_max_capacitance(bench, slew, target):
         related=related, start=start, end=end, delay_start=number(DELAY_START), output=output,
         options=bench.transient.options(), steps=MAX_CAP_STEPS, expansions=MAX_CAP_EXPANSIONS,
         expansion_factor=MAX_CAP_EXPANSION_FACTOR, settle_base=number(SETTLE_BASE),
-        settle_transitions=MAX_CAP_SETTLE_TRANSITIONS, step_time=number(target * MAX_CAP_STEP_SHARE),
+        settle_transitions=MAX_CAP_SETTLE_TRANSITIONS, step_time=number(bench.transient.step_for(slew / RAMP_SHARE)),
         v_low=number(bench.vdd * low_pct / 100), v_high=number(bench.vdd * high_pct / 100),
         target=number(target),
     )
@@ -189,9 +197,9 @@ class Arc:
 def enumerate_arcs(cell):
     arcs = []
     for output in cell.outputs:
-        expr = cell.expression(output)
+        expression = cell.expression(output)
         for related in cell.inputs:
-            for state in logic.side_states(expr, cell.inputs, related):
+            for state in logic.side_states(expression, cell.inputs, related):
                 for input_edge in ("rise", "fall"):
                     rising_out = (input_edge == "rise") == (state.sense == "positive_unate")
                     final = {**state.assignment, related: input_edge == "rise"}
@@ -206,6 +214,7 @@ def enumerate_arcs(cell):
 
 
 def arc_block(bench, arc, slews, loads, window_factor):
+    step = bench.transient.step_for
     levels = []
     for pin in bench.cell.inputs:
         if pin == arc.related:
@@ -218,8 +227,9 @@ def arc_block(bench, arc, slews, loads, window_factor):
     high = bench.vdd * bench.thresholds[f"slew_upper_{arc.output_edge}"] / 100
     return dict(
         arc=arc.index, related=arc.related, when=arc.when, input_edge=arc.input_edge,
-        output_edge=arc.output_edge, levels=levels, slews=[number(s) for s in slews],
-        loads=[number(c) for c in loads], window_factor=window_factor,
+        output_edge=arc.output_edge, levels=levels,
+        slews=[(number(slew), number(step(slew / RAMP_SHARE))) for slew in slews],
+        loads=[number(load) for load in loads], window_factor=window_factor,
         transition_from=number(low if arc.output_edge == "rise" else high),
         transition_to=number(high if arc.output_edge == "rise" else low),
     )
@@ -254,12 +264,11 @@ def run_groups(bench, groups, max_capacitance, name):
         session = bench.run(
             "arc.sp", name if attempt == 0 else f"{name}_window{factor}",
             first_slew=number(groups[0][1][0]), first_load=number(groups[0][2][0]),
-            first_window=number(SETTLE_BASE), ramp_share=number(RAMP_SHARE),
+            ramp_share=number(RAMP_SHARE),
             delay_start=number(DELAY_START), output=output,
             related_pins=sorted({arc.related for arc in arcs}, key=bench.cell.inputs.index),
             options=bench.transient.options(), blocks=blocks, settle_base=number(SETTLE_BASE),
-            settle_per_farad=number(settle_per_farad), end_guard=number(END_GUARD),
-            step=number(bench.transient.step), vmid=number(vmid),
+            settle_per_farad=number(settle_per_farad), end_guard=number(END_GUARD), vmid=number(vmid),
         )
         keys = [f"{arc_index}:{slew}:{load}" for (arc_index, slew, load) in pending]
         values = ngspice.require(session, keys, ARC_VALUES, session.deck)
@@ -290,7 +299,8 @@ def run_groups(bench, groups, max_capacitance, name):
 
 def arc_rows(results):
     rows = []
-    for (arc_index, _, _), (arc, slew, load, point) in sorted(results.items(), key=lambda item: (item[1][0].index, item[1][1], item[1][2])):
+    ordered = sorted(results.values(), key=lambda result: (result[0].index, result[1], result[2]))
+    for arc, slew, load, point in ordered:
         rows.append(dict(
             output=arc.output, related_pin=arc.related, when=arc.when, input_edge=arc.input_edge,
             output_edge=arc.output_edge, sense=arc.sense, slew_s=slew, load_f=load,
@@ -328,11 +338,10 @@ def run_leakage(bench):
 # PIN CAPACITANCE
 
 def run_pin_capacitance(bench):
-    output = bench.cell.outputs[0]
-    expr = bench.cell.expression(output)
+    expression = bench.cell.expression(bench.cell.outputs[0])
     cases = []
     for pin in bench.cell.inputs:
-        for state in logic.side_states(expr, bench.cell.inputs, pin):
+        for state in logic.side_states(expression, bench.cell.inputs, pin):
             for edge in ("rise", "fall"):
                 levels = []
                 for other in bench.cell.inputs:
@@ -347,7 +356,7 @@ def run_pin_capacitance(bench):
     session = bench.run(
         "pin_cap.sp", "pin_cap", cases=cases, ramp=number(PIN_CAP_RAMP),
         delay_start=number(DELAY_START), integrate_to=number(stop - END_GUARD), stop=number(stop),
-        step=number(bench.transient.step * 10), options=bench.transient.options())
+        step=number(bench.transient.step_for(PIN_CAP_RAMP)), options=bench.transient.options())
     values = ngspice.require(session, [str(case["index"]) for case in cases], ("qin",), session.deck)
     rows = []
     for pin in bench.cell.inputs:
@@ -366,19 +375,21 @@ def run_pin_capacitance(bench):
 # WHOLE CELL
 
 def bench_thresholds(header):
-    t = header.thresholds
+    thresholds = header.thresholds
     if header.slew_derate_from_library != 1.0:
         raise InputError(header.path, None, f"slew_derate_from_library is {header.slew_derate_from_library:g}; "
                          "the benches drive a ramp over slew / 0.6, which needs a derate of 1")
     for edge in ("rise", "fall"):
-        if (t[f"slew_lower_threshold_pct_{edge}"], t[f"slew_upper_threshold_pct_{edge}"]) != (20.0, 80.0):
+        if (thresholds[f"slew_lower_threshold_pct_{edge}"], thresholds[f"slew_upper_threshold_pct_{edge}"]) != (20.0, 80.0):
             raise InputError(header.path, None, "the benches drive a ramp over slew / 0.6, which needs 20/80 slew thresholds")
-        if t[f"input_threshold_pct_{edge}"] != t[f"output_threshold_pct_{edge}"]:
+        if thresholds[f"input_threshold_pct_{edge}"] != thresholds[f"output_threshold_pct_{edge}"]:
             raise InputError(header.path, None, "input and output delay thresholds differ")
     return dict(
-        input_rise=t["input_threshold_pct_rise"],
-        slew_lower_rise=t["slew_lower_threshold_pct_rise"], slew_upper_rise=t["slew_upper_threshold_pct_rise"],
-        slew_lower_fall=t["slew_lower_threshold_pct_fall"], slew_upper_fall=t["slew_upper_threshold_pct_fall"],
+        input_rise=thresholds["input_threshold_pct_rise"],
+        slew_lower_rise=thresholds["slew_lower_threshold_pct_rise"],
+        slew_upper_rise=thresholds["slew_upper_threshold_pct_rise"],
+        slew_lower_fall=thresholds["slew_lower_threshold_pct_fall"],
+        slew_upper_fall=thresholds["slew_upper_threshold_pct_fall"],
         default_max_transition=header.default_max_transition * header.time_s,
     )
 
@@ -417,8 +428,8 @@ def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_fol
         temperature=bench.corner.temperature, vdd=bench.vdd, ports=list(cell.ports),
         function=dict(cell.function), slews_s=slews, loads_f=loads, max_capacitance_f=max_capacitance,
         area_um2=area,
-        settings=dict(step_s=bench.transient.step, reltol=bench.transient.reltol,
-                      method=bench.transient.method),
+        settings=dict(step_s=bench.transient.step, step_per_ramp=bench.transient.step_per_ramp,
+                      reltol=bench.transient.reltol, method=bench.transient.method),
     )
     raw.write_raw(raw_folder, info, arc_rows(results), leakage, pin_caps)
     write_sessions(bench)

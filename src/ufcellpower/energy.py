@@ -34,10 +34,6 @@ def window_settled(t_end, ramp_end, vout_end, rail, vdd, current_end, current_pe
     return WindowCheck(True, "settled")
 
 
-def initial_window(slew, load, ramp_share, settle_base, settle_per_farad):
-    return slew / ramp_share + settle_base + settle_per_farad * load
-
-
 # LEAKAGE GMIN RULE
 
 def converged_leakage(steps):

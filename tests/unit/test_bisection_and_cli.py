@@ -60,12 +60,27 @@ def test_the_committed_settings_read():
     from pathlib import Path
     settings = characterise.read_transient(Path(__file__).resolve().parents[2] / "inputs" / "transient.toml")
     assert settings.method == "gear" and settings.step > 0 and 0 < settings.reltol < 1
+    assert 0 < settings.step_per_ramp < 1
+
+
+def test_good_settings_read(tmp_path):
+    path = tmp_path / "transient.toml"
+    path.write_text("[transient]\n" + GOOD)
+    settings = characterise.read_transient(path)
+    assert (settings.step, settings.step_per_ramp, settings.reltol, settings.method) == (8e-12, 0.125, 1e-3, "gear")
+
+
+GOOD = 'step_s = 8e-12\nstep_per_ramp = 0.125\nreltol = 1e-3\nmethod = "gear"\n'
 
 
 @pytest.mark.parametrize("text, message", [
     ("[transient\nstep_s = 4e-12\n", "garbled"),
-    ("[transient]\nstep_s = 4e-12\nmethod = \"gear\"\n", "needs step_s, reltol and method"),
-    ("[transient]\nstep_s = \"fast\"\nreltol = 1e-4\nmethod = \"gear\"\n", "needs step_s, reltol and method"),
+    ("[transient]\nstep_s = 4e-12\nmethod = \"gear\"\n", "needs step_s, step_per_ramp, reltol and method"),
+    ("[transient]\n" + GOOD.replace("step_per_ramp = 0.125\n", ""), "needs step_s, step_per_ramp"),
+    ("[transient]\n" + GOOD.replace("8e-12", '"fast"'), "needs step_s, step_per_ramp"),
+    ("[transient]\n" + GOOD.replace("8e-12", "0"), "step is 0, outside 0 to 1"),
+    ("[transient]\n" + GOOD.replace("0.125", "1.0"), "step_per_ramp is 1, outside 0 to 1"),
+    ("[transient]\n" + GOOD.replace("1e-3", "-1e-3"), "reltol is -0.001, outside 0 to 1"),
 ])
 def test_garbled_settings_fail(tmp_path, text, message):
     from ufcellpower.errors import InputError
