@@ -82,9 +82,11 @@ test:
 qa: sample merge
 	$(PYTHON) -m pytest -q tests/proof
 
-# The committed libraries alone against direct runs, without rebuilding the sample
+# The committed libraries alone against direct runs, without rebuilding the sample. With no committed
+# library nothing is selected and pytest exits 5, so the target fails. The term liberty/ keeps out the
+# skipped placeholder that pytest makes of an empty parameter list, which would pass.
 qa-committed:
-	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "unseen_points"
+	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "energy_points and liberty/ and not build/liberty"
 
 signoff: merge
 	signoff run signoff/hd.toml

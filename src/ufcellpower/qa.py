@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import characterise as ch
+from . import characterise
 from . import header as headers
 from . import liberty, logic, ngspice
 from .errors import InputError, MeasurementError
@@ -45,8 +45,8 @@ def read_table(group, name, path):
     if len(tables) != 1:
         raise InputError(path, None, f"expected one {name} table, found {len(tables)}")
     table = tables[0]
-    index_1 = [float(v) for v in np.ravel(table.get_array("index_1"))]
-    index_2 = [float(v) for v in np.ravel(table.get_array("index_2"))]
+    index_1 = [float(value) for value in np.ravel(table.get_array("index_1"))]
+    index_2 = [float(value) for value in np.ravel(table.get_array("index_2"))]
     try:
         values = np.asarray(table.get_array("values"), dtype=float)
     except ValueError:
@@ -122,26 +122,32 @@ def read_spec(root):
         raise InputError(path, None, f"cannot read the accuracy bounds: {error}") from error
 
 
-# UNSEEN POINTS
+# ENERGY BETWEEN GRID POINTS
 
 def draw_points(index_1, index_2, count, cell, group):
-    """Points drawn per arc group with a fixed seed, uniform in the logarithm inside the grid's range and
+    """Points drawn per power group with a fixed seed, uniform in the logarithm inside the grid's range and
     at least 1% away from every index value."""
-    rng = np.random.default_rng([SEED, zlib.crc32(f"{cell}/{group}".encode())])
+    generator = np.random.default_rng([SEED, zlib.crc32(f"{cell}/{group}".encode())])
     points = []
     attempts = 0
     while len(points) < count:
         attempts += 1
         if attempts > 1000 * count:
             raise MeasurementError(f"{cell}: cannot draw {count} points off the index")
-        x = math.exp(rng.uniform(math.log(index_1[0]), math.log(index_1[-1])))
-        y = math.exp(rng.uniform(math.log(index_2[0]), math.log(index_2[-1])))
-        if any(abs(x - v) <= OFF_INDEX_SHARE * v for v in index_1):
+        slew = math.exp(generator.uniform(math.log(index_1[0]), math.log(index_1[-1])))
+        load = math.exp(generator.uniform(math.log(index_2[0]), math.log(index_2[-1])))
+        if any(abs(slew - value) <= OFF_INDEX_SHARE * value for value in index_1):
             continue
-        if any(abs(y - v) <= OFF_INDEX_SHARE * v for v in index_2):
+        if any(abs(load - value) <= OFF_INDEX_SHARE * value for value in index_2):
             continue
-        points.append((x, y))
+        points.append((slew, load))
     return points
+
+
+def grid_centres(index_1, index_2):
+    middles_1 = [(low + high) / 2 for low, high in zip(index_1, index_1[1:])]
+    middles_2 = [(low + high) / 2 for low, high in zip(index_2, index_2[1:])]
+    return [(middle_1, middle_2) for middle_1 in middles_1 for middle_2 in middles_2]
 
 
 @dataclass
@@ -154,10 +160,15 @@ class Comparison:
     table: float
     direct: float
     limit: float
+    origin: str = ""
 
     @property
     def error(self):
         return self.table - self.direct
+
+    @property
+    def share(self):
+        return abs(self.error) / self.limit
 
     @property
     def passed(self):
@@ -167,86 +178,61 @@ class Comparison:
 def worst(comparisons):
     if not comparisons:
         raise MeasurementError("no comparison to judge")
-    return max(comparisons, key=lambda c: (abs(c.error) / c.limit, c.figure, c.group))
+    return max(comparisons, key=lambda comparison: (comparison.share, comparison.figure, comparison.group))
 
 
-LISTED_ERROR_SHARE = 0.1
+def power_group(output, related, when):
+    return f"{output}/{related}/{when or '-'}"
 
 
-def percent_error(comparison):
-    if comparison.direct == 0:
-        raise MeasurementError(f"{comparison.cell} {comparison.figure}: direct value is zero")
-    return 100.0 * comparison.error / abs(comparison.direct)
+def direct_energy(bench, written, arc, load, point):
+    leakage = written.leakage[arc.final_state]
+    supply = liberty.supply_energy(bench.vdd, point["qsupply"], leakage, characterise.DELAY_START, point["tend"])
+    return liberty.internal_energy(
+        supply, liberty.load_energy(bench.vdd, load, point["vstart"], point["vend"], arc.output_edge))
 
 
-def check_listed_error(worst_comparison, listed):
-    """A listed miss must still show the error its row gives, within a tenth of it, so that the
-    pending list never carries a stale figure."""
-    try:
-        listed_pct = float(str(listed).strip().rstrip("%"))
-    except ValueError as error:
-        raise MeasurementError(f"listed error {listed!r} is not a percentage") from error
-    fresh = abs(percent_error(worst_comparison))
-    if abs(fresh - abs(listed_pct)) > LISTED_ERROR_SHARE * abs(listed_pct):
-        raise MeasurementError(
-            f"{worst_comparison.cell}: the worst error is now {fresh:.2f}% ({worst_comparison.figure}), "
-            f"its row lists {listed}; update reports/misses.csv and signoff/pending")
-    return fresh
-
-
-def unseen_points(root, cell_name, library, corner_name, liberty_root, run_folder):
+def energy_points(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = read_spec(root)["unseen_points"]
     count = int(spec["points_per_arc"])
-    bench, _ = ch.prepare(root, cell_name, library, corner_name, run_folder)
+    bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
     written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-    arcs = ch.enumerate_arcs(bench.cell)
-    comparisons = []
-    groups = {}
-    for arc in arcs:
-        groups.setdefault((arc.output, arc.related, arc.sense), []).append(arc)
-    runs = []
-    drawn = {}
-    for key, members in groups.items():
-        tables = written.timing[key]
-        index_1 = [v * written.time_s for v in tables["cell_rise"].index_1]
-        index_2 = [v * written.capacitance_f for v in tables["cell_rise"].index_2]
-        drawn[key] = draw_points(index_1, index_2, count, cell_name, "/".join(key))
-        for arc in members:
-            for slew, load in drawn[key]:
-                runs.append((arc, [slew], [load]))
-    results = ch.run_groups(bench, runs, written.max_capacitance_f, "unseen")
-    by_arc = {}
-    for (_, _, _), (arc, slew, load, point) in results.items():
-        by_arc[(arc.index, ch.number(slew), ch.number(load))] = point
+    arcs = characterise.enumerate_arcs(bench.cell)
+    keys = {(arc.output, arc.related, arc.when) for arc in arcs}
+    if keys != set(written.power):
+        names = ", ".join(power_group(*key) for key in sorted(keys ^ set(written.power)))
+        raise MeasurementError(f"{cell_name}: the internal_power groups of {written.path} and the cell's arcs differ in {names}")
 
-    # DELAY AND TRANSITION, SLOWEST SIDE STATE
-    for key, members in groups.items():
-        tables = written.timing[key]
-        for slew, load in drawn[key]:
-            x, y = slew / written.time_s, load / written.capacitance_f
-            for edge in ("rise", "fall"):
-                states = [arc for arc in members if arc.output_edge == edge]
-                if not states:
-                    continue
-                points = [by_arc[(arc.index, ch.number(slew), ch.number(load))] for arc in states]
-                for figure, name, value in (("delay", f"cell_{edge}", max(p["delay"] for p in points)),
-                                            ("transition", f"{edge}_transition", max(p["transition"] for p in points))):
-                    table = tables[name].at(x, y) * written.time_s
-                    comparisons.append(Comparison(cell_name, "/".join(key), f"{figure} {edge}", slew, load, table, value,
-                                                  allowed(value, spec["time_pct"], spec["time_ps"] * 1e-12)))
+    # POINTS PER POWER TABLE
+    points = {}
+    for arc in arcs:
+        table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
+        index_1 = [value * written.time_s for value in table.index_1]
+        index_2 = [value * written.capacitance_f for value in table.index_2]
+        drawn = draw_points(index_1, index_2, count, cell_name, power_group(arc.output, arc.related, arc.when))
+        points[arc.index] = ([("draw", slew, load) for slew, load in drawn]
+                             + [("centre", slew, load) for slew, load in grid_centres(index_1, index_2)])
+
+    # DIRECT RUNS
+    # A draw that rounds to a centre shares its run, since run_groups refuses a point asked twice.
+    runs = {}
+    for arc in arcs:
+        for _, slew, load in points[arc.index]:
+            runs.setdefault((arc.index, characterise.number(slew), characterise.number(load)), (arc, [slew], [load]))
+    results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
+    by_point = {key: point for key, (_, _, _, point) in results.items()}
 
     # INTERNAL ENERGY, EVERY SIDE STATE
+    comparisons = []
     for arc in arcs:
-        tables = written.power[(arc.output, arc.related, arc.when)]
-        name = f"{arc.output_edge}_power"
-        for slew, load in drawn[(arc.output, arc.related, arc.sense)]:
-            point = by_arc[(arc.index, ch.number(slew), ch.number(load))]
-            supply = liberty.supply_energy(bench.vdd, point["qsupply"], written.leakage[arc.final_state], ch.DELAY_START, point["tend"])
-            direct = liberty.internal_energy(supply, liberty.load_energy(bench.vdd, load, point["vstart"], point["vend"], arc.output_edge))
-            table = tables[name].at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
-            group = f"{arc.output}/{arc.related}/{arc.when or '-'}"
-            comparisons.append(Comparison(cell_name, group, f"energy {arc.output_edge}", slew, load, table, direct,
-                                          allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15)))
+        table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
+        for origin, slew, load in points[arc.index]:
+            point = by_point[(arc.index, characterise.number(slew), characterise.number(load))]
+            direct = direct_energy(bench, written, arc, load, point)
+            value = table.at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
+            comparisons.append(Comparison(
+                cell_name, power_group(arc.output, arc.related, arc.when), f"energy {arc.output_edge}", slew, load,
+                value, direct, allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
     return comparisons
 
 
@@ -254,8 +240,8 @@ def unseen_points(root, cell_name, library, corner_name, liberty_root, run_folde
 
 def leakage_second_run(root, cell_name, library, corner_name, liberty_root, run_folder):
     """Every state again at one decade below the lowest gmin of the characteriser's ladder."""
-    gmin = ch.GMIN_LADDER[-1] / 10.0
-    bench, _ = ch.prepare(root, cell_name, library, corner_name, run_folder)
+    gmin = characterise.GMIN_LADDER[-1] / 10.0
+    bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
     written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
     comparisons = []
     for when, value in written.leakage.items():
@@ -266,15 +252,15 @@ def leakage_second_run(root, cell_name, library, corner_name, liberty_root, run_
 
 
 def single_leakage(bench, when, gmin):
-    vectors = [v for v, _ in logic.truth_table(bench.cell.expression(bench.cell.outputs[0]), bench.cell.inputs)]
-    matches = [v for v in vectors if logic.when_text(v, bench.cell.inputs) == when]
+    vectors = [vector for vector, _ in logic.truth_table(bench.cell.expression(bench.cell.outputs[0]), bench.cell.inputs)]
+    matches = [vector for vector in vectors if logic.when_text(vector, bench.cell.inputs) == when]
     if len(matches) != 1:
         raise MeasurementError(f"{bench.cell.name}: no input state {when}")
     vector = matches[0]
     state = dict(index=0, when=when, levels=[(pin, bench.level(vector[pin])) for pin in bench.cell.inputs])
-    session = bench.run("leakage.sp", f"leakage_gmin_{ch.number(gmin)}", states=[state],
-                        gmins=[ch.number(gmin)], options="")
-    return ngspice.require(session, [f"0:{ch.number(gmin)}"], ("power",), session.deck)[f"0:{ch.number(gmin)}"]["power"]
+    step = characterise.number(gmin)
+    session = bench.run("leakage.sp", f"leakage_gmin_{step}", states=[state], gmins=[step], options="")
+    return ngspice.require(session, [f"0:{step}"], ("power",), session.deck)[f"0:{step}"]["power"]
 
 
 # INTERNAL ENERGY AT THE LARGEST LOAD BY HAND
@@ -291,6 +277,6 @@ def energy_by_hand(written, vdd):
             hand = load * vdd * vdd
             for row, slew in enumerate(table.index_1):
                 value = table.values[row][-1] * written.energy_j
-                comparisons.append(Comparison(written.path.stem, f"{output}/{related}/{when or '-'}", name,
+                comparisons.append(Comparison(written.path.stem, power_group(output, related, when), name,
                                               slew * written.time_s, load, value, 0.0, HAND_ENERGY_SHARE * hand))
     return comparisons

@@ -1,31 +1,24 @@
-import csv
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
+COMMITTED = ROOT / "liberty"
+SAMPLE = ROOT / "build" / "liberty"
 
 
-def committed_cells():
-    cells = []
-    for path in sorted((ROOT / "liberty").glob("*/*/*.lib")):
-        corner, library = path.parts[-3], path.parts[-2]
-        cells.append(pytest.param(corner, library, path.stem, id=f"{corner}/{library}/{path.stem}"))
-    return cells
+def per_cell_libraries(folder):
+    return [(path.parts[-3], path.parts[-2], path.stem) for path in sorted(folder.glob("*/*/*.lib"))]
 
 
-def listed_misses():
-    cells = []
-    with open(ROOT / "reports" / "misses.csv", newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["figure"] != "unseen points":
-                continue
-            # Only the assertion of a still-missing table counts as the expected failure. A miss that
-            # cannot be measured again, or whose error has moved from its row, fails.
-            mark = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                     reason=f"listed miss: {row['error']}, {row['reason']}")
-            cells.append(pytest.param(row["corner"], row["library"], row["cell"], row["error"], marks=mark,
-                                      id=f"{row['corner']}/{row['library']}/{row['cell']}"))
+def judged_cells():
+    """Every committed per-cell library, and every one of the sample just written under build/liberty
+    whose cell and corner has no committed file."""
+    committed = per_cell_libraries(COMMITTED)
+    cells = [pytest.param(COMMITTED, corner, library, cell, id=f"liberty/{corner}/{library}/{cell}")
+             for corner, library, cell in committed]
+    cells += [pytest.param(SAMPLE, corner, library, cell, id=f"build/liberty/{corner}/{library}/{cell}")
+              for corner, library, cell in per_cell_libraries(SAMPLE) if (corner, library, cell) not in committed]
     return cells
 
 

@@ -1,10 +1,13 @@
 import re
+import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
-from ufcellpower import qa
+from ufcellpower import characterise, qa
+from ufcellpower.inputs import Cell
 from ufcellpower.errors import InputError, MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,19 +64,19 @@ def test_absolute_part_applies_to_small_values():
         assert qa.allowed(value, SPEC["time_pct"], absolute) == absolute
 
 
-# UNSEEN POINTS
+# POINTS BETWEEN THE GRID
 
 def grid_s_f():
-    table = written().timing[ARC]["cell_rise"]
-    return [v * 1e-9 for v in table.index_1], [v * 1e-12 for v in table.index_2]
+    table = written().power[POWER]["rise_power"]
+    return [value * 1e-9 for value in table.index_1], [value * 1e-12 for value in table.index_2]
 
 
 def test_drawn_points_repeat_for_one_cell_and_differ_for_another():
     slews, loads = grid_s_f()
     count = SPEC["points_per_arc"]
-    first = qa.draw_points(slews, loads, count, CELL, "Y/A/negative_unate")
-    again = qa.draw_points(slews, loads, count, CELL, "Y/A/negative_unate")
-    other = qa.draw_points(slews, loads, count, "ufc_nand2_svt_1", "Y/A/negative_unate")
+    first = qa.draw_points(slews, loads, count, CELL, "Y/A/-")
+    again = qa.draw_points(slews, loads, count, CELL, "Y/A/-")
+    other = qa.draw_points(slews, loads, count, "ufc_nand2_svt_1", "Y/A/-")
     assert len(first) == count
     assert first == again
     assert set(first).isdisjoint(other)
@@ -81,12 +84,12 @@ def test_drawn_points_repeat_for_one_cell_and_differ_for_another():
 
 def test_drawn_points_lie_inside_the_grid_and_off_its_index():
     slews, loads = grid_s_f()
-    points = qa.draw_points(slews, loads, SPEC["points_per_arc"], CELL, "Y/A/negative_unate")
+    points = qa.draw_points(slews, loads, SPEC["points_per_arc"], CELL, "Y/A/-")
     for slew, load in points:
         assert slews[0] < slew < slews[-1]
         assert loads[0] < load < loads[-1]
-        assert all(abs(slew - v) > qa.OFF_INDEX_SHARE * v for v in slews)
-        assert all(abs(load - v) > qa.OFF_INDEX_SHARE * v for v in loads)
+        assert all(abs(slew - value) > qa.OFF_INDEX_SHARE * value for value in slews)
+        assert all(abs(load - value) > qa.OFF_INDEX_SHARE * value for value in loads)
 
 
 def test_index_without_room_between_its_values_raises():
@@ -94,7 +97,47 @@ def test_index_without_room_between_its_values_raises():
     crowded = [1.0e-11, 1.015e-11]
     _, loads = grid_s_f()
     with pytest.raises(MeasurementError, match="cannot draw"):
-        qa.draw_points(crowded, loads, 2, CELL, "Y/A/negative_unate")
+        qa.draw_points(crowded, loads, 2, CELL, "Y/A/-")
+
+
+# Uneven steps on both axes and no two corners alike, so that a centre in the wrong interval shows
+CENTRE_INDEX_1 = [0.01, 0.04, 0.3, 1.5]
+CENTRE_INDEX_2 = [0.0005, 0.003, 0.02, 0.07, 0.18]
+CENTRE_VALUES = [[0.1 * (row + 1) ** 2 + 0.01 * (column + 1) ** 3 + 0.007 * row * column
+                  for column in range(len(CENTRE_INDEX_2))] for row in range(len(CENTRE_INDEX_1))]
+
+
+def centre_table():
+    return qa.Table(CENTRE_INDEX_1, CENTRE_INDEX_2, CENTRE_VALUES)
+
+
+def test_centres_number_one_per_grid_cell():
+    centres = qa.grid_centres(CENTRE_INDEX_1, CENTRE_INDEX_2)
+    assert len(centres) == (len(CENTRE_INDEX_1) - 1) * (len(CENTRE_INDEX_2) - 1) == 12
+    assert len(set(centres)) == len(centres)
+    assert len({value for row in CENTRE_VALUES for value in row}) == len(CENTRE_INDEX_1) * len(CENTRE_INDEX_2)
+
+
+def test_centres_reach_the_last_interval_of_both_axes():
+    centres = qa.grid_centres(CENTRE_INDEX_1, CENTRE_INDEX_2)
+    assert ((0.3 + 1.5) / 2, (0.07 + 0.18) / 2) in centres
+    assert max(slew for slew, _ in centres) == pytest.approx(0.9)
+    assert max(load for _, load in centres) == pytest.approx(0.125)
+    assert min(slew for slew, _ in centres) == pytest.approx(0.025)
+    assert min(load for _, load in centres) == pytest.approx(0.00175)
+
+
+def test_lookup_at_each_centre_is_the_mean_of_its_grid_cell():
+    table = centre_table()
+    centres = iter(qa.grid_centres(CENTRE_INDEX_1, CENTRE_INDEX_2))
+    for row in range(len(CENTRE_INDEX_1) - 1):
+        for column in range(len(CENTRE_INDEX_2) - 1):
+            slew, load = next(centres)
+            assert slew == pytest.approx((CENTRE_INDEX_1[row] + CENTRE_INDEX_1[row + 1]) / 2)
+            assert load == pytest.approx((CENTRE_INDEX_2[column] + CENTRE_INDEX_2[column + 1]) / 2)
+            corners = [CENTRE_VALUES[row][column], CENTRE_VALUES[row + 1][column],
+                       CENTRE_VALUES[row][column + 1], CENTRE_VALUES[row + 1][column + 1]]
+            assert table.at(slew, load) == pytest.approx(sum(corners) / 4, rel=1e-12)
 
 
 # WRITTEN LIBRARY
@@ -224,33 +267,75 @@ def test_wrong_load_term_fails_at_largest_load(shares, failing, tmp_path):
     assert all(c.load_f == pytest.approx(0.1830525e-12) for c in failed)
 
 
-# LISTED MISSES
+# ENERGY PROOF WITHOUT NGSPICE
 
-def listed_comparison(direct, table):
-    return qa.Comparison("cell", "Y/A/negative_unate", "delay fall", 5e-10, 3e-14, table, direct, 6.6e-12)
-
-
-def test_a_listed_error_that_still_holds():
-    fresh = qa.check_listed_error(listed_comparison(131.9e-12, 122.85e-12), "6.86%")
-    assert fresh == pytest.approx(6.86, abs=0.01)
+VDD = 1.8
+SUPPLY_CHARGE_C = 2e-15
+WINDOW_S = 1e-9
 
 
-@pytest.mark.parametrize("table", [131.9e-12 * (1 - 0.0686 * 1.11), 131.9e-12 * (1 - 0.0686 * 0.89)])
-def test_a_listed_error_that_moved_past_a_tenth(table):
-    with pytest.raises(MeasurementError, match="its row lists 6.86%"):
-        qa.check_listed_error(listed_comparison(131.9e-12, table), "6.86%")
+def fake_bench(monkeypatch, asked):
+    cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
+    bench = SimpleNamespace(cell=cell, vdd=VDD)
+
+    def run_groups(bench, groups, max_capacitance, name):
+        results = {}
+        for arc, slews, loads in groups:
+            for slew in slews:
+                for load in loads:
+                    key = (arc.index, characterise.number(slew), characterise.number(load))
+                    assert key not in results
+                    asked.append(key)
+                    point = dict(qsupply=SUPPLY_CHARGE_C, tend=characterise.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
+                    results[key] = (arc, slew, load, point)
+        return results
+
+    monkeypatch.setattr(characterise, "prepare", lambda *args: (bench, None))
+    monkeypatch.setattr(characterise, "run_groups", run_groups)
 
 
-@pytest.mark.parametrize("table", [131.9e-12 * (1 - 0.0686 * 1.09), 131.9e-12 * (1 - 0.0686 * 0.91)])
-def test_a_listed_error_just_inside_a_tenth(table):
-    qa.check_listed_error(listed_comparison(131.9e-12, table), "6.86%")
+def test_energy_points_run_every_draw_and_centre_of_each_power_table(monkeypatch, tmp_path):
+    folder = tmp_path / "nominal-bench" / "own1v8"
+    folder.mkdir(parents=True)
+    shutil.copy(LIBRARY, folder / LIBRARY.name)
+    asked = []
+    fake_bench(monkeypatch, asked)
+    comparisons = qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    count = SPEC["points_per_arc"]
+    assert len(asked) == len(set(asked)) == 2 * (count + 4)
+    assert {comparison.group for comparison in comparisons} == {"Y/A/-"}
+    for figure in ("energy rise", "energy fall"):
+        chosen = [comparison for comparison in comparisons if comparison.figure == figure]
+        assert [comparison.origin for comparison in chosen] == ["draw"] * count + ["centre"] * 4
+        assert (chosen[-1].slew_s, chosen[-1].load_f) == pytest.approx(((0.122474 + 1.5) / 2 * 1e-9,
+                                                                         (0.009566935246 + 0.1830525) / 2 * 1e-12))
 
 
-def test_a_garbled_listed_error():
-    with pytest.raises(MeasurementError, match="not a percentage"):
-        qa.check_listed_error(listed_comparison(131.9e-12, 122.85e-12), "about seven")
+def test_energy_points_take_the_load_term_from_the_rising_edge_only(monkeypatch, tmp_path):
+    folder = tmp_path / "nominal-bench" / "own1v8"
+    folder.mkdir(parents=True)
+    shutil.copy(LIBRARY, folder / LIBRARY.name)
+    fake_bench(monkeypatch, [])
+    comparisons = qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    cell = written()
+    for comparison in comparisons:
+        # A on the falling output, !A on the rising one
+        leakage = cell.leakage["A" if comparison.figure == "energy fall" else "!A"]
+        expected = VDD * SUPPLY_CHARGE_C - leakage * WINDOW_S
+        if comparison.figure == "energy rise":
+            expected -= VDD * comparison.load_f * VDD
+        assert comparison.direct == pytest.approx(expected, rel=1e-12)
+        table = cell.power[POWER][comparison.figure.replace("energy ", "") + "_power"]
+        assert comparison.table == pytest.approx(table.at(comparison.slew_s * 1e9, comparison.load_f * 1e12) * 1e-12)
 
 
-def test_a_zero_direct_value_has_no_percentage():
-    with pytest.raises(MeasurementError, match="direct value is zero"):
-        qa.percent_error(listed_comparison(0.0, 1e-12))
+def test_energy_points_refuse_power_groups_that_differ_from_the_arcs(monkeypatch, tmp_path):
+    folder = tmp_path / "nominal-bench" / "own1v8"
+    folder.mkdir(parents=True)
+    shutil.copy(LIBRARY, folder / LIBRARY.name)
+    fake_bench(monkeypatch, [])
+    nand = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                {"Y": "!(A & B)"}, 1)
+    monkeypatch.setattr(characterise, "prepare", lambda *args: (SimpleNamespace(cell=nand, vdd=VDD), None))
+    with pytest.raises(MeasurementError, match="differ in Y/A/-, Y/A/B, Y/B/A"):
+        qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
