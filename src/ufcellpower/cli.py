@@ -54,6 +54,16 @@ def run_convergence(args):
     convergence.run(Path.cwd(), args.cell, args.library, args.corner, args.run, " ".join(sys.argv[1:]))
 
 
+def run_fixed_points(args):
+    from . import fixed_points
+    run = args.run or RUN / "fixed-points" / args.library / args.corner / args.cell
+    comparisons = fixed_points.check(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
+    for comparison in comparisons:
+        print(fixed_points.describe(comparison))
+    print(fixed_points.summary(comparisons))
+    return 0 if all(comparison.passed for comparison in comparisons) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,13 +96,19 @@ def main(argv=None):
     command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__inv_4")
     command.set_defaults(action=run_convergence)
 
+    command = commands.add_parser("fixed-points", help="run one cell's fixed check points against its written tables")
+    cell_arguments(command)
+    command.add_argument("--liberty", type=Path, default=LIBERTY)
+    command.add_argument("--run", type=Path, default=None)
+    command.set_defaults(action=run_fixed_points)
+
     args = parser.parse_args(argv)
     try:
-        args.action(args)
+        status = args.action(args)
     except UfcError as error:
         print(f"ufcellpower {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":
