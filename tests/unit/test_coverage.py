@@ -7,13 +7,21 @@ from ufcellpower import coverage
 from ufcellpower.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[2]
+LIBRARY = ROOT / "tests" / "cases" / "qa" / "ufc_inv_svt_1.lib"
+OWN = Path("liberty") / "nominal-bench" / "own1v8"
 
 
 @pytest.fixture
 def project(tmp_path):
     for name in ("inputs", "cells", "liberty", "signoff", "reports"):
-        shutil.copytree(ROOT / name, tmp_path / name)
+        if (ROOT / name).exists():
+            shutil.copytree(ROOT / name, tmp_path / name)
+    (tmp_path / OWN).mkdir(parents=True, exist_ok=True)
     return tmp_path
+
+
+def without_lines(path, start):
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(start)))
 
 
 def test_the_repository_is_consistent():
@@ -21,23 +29,25 @@ def test_the_repository_is_consistent():
 
 
 def test_a_written_cell_that_is_also_pending(project):
-    with open(project / "signoff" / "pending", "a") as handle:
-        handle.write("ufcellpower:cell:own1v8/ufc_inv_svt_1   listed by mistake here\n")
+    shutil.copy(LIBRARY, project / OWN / "ufc_inv_svt_4.lib")
     assert coverage.check(project) == [
-        "own1v8/nominal-bench/ufc_inv_svt_1 is both written and pending"]
+        "own1v8/nominal-bench/ufc_inv_svt_4 is both written and pending"]
 
 
 def test_a_cell_that_is_neither_written_nor_pending(project):
-    (project / "liberty" / "nominal-bench" / "own1v8" / "ufc_inv_svt_1.lib").unlink()
+    without_lines(project / "signoff" / "pending", "ufcellpower:cell:own1v8/ufc_inv_svt_4 ")
     assert coverage.check(project) == [
-        "own1v8/nominal-bench/ufc_inv_svt_1 is neither written nor pending"]
+        "own1v8/nominal-bench/ufc_inv_svt_4 is neither written nor pending"]
+
+
+def test_a_written_cell_off_the_pending_list_is_consistent(project):
+    shutil.copy(LIBRARY, project / OWN / "ufc_inv_svt_4.lib")
+    without_lines(project / "signoff" / "pending", "ufcellpower:cell:own1v8/ufc_inv_svt_4 ")
+    assert coverage.check(project) == []
 
 
 def test_a_miss_without_its_pending_row(project):
-    pending = project / "signoff" / "pending"
-    text = "".join(line for line in pending.read_text().splitlines(True)
-                   if not line.startswith("ufcellpower:miss:"))
-    pending.write_text(text)
+    without_lines(project / "signoff" / "pending", "ufcellpower:miss:")
     problems = coverage.check(project)
     assert any("has no ufcellpower:miss row" in problem for problem in problems)
     assert any("neither written nor pending" in problem for problem in problems)
@@ -49,8 +59,7 @@ def test_a_pending_miss_without_its_row(project):
 
 
 def test_a_stray_library_file(project):
-    folder = project / "liberty" / "nominal-bench" / "own1v8"
-    shutil.copy(folder / "ufc_inv_svt_1.lib", folder / "ufc_inv_nokit_1.lib")
+    shutil.copy(LIBRARY, project / OWN / "ufc_inv_nokit_1.lib")
     assert any("ufc_inv_nokit_1.lib is not a cell" in p for p in coverage.check(project))
 
 

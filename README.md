@@ -11,12 +11,16 @@ On a fresh Debian machine with the tools listed below:
 
 | what | command |
 |---|---|
-| run the main job (characterise, write, merge) on the local default | `make setup lib` |
+| run the main job: characterise and write the sample cells under `build/`, merge the committed libraries | `make setup sample merge` |
 | pass the tests | `make setup test` |
 
 `make setup` creates a virtual environment in `.venv` inside the clone and installs the package with
 its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
 runs the proofs and signs off.
+
+Both sample cells, `sky130_fd_sc_hd__inv_4` and `ufc_inv_svt_1`, are listed misses until grid
+refinement lands, so no per-cell library is committed and `make lib` has no cell to build. Their
+tables are written under `build/liberty/` only.
 
 ## Tools the project needs
 
@@ -39,10 +43,15 @@ the tests. All are served by PyPI under these names.
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
 | `test` | unit tests, no ngspice |
-| `qa` | proofs on direct ngspice runs: unseen points, leakage against a lower gmin, internal energy by hand |
+| `qa` | proofs on direct ngspice runs: internal energy at unseen points and grid cell centres, leakage against a lower gmin, internal energy by hand |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
+| `qa-committed` | the energy proof on the committed per-cell libraries alone |
+
+`ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
+fixed check points directly against its written tables and exits 1 while any point misses the
+refinement bound.
 
 ## Layout
 
@@ -55,5 +64,6 @@ the tests. All are served by PyPI under these names.
 | `liberty/CORNER/LIB/CELL.lib` | per-cell libraries, generated and committed |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `spec/accuracy.toml` | the accuracy bounds, locked |
+| `tests/cases/fixed_points/` | fixed check points of cells whose tables missed between grid points |
 | `reports/` | short reports and `misses.csv` |
 | `build/` | raw results, run folders, merged libraries (not committed) |
