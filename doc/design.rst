@@ -2,8 +2,9 @@ ufcellpower design
 ==================
 
 We characterise sky130 cells from their transistor netlists with ngspice and write one whole Liberty
-library per cell, library and corner. The plan of record is the project's architecture. This note
-says how the code follows it and where we changed the plan.
+library per cell, library and corner. The benches keep charges, not energies, so that ``write`` does
+all of the energy accounting and a planted fault in it rebuilds without ngspice. ``signoff`` judges
+what we write. We prove what it leaves to us on direct runs of our own.
 
 Flow
 ----
@@ -12,10 +13,9 @@ Flow
   cell's port list against its netlist, reads the kit header and the cell's index grids, and runs one
   ngspice session per bench in ``build/run/LIB/CORNER/CELL/``: DC truth table, max_capacitance
   bisection (own cells), arc transients, leakage ``.op`` and pin capacitance. The raw results go to
-  ``build/raw/LIB/CORNER/CELL/`` in SI units, with charges rather than energies.
-- ``ufcellpower write`` turns raw results into ``liberty/CORNER/LIB/CELL.lib``. The energy
-  accounting (supply energy less the window's leakage, less C_load x VDD x dV on a rising output)
-  happens here and nowhere else.
+  ``build/raw/LIB/CORNER/CELL/`` in SI units.
+- ``ufcellpower write`` turns raw results into ``liberty/CORNER/LIB/CELL.lib``. Internal energy is the
+  supply energy less the window's leakage, less C_load x VDD x dV on a rising output.
 - ``make merge`` joins the per-cell files of each library folder into
   ``build/lib/CORNER/ufcellpower_LIB.lib``.
 - ``make qa`` runs the proofs on direct ngspice runs. ``signoff run`` judges the merged libraries.
@@ -28,25 +28,94 @@ slews and loads with ``alterparam`` and ``reset``, prints each point between ``P
 lines and destroys the plot. The parser refuses a session with any ngspice error line, a failed
 ``.measure``, a value of nan, a missing point or a missing value.
 
-The arc window starts at the input edge and lasts slew / 0.6 plus 1 ns plus six times
-default_max_transition per max_capacitance of load. A point whose window has not settled by the
-architecture's rule is run again with the window doubled, at most three times, and then fails the
-cell.
+The input is a straight ramp from rail to rail over slew / 0.6, starting 20 ps into the transient.
 
-Transient settings (gear, maximum step, reltol) come from ``inputs/transient.toml``, which the
-convergence study writes.
+Edge window
+~~~~~~~~~~~
+
+Every arc point integrates its supply charge over one window, and the load energy uses the output
+swing inside the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - start
+     - the start of the input ramp
+   * - first length
+     - slew / 0.6 + 1 ns + 6 x ``default_max_transition`` x load / ``max_capacitance``
+   * - settled when, all three
+     - the ramp is over, the output lies within 0.1% of VDD of its rail, and the supply current is
+       below 0.1% of its peak in the window
+   * - not settled
+     - the point runs again with the window doubled, at most three times, then it fails its cell
+
+The integrals end 1 ps before the transient's stop time, because a ``.measure`` at the stop time
+itself fails.
+
+Transient settings
+~~~~~~~~~~~~~~~~~~
+
+``inputs/transient.toml`` holds the integration method, reltol, a maximum step ``step_s`` and its
+share of the ramp ``step_per_ramp``. At each point the maximum step is the smaller of ``step_s`` and
+``step_per_ramp`` x slew / 0.6, so the fastest slews, whose windows are shortest, get the finest
+steps. The max_capacitance bisection uses the step of the fastest slew, and the pin capacitance bench
+the step of its 1 ns ramp.
+
+``make convergence`` writes the file. It runs inv_4 at the fastest and slowest slew with the smallest
+and largest load of the kit's grid, on both edges, for five candidates that halve the step, its
+share and reltol from 16 ps, 1/4 and 2e-3. Each candidate is judged against one reference run whose
+step and share are 16 times and whose reltol is 25 times smaller than the finest candidate's. The
+coarsest candidate whose delay, transition and internal energy lie within a quarter of the
+unseen-point bounds of the reference at every point is chosen. A candidate is never judged by its own
+halving, because at the fastest slew the moves need not shrink. ``reports/convergence.md`` gives the
+study and names its run.
+
+Proofs
+------
+
+Delay and transition, on the grid and between its points, are ``signoff``'s direct runs. Grid
+refinement is the method that will make them hold between points. Our proofs judge what ``signoff``
+compares only roughly or not at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - proof
+     - points
+     - bound
+   * - internal energy against direct runs
+     - a fixed-seed draw per power group, off every index value, and the centre of every grid cell
+     - ``[unseen_points]`` energy
+   * - leakage against a run one decade below the lowest gmin of the ladder
+     - every input state
+     - 5%
+   * - internal energy at the largest load against C_load x VDD^2
+     - every slew of every power table
+     - a tenth of C_load x VDD^2
+
+The energy proof runs on every committed per-cell library and on each per-cell library of the CI
+sample that has no committed file, so it runs in CI while every sample cell is a listed miss.
+
+Fixed check points
+------------------
+
+Held-out draws that found a table past its bound become fixed points of that cell, in
+``tests/cases/fixed_points/CORNER/LIB/CELL.csv``. Grid refinement will run them with the grid cells'
+centres. Until then ``ufcellpower fixed-points`` runs them directly against a written table and
+judges them by the refinement bound, and a cell that misses one stays out of its library.
 
 Misses and the pending list
 ---------------------------
 
-- A cell whose written tables miss an accuracy gate is left out. Its per-cell file is deleted, a row
-  in ``reports/misses.csv`` gives the figure and the measured error, and ``signoff/pending`` names
-  it.
+- A cell whose tables miss a bound is left out. Its per-cell file is deleted, a row in
+  ``reports/misses.csv`` gives the figure and the measured error, and ``signoff/pending`` names it.
 - ``merge`` reads ``reports/misses.csv`` and fails when a listed cell still has a per-cell file for
   that library and corner. ``make merge`` merges every library folder present, so a stale file of a
   listed miss is refused wherever it lies.
-- The proof re-measures each listed unseen-point miss on the sample that CI has just rebuilt, as a
-  strict expected failure. A miss that starts to pass fails CI until its row is removed.
+- A library with no written cell has no ``lib`` in its signoff configuration. Its checks and planted
+  faults then cannot run, and each stands on the pending list with that reason.
 
 Changes to the plan
 -------------------
@@ -56,8 +125,8 @@ Changes to the plan
 
    * - change
      - reason
-   * - The unseen-point proof runs in CI on every committed per-cell library at every corner, not
-       only on the sample.
+   * - The energy proof runs in CI on every committed per-cell library at every corner, not only on
+       the sample.
      - ``signoff`` compares energy only within a factor of 1.35, so an old committed file could
        ship outside the 5% or 2 fJ bound.
    * - No wider bound is ever used. The project reads only the base bounds of

@@ -230,3 +230,78 @@ ordinary operation, limits and budgets.
      - The gate names its cell, corner, slew and load, needs edges that differ by at least 25%, and
        comes with planted swap and doubling faults.
      - Not built: ``ufcellpower:case:short-circuit-edges``.
+
+Fourth round, the plan changed after the first landing
+------------------------------------------------------
+
+The plan changed to one ngspice session per cell and corner, grid refinement at every grid cell's
+centre, the convergence rule against a reference run, failure handling and a code layout. One reading
+of the requirements and the changed plan found T1 to T5. The same review found U1 to U3 by a fresh
+draw of unseen points and a run of bad inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A miss found after characterisation can never take the cell out: refinement adds rows in two
+       passes, no session runs the centres of the final grid, and only a completed characterisation
+       may remove a committed file.
+     - high
+     - The centres of the final grid always run before the cell is written, so the
+       characterisation's own verdict leaves the cell out.
+     - Not built: ``ufcellpower:part:grid-refinement``.
+   * - T2
+     - With one session per cell, a function typo is found only after every transient ran, and the
+       rule for completed runs deletes a good committed file.
+     - high
+     - The session runs the truth table first and stops before any transient. A mismatch is an input
+       error and removes nothing.
+     - Not built: ``ufcellpower:part:one-session`` and ``ufcellpower:part:failure-handling``.
+   * - T3
+     - An interrupted refinement leaves first-pass raw results that a later ``write`` would turn into
+       a library.
+     - high
+     - The last session writes a completion record, and ``write`` refuses raw results without one.
+     - Not built: ``ufcellpower:part:failure-handling``.
+   * - T4
+     - The t1 expansion point can lie past tp, where the PMOS is off, and a negative g_p raised to a
+       fractional power gives NaN.
+     - high
+     - The expansion point is clamped to tp as a named branch.
+     - Not built: ``ufcellpower:case:expansion-point-past-tp``.
+   * - T5
+     - An unseen-point proof of delay and transition judges exactly what ``signoff`` judges between
+       grid points.
+     - medium
+     - The proof judges internal energy only, at a fixed-seed draw and at every grid cell's centre.
+       Delay and transition between points are ``signoff``'s, and refinement makes them hold.
+     - ``tests/proof/test_library.py`` (energy at every committed cell and corner, and at the CI
+       sample) and ``tests/unit/test_qa.py`` (the centres of a table whose corners all differ).
+   * - U1
+     - Fresh draws with three seeds, 12 points a table, found ``cell_fall`` of ufc_inv_svt_1 5.10% to
+       5.35% off at slews of 191 ps to 1417 ps. The proof's own draw had seen 0.83 of the bound.
+     - high
+     - The three points are fixed check points of the cell for the refinement method, and the cell
+       is a listed miss with its measured error until it passes them.
+     - ``tests/cases/fixed_points/``, ``tests/unit/test_fixed_points.py`` and the
+       ``ufcellpower fixed-points`` run named in ``reports/misses.csv``.
+   * - U2
+     - The accepted 4 ps step lay 0.54 fJ and 0.58 fJ from a 0.25 ps run at inv_4's fastest point,
+       above the quarter of the bound the study claimed, because its halvings did not shrink.
+     - high
+     - Each candidate is judged against a reference run with a 16 times smaller step and a 25 times
+       smaller reltol, and the maximum step is tied to the ramp.
+     - ``tests/unit/test_convergence.py`` (halvings that shrink and halvings that do not) and
+       ``reports/convergence.md``.
+   * - U3
+     - Of 18 bad inputs tried in a clean clone, 12 deleted a committed library, 3 passed a wrong table
+       silently, two runs of one cell shared a run folder, and SIGTERM left ngspice running.
+     - high
+     - The failure-handling rules of the plan.
+     - Not built: ``ufcellpower:part:failure-handling``.
