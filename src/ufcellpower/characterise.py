@@ -56,9 +56,9 @@ def read_transient(path):
                              str(table["method"]), str(path))
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(path, None, f"[transient] needs step_s, step_per_ramp, reltol and method: {error}") from error
-    for name in ("step", "step_per_ramp", "reltol"):
-        if not 0 < getattr(settings, name) < 1:
-            raise InputError(path, None, f"[transient] {name} is {getattr(settings, name):g}, outside 0 to 1")
+    for key, value in (("step_s", settings.step), ("step_per_ramp", settings.step_per_ramp), ("reltol", settings.reltol)):
+        if not 0 < value < 1:
+            raise InputError(path, None, f"[transient] {key} is {value:g}, outside 0 to 1")
     return settings
 
 
@@ -214,7 +214,6 @@ def enumerate_arcs(cell):
 
 
 def arc_block(bench, arc, slews, loads, window_factor):
-    step = bench.transient.step_for
     levels = []
     for pin in bench.cell.inputs:
         if pin == arc.related:
@@ -228,7 +227,7 @@ def arc_block(bench, arc, slews, loads, window_factor):
     return dict(
         arc=arc.index, related=arc.related, when=arc.when, input_edge=arc.input_edge,
         output_edge=arc.output_edge, levels=levels,
-        slews=[(number(slew), number(step(slew / RAMP_SHARE))) for slew in slews],
+        slews=[(number(slew), number(bench.transient.step_for(slew / RAMP_SHARE))) for slew in slews],
         loads=[number(load) for load in loads], window_factor=window_factor,
         transition_from=number(low if arc.output_edge == "rise" else high),
         transition_to=number(high if arc.output_edge == "rise" else low),

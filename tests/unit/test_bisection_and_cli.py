@@ -78,7 +78,7 @@ GOOD = 'step_s = 8e-12\nstep_per_ramp = 0.125\nreltol = 1e-3\nmethod = "gear"\n'
     ("[transient]\nstep_s = 4e-12\nmethod = \"gear\"\n", "needs step_s, step_per_ramp, reltol and method"),
     ("[transient]\n" + GOOD.replace("step_per_ramp = 0.125\n", ""), "needs step_s, step_per_ramp"),
     ("[transient]\n" + GOOD.replace("8e-12", '"fast"'), "needs step_s, step_per_ramp"),
-    ("[transient]\n" + GOOD.replace("8e-12", "0"), "step is 0, outside 0 to 1"),
+    ("[transient]\n" + GOOD.replace("8e-12", "0"), "step_s is 0, outside 0 to 1"),
     ("[transient]\n" + GOOD.replace("0.125", "1.0"), "step_per_ramp is 1, outside 0 to 1"),
     ("[transient]\n" + GOOD.replace("1e-3", "-1e-3"), "reltol is -0.001, outside 0 to 1"),
 ])

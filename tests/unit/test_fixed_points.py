@@ -1,12 +1,13 @@
 import shutil
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 from ufcellpower import characterise, cli, fixed_points, qa
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.inputs import Cell
+
+import runs
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "tests" / "cases" / "fixed_points" / "nominal-bench"
@@ -213,24 +214,9 @@ WINDOW_S = 1e-9
 
 
 def fake_runs(monkeypatch, cell, asked):
-    bench = SimpleNamespace(cell=cell, vdd=VDD)
-
-    def run_groups(bench, groups, max_capacitance, name):
-        results = {}
-        for arc, slews, loads in groups:
-            for slew in slews:
-                for load in loads:
-                    key = (arc.index, characterise.number(slew), characterise.number(load))
-                    if key in results:
-                        raise ValueError(f"{key} asked twice")
-                    asked.append(key)
-                    point = dict(delay=DELAY_S, transition=TRANSITION_S, qsupply=SUPPLY_CHARGE_C,
-                                 tend=characterise.DELAY_START + WINDOW_S, vstart=VDD, vend=0.0)
-                    results[key] = (arc, slew, load, point)
-        return results
-
-    monkeypatch.setattr(characterise, "prepare", lambda *args: (bench, None))
-    monkeypatch.setattr(characterise, "run_groups", run_groups)
+    point = dict(delay=DELAY_S, transition=TRANSITION_S, qsupply=SUPPLY_CHARGE_C,
+                 tend=characterise.DELAY_START + WINDOW_S, vstart=VDD, vend=0.0)
+    runs.fake_runs(monkeypatch, cell, VDD, point, asked)
 
 
 def liberty_root(tmp_path):

@@ -10,6 +10,8 @@ from ufcellpower import characterise, qa
 from ufcellpower.inputs import Cell
 from ufcellpower.errors import InputError, MeasurementError
 
+import runs
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "qa"
 LIBRARY = CASES / "ufc_inv_svt_1.lib"
@@ -276,22 +278,8 @@ WINDOW_S = 1e-9
 
 def fake_bench(monkeypatch, asked):
     cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
-    bench = SimpleNamespace(cell=cell, vdd=VDD)
-
-    def run_groups(bench, groups, max_capacitance, name):
-        results = {}
-        for arc, slews, loads in groups:
-            for slew in slews:
-                for load in loads:
-                    key = (arc.index, characterise.number(slew), characterise.number(load))
-                    assert key not in results
-                    asked.append(key)
-                    point = dict(qsupply=SUPPLY_CHARGE_C, tend=characterise.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
-                    results[key] = (arc, slew, load, point)
-        return results
-
-    monkeypatch.setattr(characterise, "prepare", lambda *args: (bench, None))
-    monkeypatch.setattr(characterise, "run_groups", run_groups)
+    point = dict(qsupply=SUPPLY_CHARGE_C, tend=characterise.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
+    runs.fake_runs(monkeypatch, cell, VDD, point, asked)
 
 
 def test_energy_points_run_every_draw_and_centre_of_each_power_table(monkeypatch, tmp_path):

@@ -1,0 +1,23 @@
+from types import SimpleNamespace
+
+from ufcellpower import characterise
+
+
+def fake_runs(monkeypatch, cell, vdd, point, asked):
+    """Stands in for the benches: every direct run returns the same point, and each asked key is kept."""
+    bench = SimpleNamespace(cell=cell, vdd=vdd)
+
+    def run_groups(bench, groups, max_capacitance, name):
+        results = {}
+        for arc, slews, loads in groups:
+            for slew in slews:
+                for load in loads:
+                    key = (arc.index, characterise.number(slew), characterise.number(load))
+                    if key in results:
+                        raise ValueError(f"{key} asked twice")
+                    asked.append(key)
+                    results[key] = (arc, slew, load, dict(point))
+        return results
+
+    monkeypatch.setattr(characterise, "prepare", lambda *args: (bench, None))
+    monkeypatch.setattr(characterise, "run_groups", run_groups)
