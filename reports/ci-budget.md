@@ -19,8 +19,9 @@ The limit is 60 minutes on 2 cores.
 
 Against the run of commit f875b76, the proofs take 0.1 minute longer. The energy proof now runs 36 grid
 cell centres and 8 drawn points per power table, on the sample's own tables, and no longer runs delay
-and transition. Characterisation is 0.4 minute shorter, although the fastest slews now take a finer
-maximum step. Own1v8's sign-off is 0.7 minute shorter because its checks and faults have no library.
+and transition. Characterisation is 0.4 minute shorter. The chosen setting allows an 8 ps step and
+reltol 1e-3 where the old one allowed 4 ps and 2.5e-4, and only slews below about 38 ps take a finer
+step. Own1v8's sign-off is 0.7 minute shorter because its checks and faults have no library.
 
 ## Sessions
 
