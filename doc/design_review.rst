@@ -118,8 +118,8 @@ Second round, cases from reading the plan
        the sample.
      - high
      - The unseen-point proof runs in CI on every committed per-cell library at every corner.
-     - ``tests/proof/test_library.py::test_unseen_points`` and the fault
-       ``stale_committed_energy`` in ``signoff/own1v8.toml``.
+     - ``tests/proof/test_library.py::test_energy_points``. The fault ``stale_committed_energy`` in
+       ``signoff/own1v8.toml`` stands on the pending list while no own1v8 cell is committed.
    * - S3
      - The plan lets a bound be widened to twice its value with a measured reason, so a measured miss
        could become its own bound.
@@ -170,8 +170,9 @@ ordinary operation, limits and budgets.
      - Only an assertion of a still-missing table is the expected failure, so a read error fails. The
        fresh worst error must lie within a tenth of the listed one, or the test fails and asks for
        the row to be updated.
-     - ``tests/proof/test_library.py::test_listed_miss_still_misses`` and
-       ``tests/unit/test_qa.py``.
+     - The test went with T5, because it measured delay, which is ``signoff``'s. A listed miss is
+       now measured by ``ufcellpower fixed-points`` at its fixed points, and grid refinement will
+       measure it again in every characterisation (``ufcellpower:part:grid-refinement``).
    * - D2
      - A cell whose run fails (a point past the third window doubling, an ngspice error) keeps its
        older committed library, which merge then ships.
