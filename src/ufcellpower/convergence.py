@@ -106,12 +106,10 @@ def figures(bench, arcs, slews, loads, max_capacitance, leakage, name):
     results = characterise.run_arcs(bench, arcs, slews, loads, max_capacitance, name=name)
     out = {}
     for arc, slew, load, point in results.values():
-        supply = liberty.supply_energy(bench.vdd, point["qsupply"], leakage[arc.final_state],
-                                       characterise.DELAY_START, point["tend"])
-        load_energy = liberty.load_energy(bench.vdd, load, point["vstart"], point["vend"], arc.output_edge)
+        energy = liberty.run_energy(bench.vdd, point, leakage[arc.final_state], load, arc.output_edge,
+                                    characterise.DELAY_START)
         out[(arc.output_edge, characterise.number(slew), characterise.number(load))] = dict(
-            delay=point["delay"], transition=point["transition"],
-            energy=liberty.internal_energy(supply, load_energy))
+            delay=point["delay"], transition=point["transition"], energy=energy)
     return out
 
 

@@ -186,10 +186,8 @@ def power_group(output, related, when):
 
 
 def direct_energy(bench, written, arc, load, point):
-    leakage = written.leakage[arc.final_state]
-    supply = liberty.supply_energy(bench.vdd, point["qsupply"], leakage, characterise.DELAY_START, point["tend"])
-    return liberty.internal_energy(
-        supply, liberty.load_energy(bench.vdd, load, point["vstart"], point["vend"], arc.output_edge))
+    return liberty.run_energy(bench.vdd, point, written.leakage[arc.final_state], load, arc.output_edge,
+                              characterise.DELAY_START)
 
 
 def energy_points(root, cell_name, library, corner_name, liberty_root, run_folder):

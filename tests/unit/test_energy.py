@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from ufcellpower import liberty
 from ufcellpower.energy import converged_leakage, window_settled
 from ufcellpower.errors import MeasurementError
 
@@ -144,3 +145,16 @@ def test_fewer_than_two_steps(steps):
 def test_value_that_is_not_a_number(steps):
     with pytest.raises(MeasurementError, match="leakage: value (nan|None) in the gmin steps"):
         converged_leakage(steps)
+
+
+# ENERGY OF ONE DIRECT RUN
+
+@pytest.mark.parametrize("edge, expected_fj", [
+    ("rise", 1.8 * 10.0 - 1e-3 * 1.0 - 1.8 * 2.0 * 1.8),
+    ("fall", 1.8 * 10.0 - 1e-3 * 1.0),
+])
+def test_run_energy_by_hand(edge, expected_fj):
+    # 10 fC from a 1.8 V supply over 1 ns with 1 nW of leakage, and a 2 fF load swinging rail to rail
+    point = dict(qsupply=10e-15, tend=1.02e-9, vstart=0.0, vend=1.8)
+    energy = liberty.run_energy(1.8, point, 1e-9, 2e-15, edge, 0.02e-9)
+    assert energy == pytest.approx(expected_fj * 1e-15)
