@@ -17,10 +17,10 @@ SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 own1v8/ufc_inv_svt_1
 
 cells_of = $(foreach cell,$($(1)_CELLS),$(1)/$(CORNER)/$(cell))
 ALL = $(foreach library,$(LIBRARIES),$(call cells_of,$(library)))
-RAW_FILES = $(foreach entry,$(ALL),$(RAW)/$(entry)/arcs.csv)
+RAW_FILES = $(foreach entry,$(ALL),$(RAW)/$(entry)/completion.json)
 CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(word 1,$(subst /, ,$(entry)))/$(word 3,$(subst /, ,$(entry))).lib)
 
-BENCH_SOURCES = $(wildcard decks/*.sp) inputs/cells.toml inputs/corners.toml inputs/transient.toml
+BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py)
 
 .PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence clean
@@ -52,12 +52,12 @@ merge:
 
 # RAW RESULTS
 # The stem is LIBRARY/CORNER/CELL; one ngspice session at a time per cell, in its own run folder.
-$(RAW)/%/arcs.csv: $(BENCH_SOURCES) $(CODE)
+$(RAW)/%/completion.json: $(BENCH_SOURCES) $(CODE)
 	$(UFC) characterise --raw $(RAW) --run $(RUN) --liberty $(LIBERTY) --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
 # PER-CELL LIBRARIES
 # The stem is CORNER/LIBRARY/CELL.
-$(LIBERTY)/%.lib: $(RAW)/$$(word 2,$$(subst /, ,$$*))/$$(word 1,$$(subst /, ,$$*))/$$(word 3,$$(subst /, ,$$*))/arcs.csv templates/library.lib.j2 $(CODE)
+$(LIBERTY)/%.lib: $(RAW)/$$(word 2,$$(subst /, ,$$*))/$$(word 1,$$(subst /, ,$$*))/$$(word 3,$$(subst /, ,$$*))/completion.json templates/library.lib.j2 $(CODE)
 	$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 2,$(subst /, ,$*)) --corner $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
 # CI SAMPLE

@@ -106,6 +106,53 @@ Held-out draws that found a table past its bound become fixed points of that cel
 centres. Until then ``ufcellpower fixed-points`` runs them directly against a written table and
 judges them by the refinement bound, and a cell that misses one stays out of its library.
 
+Failure handling
+----------------
+
+A committed per-cell library changes only when its cell's benches ran and their results failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what goes wrong
+     - what happens
+     - committed library
+   * - a garbled or wrong input, a netlist that disagrees with its function or does not simulate its
+       truth table, a missing kit file
+     - stops with the file, and the line where one is known, before any transient
+     - kept
+   * - ngspice not on ``PATH``
+     - stops before the run folder is touched
+     - kept
+   * - a second run of a cell and corner whose run folder is held
+     - refused, the running one goes on
+     - kept
+   * - SIGINT or SIGTERM
+     - ngspice's process group is ended, one line, exit 130 or 143
+     - kept
+   * - an ngspice error, a failed ``.measure`` or an unsettled point in a bench
+     - the message carries ngspice's own error line, no raw results are left
+     - removed
+   * - raw results without a completion record, of another grid, or made from other inputs
+     - ``write`` refuses them
+     - kept
+   * - a table that does not fill its index, a delay or transition that falls as the load rises,
+       a transition of zero or less
+     - ``write`` and ``merge`` refuse it, naming the table and the point
+     - kept
+
+- A run folder ``build/run/LIB/CORNER/CELL`` is held by a ``flock`` on ``CELL.lock`` beside it and
+  emptied when its run starts. The kernel drops the lock however the run ends. The proofs, the
+  fixed-point runs and the convergence study claim their folders the same way.
+- ngspice runs in a process group of its own, so that an interrupt ends it and whatever it started.
+- Old raw results go once the truth table has passed. The last step of a characterisation writes
+  ``completion.json`` beside them with the final grid, the passes made, the verdict ``measured``
+  and a digest of what made them.
+- The digest has five SHA-256 parts: the cell's entry in the cell list (with the kit and the
+  library's supply class), the netlist file, every deck template, the corner's entry and the
+  transient settings. ``write`` names the parts that changed since the run.
+- Negative delays are legal. A slow input with a small load gives them.
+
 Misses and the pending list
 ---------------------------
 

@@ -263,13 +263,17 @@ draw of unseen points and a run of bad inputs.
      - high
      - The session runs the truth table first and stops before any transient. A mismatch is an input
        error and removes nothing.
-     - Not built: ``ufcellpower:part:one-session`` and ``ufcellpower:part:failure-handling``.
+     - The truth table already runs first, in a session of its own, and a mismatch keeps the
+       committed file (``tests/unit/test_failure_handling.py``). The joined session is not built:
+       ``ufcellpower:part:one-session``.
    * - T3
      - An interrupted refinement leaves first-pass raw results that a later ``write`` would turn into
        a library.
      - high
      - The last session writes a completion record, and ``write`` refuses raw results without one.
-     - Not built: ``ufcellpower:part:failure-handling``.
+     - ``tests/unit/test_failure_handling.py`` (a run killed after its first session, then
+       ``write``, and records that are missing, garbled, of another grid or another verdict).
+       Refinement passes are not built, so every record holds one pass.
    * - T4
      - The t1 expansion point can lie past tp, where the PMOS is off, and a negative g_p raised to a
        fractional power gives NaN.
@@ -304,5 +308,11 @@ draw of unseen points and a run of bad inputs.
      - Of 18 bad inputs tried in a clean clone, 12 deleted a committed library, 3 passed a wrong table
        silently, two runs of one cell shared a run folder, and SIGTERM left ngspice running.
      - high
-     - The failure-handling rules of the plan.
-     - Not built: ``ufcellpower:part:failure-handling``.
+     - The failure-handling rules of the plan: committed files change only after benches that ran
+       and failed, ngspice's own error line in the message, a locked run folder emptied at its
+       start, signals that end ngspice's process group, a digest and a completion record that
+       ``write`` checks, and table checks in ``write`` and ``merge``.
+     - ``tests/unit/test_failure_handling.py`` (each kind of case that deleted a library, passed
+       a wrong table, shared a run folder or left ngspice running, and the digest in each of its
+       five parts) and ``tests/unit/test_table_checks.py`` (a row taken out of a
+       7 x 7 table, the load rule one step past and just inside, transitions of zero or less).

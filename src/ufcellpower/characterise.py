@@ -1,12 +1,13 @@
+import shutil
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
-from . import energy, header as headers, inputs, logic, ngspice, raw
+from . import completion, energy, header as headers, inputs, logic, ngspice, raw, run_folder as run_folders
 from . import kit as kits
-from .errors import InputError, MeasurementError
+from .errors import InputError, MeasurementError, SimulationError
 
 # The 20% to 80% slew spans 0.6 of a straight rail-to-rail ramp, so the bench's ramp lasts slew / 0.6.
 RAMP_SHARE = 0.6
@@ -88,6 +89,7 @@ class Bench:
     run_folder: Path
     transient: Transient
     thresholds: dict
+    digest: dict = None
     sessions: list = field(default_factory=list)
 
     def context(self, **extra):
@@ -126,9 +128,13 @@ def check_truth_table(bench):
     for index, (vector, _) in enumerate(table):
         vectors.append(dict(index=index, levels=[(pin, bench.level(vector[pin])) for pin in bench.cell.inputs]))
         expected.append({output: bench.cell.expression(output).evaluate(vector) for output in bench.cell.outputs})
-    session = bench.run("truth.sp", "truth", vectors=vectors, options=bench.transient.options())
+    # A netlist that does not simulate at all is an input error, like one that disagrees with its function
     names = [f"out_{output}".lower() for output in bench.cell.outputs]
-    values = ngspice.require(session, [str(v["index"]) for v in vectors], names, session.deck)
+    try:
+        session = bench.run("truth.sp", "truth", vectors=vectors, options=bench.transient.options())
+        values = ngspice.require(session, [str(v["index"]) for v in vectors], names, session.deck)
+    except (SimulationError, MeasurementError) as error:
+        raise InputError(bench.netlist, None, f"{bench.cell.name} does not simulate its truth table: {error}") from error
     for vector, want in zip(vectors, expected):
         got = values[str(vector["index"])]
         for output in bench.cell.outputs:
@@ -398,17 +404,36 @@ def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
     target = headers.load_target(root, cell_name, library, corner_name)
     cell, kit, header = target.cell, target.kit, target.header
     inputs.check_netlist(cell, kit, root)
+    if not Path(kit.model_library).is_file():
+        raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
     if transient is None:
         transient = read_transient(root / "inputs" / "transient.toml")
     bench = Bench(cell, target.corner, library, target.vdd, cell.netlist_path(kit, root), kit, root,
-                  Path(run_folder), transient, bench_thresholds(header))
+                  Path(run_folder), transient, bench_thresholds(header), input_digest(root, target, transient))
     return bench, header
+
+
+def input_digest(root, target, transient):
+    return completion.digest(target.cell, target.kit.name, target.library.supply,
+                             target.cell.netlist_path(target.kit, root), Path(root) / "decks", target.corner,
+                             transient)
 
 
 def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_folder):
     bench, header = prepare(root, cell_name, library, corner_name, run_folder)
+    ngspice.ngspice_binary()
+    with run_folders.claim(bench.run_folder):
+        check_truth_table(bench)
+        # Old raw results go once the inputs have passed, so that a failed or interrupted run leaves none
+        shutil.rmtree(raw_folder, ignore_errors=True)
+        info = run_benches(bench, header, raw_folder)
+        write_sessions(bench)
+    return info
+
+
+def run_benches(bench, header, raw_folder):
     cell = bench.cell
-    check_truth_table(bench)
+    library = bench.library
     slews = list(header.slews_s(cell.name))
     if headers.is_own(cell.name):
         max_capacitance = find_max_capacitance(bench, slews[0], bench.thresholds["default_max_transition"])
@@ -431,7 +456,7 @@ def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_fol
                       reltol=bench.transient.reltol, method=bench.transient.method),
     )
     raw.write_raw(raw_folder, info, arc_rows(results), leakage, pin_caps)
-    write_sessions(bench)
+    completion.write_record(raw_folder, bench.digest, slews, loads, passes=1, verdict=completion.MEASURED)
     return info
 
 

@@ -1,9 +1,9 @@
 import argparse
-import shutil
+import signal
 import sys
 from pathlib import Path
 
-from .errors import UfcError
+from .errors import Interrupted, MeasurementError, SimulationError, UfcError
 
 RAW = Path("build/raw")
 RUN = Path("build/run")
@@ -23,13 +23,11 @@ def run_characterise(args):
     raw = args.raw / args.library / args.corner / args.cell
     run = args.run / args.library / args.corner / args.cell
     written = args.liberty / args.corner / args.library / f"{args.cell}.lib"
-    # A failed run must not leave an older library of the cell behind. Old raw results go before the
-    # benches run, and if any bench fails the per-cell library goes too.
-    shutil.rmtree(raw, ignore_errors=True)
+    # Only benches that ran and then failed take the committed library out. Input errors, a missing tool,
+    # a busy run folder and signals leave it as it was.
     try:
         characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
-    except Exception:
-        shutil.rmtree(raw, ignore_errors=True)
+    except (SimulationError, MeasurementError):
         if written.exists():
             written.unlink()
             print(f"removed {written}; list the cell in reports/misses.csv and signoff/pending", file=sys.stderr)
@@ -103,12 +101,24 @@ def main(argv=None):
     command.set_defaults(action=run_fixed_points)
 
     args = parser.parse_args(argv)
+    previous = signal.signal(signal.SIGTERM, interrupt)
     try:
         status = args.action(args)
     except UfcError as error:
         print(f"ufcellpower {args.command}: {error}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, Interrupted) as stop:
+        number = getattr(stop, "signal_number", signal.SIGINT)
+        print(f"ufcellpower {args.command}: stopped by {signal.Signals(number).name}; ngspice was ended "
+              "and no committed file was changed", file=sys.stderr)
+        return 128 + number
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return status or 0
+
+
+def interrupt(number, frame):
+    raise Interrupted(number)
 
 
 if __name__ == "__main__":

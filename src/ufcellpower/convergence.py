@@ -2,8 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise
-from . import liberty
+from . import characterise, liberty
+from . import run_folder as run_folders
 from .errors import InputError, MeasurementError
 
 METHOD = "gear"
@@ -206,16 +206,17 @@ def settings_text(chosen, command):
 
 def run(root, cell, library, corner, run_folder, command):
     root = Path(root)
-    bench, header = characterise.prepare(root, cell, library, corner, run_folder, transient=candidates()[0])
-    slews = list(header.slews_s(cell))
-    loads = list(header.loads_f(cell))
-    max_capacitance = header.max_capacitance_f(cell)
-    bounds = read_bounds(root / "spec" / "accuracy.toml")
-    chosen, exact, results, reference_figures, verdicts = study(
-        bench, [slews[0], slews[-1]], [loads[0], loads[-1]], max_capacitance, bounds)
-    (root / "inputs" / "transient.toml").write_text(settings_text(chosen, command))
-    (root / "reports").mkdir(exist_ok=True)
-    (root / "reports" / "convergence.md").write_text(
-        report(cell, library, corner, command, chosen, exact, results, reference_figures, verdicts, bounds))
-    print(f"chosen maximum step {chosen.step:g} s, share of the ramp {chosen.step_per_ramp:g}, "
-          f"reltol {chosen.reltol:g}")
+    with run_folders.claim(run_folder):
+        bench, header = characterise.prepare(root, cell, library, corner, run_folder, transient=candidates()[0])
+        slews = list(header.slews_s(cell))
+        loads = list(header.loads_f(cell))
+        max_capacitance = header.max_capacitance_f(cell)
+        bounds = read_bounds(root / "spec" / "accuracy.toml")
+        chosen, exact, results, reference_figures, verdicts = study(
+            bench, [slews[0], slews[-1]], [loads[0], loads[-1]], max_capacitance, bounds)
+        (root / "inputs" / "transient.toml").write_text(settings_text(chosen, command))
+        (root / "reports").mkdir(exist_ok=True)
+        (root / "reports" / "convergence.md").write_text(
+            report(cell, library, corner, command, chosen, exact, results, reference_figures, verdicts, bounds))
+        print(f"chosen maximum step {chosen.step:g} s, share of the ramp {chosen.step_per_ramp:g}, "
+              f"reltol {chosen.reltol:g}")

@@ -17,3 +17,17 @@ class SimulationError(UfcError):
 
 class MeasurementError(UfcError):
     pass
+
+
+class ToolError(UfcError):
+    pass
+
+
+class BusyError(UfcError):
+    pass
+
+
+class Interrupted(BaseException):
+    def __init__(self, signal_number):
+        self.signal_number = signal_number
+        super().__init__(f"signal {signal_number}")

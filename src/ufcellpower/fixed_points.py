@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise, logic, qa
+from . import run_folder as run_folders
 from .convergence import allowed
 from .errors import InputError, MeasurementError
 
@@ -164,41 +165,42 @@ def arcs_of(point, arcs):
 
 def check(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = qa.read_spec(root)["grid_refinement"]
-    bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
-    points = read(path_of(root, corner_name, library, cell_name), bench.cell)
-    written = qa.read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-    arcs = characterise.enumerate_arcs(bench.cell)
+    with run_folders.claim(run_folder):
+        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        points = read(path_of(root, corner_name, library, cell_name), bench.cell)
+        written = qa.read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
+        arcs = characterise.enumerate_arcs(bench.cell)
 
-    # DIRECT RUNS
-    # Delay and transition of one point share their runs, and run_groups refuses a point asked twice.
-    runs = {}
-    for point in points:
-        for arc in arcs_of(point, arcs):
-            key = (arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))
-            runs.setdefault(key, (arc, [point.slew_s], [point.load_f]))
-    results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "fixed_points")
+        # DIRECT RUNS
+        # Delay and transition of one point share their runs, and run_groups refuses a point asked twice.
+        runs = {}
+        for point in points:
+            for arc in arcs_of(point, arcs):
+                key = (arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))
+                runs.setdefault(key, (arc, [point.slew_s], [point.load_f]))
+        results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "fixed_points")
 
-    comparisons = []
-    for point in points:
-        measured = [(arc, results[(arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))][3])
-                    for arc in arcs_of(point, arcs)]
-        slew, load = point.slew_s / written.time_s, point.load_f / written.capacitance_f
-        if point.is_time:
-            tables = written.timing.get((point.output, point.related_pin, point.timing_sense))
-            if tables is None:
-                raise MeasurementError(f"{written.path} has no timing of {point.group}")
-            table = tables[point.table].at(slew, load) * written.time_s
-            direct = slowest(values[TIME_TABLES[point.table][1]] for _, values in measured)
-        else:
-            tables = written.power.get((point.output, point.related_pin, point.when))
-            if tables is None:
-                raise MeasurementError(f"{written.path} has no internal_power of {point.group}")
-            table = tables[point.table].at(slew, load) * written.energy_j
-            arc, values = measured[0]
-            direct = qa.direct_energy(bench, written, arc, point.load_f, values)
-        comparisons.append(FixedComparison(cell_name, point.group, point.table, point.slew_s, point.load_f, table,
-                                           direct, limit(point, direct, spec), "fixed", point=point))
-    return comparisons
+        comparisons = []
+        for point in points:
+            measured = [(arc, results[(arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))][3])
+                        for arc in arcs_of(point, arcs)]
+            slew, load = point.slew_s / written.time_s, point.load_f / written.capacitance_f
+            if point.is_time:
+                tables = written.timing.get((point.output, point.related_pin, point.timing_sense))
+                if tables is None:
+                    raise MeasurementError(f"{written.path} has no timing of {point.group}")
+                table = tables[point.table].at(slew, load) * written.time_s
+                direct = slowest(values[TIME_TABLES[point.table][1]] for _, values in measured)
+            else:
+                tables = written.power.get((point.output, point.related_pin, point.when))
+                if tables is None:
+                    raise MeasurementError(f"{written.path} has no internal_power of {point.group}")
+                table = tables[point.table].at(slew, load) * written.energy_j
+                arc, values = measured[0]
+                direct = qa.direct_energy(bench, written, arc, point.load_f, values)
+            comparisons.append(FixedComparison(cell_name, point.group, point.table, point.slew_s, point.load_f, table,
+                                               direct, limit(point, direct, spec), "fixed", point=point))
+        return comparisons
 
 
 # REPORT LINES

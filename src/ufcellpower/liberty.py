@@ -5,6 +5,7 @@ import jinja2
 
 from .errors import InputError
 from .raw import CELL_FILE, EDGES
+from .table_checks import check_library
 
 TEMPLATE_DIR = Path(__file__).resolve().parents[2] / "templates"
 TEMPLATE = "library.lib.j2"
@@ -254,6 +255,7 @@ def render_library(raw, header, corner, library, generator):
 def write_library(raw, header, corner, library, out_path, generator):
     text = render_library(raw, header, corner, library, generator)
     out_path = Path(out_path)
+    check_library(text, out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path

@@ -1,12 +1,13 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import MeasurementError, SimulationError
+from .errors import MeasurementError, SimulationError, ToolError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*(?:\w+\.)?([A-Za-z_][\w]*)\s*=\s*({NUMBER})\s*$")
@@ -46,7 +47,8 @@ class Session:
 def ngspice_binary():
     found = shutil.which("ngspice")
     if not found:
-        raise SimulationError("ngspice is not on PATH")
+        raise ToolError("ngspice is not on PATH; install it (the apt package ngspice) and run again, "
+                        "nothing was changed")
     return found
 
 
@@ -60,17 +62,26 @@ def run(deck_text, folder, name):
     # A user's .spiceinit would change the simulator's behaviour, so HOME points at the run folder
     env["HOME"] = str(folder.resolve())
     env["OMP_NUM_THREADS"] = "1"
+    binary = ngspice_binary()
     started = time.monotonic()
     with open(log, "w") as handle:
+        # ngspice gets a process group of its own, so that an interrupt or SIGTERM here can end it and
+        # whatever it started, rather than leave it running after we exit.
         process = subprocess.Popen(
-            [ngspice_binary(), "-b", deck.name],
-            cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT,
+            [binary, "-b", deck.name],
+            cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT, start_new_session=True,
         )
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            end_group(process)
+            raise
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     if process.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
+        found = first_error(text)
+        said = f"line {found[0]}: {found[1]}" if found else "no error line"
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, {said} (see {log})")
     session = parse(text, deck)
     session.log = log
     session.peak_memory_kb = usage.ru_maxrss
@@ -78,13 +89,27 @@ def run(deck_text, folder, name):
     return session
 
 
-def check_errors(text, source):
+def end_group(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+
+
+def first_error(text):
     for number, line in enumerate(text.splitlines(), 1):
         if any(pattern.search(line) for pattern in HARMLESS):
             continue
-        for pattern in ERROR_PATTERNS:
-            if pattern.search(line):
-                raise SimulationError(f"{source}: ngspice line {number}: {line.strip()}")
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            return number, line.strip()
+    return None
+
+
+def check_errors(text, source):
+    found = first_error(text)
+    if found:
+        raise SimulationError(f"{source}: ngspice line {found[0]}: {found[1]}")
 
 
 def parse(text, source="ngspice output"):

@@ -10,6 +10,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from . import characterise
 from . import header as headers
 from . import liberty, logic, ngspice
+from . import run_folder as run_folders
 from .errors import InputError, MeasurementError
 from .convergence import allowed
 from .interpolate import bilinear
@@ -193,45 +194,46 @@ def direct_energy(bench, written, arc, load, point):
 def energy_points(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = read_spec(root)["unseen_points"]
     count = int(spec["points_per_arc"])
-    bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
-    written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-    arcs = characterise.enumerate_arcs(bench.cell)
-    keys = {(arc.output, arc.related, arc.when) for arc in arcs}
-    if keys != set(written.power):
-        names = ", ".join(power_group(*key) for key in sorted(keys ^ set(written.power)))
-        raise MeasurementError(f"{cell_name}: the internal_power groups of {written.path} and the cell's arcs differ in {names}")
+    with run_folders.claim(run_folder):
+        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
+        arcs = characterise.enumerate_arcs(bench.cell)
+        keys = {(arc.output, arc.related, arc.when) for arc in arcs}
+        if keys != set(written.power):
+            names = ", ".join(power_group(*key) for key in sorted(keys ^ set(written.power)))
+            raise MeasurementError(f"{cell_name}: the internal_power groups of {written.path} and the cell's arcs differ in {names}")
 
-    # POINTS PER POWER TABLE
-    points = {}
-    for arc in arcs:
-        table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
-        index_1 = [value * written.time_s for value in table.index_1]
-        index_2 = [value * written.capacitance_f for value in table.index_2]
-        drawn = draw_points(index_1, index_2, count, cell_name, power_group(arc.output, arc.related, arc.when))
-        points[arc.index] = ([("draw", slew, load) for slew, load in drawn]
-                             + [("centre", slew, load) for slew, load in grid_centres(index_1, index_2)])
+        # POINTS PER POWER TABLE
+        points = {}
+        for arc in arcs:
+            table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
+            index_1 = [value * written.time_s for value in table.index_1]
+            index_2 = [value * written.capacitance_f for value in table.index_2]
+            drawn = draw_points(index_1, index_2, count, cell_name, power_group(arc.output, arc.related, arc.when))
+            points[arc.index] = ([("draw", slew, load) for slew, load in drawn]
+                                 + [("centre", slew, load) for slew, load in grid_centres(index_1, index_2)])
 
-    # DIRECT RUNS
-    # A draw that rounds to a centre shares its run, since run_groups refuses a point asked twice.
-    runs = {}
-    for arc in arcs:
-        for _, slew, load in points[arc.index]:
-            runs.setdefault((arc.index, characterise.number(slew), characterise.number(load)), (arc, [slew], [load]))
-    results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
-    by_point = {key: point for key, (_, _, _, point) in results.items()}
+        # DIRECT RUNS
+        # A draw that rounds to a centre shares its run, since run_groups refuses a point asked twice.
+        runs = {}
+        for arc in arcs:
+            for _, slew, load in points[arc.index]:
+                runs.setdefault((arc.index, characterise.number(slew), characterise.number(load)), (arc, [slew], [load]))
+        results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
+        by_point = {key: point for key, (_, _, _, point) in results.items()}
 
-    # INTERNAL ENERGY, EVERY SIDE STATE
-    comparisons = []
-    for arc in arcs:
-        table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
-        for origin, slew, load in points[arc.index]:
-            point = by_point[(arc.index, characterise.number(slew), characterise.number(load))]
-            direct = direct_energy(bench, written, arc, load, point)
-            value = table.at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
-            comparisons.append(Comparison(
-                cell_name, power_group(arc.output, arc.related, arc.when), f"energy {arc.output_edge}", slew, load,
-                value, direct, allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
-    return comparisons
+        # INTERNAL ENERGY, EVERY SIDE STATE
+        comparisons = []
+        for arc in arcs:
+            table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
+            for origin, slew, load in points[arc.index]:
+                point = by_point[(arc.index, characterise.number(slew), characterise.number(load))]
+                direct = direct_energy(bench, written, arc, load, point)
+                value = table.at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
+                comparisons.append(Comparison(
+                    cell_name, power_group(arc.output, arc.related, arc.when), f"energy {arc.output_edge}", slew, load,
+                    value, direct, allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
+        return comparisons
 
 
 # LEAKAGE AGAINST A SECOND RUN
@@ -239,14 +241,15 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
 def leakage_second_run(root, cell_name, library, corner_name, liberty_root, run_folder):
     """Every state again at one decade below the lowest gmin of the characteriser's ladder."""
     gmin = characterise.GMIN_LADDER[-1] / 10.0
-    bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
-    written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-    comparisons = []
-    for when, value in written.leakage.items():
-        direct = single_leakage(bench, when, gmin)
-        comparisons.append(Comparison(cell_name, when, "leakage", 0.0, 0.0, value, direct,
-                                      abs(direct) * SECOND_RUN_LEAKAGE_PCT / 100.0))
-    return comparisons
+    with run_folders.claim(run_folder):
+        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
+        comparisons = []
+        for when, value in written.leakage.items():
+            direct = single_leakage(bench, when, gmin)
+            comparisons.append(Comparison(cell_name, when, "leakage", 0.0, 0.0, value, direct,
+                                          abs(direct) * SECOND_RUN_LEAKAGE_PCT / 100.0))
+        return comparisons
 
 
 def single_leakage(bench, when, gmin):

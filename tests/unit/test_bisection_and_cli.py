@@ -1,6 +1,6 @@
 import pytest
 
-from ufcellpower import characterise, cli
+from ufcellpower import characterise
 from ufcellpower.errors import MeasurementError
 
 TARGET = 1.5e-9
@@ -34,24 +34,6 @@ def test_a_missing_result_fails():
         characterise.check_bisection(None, TARGET, "deck")
     with pytest.raises(MeasurementError, match="no bisection result"):
         characterise.check_bisection({"phase": 1.0}, TARGET, "deck")
-
-
-def test_a_failed_characterisation_removes_the_old_library(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    old = tmp_path / "liberty" / "nominal-bench" / "own1v8" / "ufc_inv_svt_1.lib"
-    old.parent.mkdir(parents=True)
-    old.write_text("library (old) { }\n")
-    raw = tmp_path / "build" / "raw" / "own1v8" / "nominal-bench" / "ufc_inv_svt_1"
-    raw.mkdir(parents=True)
-    (raw / "arcs.csv").write_text("old\n")
-
-    def fails(*args):
-        raise MeasurementError("a point did not settle")
-
-    monkeypatch.setattr(characterise, "characterise_cell", fails)
-    assert cli.main(["characterise", "--library", "own1v8", "--corner", "nominal-bench", "ufc_inv_svt_1"]) == 1
-    assert not old.exists()
-    assert not raw.exists()
 
 
 # TRANSIENT SETTINGS

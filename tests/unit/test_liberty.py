@@ -286,8 +286,8 @@ def synthetic_raw(folder, cell, inputs, function, evaluate, timing):
 def aoi21_timing(pin, when, row, column):
     # Pin C's slowest state is !A&B at the smallest load and !A&!B at the largest.
     picks = {
-        "!A&!B": (10e-12 + 10e-12 * column, 20e-12 + 10e-12 * row),
-        "!A&B": (40e-12 - 10e-12 * column, 50e-12 - 10e-12 * row),
+        "!A&!B": (10e-12 + 20e-12 * column, 20e-12 + 10e-12 * row),
+        "!A&B": (30e-12 + 5e-12 * column, 50e-12 - 10e-12 * row),
         "A&!B": (5e-12, 5e-12),
     }
     return picks.get(when, (30e-12, 30e-12))
@@ -300,7 +300,7 @@ def test_timing_holds_the_slowest_state_and_largest_transition(tmp_path, headers
     output = group(group(parse_liberty(text), "cell"), "pin", direction="output")
     timing = group(output, "timing", related_pin="C")
     for kind in ("cell_rise", "cell_fall"):
-        assert values(group(timing, kind)) == [[0.04, 0.03, 0.03]] * 3
+        assert values(group(timing, kind)) == [[0.03, 0.035, 0.05]] * 3
     for kind in ("rise_transition", "fall_transition"):
         assert values(group(timing, kind)) == [[0.05] * 3, [0.04] * 3, [0.04] * 3]
     assert len([power for power in output.get_groups("internal_power")

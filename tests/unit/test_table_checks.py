@@ -1,0 +1,202 @@
+import re
+import shutil
+from decimal import Decimal
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ufcellpower.errors import InputError
+from ufcellpower.header import read_header
+from ufcellpower.kit import load_kit
+from ufcellpower.liberty import write_library
+from ufcellpower.merge import merge
+from ufcellpower.raw import read_raw
+from ufcellpower.table_checks import check_library
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+TABLES = CASES / "liberty" / "tables"
+INVERTER = TABLES / "ufc_inv_svt_1.lib"
+LOAD_FIRST = TABLES / "load_on_index_1.lib"
+NAND2 = CASES / "liberty" / "raw" / "own1v8" / "nominal-bench" / "ufc_nand2_svt_1"
+EMPTY_MISSES = CASES / "liberty" / "misses" / "empty.csv"
+TEXT = INVERTER.read_text()
+PLACE = "cell ufc_inv_svt_1 pin Y related_pin A: "
+NOMINAL = SimpleNamespace(name="nominal-bench", process="tt", temperature=25.0, supply={"1v8": 1.8, "3v3": 3.3},
+                          header="sky130_fd_sc_hd__tt_025C_1v80", outside_model_range=None)
+OWN1V8 = SimpleNamespace(name="own1v8", supply="1v8")
+
+
+def table_line(text, kind):
+    return next(number for number, line in enumerate(text.splitlines(), 1) if line.strip().startswith(f"{kind} ("))
+
+
+def row_line(text, kind, row):
+    # The first row of values sits three lines below the table's opening line.
+    return table_line(text, kind) + 2 + row
+
+
+def index_values(text, kind, name):
+    line = text.splitlines()[table_line(text, kind) + (0 if name == "index_1" else 1)]
+    return line.split('"')[1].split(", ")
+
+
+def value_at(text, kind, row, column):
+    line = text.splitlines()[row_line(text, kind, row)]
+    return line.split('"')[1].split(", ")[column]
+
+
+def with_row(text, kind, row, change):
+    lines = text.splitlines(keepends=True)
+    number = row_line(text, kind, row)
+    head, numbers, tail = lines[number].split('"')
+    lines[number] = '"'.join([head, ", ".join(change(numbers.split(", "))), tail])
+    return "".join(lines)
+
+
+def with_value(text, kind, row, column, written):
+    return with_row(text, kind, row, lambda numbers: numbers[:column] + [written] + numbers[column + 1:])
+
+
+def one_step_below(written):
+    value = Decimal(written)
+    return str(value - Decimal(1).scaleb(value.as_tuple().exponent))
+
+
+def refused(message, path=INVERTER):
+    return pytest.raises(InputError, match=rf"{re.escape(path.name)}:\d+: {re.escape(message)}")
+
+
+# VALUES FILL THE INDEX
+
+def test_a_written_library_passes(tmp_path):
+    check_library(TEXT, INVERTER)
+    merge([INVERTER], tmp_path / "merged.lib", EMPTY_MISSES)
+    assert (tmp_path / "merged.lib").exists()
+
+
+def without_row(text):
+    lines = text.splitlines(keepends=True)
+    del lines[row_line(text, "cell_rise", 3)]
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("change, message", [
+    (without_row, "cell_rise has 6 rows of values where index_1 has 7"),
+    (lambda text: with_row(text, "cell_rise", 3, lambda numbers: numbers[:-1]),
+     "cell_rise has 6 values in row 4 where index_2 has 7"),
+    (lambda text: with_row(text, "cell_rise", 3, lambda numbers: numbers + numbers[-1:]),
+     "cell_rise has 8 values in row 4 where index_2 has 7"),
+    (lambda text: with_value(text, "cell_rise", 3, 2, "nan"),
+     "cell_rise value 'nan' at slew 0.122474, load 0.003577290169 is not a finite number"),
+], ids=["row missing", "row short", "row long", "not a number"])
+def test_merge_refuses_values_that_do_not_fill_the_index(tmp_path, change, message):
+    faulty = tmp_path / INVERTER.name
+    faulty.write_text(change(TEXT))
+    line = table_line(TEXT, "cell_rise")
+    with pytest.raises(InputError, match=rf"{faulty.name}:{line}: {re.escape(PLACE + message)}$"):
+        merge([faulty], tmp_path / "merged.lib", EMPTY_MISSES)
+    assert not (tmp_path / "merged.lib").exists()
+
+
+# LOAD RULE
+
+STEPS = [("cell_rise", 4, 6), ("cell_rise", 4, 1), ("fall_transition", 2, 3)]
+
+
+@pytest.mark.parametrize("kind, row, column", STEPS)
+def test_a_fall_of_one_step_with_load_is_refused(kind, row, column):
+    before = value_at(TEXT, kind, row, column - 1)
+    text = with_value(TEXT, kind, row, column, one_step_below(before))
+    slew = index_values(TEXT, kind, "index_1")[row]
+    loads = index_values(TEXT, kind, "index_2")
+    with refused(f"{PLACE}{kind} falls as the load rises at slew {slew}, from {before} at load "
+                 f"{loads[column - 1]} to {one_step_below(before)} at load {loads[column]}"):
+        check_library(text, INVERTER)
+
+
+@pytest.mark.parametrize("kind, row, column", STEPS)
+def test_an_equal_step_with_load_passes(kind, row, column):
+    check_library(with_value(TEXT, kind, row, column, value_at(TEXT, kind, row, column - 1)), INVERTER)
+
+
+def test_power_may_fall_with_load():
+    assert float(value_at(TEXT, "rise_power", 6, 6)) < float(value_at(TEXT, "rise_power", 6, 0))
+    check_library(TEXT, INVERTER)
+
+
+# SIGNS
+
+def test_a_negative_delay_that_rises_with_load_passes():
+    assert value_at(TEXT, "cell_fall", 6, 0) == "-0.00550839"
+    check_library(with_value(TEXT, "cell_rise", 6, 0, "-0.00550839"), INVERTER)
+
+
+@pytest.mark.parametrize("written", ["0", "-0.008755561"])
+def test_a_transition_that_is_not_positive_is_refused(written):
+    with refused(f"{PLACE}rise_transition is {written} at slew 0.01, load 0.0005, "
+                       "and a transition must be positive"):
+        check_library(with_value(TEXT, "rise_transition", 0, 0, written), INVERTER)
+
+
+# TEMPLATES
+
+def test_load_on_index_1_is_judged_along_index_1():
+    text = LOAD_FIRST.read_text()
+    # This cell_fall falls along index_2, the slew, which is legal.
+    assert float(value_at(text, "cell_fall", 0, 2)) < float(value_at(text, "cell_fall", 0, 1))
+    check_library(text, LOAD_FIRST)
+    with refused(f"{PLACE}cell_rise falls as the load rises at slew 0.122474, from 0.1089346 at load "
+                       "0.00956855266 to 0.1089345 at load 0.1831144", LOAD_FIRST):
+        check_library(with_value(text, "cell_rise", 2, 1, "0.1089345"), LOAD_FIRST)
+
+
+def test_a_missing_template_is_refused():
+    start = TEXT.index('    lu_table_template ("del_1_7_7")')
+    text = TEXT[:start] + TEXT[TEXT.index("    }\n", start) + 6:]
+    with refused(f"{PLACE}cell_rise uses template 'del_1_7_7', which is not an lu_table_template"):
+        check_library(text, INVERTER)
+
+
+def test_a_template_without_a_load_variable_is_refused():
+    start = TEXT.index('    lu_table_template ("del_1_7_7")')
+    text = TEXT[:start] + TEXT[start:].replace('        variable_2 : "total_output_net_capacitance";\n', "", 1)
+    with refused(f"{PLACE}cell_rise uses template del_1_7_7, which has no total_output_net_capacitance variable"):
+        check_library(text, INVERTER)
+
+
+# LIBRARY TEXT
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no library text"),
+    (TEXT[:len(TEXT) // 2], "cannot read the library"),
+    (TEXT.replace('timing_type : "combinational";', 'timing_type "combinational";'),
+     "cannot read the library: expected '(' or ':', found \"combinational\""),
+    (TEXT[:TEXT.index("    cell (")] + "}\n", "the library has no cell"),
+])
+def test_a_missing_or_garbled_library_is_refused(text, message):
+    with pytest.raises(InputError, match=re.escape(message)):
+        check_library(text, INVERTER)
+
+
+# WRITE
+
+def test_write_refuses_a_delay_that_falls_with_load(tmp_path):
+    folder = tmp_path / "raw" / NAND2.name
+    shutil.copytree(NAND2, folder)
+    arcs = (folder / "arcs.csv").read_text()
+    row = "Y,A,B,rise,fall,negative_unate,1e-11,1e-13,3.7e-10,"
+    assert arcs.count(row) == 1
+    (folder / "arcs.csv").write_text(arcs.replace(row, "Y,A,B,rise,fall,negative_unate,1e-11,1e-13,5.4e-11,"))
+    header = read_header(load_kit("sky130"), NOMINAL, [NAND2.name])
+    out = tmp_path / "ufc_nand2_svt_1.lib"
+    out.write_text("library written before\n")
+    with pytest.raises(InputError, match=re.escape(
+            "cell ufc_nand2_svt_1 pin Y related_pin A: cell_fall falls as the load rises at slew 0.01, "
+            "from 0.055 at load 0.01 to 0.054 at load 0.1")):
+        write_library(read_raw(folder), header, NOMINAL, OWN1V8, out, "ufcellpower write ufc_nand2_svt_1")
+    assert out.read_text() == "library written before\n"
+    fresh = tmp_path / "fresh" / "ufc_nand2_svt_1.lib"
+    with pytest.raises(InputError):
+        write_library(read_raw(folder), header, NOMINAL, OWN1V8, fresh, "ufcellpower write ufc_nand2_svt_1")
+    assert not fresh.parent.exists()
