@@ -21,9 +21,9 @@ RAW_FILES = $(foreach entry,$(ALL),$(RAW)/$(entry)/completion.json)
 CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(word 1,$(subst /, ,$(entry)))/$(word 3,$(subst /, ,$(entry))).lib)
 
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
-CODE = $(wildcard src/ufcellpower/*.py)
+CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -51,7 +51,7 @@ merge:
 	$(foreach library,$(MERGE_LIBRARIES),$(UFC) merge --liberty $(LIBERTY) --out $(MERGED) --library $(library) --corner $(CORNER) &&) true
 
 # RAW RESULTS
-# The stem is LIBRARY/CORNER/CELL; one ngspice session at a time per cell, in its own run folder.
+# The stem is LIBRARY/CORNER/CELL. One ngspice session per cell and corner runs every bench, in its own run folder.
 $(RAW)/%/completion.json: $(BENCH_SOURCES) $(CODE)
 	$(UFC) characterise --raw $(RAW) --run $(RUN) --liberty $(LIBERTY) --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
@@ -75,6 +75,10 @@ rewrite-sample:
 
 convergence:
 	$(UFC) convergence
+
+# Pinned to the highest core the process may use, so `taskset -c 5 make speed` times on core 5.
+speed:
+	$(UFC) speed
 
 test:
 	$(PYTHON) -m pytest -q tests/unit

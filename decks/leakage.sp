@@ -1,21 +1,12 @@
-* leakage of {{ cell }} in {{ library }} at {{ corner }}
-{% include "_bench.sp" %}
-{% for pin in inputs %}
-.param level_{{ pin }}=0
-v{{ pin }} {{ pin }} 0 {level_{{ pin }}}
-{% endfor %}
-.option {{ options }}
-
-.control
-set num_threads=1
-{% for state in states %}
+{% for state in this.states %}
 
 * STATE {{ state.index }}{% if state.when %} {{ state.when }}{% endif %}
 
 {% for pin, level in state.levels %}
-alterparam level_{{ pin }}={{ level }}
+alterparam start_{{ pin }}={{ level }}
+alterparam end_{{ pin }}={{ level }}
 {% endfor %}
-{% for gmin in gmins %}
+{% for gmin in this.gmins %}
 reset
 option gmin={{ gmin }} abstol={{ gmin }}
 op
@@ -26,6 +17,3 @@ echo END
 destroy all
 {% endfor %}
 {% endfor %}
-quit
-.endc
-.end

@@ -1,30 +1,24 @@
-* DC truth table of {{ cell }} in {{ library }} at {{ corner }}
-{% include "_bench.sp" %}
-{% for pin in inputs %}
-.param level_{{ pin }}=0
-v{{ pin }} {{ pin }} 0 {level_{{ pin }}}
-{% endfor %}
-{% for pin in outputs %}
-rload_{{ pin }} {{ pin }} 0 1t
-{% endfor %}
-.option {{ options }}
-
-.control
-set num_threads=1
-{% for vector in vectors %}
+let mismatches = 0
+{% for vector in this.vectors %}
 {% for pin, level in vector.levels %}
-alterparam level_{{ pin }}={{ level }}
+alterparam start_{{ pin }}={{ level }}
+alterparam end_{{ pin }}={{ level }}
 {% endfor %}
 reset
 op
 echo POINT {{ vector.index }}
-{% for pin in outputs %}
-let out_{{ pin }} = v({{ pin }})
-print out_{{ pin }}
+{% for output, target in vector.targets %}
+let out_{{ output }} = v({{ output }})
+print out_{{ output }}
+if abs(out_{{ output }} - {{ target }}) gt {{ this.tolerance }}
+  let mismatches = mismatches + 1
+end
 {% endfor %}
 echo END
 destroy all
 {% endfor %}
-quit
-.endc
-.end
+* A netlist that disagrees with its function is an input error, so no transient may follow it
+if mismatches gt 0
+  echo TRUTH TABLE MISMATCH
+  quit
+end

@@ -11,8 +11,7 @@ Flow
 
 - ``ufcellpower characterise`` loads ``inputs/cells.toml`` and ``inputs/corners.toml``, checks the
   cell's port list against its netlist, reads the kit header and the cell's index grids, and runs one
-  ngspice session per bench in ``build/run/LIB/CORNER/CELL/``: DC truth table, max_capacitance
-  bisection (own cells), arc transients, leakage ``.op`` and pin capacitance. The raw results go to
+  ngspice session for the cell and corner in ``build/run/LIB/CORNER/CELL/``. The raw results go to
   ``build/raw/LIB/CORNER/CELL/`` in SI units.
 - ``ufcellpower write`` turns raw results into ``liberty/CORNER/LIB/CELL.lib``. Internal energy is the
   supply energy less the window's leakage, less C_load x VDD x dV on a rising output.
@@ -20,13 +19,66 @@ Flow
   ``build/lib/CORNER/ufcellpower_LIB.lib``.
 - ``make qa`` runs the proofs on direct ngspice runs. ``signoff run`` judges the merged libraries.
 
+Code layout
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - folder under ``src/ufcellpower/``
+     - holds
+   * - top level
+     - command line, inputs and netlists, logic, kit facts and the kit header
+   * - ``bench/``
+     - the ngspice runner, the session, one module per bench, the window and gmin rules, raw
+       results, the completion record and run folders
+   * - ``liberty/``
+     - energy accounting, the writer, table checks and merge
+   * - ``qa/``
+     - the proofs, fixed points, the convergence study, the speed run and the pending-list check
+
+A new bench needs a template under ``decks/``, a module under ``bench/`` and a line in
+``bench.session.BENCHES``.
+
 Benches
 -------
 
-Every bench is a jinja2 template under ``decks/``. A session loads the models once, loops over arcs,
-slews and loads with ``alterparam`` and ``reset``, prints each point between ``POINT`` and ``END``
-lines and destroys the plot. The parser refuses a session with any ngspice error line, a failed
-``.measure``, a value of nan, a missing point or a missing value.
+Every bench is a jinja2 template under ``decks/`` and a module under ``src/ufcellpower/bench/``.
+``decks/session.sp`` includes the benches of one session into a single ``.control`` block after one
+load of the models. ``bench.session.BENCHES`` lists them in the order they run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - what it leaves for the benches after it
+   * - ``truth``
+     - an ``.op`` per input vector
+     - nothing. On a mismatch the session quits before any transient
+   * - ``max_capacitance``
+     - for own cells, the bisection to ``default_max_transition`` and then the geometric load grid up
+       to it. For kit cells, the kit's loads and max_capacitance
+     - the vectors ``loads`` and ``maxcap``
+   * - ``arcs``
+     - every arc at every slew and load of the grid
+     - nothing
+   * - ``pin_cap``
+     - a 1 ns ramp on each input with the output unloaded
+     - nothing
+   * - ``leakage``
+     - an ``.op`` per input state down the gmin ladder
+     - gmin options, which is why it runs last
+
+One circuit serves every bench. Each input is a ramp with ``start`` and ``end`` parameters and a return
+edge after ``half``, and the output load is set with ``alter cload`` after each ``reset``.
+Each block is announced by a ``BENCH`` line and prints each point between ``POINT`` and ``END``
+lines, then destroys the plot. The parser files every ngspice error line under the bench it falls in,
+or under set-up before the first one. It refuses a bench with any error line, a failed ``.measure``, a
+value of nan, a missing point or a missing value, and names the bench.
+
+The proofs, the fixed points and the convergence study run their own sessions with the ``arcs`` or
+``leakage`` bench alone, on the loads they give.
 
 The input is a straight ramp from rail to rail over slew / 0.6, starting 20 ps into the transient.
 
@@ -49,7 +101,8 @@ swing inside the same window.
      - the ramp is over, the output lies within 0.1% of VDD of its rail, and the supply current is
        below 0.1% of its peak in the window
    * - not settled
-     - the point runs again with the window doubled, at most three times, then it fails its cell
+     - the deck runs the point again with the window doubled, at most three times. The reader judges
+       the last run by the same rule, and a point still unsettled fails its cell
 
 The integrals end 1 ps before the transient's stop time, because a ``.measure`` at the stop time
 itself fails.
@@ -119,7 +172,8 @@ A committed per-cell library changes only when its cell's benches ran and their 
      - committed library
    * - a garbled or wrong input, a netlist that disagrees with its function or does not simulate its
        truth table, a missing kit file
-     - stops with the file, and the line where one is known, before any transient
+     - stops with the file, and the line where one is known, before any transient. Raw results of an
+       earlier run are gone if the session had started
      - kept
    * - ngspice not on ``PATH``
      - stops before the run folder is touched
@@ -145,7 +199,7 @@ A committed per-cell library changes only when its cell's benches ran and their 
   emptied when its run starts. The kernel drops the lock however the run ends. The proofs, the
   fixed-point runs and the convergence study claim their folders the same way.
 - ngspice runs in a process group of its own, so that an interrupt ends it and whatever it started.
-- Old raw results go once the truth table has passed. The last step of a characterisation writes
+- Old raw results go when the session starts. The last step of a characterisation writes
   ``completion.json`` beside them with the final grid, the passes made, the verdict ``measured``
   and a digest of what made them.
 - The digest has five SHA-256 parts: the cell's entry in the cell list (with the kit and the

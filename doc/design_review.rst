@@ -177,9 +177,10 @@ ordinary operation, limits and budgets.
      - A cell whose run fails (a point past the third window doubling, an ngspice error) keeps its
        older committed library, which merge then ships.
      - high
-     - ``characterise`` removes the cell's raw results and per-cell library before the benches run
-       and leaves them removed if any bench fails.
-     - ``tests/unit/test_bisection_and_cli.py``.
+     - ``characterise`` removes the cell's raw results when its session starts, and its per-cell
+       library when a bench that ran fails.
+     - ``tests/unit/test_failure_handling.py`` (a bench that failed leaves no raw results and
+       removes the library).
    * - D3
      - If ``write`` could only write ``liberty/``, CI's rebuild would overwrite the committed file and
        compare it with itself.
@@ -263,9 +264,9 @@ draw of unseen points and a run of bad inputs.
      - high
      - The session runs the truth table first and stops before any transient. A mismatch is an input
        error and removes nothing.
-     - The truth table already runs first, in a session of its own, and a mismatch keeps the
-       committed file (``tests/unit/test_failure_handling.py``). The joined session is not built:
-       ``ufcellpower:part:one-session``.
+     - ``tests/unit/test_failure_handling.py`` (a wrong function on an own inverter: the session
+       log ends its truth bench with the mismatch and holds no later bench, and the committed file
+       stays).
    * - T3
      - An interrupted refinement leaves first-pass raw results that a later ``write`` would turn into
        a library.

@@ -19,14 +19,14 @@ def cell_arguments(parser):
 
 
 def run_characterise(args):
-    from . import characterise
+    from .bench import session
     raw = args.raw / args.library / args.corner / args.cell
     run = args.run / args.library / args.corner / args.cell
     written = args.liberty / args.corner / args.library / f"{args.cell}.lib"
     # Only benches that ran and then failed take the committed library out. Input errors, a missing tool,
     # a busy run folder and signals leave it as it was.
     try:
-        characterise.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
+        session.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
     except (SimulationError, MeasurementError):
         if written.exists():
             written.unlink()
@@ -36,30 +36,35 @@ def run_characterise(args):
 
 
 def run_write(args):
-    from . import write
-    out = write.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out)
+    from .liberty import writer
+    out = writer.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out)
     print(f"wrote {out}")
 
 
 def run_merge(args):
-    from . import write
-    out = write.merge_library(Path.cwd(), args.library, args.corner, args.liberty, args.out, args.misses)
+    from .liberty import merge
+    out = merge.merge_library(args.library, args.corner, args.liberty, args.out, args.misses)
     print(f"merged {out}")
 
 
 def run_convergence(args):
-    from . import convergence
+    from .qa import convergence
     convergence.run(Path.cwd(), args.cell, args.library, args.corner, args.run, " ".join(sys.argv[1:]))
 
 
 def run_fixed_points(args):
-    from . import fixed_points
+    from .qa import fixed_points
     run = args.run or RUN / "fixed-points" / args.library / args.corner / args.cell
     comparisons = fixed_points.check(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
     for comparison in comparisons:
         print(fixed_points.describe(comparison))
     print(fixed_points.summary(comparisons))
     return 0 if all(comparison.passed for comparison in comparisons) else 1
+
+
+def run_speed(args):
+    from .qa import speed
+    speed.run(Path.cwd(), " ".join(sys.argv[1:]), args.core)
 
 
 def main(argv=None):
@@ -99,6 +104,10 @@ def main(argv=None):
     command.add_argument("--liberty", type=Path, default=LIBERTY)
     command.add_argument("--run", type=Path, default=None)
     command.set_defaults(action=run_fixed_points)
+
+    command = commands.add_parser("speed", help="time one session per cell against one ngspice start per grid point")
+    command.add_argument("--core", type=int, default=None, help="the core to pin to (default the highest allowed)")
+    command.set_defaults(action=run_speed)
 
     args = parser.parse_args(argv)
     previous = signal.signal(signal.SIGTERM, interrupt)

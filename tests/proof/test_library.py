@@ -2,8 +2,8 @@ import csv
 
 import pytest
 
-from ufcellpower import qa
 from ufcellpower.inputs import load_cells, load_corners
+from ufcellpower.qa import proofs as qa
 
 from conftest import judged_cells
 

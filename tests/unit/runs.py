@@ -1,6 +1,6 @@
 from types import SimpleNamespace
 
-from ufcellpower import characterise
+from ufcellpower.bench import session, settings
 
 
 def fake_runs(monkeypatch, cell, vdd, point, asked):
@@ -12,12 +12,12 @@ def fake_runs(monkeypatch, cell, vdd, point, asked):
         for arc, slews, loads in groups:
             for slew in slews:
                 for load in loads:
-                    key = (arc.index, characterise.number(slew), characterise.number(load))
+                    key = (arc.index, settings.number(slew), settings.number(load))
                     if key in results:
                         raise ValueError(f"{key} asked twice")
                     asked.append(key)
                     results[key] = (arc, slew, load, dict(point))
         return results
 
-    monkeypatch.setattr(characterise, "prepare", lambda *args: (bench, None))
-    monkeypatch.setattr(characterise, "run_groups", run_groups)
+    monkeypatch.setattr(session, "prepare", lambda *args: (bench, None))
+    monkeypatch.setattr(session, "run_groups", run_groups)

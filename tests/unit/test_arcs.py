@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ufcellpower.characterise import bench_thresholds, enumerate_arcs
+from ufcellpower.bench.arcs import enumerate_arcs
+from ufcellpower.bench.session import bench_thresholds
 from ufcellpower.errors import InputError
 from ufcellpower.inputs import Cell
 from ufcellpower.logic import NEGATIVE, POSITIVE

@@ -1,20 +1,21 @@
 import pytest
 
-from ufcellpower import characterise
+from ufcellpower.bench import max_capacitance
+from ufcellpower.bench.settings import read_transient
 from ufcellpower.errors import MeasurementError
 
 TARGET = 1.5e-9
 
 
 def result(**changes):
-    values = dict(phase=1.0, bisections=float(characterise.MAX_CAP_STEPS), low=183.05e-15,
+    values = dict(phase=1.0, bisections=float(max_capacitance.STEPS), low=183.05e-15,
                   high=183.11e-15, below=1.4995e-9, above=1.5001e-9)
     values.update(changes)
     return values
 
 
 def test_a_good_bracket_gives_its_lower_load():
-    assert characterise.check_bisection(result(), TARGET, "deck") == pytest.approx(183.05e-15)
+    assert max_capacitance.check_bisection(result(), TARGET, "deck") == pytest.approx(183.05e-15)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -26,21 +27,21 @@ def test_a_good_bracket_gives_its_lower_load():
 ])
 def test_a_bracket_just_past_each_limit_fails(changes, message):
     with pytest.raises(MeasurementError, match=message):
-        characterise.check_bisection(result(**changes), TARGET, "deck")
+        max_capacitance.check_bisection(result(**changes), TARGET, "deck")
 
 
 def test_a_missing_result_fails():
     with pytest.raises(MeasurementError, match="no bisection result"):
-        characterise.check_bisection(None, TARGET, "deck")
+        max_capacitance.check_bisection(None, TARGET, "deck")
     with pytest.raises(MeasurementError, match="no bisection result"):
-        characterise.check_bisection({"phase": 1.0}, TARGET, "deck")
+        max_capacitance.check_bisection({"phase": 1.0}, TARGET, "deck")
 
 
 # TRANSIENT SETTINGS
 
 def test_the_committed_settings_read():
     from pathlib import Path
-    settings = characterise.read_transient(Path(__file__).resolve().parents[2] / "inputs" / "transient.toml")
+    settings = read_transient(Path(__file__).resolve().parents[2] / "inputs" / "transient.toml")
     assert settings.method == "gear" and settings.step > 0 and 0 < settings.reltol < 1
     assert 0 < settings.step_per_ramp < 1
 
@@ -48,7 +49,7 @@ def test_the_committed_settings_read():
 def test_good_settings_read(tmp_path):
     path = tmp_path / "transient.toml"
     path.write_text("[transient]\n" + GOOD)
-    settings = characterise.read_transient(path)
+    settings = read_transient(path)
     assert (settings.step, settings.step_per_ramp, settings.reltol, settings.method) == (8e-12, 0.125, 1e-3, "gear")
 
 
@@ -69,10 +70,10 @@ def test_garbled_settings_fail(tmp_path, text, message):
     path = tmp_path / "transient.toml"
     path.write_text(text)
     with pytest.raises(InputError, match=message):
-        characterise.read_transient(path)
+        read_transient(path)
 
 
 def test_missing_settings_fail(tmp_path):
     from ufcellpower.errors import InputError
     with pytest.raises(InputError, match="run `ufcellpower convergence` first"):
-        characterise.read_transient(tmp_path / "transient.toml")
+        read_transient(tmp_path / "transient.toml")

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from ufcellpower import convergence
-from ufcellpower.characterise import Transient
-from ufcellpower.convergence import FIGURES, Bounds, against_reference, allowed, choose, read_bounds, within
+from ufcellpower.bench.settings import Transient
 from ufcellpower.errors import MeasurementError
+from ufcellpower.qa import convergence
+from ufcellpower.qa.convergence import FIGURES, Bounds, against_reference, allowed, choose, read_bounds, within
 
 ACCURACY = Path(__file__).resolve().parents[2] / "spec" / "accuracy.toml"
 BOUNDS = Bounds(time_pct=1.25, time_s=0.5e-12, energy_pct=1.25, energy_j=0.5e-15)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ufcellpower import coverage
+from ufcellpower.qa import coverage
 from ufcellpower.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from ufcellpower import liberty
-from ufcellpower.energy import converged_leakage, window_settled
+from ufcellpower.bench.rules import converged_leakage, window_settled
 from ufcellpower.errors import MeasurementError
+from ufcellpower.liberty.energy import run_energy
 
 VDD = 1.8
 PEAK = 3.164864e-04
@@ -156,5 +156,5 @@ def test_value_that_is_not_a_number(steps):
 def test_run_energy_by_hand(edge, expected_fj):
     # 10 fC from a 1.8 V supply over 1 ns with 1 nW of leakage, and a 2 fF load swinging rail to rail
     point = dict(qsupply=10e-15, tend=1.02e-9, vstart=0.0, vend=1.8)
-    energy = liberty.run_energy(1.8, point, 1e-9, 2e-15, edge, 0.02e-9)
+    energy = run_energy(1.8, point, 1e-9, 2e-15, edge, 0.02e-9)
     assert energy == pytest.approx(expected_fj * 1e-15)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ufcellpower import characterise, cli, completion, ngspice, run_folder
+from ufcellpower import cli
+from ufcellpower.bench import completion, ngspice, run_folder, session, settings
 from ufcellpower.errors import InputError
 from ufcellpower.header import load_target
 
@@ -118,6 +119,9 @@ def test_a_function_that_disagrees_with_the_netlist_keeps_the_library(project, c
     assert "disagrees with its function" in error and "removed" not in error
     assert committed_kept(project)
     assert not (project / "build" / "raw").exists()
+    log = (project / "build" / "run" / "own1v8" / "nominal-bench" / "ufc_inv_svt_1" / "session.log").read_text()
+    assert "TRUTH TABLE MISMATCH" in log
+    assert "BENCH max_capacitance" not in log and "No. of Data Rows" not in log.split("TRUTH TABLE MISMATCH")[0].split("BENCH truth")[0]
 
 
 def test_an_unknown_device_reports_the_ngspice_line_and_keeps_the_library(project, capsys):
@@ -138,19 +142,19 @@ def test_a_missing_ngspice_keeps_the_library(project, capsys, monkeypatch, tmp_p
     assert committed_kept(project)
 
 
-def test_benches_that_ran_and_failed_remove_the_library(project, capsys, monkeypatch):
-    from ufcellpower.errors import MeasurementError
+TRUTH_SECTION = "BENCH truth\nPOINT 0\nout_y = 1.8\nEND\nPOINT 1\nout_y = 0.0\nEND\n"
+
+
+def test_a_bench_that_failed_leaves_no_raw_results_and_removes_the_library(project, capsys, monkeypatch):
     raw = project / "build" / "raw" / "own1v8" / "nominal-bench" / "ufc_inv_svt_1"
     raw.mkdir(parents=True)
     (raw / "arcs.csv").write_text("old\n")
-
-    def fails(*args):
-        raise MeasurementError("a point did not settle")
-
-    monkeypatch.setattr(characterise, "check_truth_table", lambda bench: None)
-    monkeypatch.setattr(characterise, "run_benches", fails)
+    text = TRUTH_SECTION + "BENCH max_capacitance\nError: no such vector rising\nngspice-45 done\n"
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: ngspice.parse(text, name))
     assert cli.main(["characterise", *CELL]) == 1
-    assert "removed" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "bench max_capacitance failed, ngspice line 9: Error: no such vector rising" in error
+    assert "removed" in error
     assert not (project / "liberty" / "nominal-bench" / "own1v8" / "ufc_inv_svt_1.lib").exists()
     assert not raw.exists()
 
@@ -166,8 +170,9 @@ def test_a_failed_ngspice_names_its_error_line_and_the_run_folder_is_emptied(pro
     (run / "arcs.log").write_text("old\n")
     assert cli.main(["characterise", *CELL]) == 1
     error = capsys.readouterr().err
-    assert "exited with 1, line 1: Error: unknown subckt: xdut.xmn" in error
-    assert sorted(path.name for path in run.iterdir()) == ["truth.log", "truth.sp"]
+    assert "does not simulate its truth table" in error
+    assert "failed before the first bench, line 1: Error: unknown subckt: xdut.xmn" in error
+    assert sorted(path.name for path in run.iterdir()) == ["session.log", "session.sp", "sessions.csv"]
     assert committed_kept(project)
 
 
@@ -175,8 +180,9 @@ def test_an_exit_without_an_error_line_says_so(tmp_path, monkeypatch):
     from ufcellpower.errors import SimulationError
     bin_folder = fake_ngspice(tmp_path / "bin", "echo 'no such thing'\nexit 3\n")
     monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    run = ngspice.run("* deck\n", tmp_path / "run", "deck")
     with pytest.raises(SimulationError, match="exited with 3, no error line"):
-        ngspice.run("* deck\n", tmp_path / "run", "deck")
+        run.bench("truth")
 
 
 # RUN FOLDER LOCK
@@ -256,7 +262,7 @@ def xnor2_raw(project, digest=None):
     shutil.copytree(XNOR2_RAW, folder)
     if digest is None:
         target = load_target(project, "sky130_fd_sc_hd__xnor2_1", "hd-plain", "nominal-bench")
-        digest = characterise.input_digest(project, target, characterise.read_transient(project / "inputs" / "transient.toml"))
+        digest = session.input_digest(project, target, settings.read_transient(project / "inputs" / "transient.toml"))
     completion.write_record(folder, digest, [1e-11, 1e-10, 1e-09], [1e-15, 1e-14, 1e-13], 1, completion.MEASURED)
     return folder
 
@@ -308,7 +314,7 @@ def test_a_record_of_another_grid_or_verdict_is_refused(project, capsys):
     assert "verdict is interrupted" in capsys.readouterr().err
 
 
-def test_a_run_killed_after_its_first_session_leaves_nothing_to_write(project, capsys, monkeypatch):
+def test_a_run_killed_in_its_session_leaves_nothing_to_write(project, capsys, monkeypatch):
     raw = project / "build" / "raw" / "own1v8" / "nominal-bench" / "ufc_inv_svt_1"
     shutil.copytree(XNOR2_RAW, raw)
     (raw / completion.RECORD_FILE).write_text("{}\n")
@@ -316,13 +322,11 @@ def test_a_run_killed_after_its_first_session_leaves_nothing_to_write(project, c
 
     def run(text, folder, name):
         calls.append(name)
-        if name == "truth":
-            return ngspice.parse("POINT 0\nout_y = 1.8\nEND\nPOINT 1\nout_y = 0.0\nEND\nngspice-45 done\n", name)
         raise KeyboardInterrupt
 
     monkeypatch.setattr(ngspice, "run", run)
     assert cli.main(["characterise", *CELL]) == 130
-    assert calls == ["truth", "max_capacitance"]
+    assert calls == ["session"]
     assert committed_kept(project)
     assert not raw.exists()
     assert cli.main(["write", *CELL]) == 1
@@ -345,7 +349,7 @@ def digest_inputs(tmp_path):
                 function={"Y": "!A"})
     corner = Part(name="nominal-bench", process="tt", temperature=25.0, supply={"1v8": 1.8}, header="h",
                   outside_model_range=None)
-    transient = characterise.Transient(8e-12, 0.125, 1e-3, "gear")
+    transient = settings.Transient(8e-12, 0.125, 1e-3, "gear")
     return dict(cell=cell, kit_name="sky130", supply="1v8", netlist=netlist, decks=decks, corner=corner,
                 transient=transient)
 
@@ -367,7 +371,7 @@ def change_corner(values):
 
 
 def change_transient(values):
-    values["transient"] = characterise.Transient(4e-12, 0.125, 1e-3, "gear")
+    values["transient"] = settings.Transient(4e-12, 0.125, 1e-3, "gear")
 
 
 @pytest.mark.parametrize("change, part", [

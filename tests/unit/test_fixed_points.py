@@ -3,9 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from ufcellpower import characterise, cli, fixed_points, qa
+from ufcellpower import cli
+from ufcellpower.bench import settings
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.inputs import Cell
+from ufcellpower.qa import fixed_points
+from ufcellpower.qa import proofs as qa
 
 import runs
 
@@ -215,7 +218,7 @@ WINDOW_S = 1e-9
 
 def fake_runs(monkeypatch, cell, asked):
     point = dict(delay=DELAY_S, transition=TRANSITION_S, qsupply=SUPPLY_CHARGE_C,
-                 tend=characterise.DELAY_START + WINDOW_S, vstart=VDD, vend=0.0)
+                 tend=settings.DELAY_START + WINDOW_S, vstart=VDD, vend=0.0)
     runs.fake_runs(monkeypatch, cell, VDD, point, asked)
 
 

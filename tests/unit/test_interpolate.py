@@ -1,6 +1,6 @@
 import pytest
 
-from ufcellpower.interpolate import bilinear
+from ufcellpower.qa.interpolate import bilinear
 
 # corners of one bilinear cell
 INDEX_1 = [1.0, 2.0]

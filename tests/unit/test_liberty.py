@@ -7,19 +7,12 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
+from ufcellpower.bench.raw import ArcPoint, read_raw, write_raw
 from ufcellpower.errors import InputError
 from ufcellpower.header import read_header
 from ufcellpower.kit import load_kit
-from ufcellpower.liberty import (
-    internal_energy,
-    largest_transition,
-    load_energy,
-    point_energy,
-    slowest_delay,
-    supply_energy,
-    write_library,
-)
-from ufcellpower.raw import ArcPoint, read_raw, write_raw
+from ufcellpower.liberty.energy import internal_energy, load_energy, point_energy, supply_energy
+from ufcellpower.liberty.writer import largest_transition, slowest_delay, write_library
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "liberty"

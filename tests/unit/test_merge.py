@@ -5,12 +5,12 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
+from ufcellpower.bench.raw import read_raw, write_raw
 from ufcellpower.errors import InputError
 from ufcellpower.header import read_header
 from ufcellpower.kit import load_kit
-from ufcellpower.liberty import write_library
-from ufcellpower.merge import merge
-from ufcellpower.raw import read_raw, write_raw
+from ufcellpower.liberty.merge import merge
+from ufcellpower.liberty.writer import write_library
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "liberty"
 NAND2 = CASES / "raw" / "own1v8" / "nominal-bench" / "ufc_nand2_svt_1"

@@ -6,9 +6,10 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from ufcellpower import characterise, qa
-from ufcellpower.inputs import Cell
+from ufcellpower.bench import session, settings
 from ufcellpower.errors import InputError, MeasurementError
+from ufcellpower.inputs import Cell
+from ufcellpower.qa import proofs as qa
 
 import runs
 
@@ -278,7 +279,7 @@ WINDOW_S = 1e-9
 
 def fake_bench(monkeypatch, asked):
     cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
-    point = dict(qsupply=SUPPLY_CHARGE_C, tend=characterise.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
+    point = dict(qsupply=SUPPLY_CHARGE_C, tend=settings.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
     runs.fake_runs(monkeypatch, cell, VDD, point, asked)
 
 
@@ -324,6 +325,6 @@ def test_energy_points_refuse_power_groups_that_differ_from_the_arcs(monkeypatch
     fake_bench(monkeypatch, [])
     nand = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
                 {"Y": "!(A & B)"}, 1)
-    monkeypatch.setattr(characterise, "prepare", lambda *args: (SimpleNamespace(cell=nand, vdd=VDD), None))
+    monkeypatch.setattr(session, "prepare", lambda *args: (SimpleNamespace(cell=nand, vdd=VDD), None))
     with pytest.raises(MeasurementError, match="differ in Y/A/-, Y/A/B, Y/B/A"):
         qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from ufcellpower.bench.raw import read_raw, write_raw
 from ufcellpower.errors import InputError
-from ufcellpower.raw import read_raw, write_raw
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "liberty"
 NAND2 = CASES / "raw" / "own1v8" / "nominal-bench" / "ufc_nand2_svt_1"

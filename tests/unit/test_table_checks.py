@@ -6,13 +6,13 @@ from types import SimpleNamespace
 
 import pytest
 
+from ufcellpower.bench.raw import read_raw
 from ufcellpower.errors import InputError
 from ufcellpower.header import read_header
 from ufcellpower.kit import load_kit
-from ufcellpower.liberty import write_library
-from ufcellpower.merge import merge
-from ufcellpower.raw import read_raw
-from ufcellpower.table_checks import check_library
+from ufcellpower.liberty.merge import merge
+from ufcellpower.liberty.table_checks import check_library
+from ufcellpower.liberty.writer import write_library
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 TABLES = CASES / "liberty" / "tables"

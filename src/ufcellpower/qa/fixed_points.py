@@ -3,10 +3,13 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, logic, qa
-from . import run_folder as run_folders
+from .. import logic
+from ..bench import arcs as arc_bench
+from ..bench import run_folder as run_folders
+from ..bench import session, settings
+from ..errors import InputError, MeasurementError
+from . import proofs as qa
 from .convergence import allowed
-from .errors import InputError, MeasurementError
 
 FOLDER = Path("tests") / "cases" / "fixed_points"
 COLUMNS = ["table", "output", "related_pin", "timing_sense", "when", "slew_ps", "load_ff", "direct", "unit", "found_by"]
@@ -70,7 +73,7 @@ def read(path, cell):
     for line, row in rows[1:]:
         point = read_row(path, line, row, cell)
         key = (point.table, point.output, point.related_pin, point.timing_sense, point.when,
-               characterise.number(point.slew_s), characterise.number(point.load_f))
+               settings.number(point.slew_s), settings.number(point.load_f))
         if key in seen:
             raise InputError(path, line, f"the point of line {seen[key]} again")
         seen[key] = line
@@ -166,23 +169,23 @@ def arcs_of(point, arcs):
 def check(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = qa.read_spec(root)["grid_refinement"]
     with run_folders.claim(run_folder):
-        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        bench, _ = session.prepare(root, cell_name, library, corner_name, run_folder)
         points = read(path_of(root, corner_name, library, cell_name), bench.cell)
         written = qa.read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-        arcs = characterise.enumerate_arcs(bench.cell)
+        arcs = arc_bench.enumerate_arcs(bench.cell)
 
         # DIRECT RUNS
         # Delay and transition of one point share their runs, and run_groups refuses a point asked twice.
         runs = {}
         for point in points:
             for arc in arcs_of(point, arcs):
-                key = (arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))
+                key = (arc.index, settings.number(point.slew_s), settings.number(point.load_f))
                 runs.setdefault(key, (arc, [point.slew_s], [point.load_f]))
-        results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "fixed_points")
+        results = session.run_groups(bench, list(runs.values()), written.max_capacitance_f, "fixed_points")
 
         comparisons = []
         for point in points:
-            measured = [(arc, results[(arc.index, characterise.number(point.slew_s), characterise.number(point.load_f))][3])
+            measured = [(arc, results[(arc.index, settings.number(point.slew_s), settings.number(point.load_f))][3])
                         for arc in arcs_of(point, arcs)]
             slew, load = point.slew_s / written.time_s, point.load_f / written.capacitance_f
             if point.is_time:

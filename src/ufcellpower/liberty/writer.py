@@ -3,42 +3,18 @@ from pathlib import Path
 
 import jinja2
 
-from .errors import InputError
-from .raw import CELL_FILE, EDGES
+from .. import header as headers
+from ..bench import completion, raw
+from ..bench.raw import CELL_FILE, EDGES
+from ..bench.session import input_digest
+from ..bench.settings import read_transient
+from ..errors import InputError
+from .energy import point_energy
 from .table_checks import check_library
 
-TEMPLATE_DIR = Path(__file__).resolve().parents[2] / "templates"
+TEMPLATE_DIR = Path(__file__).resolve().parents[3] / "templates"
 TEMPLATE = "library.lib.j2"
 SUPPLY_TOLERANCE = 1e-9
-
-
-# ENERGY ACCOUNTING
-
-def supply_energy(vdd, supply_charge_c, leakage_w, t_start_s, t_end_s):
-    return vdd * supply_charge_c - leakage_w * (t_end_s - t_start_s)
-
-
-def load_energy(vdd, load_f, vout_start_v, vout_end_v, output_edge):
-    if output_edge == "rise":
-        return vdd * load_f * (vout_end_v - vout_start_v)
-    return 0.0
-
-
-def internal_energy(supply_energy_j, load_energy_j):
-    return supply_energy_j - load_energy_j
-
-
-def run_energy(vdd, point, leakage_w, load_f, output_edge, t_start_s):
-    """Internal energy of one direct run, from the values that the arc bench prints."""
-    supply = supply_energy(vdd, point["qsupply"], leakage_w, t_start_s, point["tend"])
-    return internal_energy(supply, load_energy(vdd, load_f, point["vstart"], point["vend"], output_edge))
-
-
-def point_energy(raw, point):
-    leakage_w = raw.leakage[point.final_state].power_w
-    supply = supply_energy(raw.vdd, point.supply_charge_c, leakage_w, point.t_start_s, point.t_end_s)
-    load = load_energy(raw.vdd, point.load_f, point.vout_start_v, point.vout_end_v, point.output_edge)
-    return internal_energy(supply, load)
 
 
 # PICKERS
@@ -259,3 +235,16 @@ def write_library(raw, header, corner, library, out_path, generator):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
+
+
+def write_cell(root, cell_name, library, corner_name, raw_root, out_root):
+    target = headers.load_target(root, cell_name, library, corner_name)
+    folder = Path(raw_root) / library / corner_name / cell_name
+    record = completion.read_record(folder)
+    results = raw.read_raw(folder)
+    settings = read_transient(Path(root) / "inputs" / "transient.toml")
+    completion.check_record(record, folder, results, input_digest(root, target, settings))
+    out = Path(out_root) / corner_name / library / f"{cell_name}.lib"
+    generator = f"ufcellpower write --library {library} --corner {corner_name} {cell_name}"
+    write_library(results, target.header, target.corner, target.library, out, generator)
+    return out

@@ -2,9 +2,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, liberty
-from . import run_folder as run_folders
-from .errors import InputError, MeasurementError
+from ..bench import arcs as arc_bench
+from ..bench import leakage as leakage_bench
+from ..bench import run_folder as run_folders
+from ..bench import session, settings
+from ..errors import InputError, MeasurementError
+from ..liberty import energy
 
 METHOD = "gear"
 COARSEST_STEP_S = 16e-12
@@ -47,13 +50,13 @@ def allowed(value, percent, absolute):
 
 def candidates():
     """From the coarsest down, each halving the maximum step, its share of the ramp and reltol."""
-    return [characterise.Transient(COARSEST_STEP_S / 2 ** level, COARSEST_STEP_PER_RAMP / 2 ** level,
+    return [settings.Transient(COARSEST_STEP_S / 2 ** level, COARSEST_STEP_PER_RAMP / 2 ** level,
                                    COARSEST_RELTOL / 2 ** level, METHOD)
             for level in range(CANDIDATES)]
 
 
 def reference(finest):
-    return characterise.Transient(finest.step / REFERENCE_STEP_DIVISOR,
+    return settings.Transient(finest.step / REFERENCE_STEP_DIVISOR,
                                   finest.step_per_ramp / REFERENCE_STEP_DIVISOR,
                                   finest.reltol / REFERENCE_RELTOL_DIVISOR, finest.method)
 
@@ -103,19 +106,20 @@ def choose(results, reference_figures, bounds):
 # RUNS
 
 def figures(bench, arcs, slews, loads, max_capacitance, leakage, name):
-    results = characterise.run_arcs(bench, arcs, slews, loads, max_capacitance, name=name)
+    results = session.run_arcs(bench, arcs, slews, loads, max_capacitance, name=name)
     out = {}
     for arc, slew, load, point in results.values():
-        energy = liberty.run_energy(bench.vdd, point, leakage[arc.final_state], load, arc.output_edge,
-                                    characterise.DELAY_START)
-        out[(arc.output_edge, characterise.number(slew), characterise.number(load))] = dict(
-            delay=point["delay"], transition=point["transition"], energy=energy)
+        internal = energy.run_energy(bench.vdd, point, leakage[arc.final_state], load, arc.output_edge,
+                                     settings.DELAY_START)
+        out[(arc.output_edge, settings.number(slew), settings.number(load))] = dict(
+            delay=point["delay"], transition=point["transition"], energy=internal)
     return out
 
 
 def study(bench, slews, loads, max_capacitance, bounds):
-    arcs = characterise.enumerate_arcs(bench.cell)
-    leakage = {row["when"]: row["power_w"] for row in characterise.run_leakage(bench)}
+    arcs = arc_bench.enumerate_arcs(bench.cell)
+    rows = leakage_bench.converged_rows(bench, session.run_leakage(bench))
+    leakage = {row["when"]: row["power_w"] for row in rows}
     results = []
     for level, setting in enumerate(candidates()):
         bench.transient = setting
@@ -207,7 +211,7 @@ def settings_text(chosen, command):
 def run(root, cell, library, corner, run_folder, command):
     root = Path(root)
     with run_folders.claim(run_folder):
-        bench, header = characterise.prepare(root, cell, library, corner, run_folder, transient=candidates()[0])
+        bench, header = session.prepare(root, cell, library, corner, run_folder, transient=candidates()[0])
         slews = list(header.slews_s(cell))
         loads = list(header.loads_f(cell))
         max_capacitance = header.max_capacitance_f(cell)

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from .errors import MeasurementError
+from ..errors import MeasurementError
 
 RAIL_SHARE = 1e-3
 CURRENT_SHARE = 1e-3

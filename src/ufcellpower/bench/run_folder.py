@@ -4,7 +4,7 @@ import shutil
 from contextlib import contextmanager
 from pathlib import Path
 
-from .errors import BusyError
+from ..errors import BusyError
 
 
 def lock_path(folder):

@@ -6,7 +6,7 @@ import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import InputError
+from ..errors import InputError
 
 CELL_FILE = "cell.json"
 ARCS_FILE = "arcs.csv"

@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from .errors import InputError
+from ..errors import InputError
 
 LOAD = "total_output_net_capacitance"
 SLEW = "input_net_transition"

@@ -3,9 +3,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import InputError
-from .header import group_end, line_of
-from .liberty import library_name
+from ..errors import InputError
+from ..header import group_end, line_of
+from .writer import library_name
 from .table_checks import check_library
 
 MISSES_COLUMNS = ("library", "corner", "cell", "figure", "error", "reason")
@@ -145,3 +145,13 @@ def merge(files, out_path, misses_csv):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
+
+
+def merge_library(library, corner_name, liberty_root, out_root, misses_csv):
+    folder = Path(liberty_root) / corner_name / library
+    files = sorted(folder.glob("*.lib"))
+    if not files:
+        raise InputError(folder, None, "no per-cell library to merge")
+    out = Path(out_root) / corner_name / f"ufcellpower_{library}.lib"
+    merge(files, out, Path(misses_csv))
+    return out

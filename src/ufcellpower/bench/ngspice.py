@@ -7,12 +7,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import MeasurementError, SimulationError, ToolError
+from ..errors import MeasurementError, SimulationError, ToolError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*(?:\w+\.)?([A-Za-z_][\w]*)\s*=\s*({NUMBER})\s*$")
 POINT_LINE = re.compile(r"^POINT\s+(\S+)\s*$")
+BENCH_LINE = re.compile(r"^BENCH\s+(\S+)\s*$")
 END_LINE = re.compile(r"^END\s*$")
+# Lines before the first bench belong to loading the models and the netlist
+SETUP = "setup"
 
 # Lines that void a session. ngspice keeps going after most of them, so the log is the only record.
 ERROR_PATTERNS = [
@@ -36,12 +39,46 @@ HARMLESS = [
 
 
 @dataclass
+class Section:
+    name: str
+    points: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+
+
+@dataclass
 class Session:
     deck: Path
     log: Path
-    points: dict = field(default_factory=dict)
+    sections: dict = field(default_factory=dict)
+    finished: bool = False
+    status: int = 0
     peak_memory_kb: int = 0
     seconds: float = 0.0
+
+    def first_error(self):
+        for section in self.sections.values():
+            if section.errors:
+                return section, section.errors[0]
+        return None
+
+    def bench(self, name):
+        setup = self.sections.get(SETUP)
+        if setup is not None and setup.errors:
+            number, line = setup.errors[0]
+            raise SimulationError(f"{self.deck}: ngspice failed before the first bench, line {number}: {line} (see {self.log})")
+        section = self.sections.get(name)
+        if section is not None and section.errors:
+            number, line = section.errors[0]
+            raise SimulationError(f"{self.deck}: bench {name} failed, ngspice line {number}: {line} (see {self.log})")
+        if self.status != 0:
+            found = self.first_error()
+            said = f"bench {found[0].name}, line {found[1][0]}: {found[1][1]}" if found else "no error line"
+            raise SimulationError(f"{self.deck}: ngspice exited with {self.status}, {said} (see {self.log})")
+        if section is None:
+            raise MeasurementError(f"{self.deck}: bench {name} printed nothing (see {self.log})")
+        if not self.finished:
+            raise SimulationError(f"{self.deck}: the session did not finish (see {self.log})")
+        return section
 
 
 def ngspice_binary():
@@ -77,13 +114,9 @@ def run(deck_text, folder, name):
             end_group(process)
             raise
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        found = first_error(text)
-        said = f"line {found[0]}: {found[1]}" if found else "no error line"
-        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, {said} (see {log})")
-    session = parse(text, deck)
+    session = parse(log.read_text(errors="replace"), deck)
     session.log = log
+    session.status = process.returncode
     session.peak_memory_kb = usage.ru_maxrss
     session.seconds = time.monotonic() - started
     return session
@@ -97,38 +130,34 @@ def end_group(process):
     process.wait()
 
 
-def first_error(text):
-    for number, line in enumerate(text.splitlines(), 1):
-        if any(pattern.search(line) for pattern in HARMLESS):
-            continue
-        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
-            return number, line.strip()
-    return None
-
-
-def check_errors(text, source):
-    found = first_error(text)
-    if found:
-        raise SimulationError(f"{source}: ngspice line {found[0]}: {found[1]}")
-
-
 def parse(text, source="ngspice output"):
-    check_errors(text, source)
-    if not re.search(r"ngspice-\d+\s+done", text):
-        raise SimulationError(f"{source}: the session did not finish")
     session = Session(deck=Path(str(source)), log=Path(str(source)))
+    section = session.sections.setdefault(SETUP, Section(SETUP))
     current = None
     # Only lines between POINT and END count, because a .measure also prints "name = value" and may
     # fall between points.
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
+        if not any(pattern.search(line) for pattern in HARMLESS) and any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            section.errors.append((number, line.strip()))
+            continue
+        match = BENCH_LINE.match(line)
+        if match:
+            if current is not None:
+                raise MeasurementError(f"{source}: point {current} has no END line")
+            if match.group(1) in session.sections:
+                raise MeasurementError(f"{source}: bench {match.group(1)} printed twice")
+            section = session.sections.setdefault(match.group(1), Section(match.group(1)))
+            continue
         match = POINT_LINE.match(line)
         if match:
             if current is not None:
                 raise MeasurementError(f"{source}: point {current} has no END line")
+            if section.name == SETUP:
+                raise MeasurementError(f"{source}: point {match.group(1)} outside a bench")
             current = match.group(1)
-            if current in session.points:
-                raise MeasurementError(f"{source}: point {current} printed twice")
-            session.points[current] = {}
+            if current in section.points:
+                raise MeasurementError(f"{source}: point {current} printed twice in bench {section.name}")
+            section.points[current] = {}
             continue
         if END_LINE.match(line):
             if current is None:
@@ -138,25 +167,26 @@ def parse(text, source="ngspice output"):
         match = VALUE_LINE.match(line)
         if match and current is not None:
             name = match.group(1)
-            if name in session.points[current]:
+            if name in section.points[current]:
                 raise MeasurementError(f"{source}: point {current} prints {name} twice")
-            session.points[current][name] = float(match.group(2))
+            section.points[current][name] = float(match.group(2))
     if current is not None:
         raise MeasurementError(f"{source}: point {current} has no END line")
+    session.finished = bool(re.search(r"ngspice-\d+\s+done", text))
     return session
 
 
-def require(session, keys, names, source):
+def require(section, keys, names, source):
     values = {}
     for key in keys:
-        if key not in session.points:
-            raise MeasurementError(f"{source}: no output for point {key}")
-        point = session.points[key]
+        if key not in section.points:
+            raise MeasurementError(f"{source}: bench {section.name} has no output for point {key}")
+        point = section.points[key]
         for name in names:
             if name not in point:
-                raise MeasurementError(f"{source}: point {key} lacks {name}")
+                raise MeasurementError(f"{source}: bench {section.name} point {key} lacks {name}")
         values[key] = {name: point[name] for name in names}
-    extra = set(session.points) - set(keys)
+    extra = set(section.points) - set(keys)
     if extra:
-        raise MeasurementError(f"{source}: unexpected points {sorted(extra)[:3]}")
+        raise MeasurementError(f"{source}: bench {section.name} has unexpected points {sorted(extra)[:3]}")
     return values

@@ -3,7 +3,7 @@ import json
 import math
 from pathlib import Path
 
-from .errors import InputError
+from ..errors import InputError
 
 RECORD_FILE = "completion.json"
 PARTS = ("cell_entry", "netlist", "deck_templates", "corner", "transient_settings")

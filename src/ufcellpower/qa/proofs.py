@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import characterise
-from . import header as headers
-from . import liberty, logic, ngspice
-from . import run_folder as run_folders
-from .errors import InputError, MeasurementError
+from .. import header as headers
+from ..bench import arcs as arc_bench
+from ..bench import leakage as leakage_bench
+from ..bench import run_folder as run_folders
+from ..bench import session, settings
+from ..errors import InputError, MeasurementError
+from ..liberty import energy
 from .convergence import allowed
 from .interpolate import bilinear
 
@@ -187,17 +189,17 @@ def power_group(output, related, when):
 
 
 def direct_energy(bench, written, arc, load, point):
-    return liberty.run_energy(bench.vdd, point, written.leakage[arc.final_state], load, arc.output_edge,
-                              characterise.DELAY_START)
+    return energy.run_energy(bench.vdd, point, written.leakage[arc.final_state], load, arc.output_edge,
+                              settings.DELAY_START)
 
 
 def energy_points(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = read_spec(root)["unseen_points"]
     count = int(spec["points_per_arc"])
     with run_folders.claim(run_folder):
-        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        bench, _ = session.prepare(root, cell_name, library, corner_name, run_folder)
         written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
-        arcs = characterise.enumerate_arcs(bench.cell)
+        arcs = arc_bench.enumerate_arcs(bench.cell)
         keys = {(arc.output, arc.related, arc.when) for arc in arcs}
         if keys != set(written.power):
             names = ", ".join(power_group(*key) for key in sorted(keys ^ set(written.power)))
@@ -218,8 +220,8 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
         runs = {}
         for arc in arcs:
             for _, slew, load in points[arc.index]:
-                runs.setdefault((arc.index, characterise.number(slew), characterise.number(load)), (arc, [slew], [load]))
-        results = characterise.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
+                runs.setdefault((arc.index, settings.number(slew), settings.number(load)), (arc, [slew], [load]))
+        results = session.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
         by_point = {key: point for key, (_, _, _, point) in results.items()}
 
         # INTERNAL ENERGY, EVERY SIDE STATE
@@ -227,7 +229,7 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
         for arc in arcs:
             table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
             for origin, slew, load in points[arc.index]:
-                point = by_point[(arc.index, characterise.number(slew), characterise.number(load))]
+                point = by_point[(arc.index, settings.number(slew), settings.number(load))]
                 direct = direct_energy(bench, written, arc, load, point)
                 value = table.at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
                 comparisons.append(Comparison(
@@ -240,9 +242,9 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
 
 def leakage_second_run(root, cell_name, library, corner_name, liberty_root, run_folder):
     """Every state again at one decade below the lowest gmin of the characteriser's ladder."""
-    gmin = characterise.GMIN_LADDER[-1] / 10.0
+    gmin = leakage_bench.GMIN_LADDER[-1] / 10.0
     with run_folders.claim(run_folder):
-        bench, _ = characterise.prepare(root, cell_name, library, corner_name, run_folder)
+        bench, _ = session.prepare(root, cell_name, library, corner_name, run_folder)
         written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
         comparisons = []
         for when, value in written.leakage.items():
@@ -253,15 +255,8 @@ def leakage_second_run(root, cell_name, library, corner_name, liberty_root, run_
 
 
 def single_leakage(bench, when, gmin):
-    vectors = [vector for vector, _ in logic.truth_table(bench.cell.expression(bench.cell.outputs[0]), bench.cell.inputs)]
-    matches = [vector for vector in vectors if logic.when_text(vector, bench.cell.inputs) == when]
-    if len(matches) != 1:
-        raise MeasurementError(f"{bench.cell.name}: no input state {when}")
-    vector = matches[0]
-    state = dict(index=0, when=when, levels=[(pin, bench.level(vector[pin])) for pin in bench.cell.inputs])
-    step = characterise.number(gmin)
-    session = bench.run("leakage.sp", f"leakage_gmin_{step}", states=[state], gmins=[step], options="")
-    return ngspice.require(session, [f"0:{step}"], ("power",), session.deck)[f"0:{step}"]["power"]
+    steps = session.run_leakage(bench, gmins=[gmin], state=when, name=f"leakage_gmin_{settings.number(gmin)}")
+    return steps[when][0][1]
 
 
 # INTERNAL ENERGY AT THE LARGEST LOAD BY HAND

@@ -1,0 +1,214 @@
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from .. import header as headers
+from .. import inputs
+from .. import kit as kits
+from ..errors import InputError, MeasurementError
+from . import arcs, completion, leakage, max_capacitance, ngspice, pin_capacitance, raw, truth
+from . import run_folder as run_folders
+from .settings import DELAY_START, RAMP_SHARE, number, read_transient
+
+# The benches of one characterisation, in the order the session runs them. The truth table comes first
+# and stops the session on a mismatch. Leakage comes last, because its gmin options outlive its block.
+BENCHES = (truth, max_capacitance, arcs, pin_capacitance, leakage)
+SESSION_TEMPLATE = "session.sp"
+
+
+def decks(root):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(Path(root) / "decks")),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+
+
+@dataclass
+class Bench:
+    cell: object
+    corner: object
+    library: str
+    vdd: float
+    netlist: Path
+    kit: object
+    root: Path
+    run_folder: Path
+    transient: object
+    thresholds: dict
+    digest: dict = None
+    sessions: list = field(default_factory=list)
+
+    def level(self, value):
+        return number(self.vdd) if value else "0"
+
+    def saved(self):
+        return ([f"v({pin})" for pin in self.cell.inputs + self.cell.outputs]
+                + ["i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)"]
+                + [f"i(v{pin})" for pin in self.cell.inputs])
+
+    def render(self, benches, plan):
+        first_slew = plan.slews[0] if plan.slews else 1e-9
+        context = dict(
+            cell=self.cell.name,
+            library=self.library,
+            corner=self.corner.name,
+            model_library=str(self.kit.model_library),
+            process=self.corner.process,
+            netlist=str(Path(self.netlist).resolve()),
+            temperature=number(self.corner.temperature),
+            vdd=number(self.vdd),
+            ports=self.cell.ports,
+            inputs=self.cell.inputs,
+            output=self.cell.outputs[0],
+            options=self.transient.options(),
+            first_slew=number(first_slew),
+            ramp_share=number(RAMP_SHARE),
+            delay_start=number(DELAY_START),
+            saved=self.saved(),
+            benches=[dict(name=module.NAME, template=module.TEMPLATE, context=module.context(self, plan))
+                     for module in benches],
+        )
+        return decks(self.root).get_template(SESSION_TEMPLATE).render(context)
+
+
+# What the benches of one session need from the cell and leave for each other
+@dataclass
+class Plan:
+    slews: list
+    loads: list = None
+    max_capacitance: float = None
+    own: bool = False
+    grid_bench: bool = True
+    groups: list = field(default_factory=list)
+    gmins: list = field(default_factory=lambda: list(leakage.GMIN_LADDER))
+    leakage_state: str = None
+    results: dict = None
+    leakage_steps: dict = None
+    pin_caps: list = None
+
+
+def run_session(bench, benches, plan, name):
+    session = ngspice.run(bench.render(benches, plan), bench.run_folder, name)
+    bench.sessions.append(session)
+    return session
+
+
+def read_benches(bench, benches, plan, session):
+    for module in benches:
+        module.read(bench, plan, session)
+    unknown = [name for name in session.sections if name not in {module.NAME for module in benches} | {ngspice.SETUP}]
+    if unknown:
+        raise MeasurementError(f"{session.deck}: unknown bench {unknown[0]}")
+
+
+# PREPARATION
+
+def bench_thresholds(header):
+    thresholds = header.thresholds
+    if header.slew_derate_from_library != 1.0:
+        raise InputError(header.path, None, f"slew_derate_from_library is {header.slew_derate_from_library:g}; "
+                         "the benches drive a ramp over slew / 0.6, which needs a derate of 1")
+    for edge in ("rise", "fall"):
+        if (thresholds[f"slew_lower_threshold_pct_{edge}"], thresholds[f"slew_upper_threshold_pct_{edge}"]) != (20.0, 80.0):
+            raise InputError(header.path, None, "the benches drive a ramp over slew / 0.6, which needs 20/80 slew thresholds")
+        if thresholds[f"input_threshold_pct_{edge}"] != thresholds[f"output_threshold_pct_{edge}"]:
+            raise InputError(header.path, None, "input and output delay thresholds differ")
+    return dict(
+        input_rise=thresholds["input_threshold_pct_rise"],
+        slew_lower_rise=thresholds["slew_lower_threshold_pct_rise"],
+        slew_upper_rise=thresholds["slew_upper_threshold_pct_rise"],
+        slew_lower_fall=thresholds["slew_lower_threshold_pct_fall"],
+        slew_upper_fall=thresholds["slew_upper_threshold_pct_fall"],
+        default_max_transition=header.default_max_transition * header.time_s,
+    )
+
+
+def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
+    root = Path(root)
+    target = headers.load_target(root, cell_name, library, corner_name)
+    cell, kit, header = target.cell, target.kit, target.header
+    inputs.check_netlist(cell, kit, root)
+    if not Path(kit.model_library).is_file():
+        raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
+    if transient is None:
+        transient = read_transient(root / "inputs" / "transient.toml")
+    bench = Bench(cell, target.corner, library, target.vdd, cell.netlist_path(kit, root), kit, root,
+                  Path(run_folder), transient, bench_thresholds(header), input_digest(root, target, transient))
+    return bench, header
+
+
+def input_digest(root, target, transient):
+    return completion.digest(target.cell, target.kit.name, target.library.supply,
+                             target.cell.netlist_path(target.kit, root), Path(root) / "decks", target.corner,
+                             transient)
+
+
+# WHOLE CELL
+
+def cell_plan(bench, header):
+    plan = Plan(slews=list(header.slews_s(bench.cell.name)), own=headers.is_own(bench.cell.name))
+    if not plan.own:
+        plan.loads = list(header.loads_f(bench.cell.name))
+        plan.max_capacitance = header.max_capacitance_f(bench.cell.name)
+    plan.groups = [(arc, plan.slews, None) for arc in arcs.enumerate_arcs(bench.cell)]
+    return plan
+
+
+def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_folder):
+    bench, header = prepare(root, cell_name, library, corner_name, run_folder)
+    ngspice.ngspice_binary()
+    with run_folders.claim(bench.run_folder):
+        # Old raw results go before the session, so that an interrupted run leaves none to write from
+        shutil.rmtree(raw_folder, ignore_errors=True)
+        plan = cell_plan(bench, header)
+        session = run_session(bench, BENCHES, plan, "session")
+        write_sessions(bench)
+        read_benches(bench, BENCHES, plan, session)
+        area = None if plan.own else kits.cell_area_um2(bench.kit, bench.cell.name)
+        info = dict(
+            cell=bench.cell.name, library=library, corner=bench.corner.name, process=bench.corner.process,
+            temperature=bench.corner.temperature, vdd=bench.vdd, ports=list(bench.cell.ports),
+            function=dict(bench.cell.function), slews_s=plan.slews, loads_f=plan.loads,
+            max_capacitance_f=plan.max_capacitance, area_um2=area,
+            settings=dict(step_s=bench.transient.step, step_per_ramp=bench.transient.step_per_ramp,
+                          reltol=bench.transient.reltol, method=bench.transient.method),
+        )
+        raw.write_raw(raw_folder, info, arcs.arc_rows(plan.results), leakage.converged_rows(bench, plan.leakage_steps),
+                      plan.pin_caps)
+        completion.write_record(raw_folder, bench.digest, plan.slews, plan.loads, passes=1,
+                                verdict=completion.MEASURED)
+    return info
+
+
+def write_sessions(bench):
+    lines = ["session,seconds,peak_memory_kb"]
+    for session in bench.sessions:
+        lines.append(f"{session.deck.stem},{session.seconds:.1f},{session.peak_memory_kb}")
+    (bench.run_folder / "sessions.csv").write_text("\n".join(lines) + "\n")
+
+
+# DIRECT RUNS FOR THE PROOFS AND STUDIES
+
+# Each group is an arc with the slews and loads to run it at, every pair of the two
+def run_groups(bench, groups, max_capacitance_f, name):
+    plan = Plan(slews=sorted({slew for _, slews, _ in groups for slew in slews}), max_capacitance=max_capacitance_f,
+                grid_bench=False, groups=[(arc, list(slews), list(loads)) for arc, slews, loads in groups])
+    session = run_session(bench, (arcs,), plan, name)
+    read_benches(bench, (arcs,), plan, session)
+    return plan.results
+
+
+def run_arcs(bench, arc_list, slews, loads, max_capacitance_f, name="arcs"):
+    return run_groups(bench, [(arc, slews, loads) for arc in arc_list], max_capacitance_f, name)
+
+
+def run_leakage(bench, gmins=None, state=None, name="leakage"):
+    plan = Plan(slews=[], grid_bench=False, gmins=list(gmins or leakage.GMIN_LADDER), leakage_state=state)
+    session = run_session(bench, (leakage,), plan, name)
+    read_benches(bench, (leakage,), plan, session)
+    return plan.leakage_steps

@@ -1,0 +1,30 @@
+import re
+from pathlib import Path
+
+from ufcellpower.bench import arcs, session
+
+ROOT = Path(__file__).resolve().parents[1].parent
+INVERTER = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
+
+
+def test_the_deck_runs_the_listed_benches_in_order_after_one_model_load(tmp_path):
+    bench, header = session.prepare(ROOT, *INVERTER, tmp_path / "run")
+    text = bench.render(session.BENCHES, session.cell_plan(bench, header))
+    assert re.findall(r"^echo BENCH (\S+)$", text, re.MULTILINE) == [module.NAME for module in session.BENCHES]
+    assert [module.NAME for module in session.BENCHES][0] == "truth"
+    assert [module.NAME for module in session.BENCHES][-1] == "leakage"
+    assert len(re.findall(r"^\.lib ", text, re.MULTILINE)) == 1
+    assert text.count(".control") == 1
+    truth_end = text.index("echo BENCH max_capacitance")
+    assert "tran " not in text[:truth_end] and "quit" in text[:truth_end]
+
+
+def test_a_point_whose_first_window_is_short_runs_again_doubled(tmp_path):
+    # With a max_capacitance of 1 F the first window holds no settling time for the load, so a 100 fF
+    # point settles only in a longer one.
+    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run")
+    arc = arcs.enumerate_arcs(bench.cell)[0]
+    results = session.run_groups(bench, [(arc, [1e-10], [1e-13])], 1.0, "doubling")
+    (_, _, _, point), = results.values()
+    assert point["factor"] == 2.0
+    assert point["tend"] > 2 * (1e-10 / 0.6 + 1e-9)

@@ -42,7 +42,7 @@ the tests. All are served by PyPI under these names.
 | target | what it does |
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
-| `test` | unit tests; two of them start ngspice on a truth table |
+| `test` | unit tests; three of them start ngspice on short decks |
 | `qa` | proofs on direct ngspice runs: internal energy at unseen points and grid cell centres, leakage against a lower gmin, internal energy by hand |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
