@@ -47,6 +47,7 @@ the tests. All are served by PyPI under these names.
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
+| `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone |
 
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
@@ -57,6 +58,7 @@ refinement bound.
 
 | path | holds |
 |---|---|
+| `src/ufcellpower/` | the package, with `bench/`, `liberty/` and `qa/` as `doc/design.rst` lays out |
 | `inputs/` | cell list, corner list, transient settings |
 | `cells/` | the project's own netlists |
 | `decks/` | SPICE deck templates of the benches |
