@@ -8,8 +8,8 @@ MERGED ?= build/lib
 
 # CELLS OF THE WRITTEN LIBRARIES
 # A cell listed in reports/misses.csv stays out of these lists until it passes.
-hd-plain_CELLS ?=
-own1v8_CELLS ?=
+hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4
+own1v8_CELLS ?= ufc_inv_svt_1
 LIBRARIES ?= $(foreach library,hd-plain own1v8,$(if $($(library)_CELLS),$(library)))
 
 # The CI sample is chosen by name and count, never by the commit.
@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -79,6 +79,9 @@ convergence:
 # Pinned to the highest core the process may use, so `taskset -c 5 make speed` times on core 5.
 speed:
 	$(UFC) speed
+
+short-circuit-report:
+	$(UFC) short-circuit-report --raw $(RAW)
 
 test:
 	$(PYTHON) -m pytest -q tests/unit

@@ -10,10 +10,10 @@ let settle_per_farad = {{ this.settle_at_max }} / maxcap
 alterparam start_{{ pin }}={{ level[0] }}
 alterparam end_{{ pin }}={{ level[1] }}
 {% endfor %}
-{% if block.loads %}
-compose block_loads values {{ block.loads | join(' ') }}
+{% if block.vector %}
+let block_loads = {{ block.vector }}
 {% else %}
-let block_loads = loads
+compose block_loads values {{ block.loads | join(' ') }}
 {% endif %}
 {% for slew, step in block.slews %}
 alterparam slew={{ slew }}
@@ -47,6 +47,13 @@ while index < length(block_loads)
     meas tran vend find v({{ output }}) at=$&tend
     meas tran ipeak max isupplyabs from={{ delay_start }} to=$&tend
     meas tran iend find isupply at=$&tend
+{% for index, power, ground in this.stages %}
+    let ipower_stage{{ index }} = i(v.xdut.{{ power }})
+    let iground_stage{{ index }} = i(v.xdut.{{ ground }})
+    let ishort_stage{{ index }} = (ipower_stage{{ index }} lt iground_stage{{ index }}) * ipower_stage{{ index }} + (ipower_stage{{ index }} ge iground_stage{{ index }}) * iground_stage{{ index }}
+    let icrowbar_stage{{ index }} = ishort_stage{{ index }} * (ishort_stage{{ index }} gt 0)
+    meas tran qshort_stage{{ index }} integ icrowbar_stage{{ index }} from={{ delay_start }} to=$&tend
+{% endfor %}
     let settled = (tend gt {{ delay_start }} + {{ slew }} / {{ ramp_share }}) & (abs(vend - {{ block.rail }}) le {{ this.rail_band }}) & (abs(iend) le {{ this.current_share }} * ipeak)
     if settled = 0
       if factor ge {{ 2 ** this.doublings }}
@@ -58,7 +65,8 @@ while index < length(block_loads)
     end
   end
   echo POINT {{ block.group }}:{{ slew }}:$&index
-  print delay transition qsupply qground vstart vend ipeak iend tend load factor
+  print delay transition qsupply qground vstart vend ipeak iend tend load factor{% for index, power, ground in this.stages %} qshort_stage{{ index }}{% endfor %}
+
   echo END
   destroy all
   let index = index + 1

@@ -84,6 +84,29 @@ let loads[{{ this.load_points - 1 }}] = maxcap
 let maxcap = {{ this.max_capacitance }}
 compose loads values {{ this.loads | join(' ') }}
 {% endif %}
+* The centre of every load interval, where the refinement checks the table between grid points
+if length(loads) = 2
+  let centres = (loads[0] + loads[1]) / 2
+else
+  let centres = vector(length(loads) - 1)
+  let index = 0
+  while index < length(loads) - 1
+    let centres[$&index] = (loads[index] + loads[index + 1]) / 2
+    let index = index + 1
+  end
+end
+let index = 0
+while index < length(centres)
+  if length(centres) = 1
+    let load = centres
+  else
+    let load = centres[index]
+  end
+  echo POINT centre:$&index
+  print load
+  echo END
+  let index = index + 1
+end
 let index = 0
 while index < length(loads)
   if length(loads) = 1

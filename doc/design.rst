@@ -129,7 +129,7 @@ Proofs
 ------
 
 Delay and transition, on the grid and between its points, are ``signoff``'s direct runs. Grid
-refinement is the method that will make them hold between points. Our proofs judge what ``signoff``
+refinement is the method that makes them hold between points. Our proofs judge what ``signoff``
 compares only roughly or not at all.
 
 .. list-table::
@@ -138,7 +138,7 @@ compares only roughly or not at all.
    * - proof
      - points
      - bound
-   * - internal energy against direct runs
+   * - internal and short-circuit energy against direct runs
      - a fixed-seed draw per power group, off every index value, and the centre of every grid cell
      - ``[unseen_points]`` energy
    * - leakage against a run one decade below the lowest gmin of the ladder
@@ -151,13 +151,50 @@ compares only roughly or not at all.
 The energy proof runs on every committed per-cell library and on each per-cell library of the CI
 sample that has no committed file, so it runs in CI while every sample cell is a listed miss.
 
+Short-circuit split
+-------------------
+
+The short-circuit part of internal energy is taken per channel-connected stage, so that current one
+stage draws to switch the next is never booked as a crowbar current.
+
+- ``stages.find_stages`` groups the transistors of the cell's subcircuit that share a drain or source
+  net other than VPWR and VGND. Gates and bodies never join stages.
+- ``stages.rewrite`` moves each stage's VPWR and VGND terminals onto nodes of its own, which reach the
+  rails through 0 V sources ``vpwr_stageK`` and ``vgnd_stageK``. The session includes this rewrite,
+  written into the run folder, instead of the netlist. Bodies and capacitors stay where they are.
+- The arcs bench integrates max(0, min(i_P,k, i_G,k)) of each stage with both rails over the edge
+  window. The raw results keep the sum as ``short_circuit_charge_c`` beside the supply charge.
+- ``write`` puts VDD times that charge into a ``short_circuit_power`` group with ``rise_power`` and
+  ``fall_power`` inside each ``internal_power`` group, on the same grid, and declares the group with
+  ``define_group (short_circuit_power, internal_power)`` in the header.
+- ``reports/short_circuit_split.md`` gives the share of internal energy that is short-circuit energy
+  over the sample's grids.
+
+Grid refinement
+---------------
+
+The first session runs every arc on the base grid, at the centre of every grid cell and at the cell's
+fixed check points. The centre is the arithmetic midpoint of both intervals, where bilinear error
+peaks and where ``signoff`` samples between grid points.
+
+- Delay, transition and internal energy at each centre and fixed point are judged against bilinear
+  interpolation of the arc's own table, by the ``[grid_refinement]`` bound of
+  ``spec/accuracy.toml``.
+- A miss adds the midpoints of both intervals of its grid cell to the index. One more session runs the
+  new rows and columns and the centres of the cells they create, and the judgement runs again.
+- At most ``passes`` such sessions run. The centres of the final grid have always run when the cell's
+  verdict is taken.
+- A cell that still misses keeps its raw results with the verdict ``miss`` and its misses in
+  ``completion.json``. ``characterise`` removes its committed library, and ``write`` leaves it out
+  only when ``reports/misses.csv`` lists it, and otherwise fails.
+
 Fixed check points
 ------------------
 
 Held-out draws that found a table past its bound become fixed points of that cell, in
-``tests/cases/fixed_points/CORNER/LIB/CELL.csv``. Grid refinement will run them with the grid cells'
-centres. Until then ``ufcellpower fixed-points`` runs them directly against a written table and
-judges them by the refinement bound, and a cell that misses one stays out of its library.
+``tests/cases/fixed_points/CORNER/LIB/CELL.csv``. The first session runs them with the centres.
+``ufcellpower fixed-points`` also runs them directly against a written table and judges them by the
+refinement bound.
 
 Failure handling
 ----------------

@@ -43,7 +43,9 @@ First round, before any code
        short-circuit energy, about 36 fJ on buf_8.
      - high
      - Per-stage 0 V sources and a per-stage minimum.
-     - Not built: ``ufcellpower:part:short-circuit-split``.
+     - ``tests/unit/test_stages.py`` (the stages of nand2, buf_2, buf_8 and xnor2_1 against
+       hand-written groups) and ``tests/proof/test_short_circuit.py`` (two stages that switch in
+       opposite directions give no short-circuit energy where the whole-cell minimum does).
    * - R5
      - The strict fall of short-circuit energy with load is decided by noise where it is zero.
      - medium
@@ -79,8 +81,8 @@ First round, before any code
      - medium
      - Convergence study at the worst points, accepted at a quarter of the bound. Refinement at
        arithmetic midpoints.
-     - ``reports/convergence.md`` for inv_4 at nominal-bench. buf_8 and flight-cold wait for their
-       rows, refinement for ``ufcellpower:part:grid-refinement``.
+     - ``reports/convergence.md`` for inv_4 at nominal-bench, and ``tests/unit/test_refinement.py``
+       for refinement at the centres. buf_8 and flight-cold wait for their rows.
    * - R11
      - A session that keeps every plot grows to gigabytes.
      - medium
@@ -171,8 +173,8 @@ ordinary operation, limits and budgets.
        fresh worst error must lie within a tenth of the listed one, or the test fails and asks for
        the row to be updated.
      - The test went with T5, because it measured delay, which is ``signoff``'s. A listed miss is
-       now measured by ``ufcellpower fixed-points`` at its fixed points, and grid refinement will
-       measure it again in every characterisation (``ufcellpower:part:grid-refinement``).
+       now measured by ``ufcellpower fixed-points`` at its fixed points, and grid refinement
+       measures it again in every characterisation, where the first session runs the fixed points.
    * - D2
      - A cell whose run fails (a point past the third window doubling, an ngspice error) keeps its
        older committed library, which merge then ships.
@@ -225,7 +227,7 @@ ordinary operation, limits and budgets.
      - The study stops after six halvings and fails. Short-circuit energy, buf_8 and flight-cold join
        it with their parts.
      - ``tests/unit/test_convergence.py``. The rest waits for
-       ``ufcellpower:part:short-circuit-split`` and ``ufcellpower:corner:hd-plain/flight-cold``.
+       ``ufcellpower:case:convergence-short-circuit`` and ``ufcellpower:corner:hd-plain/flight-cold``.
    * - D10
      - A short-circuit edge gate within 10% misses a swap where the edges differ by less than that.
      - low
@@ -257,7 +259,8 @@ draw of unseen points and a run of bad inputs.
      - high
      - The centres of the final grid always run before the cell is written, so the
        characterisation's own verdict leaves the cell out.
-     - Not built: ``ufcellpower:part:grid-refinement``.
+     - ``tests/unit/test_refinement.py`` (a table that still misses after the last pass leaves its
+       cell out and removes its committed file, and ``write`` fails unless the miss is listed).
    * - T2
      - With one session per cell, a function typo is found only after every transient ran, and the
        rule for completed runs deletes a good committed file.

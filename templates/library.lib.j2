@@ -36,6 +36,7 @@ library ("{{ name }}") {
 {% for rail, value in voltage_maps %}
     voltage_map ("{{ rail }}", {{ value }});
 {% endfor %}
+    define_group (short_circuit_power, internal_power);
 {% for group in template_groups %}
     {{ group | indent(4) }}
 {% endfor %}
@@ -108,6 +109,11 @@ library ("{{ name }}") {
 {% for kind, data in power.tables %}
 {{ lookup(kind, data, "                ") }}
 {%- endfor %}
+                short_circuit_power () {
+{% for kind, data in power.short_circuit %}
+{{ lookup(kind, data, "                    ") }}
+{%- endfor %}
+                }
             }
 {% endfor %}
         }

@@ -23,22 +23,33 @@ def run_characterise(args):
     raw = args.raw / args.library / args.corner / args.cell
     run = args.run / args.library / args.corner / args.cell
     written = args.liberty / args.corner / args.library / f"{args.cell}.lib"
-    # Only benches that ran and then failed take the committed library out. Input errors, a missing tool,
-    # a busy run folder and signals leave it as it was.
+    # Only benches that ran and then failed or missed take the committed library out. Input errors, a
+    # missing tool, a busy run folder and signals leave it as it was.
     try:
-        session.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
+        _, misses = session.characterise_cell(Path.cwd(), args.cell, args.library, args.corner, raw, run)
     except (SimulationError, MeasurementError):
-        if written.exists():
-            written.unlink()
-            print(f"removed {written}; list the cell in reports/misses.csv and signoff/pending", file=sys.stderr)
+        remove(written)
         raise
+    if misses:
+        remove(written)
+        print(f"{args.cell} of {args.library} at {args.corner} misses the refinement bound at {len(misses)} points "
+              f"after the last pass, worst {misses[0].describe()}", file=sys.stderr)
     print(f"characterised {args.cell} of {args.library} at {args.corner} into {raw}")
+
+
+def remove(written):
+    if written.exists():
+        written.unlink()
+        print(f"removed {written}; list the cell in reports/misses.csv and signoff/pending", file=sys.stderr)
 
 
 def run_write(args):
     from .liberty import writer
-    out = writer.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out)
-    print(f"wrote {out}")
+    out, misses = writer.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out, args.misses)
+    if out is None:
+        print(f"left out {args.cell}, a listed miss: {misses[0]}")
+    else:
+        print(f"wrote {out}")
 
 
 def run_merge(args):
@@ -67,6 +78,11 @@ def run_speed(args):
     speed.run(Path.cwd(), " ".join(sys.argv[1:]), args.core)
 
 
+def run_short_circuit_report(args):
+    from .qa import short_circuit_report
+    short_circuit_report.run(Path.cwd(), " ".join(sys.argv[1:]), args.raw)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -82,6 +98,7 @@ def main(argv=None):
     cell_arguments(command)
     command.add_argument("--raw", type=Path, default=RAW)
     command.add_argument("--out", type=Path, default=LIBERTY)
+    command.add_argument("--misses", type=Path, default=MISSES)
     command.set_defaults(action=run_write)
 
     command = commands.add_parser("merge", help="merge the per-cell libraries of a library and corner")
@@ -108,6 +125,11 @@ def main(argv=None):
     command = commands.add_parser("speed", help="time one session per cell against one ngspice start per grid point")
     command.add_argument("--core", type=int, default=None, help="the core to pin to (default the highest allowed)")
     command.set_defaults(action=run_speed)
+
+    command = commands.add_parser("short-circuit-report",
+                                  help="report the short-circuit share of internal energy of the CI sample")
+    command.add_argument("--raw", type=Path, default=RAW)
+    command.set_defaults(action=run_short_circuit_report)
 
     args = parser.parse_args(argv)
     previous = signal.signal(signal.SIGTERM, interrupt)

@@ -36,6 +36,7 @@ def test_a_written_cell_that_is_also_pending(project):
 
 def test_a_cell_that_is_neither_written_nor_pending(project):
     without_lines(project / "signoff" / "pending", "ufcellpower:cell:own1v8/ufc_inv_svt_4 ")
+    without_lines(project / "signoff" / "pending", "own1v8:liberty:ufc_inv_svt_4/nominal-bench/present ")
     assert coverage.check(project) == [
         "own1v8/nominal-bench/ufc_inv_svt_4 is neither written nor pending"]
 
@@ -43,19 +44,26 @@ def test_a_cell_that_is_neither_written_nor_pending(project):
 def test_a_written_cell_off_the_pending_list_is_consistent(project):
     shutil.copy(LIBRARY, project / OWN / "ufc_inv_svt_4.lib")
     without_lines(project / "signoff" / "pending", "ufcellpower:cell:own1v8/ufc_inv_svt_4 ")
+    without_lines(project / "signoff" / "pending", "own1v8:liberty:ufc_inv_svt_4/nominal-bench/present ")
     assert coverage.check(project) == []
 
 
 def test_a_miss_without_its_pending_row(project):
-    without_lines(project / "signoff" / "pending", "ufcellpower:miss:")
+    (project / OWN / "ufc_inv_svt_1.lib").unlink()
+    with open(project / "reports" / "misses.csv", "a") as handle:
+        handle.write('own1v8,nominal-bench,ufc_inv_svt_1,refinement,5.00%,"planted"\n')
     problems = coverage.check(project)
     assert any("has no ufcellpower:miss row" in problem for problem in problems)
     assert any("neither written nor pending" in problem for problem in problems)
 
 
 def test_a_pending_miss_without_its_row(project):
-    (project / "reports" / "misses.csv").write_text("library,corner,cell,figure,error,reason\n")
-    assert any("has no row in reports/misses.csv" in p for p in coverage.check(project))
+    (project / OWN / "ufc_inv_svt_1.lib").unlink()
+    with open(project / "signoff" / "pending", "a") as handle:
+        handle.write("ufcellpower:miss:own1v8/nominal-bench/ufc_inv_svt_1   miss, left out: planted for the test\n")
+    problems = coverage.check(project)
+    assert any("has no row in reports/misses.csv" in problem for problem in problems)
+    assert not any("neither written nor pending" in problem for problem in problems)
 
 
 def test_a_stray_library_file(project):

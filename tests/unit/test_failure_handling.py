@@ -22,7 +22,7 @@ OLD_LIBRARY = "library (old) { }\n"
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     folder = tmp_path / "project"
-    for name in ("inputs", "decks", "cells"):
+    for name in ("inputs", "decks", "cells", "spec"):
         shutil.copytree(ROOT / name, folder / name)
     committed = folder / "liberty" / "nominal-bench" / "own1v8" / "ufc_inv_svt_1.lib"
     committed.parent.mkdir(parents=True)
@@ -172,7 +172,8 @@ def test_a_failed_ngspice_names_its_error_line_and_the_run_folder_is_emptied(pro
     error = capsys.readouterr().err
     assert "does not simulate its truth table" in error
     assert "failed before the first bench, line 1: Error: unknown subckt: xdut.xmn" in error
-    assert sorted(path.name for path in run.iterdir()) == ["session.log", "session.sp", "sessions.csv"]
+    assert sorted(path.name for path in run.iterdir()) == ["session.log", "session.sp", "sessions.csv",
+                                                             "ufc_inv_svt_1.stages.spice"]
     assert committed_kept(project)
 
 
@@ -311,7 +312,7 @@ def test_a_record_of_another_grid_or_verdict_is_refused(project, capsys):
     assert "final grid differs" in capsys.readouterr().err
     (folder / completion.RECORD_FILE).write_text(record.replace('"measured"', '"interrupted"'))
     assert cli.main(["write", *XNOR2]) == 1
-    assert "verdict is interrupted" in capsys.readouterr().err
+    assert "verdict is 'interrupted', neither measured nor miss" in capsys.readouterr().err
 
 
 def test_a_run_killed_in_its_session_leaves_nothing_to_write(project, capsys, monkeypatch):

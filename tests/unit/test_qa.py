@@ -155,7 +155,7 @@ def test_read_written_units_tables_leakage_and_max_capacitance():
     assert set(cell.timing) == {ARC}
     assert set(cell.timing[ARC]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert set(cell.power) == {POWER}
-    assert set(cell.power[POWER]) == {"rise_power", "fall_power"}
+    assert set(cell.power[POWER]) == {"rise_power", "fall_power", "short_circuit_rise_power", "short_circuit_fall_power"}
     rise = cell.timing[ARC]["cell_rise"]
     assert rise.index_1 == [0.01, 0.122474, 1.5]
     assert rise.index_2 == [0.0005, 0.009566935246, 0.1830525]
@@ -242,7 +242,8 @@ def with_load_term(shares):
         rows = [[value + share * load * cell.capacitance_f * vdd**2 / cell.energy_j
                  for value, load in zip(row, table.index_2)] for row in table.values]
         pattern = re.compile(rf'({name} \([^)]*\) \{{[^}}]*?values \()[^)]*(\);)')
-        text, found = pattern.subn(lambda match: match.group(1) + values_text(rows) + match.group(2), text)
+        # The first table of the name is the internal one, the second is inside short_circuit_power
+        text, found = pattern.subn(lambda match: match.group(1) + values_text(rows) + match.group(2), text, count=1)
         assert found == 1
     return text
 
@@ -274,12 +275,14 @@ def test_wrong_load_term_fails_at_largest_load(shares, failing, tmp_path):
 
 VDD = 1.8
 SUPPLY_CHARGE_C = 2e-15
+SHORT_CIRCUIT_CHARGE_C = 3e-16
 WINDOW_S = 1e-9
 
 
 def fake_bench(monkeypatch, asked):
     cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
-    point = dict(qsupply=SUPPLY_CHARGE_C, tend=settings.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD)
+    point = dict(qsupply=SUPPLY_CHARGE_C, tend=settings.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD,
+                 qshort=SHORT_CIRCUIT_CHARGE_C)
     runs.fake_runs(monkeypatch, cell, VDD, point, asked)
 
 
@@ -293,7 +296,9 @@ def test_energy_points_run_every_draw_and_centre_of_each_power_table(monkeypatch
     count = SPEC["points_per_arc"]
     assert len(asked) == len(set(asked)) == 2 * (count + 4)
     assert {comparison.group for comparison in comparisons} == {"Y/A/-"}
-    for figure in ("energy rise", "energy fall"):
+    assert {comparison.figure for comparison in comparisons} == {
+        "energy rise", "energy fall", "short-circuit energy rise", "short-circuit energy fall"}
+    for figure in ("energy rise", "energy fall", "short-circuit energy rise", "short-circuit energy fall"):
         chosen = [comparison for comparison in comparisons if comparison.figure == figure]
         assert [comparison.origin for comparison in chosen] == ["draw"] * count + ["centre"] * 4
         assert (chosen[-1].slew_s, chosen[-1].load_f) == pytest.approx(((0.122474 + 1.5) / 2 * 1e-9,
@@ -307,7 +312,11 @@ def test_energy_points_take_the_load_term_from_the_rising_edge_only(monkeypatch,
     fake_bench(monkeypatch, [])
     comparisons = qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
     cell = written()
+    short = [comparison for comparison in comparisons if comparison.figure.startswith("short-circuit")]
+    assert short and all(comparison.direct == pytest.approx(VDD * SHORT_CIRCUIT_CHARGE_C) for comparison in short)
     for comparison in comparisons:
+        if comparison.figure.startswith("short-circuit"):
+            continue
         # A on the falling output, !A on the rising one
         leakage = cell.leakage["A" if comparison.figure == "energy fall" else "!A"]
         expected = VDD * SUPPLY_CHARGE_C - leakage * WINDOW_S

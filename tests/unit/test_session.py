@@ -9,7 +9,8 @@ INVERTER = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
 
 def test_the_deck_runs_the_listed_benches_in_order_after_one_model_load(tmp_path):
     bench, header = session.prepare(ROOT, *INVERTER, tmp_path / "run")
-    text = bench.render(session.BENCHES, session.cell_plan(bench, header))
+    arc_list = arcs.enumerate_arcs(bench.cell)
+    text = bench.render(session.BENCHES, session.cell_plan(bench, header, arc_list, []))
     assert re.findall(r"^echo BENCH (\S+)$", text, re.MULTILINE) == [module.NAME for module in session.BENCHES]
     assert [module.NAME for module in session.BENCHES][0] == "truth"
     assert [module.NAME for module in session.BENCHES][-1] == "leakage"

@@ -10,9 +10,15 @@ TEMPLATE = "arcs.sp"
 # Settling to 0.1% of a rail takes about seven RC constants. At max_capacitance the 20-80 transition is
 # about default_max_transition, which is 1.4 RC, so six of those per max_capacitance covers it.
 SETTLE_TRANSITIONS_AT_MAX = 6.0
+GRID = "loads"
+CENTRES = "centres"
 # Loads reach the deck as seven-digit text
 LOAD_TOLERANCE = 1e-6
 VALUES = ("delay", "transition", "qsupply", "qground", "vstart", "vend", "ipeak", "iend", "tend", "load", "factor")
+
+
+def stage_values(bench):
+    return tuple(f"qshort_stage{index}" for index, _, _ in bench.stage_currents())
 
 
 @dataclass
@@ -47,7 +53,7 @@ def enumerate_arcs(cell):
     return arcs
 
 
-def block(bench, group, arc, slews, loads=None):
+def block(bench, group, arc, slews, loads):
     levels = []
     for pin in bench.cell.inputs:
         if pin == arc.related:
@@ -62,7 +68,8 @@ def block(bench, group, arc, slews, loads=None):
         group=group, arc=arc.index, related=arc.related, when=arc.when, input_edge=arc.input_edge,
         output_edge=arc.output_edge, levels=levels,
         slews=[(number(slew), number(bench.transient.step_for(slew / RAMP_SHARE))) for slew in slews],
-        loads=None if loads is None else [number(load) for load in loads],
+        vector=loads if isinstance(loads, str) else None,
+        loads=None if isinstance(loads, str) else [number(load) for load in loads],
         rail=number(bench.vdd if arc.output_edge == "rise" else 0.0),
         transition_from=number(low if arc.output_edge == "rise" else high),
         transition_to=number(high if arc.output_edge == "rise" else low),
@@ -70,34 +77,45 @@ def block(bench, group, arc, slews, loads=None):
 
 
 def context(bench, plan):
-    # Groups without loads of their own run on the load grid that the max_capacitance bench leaves
+    # A group's loads are a list, or the name of a deck vector that the max_capacitance bench leaves
     return dict(
-        blocks=[block(bench, group, arc, slews, loads) for group, (arc, slews, loads) in enumerate(plan.groups)],
+        blocks=[block(bench, group, arc, slews, loads) for group, (_, arc, slews, loads) in enumerate(plan.groups)],
         max_capacitance=None if plan.grid_bench else number(plan.max_capacitance),
         settle_at_max=number(SETTLE_TRANSITIONS_AT_MAX * bench.thresholds["default_max_transition"]),
         settle_base=number(SETTLE_BASE), end_guard=number(END_GUARD),
         vmid=number(bench.vdd * bench.thresholds["input_rise"] / 100),
         doublings=rules.WINDOW_DOUBLINGS, rail_band=number(rules.RAIL_SHARE * bench.vdd),
         current_share=number(rules.CURRENT_SHARE),
+        stages=bench.stage_currents(),
     )
+
+
+def deck_loads(plan, loads):
+    if not isinstance(loads, str):
+        return loads
+    if loads == GRID:
+        return plan.loads
+    if loads == CENTRES:
+        return plan.centre_loads
+    raise ValueError(f"no deck vector {loads}")
 
 
 def read(bench, plan, session):
     section = session.bench(NAME)
     expected = {}
     asked = set()
-    for group, (arc, slews, loads) in enumerate(plan.groups):
+    for group, (kind, arc, slews, loads) in enumerate(plan.groups):
         for slew in slews:
-            for index, load in enumerate(plan.loads if loads is None else loads):
-                point = (arc.index, number(slew), number(load))
+            for index, load in enumerate(deck_loads(plan, loads)):
+                point = (kind, arc.index, number(slew), number(load))
                 if point in asked:
-                    raise ValueError(f"arc {arc.index} point {number(slew)} s, {number(load)} F asked twice")
+                    raise ValueError(f"{kind} point of arc {arc.index} at {number(slew)} s, {number(load)} F asked twice")
                 asked.add(point)
-                expected[f"{group}:{number(slew)}:{index}"] = (arc, slew, load)
-    values = ngspice.require(section, list(expected), VALUES, session.deck)
+                expected[f"{group}:{number(slew)}:{index}"] = (kind, arc, slew, load)
+    values = ngspice.require(section, list(expected), VALUES + stage_values(bench), session.deck)
     results = {}
     unsettled = []
-    for key, (arc, slew, load) in expected.items():
+    for key, (kind, arc, slew, load) in expected.items():
         point = values[key]
         if abs(point["load"] - load) > LOAD_TOLERANCE * load:
             raise MeasurementError(f"{session.deck}: point {key} ran at {point['load']:.6g} F, not {load:.6g} F")
@@ -107,7 +125,8 @@ def read(bench, plan, session):
             current_end=point["iend"], current_peak=point["ipeak"])
         if not check.settled:
             unsettled.append((arc, slew, load, check.reason))
-        results[(arc.index, number(slew), number(load))] = (arc, slew, load, point)
+        point["qshort"] = sum(point[name] for name in stage_values(bench))
+        results.setdefault(kind, {})[(arc.index, number(slew), number(load))] = (arc, slew, load, point)
     if unsettled:
         arc, slew, load, reason = unsettled[0]
         raise MeasurementError(
@@ -125,6 +144,7 @@ def arc_rows(results):
             output_edge=arc.output_edge, sense=arc.sense, slew_s=slew, load_f=load,
             delay_s=point["delay"], transition_s=point["transition"], t_start_s=DELAY_START,
             t_end_s=point["tend"], supply_charge_c=point["qsupply"], ground_charge_c=point["qground"],
+            short_circuit_charge_c=point["qshort"],
             vout_start_v=point["vstart"], vout_end_v=point["vend"], final_state=arc.final_state,
         ))
     return rows

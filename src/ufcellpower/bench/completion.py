@@ -8,6 +8,7 @@ from ..errors import InputError
 RECORD_FILE = "completion.json"
 PARTS = ("cell_entry", "netlist", "deck_templates", "corner", "transient_settings")
 MEASURED = "measured"
+MISS = "miss"
 PART_NAMES = {
     "cell_entry": "the cell's entry in the cell list",
     "netlist": "the netlist",
@@ -66,9 +67,10 @@ def changed_parts(recorded, current):
 
 # COMPLETION RECORD
 
-def write_record(folder, digest_parts, slews_s, loads_f, passes, verdict):
+def write_record(folder, digest_parts, slews_s, loads_f, passes, verdict, misses=()):
     record = {
         "verdict": verdict,
+        "misses": list(misses),
         "passes": passes,
         "slews_s": list(slews_s),
         "loads_f": list(loads_f),
@@ -94,13 +96,18 @@ def read_record(folder):
         raise InputError(path, error.lineno, f"not JSON: {error.msg}") from None
     if not isinstance(record, dict):
         raise InputError(path, 1, "not a JSON object")
-    expected = ("verdict", "passes", "slews_s", "loads_f", "digest")
+    expected = ("verdict", "misses", "passes", "slews_s", "loads_f", "digest")
     missing = [key for key in expected if key not in record]
     unknown = [key for key in record if key not in expected]
     if missing or unknown:
         raise InputError(path, None, f"lacks {missing} and has unknown {unknown}")
-    if not isinstance(record["verdict"], str):
-        raise InputError(path, None, f"verdict is not text: {record['verdict']!r}")
+    if record["verdict"] not in (MEASURED, MISS):
+        raise InputError(path, None, f"verdict is {record['verdict']!r}, neither {MEASURED} nor {MISS}")
+    misses = record["misses"]
+    if not isinstance(misses, list) or not all(isinstance(miss, str) and miss for miss in misses):
+        raise InputError(path, None, "misses is not a list of descriptions")
+    if (record["verdict"] == MISS) != bool(misses):
+        raise InputError(path, None, f"verdict {record['verdict']} with {len(misses)} misses")
     passes = record["passes"]
     if not isinstance(passes, int) or isinstance(passes, bool) or passes < 1:
         raise InputError(path, None, f"passes is not a whole number of at least 1: {passes!r}")
@@ -119,8 +126,6 @@ def read_record(folder):
 
 def check_record(record, folder, raw, current):
     path = Path(folder) / RECORD_FILE
-    if record["verdict"] != MEASURED:
-        raise InputError(path, None, f"verdict is {record['verdict']}, not {MEASURED}")
     if tuple(record["slews_s"]) != tuple(raw.slews_s) or tuple(record["loads_f"]) != tuple(raw.loads_f):
         raise InputError(path, None, "the final grid differs from the grid of the raw results")
     changed = changed_parts(record["digest"], current)

@@ -43,7 +43,10 @@ def read(bench, plan, session):
     section = session.bench(NAME)
     points = section.points
     count = headers.OWN_LOAD_POINTS if plan.own else len(plan.loads)
-    known = {f"load:{index}" for index in range(count)} | {"max_capacitance"}
+    if count < 2:
+        raise MeasurementError(f"{session.deck}: a load grid of {count} points has no interval")
+    known = ({f"load:{index}" for index in range(count)} | {f"centre:{index}" for index in range(count - 1)}
+             | {"max_capacitance"})
     if plan.own:
         known |= {"result"} | {key for key in points if key.isdigit()}
     unknown = sorted(set(points) - known)
@@ -65,7 +68,12 @@ def read(bench, plan, session):
     # The deck builds the grid itself, so it is held to the rule it was meant to follow
     if not all(math.isclose(load, want, rel_tol=GRID_TOLERANCE) for load, want in zip(loads, expected)):
         raise MeasurementError(f"{session.deck}: the load grid {loads} is not the expected {expected}")
+    centres = [value(f"centre:{index}", "load") for index in range(count - 1)]
+    if not all(math.isclose(centre, (low + high) / 2, rel_tol=GRID_TOLERANCE)
+               for centre, low, high in zip(centres, loads, loads[1:])):
+        raise MeasurementError(f"{session.deck}: the load centres {centres} are not the midpoints of {loads}")
     plan.loads = loads
+    plan.centre_loads = centres
     if plan.own:
         plan.max_capacitance = max_capacitance
 

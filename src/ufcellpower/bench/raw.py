@@ -24,7 +24,7 @@ CELL_KEYS = (
 ARC_TEXT = ("output", "related_pin", "when", "input_edge", "output_edge", "sense")
 ARC_NUMBERS = (
     "slew_s", "load_f", "delay_s", "transition_s", "t_start_s", "t_end_s",
-    "supply_charge_c", "ground_charge_c", "vout_start_v", "vout_end_v",
+    "supply_charge_c", "ground_charge_c", "short_circuit_charge_c", "vout_start_v", "vout_end_v",
 )
 ARC_COLUMNS = ARC_TEXT + ARC_NUMBERS + ("final_state",)
 LEAKAGE_COLUMNS = ("when", "power_w", "gmin_s", "steps")
@@ -48,6 +48,7 @@ class ArcPoint:
     t_end_s: float
     supply_charge_c: float
     ground_charge_c: float
+    short_circuit_charge_c: float
     vout_start_v: float
     vout_end_v: float
     final_state: str
@@ -405,6 +406,8 @@ def parse_arcs(path, text, info, inputs, outputs, leakage):
             raise InputError(path, line, "t_end_s is not after t_start_s")
         if values["transition_s"] <= 0:
             raise InputError(path, line, f"transition_s is not positive: {values['transition_s']!r}")
+        if values["short_circuit_charge_c"] < 0:
+            raise InputError(path, line, f"short_circuit_charge_c is negative: {values['short_circuit_charge_c']!r}")
 
         key = (values["output"], values["related_pin"], values["when"], values["input_edge"])
         group = groups.setdefault(key, {"line": line, "sense": values["sense"], "points": set()})

@@ -7,8 +7,9 @@ import jinja2
 from .. import header as headers
 from .. import inputs
 from .. import kit as kits
+from .. import stages as stage_finder
 from ..errors import InputError, MeasurementError
-from . import arcs, completion, leakage, max_capacitance, ngspice, pin_capacitance, raw, truth
+from . import arcs, completion, leakage, max_capacitance, ngspice, pin_capacitance, raw, refinement, truth
 from . import run_folder as run_folders
 from .settings import DELAY_START, RAMP_SHARE, number, read_transient
 
@@ -16,6 +17,7 @@ from .settings import DELAY_START, RAMP_SHARE, number, read_transient
 # and stops the session on a mismatch. Leakage comes last, because its gmin options outlive its block.
 BENCHES = (truth, max_capacitance, arcs, pin_capacitance, leakage)
 SESSION_TEMPLATE = "session.sp"
+DIRECT = "direct"
 
 
 def decks(root):
@@ -41,15 +43,30 @@ class Bench:
     transient: object
     thresholds: dict
     digest: dict = None
+    subcircuit: object = None
+    stages: list = field(default_factory=list)
     sessions: list = field(default_factory=list)
 
     def level(self, value):
         return number(self.vdd) if value else "0"
 
+    def stage_currents(self):
+        # Stages with both rails, the only ones that can carry short-circuit current
+        return [(index, power, ground) for index, (power, ground) in enumerate(stage_finder.stage_sources(self.stages))
+                if power and ground]
+
     def saved(self):
         return ([f"v({pin})" for pin in self.cell.inputs + self.cell.outputs]
                 + ["i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)"]
-                + [f"i(v{pin})" for pin in self.cell.inputs])
+                + [f"i(v{pin})" for pin in self.cell.inputs]
+                + [f"i(v.xdut.{name})" for _, power, ground in self.stage_currents() for name in (power, ground)])
+
+    def staged_netlist(self):
+        # Each stage reaches the rails through 0 V sources of its own, written beside the deck
+        self.run_folder.mkdir(parents=True, exist_ok=True)
+        path = self.run_folder / f"{self.cell.name}.stages.spice"
+        path.write_text(stage_finder.rewrite(self.subcircuit, self.stages))
+        return path
 
     def render(self, benches, plan):
         first_slew = plan.slews[0] if plan.slews else 1e-9
@@ -59,7 +76,7 @@ class Bench:
             corner=self.corner.name,
             model_library=str(self.kit.model_library),
             process=self.corner.process,
-            netlist=str(Path(self.netlist).resolve()),
+            netlist=str(self.staged_netlist().resolve()),
             temperature=number(self.corner.temperature),
             vdd=number(self.vdd),
             ports=self.cell.ports,
@@ -82,6 +99,7 @@ class Plan:
     slews: list
     loads: list = None
     max_capacitance: float = None
+    centre_loads: list = None
     own: bool = False
     grid_bench: bool = True
     groups: list = field(default_factory=list)
@@ -132,13 +150,15 @@ def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
     root = Path(root)
     target = headers.load_target(root, cell_name, library, corner_name)
     cell, kit, header = target.cell, target.kit, target.header
-    inputs.check_netlist(cell, kit, root)
+    subcircuit = inputs.check_netlist(cell, kit, root)
+    stages = stage_finder.find_stages(subcircuit)
     if not Path(kit.model_library).is_file():
         raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
     if transient is None:
         transient = read_transient(root / "inputs" / "transient.toml")
     bench = Bench(cell, target.corner, library, target.vdd, cell.netlist_path(kit, root), kit, root,
-                  Path(run_folder), transient, bench_thresholds(header), input_digest(root, target, transient))
+                  Path(run_folder), transient, bench_thresholds(header), input_digest(root, target, transient),
+                  subcircuit, stages)
     return bench, header
 
 
@@ -150,39 +170,77 @@ def input_digest(root, target, transient):
 
 # WHOLE CELL
 
-def cell_plan(bench, header):
+def fixed_points(root, bench, arc_list):
+    # Held-out draws that found a table past its bound run with the base grid, arc by arc
+    from ..qa import fixed_points as fixed
+    path = fixed.path_of(root, bench.corner.name, bench.library, bench.cell.name)
+    if not path.exists():
+        return []
+    runs = {}
+    for point in fixed.read(path, bench.cell):
+        for arc in fixed.arcs_of(point, arc_list):
+            runs.setdefault(refinement.key(arc, point.slew_s, point.load_f), (arc, point.slew_s, point.load_f))
+    return list(runs.values())
+
+
+def cell_plan(bench, header, arc_list, fixed):
     plan = Plan(slews=list(header.slews_s(bench.cell.name)), own=headers.is_own(bench.cell.name))
     if not plan.own:
         plan.loads = list(header.loads_f(bench.cell.name))
         plan.max_capacitance = header.max_capacitance_f(bench.cell.name)
-    plan.groups = [(arc, plan.slews, None) for arc in arcs.enumerate_arcs(bench.cell)]
+    centre_slews = [refinement.midpoint(low, high) for low, high in zip(plan.slews, plan.slews[1:])]
+    plan.groups = ([(refinement.GRID, arc, plan.slews, arcs.GRID) for arc in arc_list]
+                   + [(refinement.CENTRE, arc, centre_slews, arcs.CENTRES) for arc in arc_list]
+                   + [(refinement.FIXED, arc, [slew], [load]) for arc, slew, load in fixed])
     return plan
 
 
 def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_folder):
     bench, header = prepare(root, cell_name, library, corner_name, run_folder)
+    bound = refinement.read_bound(Path(root) / "spec" / "accuracy.toml")
+    arc_list = arcs.enumerate_arcs(bench.cell)
+    fixed = fixed_points(root, bench, arc_list)
     ngspice.ngspice_binary()
     with run_folders.claim(bench.run_folder):
         # Old raw results go before the session, so that an interrupted run leaves none to write from
         shutil.rmtree(raw_folder, ignore_errors=True)
-        plan = cell_plan(bench, header)
+        plan = cell_plan(bench, header, arc_list, fixed)
         session = run_session(bench, BENCHES, plan, "session")
         write_sessions(bench)
         read_benches(bench, BENCHES, plan, session)
+        leakage_rows = leakage.converged_rows(bench, plan.leakage_steps)
+        leakage_w = {row["when"]: row["power_w"] for row in leakage_rows}
+
+        # GRID REFINEMENT
+        grid = refinement.Grid(plan.slews, plan.loads)
+        grid.add(plan.results)
+        misses = refinement.judge(bench.vdd, arc_list, grid, fixed, leakage_w, bound)
+        passes = 1
+        while misses and passes <= bound.passes:
+            grid.refine(misses)
+            refined = Plan(slews=grid.slews, max_capacitance=plan.max_capacitance, grid_bench=False,
+                           groups=grid.groups(arc_list))
+            session = run_session(bench, (arcs,), refined, f"pass{passes + 1}")
+            write_sessions(bench)
+            read_benches(bench, (arcs,), refined, session)
+            grid.add(refined.results)
+            misses = refinement.judge(bench.vdd, arc_list, grid, fixed, leakage_w, bound)
+            passes += 1
+
         area = None if plan.own else kits.cell_area_um2(bench.kit, bench.cell.name)
         info = dict(
             cell=bench.cell.name, library=library, corner=bench.corner.name, process=bench.corner.process,
             temperature=bench.corner.temperature, vdd=bench.vdd, ports=list(bench.cell.ports),
-            function=dict(bench.cell.function), slews_s=plan.slews, loads_f=plan.loads,
+            function=dict(bench.cell.function), slews_s=grid.slews, loads_f=grid.loads,
             max_capacitance_f=plan.max_capacitance, area_um2=area,
             settings=dict(step_s=bench.transient.step, step_per_ramp=bench.transient.step_per_ramp,
                           reltol=bench.transient.reltol, method=bench.transient.method),
         )
-        raw.write_raw(raw_folder, info, arcs.arc_rows(plan.results), leakage.converged_rows(bench, plan.leakage_steps),
-                      plan.pin_caps)
-        completion.write_record(raw_folder, bench.digest, plan.slews, plan.loads, passes=1,
-                                verdict=completion.MEASURED)
-    return info
+        raw.write_raw(raw_folder, info, arcs.arc_rows(grid.points), leakage_rows, plan.pin_caps)
+        completion.write_record(raw_folder, bench.digest, grid.slews, grid.loads, passes=passes,
+                                verdict=completion.MISS if misses else completion.MEASURED,
+                                misses=[miss.describe() for miss in misses])
+    return info, misses
 
 
 def write_sessions(bench):
@@ -197,10 +255,10 @@ def write_sessions(bench):
 # Each group is an arc with the slews and loads to run it at, every pair of the two
 def run_groups(bench, groups, max_capacitance_f, name):
     plan = Plan(slews=sorted({slew for _, slews, _ in groups for slew in slews}), max_capacitance=max_capacitance_f,
-                grid_bench=False, groups=[(arc, list(slews), list(loads)) for arc, slews, loads in groups])
+                grid_bench=False, groups=[(DIRECT, arc, list(slews), list(loads)) for arc, slews, loads in groups])
     session = run_session(bench, (arcs,), plan, name)
     read_benches(bench, (arcs,), plan, session)
-    return plan.results
+    return plan.results.get(DIRECT, {})
 
 
 def run_arcs(bench, arc_list, slews, loads, max_capacitance_f, name="arcs"):

@@ -23,3 +23,7 @@ def point_energy(raw, point):
     supply = supply_energy(raw.vdd, point.supply_charge_c, leakage_w, point.t_start_s, point.t_end_s)
     load = load_energy(raw.vdd, point.load_f, point.vout_start_v, point.vout_end_v, point.output_edge)
     return internal_energy(supply, load)
+
+
+def short_circuit_energy(vdd, short_circuit_charge_c):
+    return vdd * short_circuit_charge_c

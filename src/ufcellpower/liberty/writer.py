@@ -9,7 +9,7 @@ from ..bench.raw import CELL_FILE, EDGES
 from ..bench.session import input_digest
 from ..bench.settings import read_transient
 from ..errors import InputError
-from .energy import point_energy
+from .energy import point_energy, short_circuit_energy
 from .table_checks import check_library
 
 TEMPLATE_DIR = Path(__file__).resolve().parents[3] / "templates"
@@ -131,6 +131,14 @@ def cell_context(raw, header):
                                    lambda point: point_energy(raw, point) / header.energy_j)))
                         for edge in EDGES
                     ],
+                    "short_circuit": [
+                        (f"{edge}_power", table(
+                            header.power_template, slews, loads,
+                            values(grids[(output, pin, when, edge)],
+                                   lambda point: short_circuit_energy(raw.vdd, point.short_circuit_charge_c)
+                                   / header.energy_j)))
+                        for edge in EDGES
+                    ],
                 })
         outputs.append({
             "name": output,
@@ -237,7 +245,8 @@ def write_library(raw, header, corner, library, out_path, generator):
     return out_path
 
 
-def write_cell(root, cell_name, library, corner_name, raw_root, out_root):
+def write_cell(root, cell_name, library, corner_name, raw_root, out_root, misses_csv):
+    from .merge import read_misses
     target = headers.load_target(root, cell_name, library, corner_name)
     folder = Path(raw_root) / library / corner_name / cell_name
     record = completion.read_record(folder)
@@ -245,6 +254,17 @@ def write_cell(root, cell_name, library, corner_name, raw_root, out_root):
     settings = read_transient(Path(root) / "inputs" / "transient.toml")
     completion.check_record(record, folder, results, input_digest(root, target, settings))
     out = Path(out_root) / corner_name / library / f"{cell_name}.lib"
+    if record["verdict"] == completion.MISS:
+        # A cell that missed is left out, and only a listed miss may be left out quietly
+        listed = [miss for miss in read_misses(misses_csv)
+                  if (miss.library, miss.corner, miss.cell) == (library, corner_name, cell_name)]
+        if not listed:
+            raise InputError(folder / completion.RECORD_FILE, None,
+                             f"the characterisation missed, {record['misses'][0]}; list {cell_name} in "
+                             f"{misses_csv} and signoff/pending, or it stays an error")
+        if out.exists():
+            out.unlink()
+        return None, record["misses"]
     generator = f"ufcellpower write --library {library} --corner {corner_name} {cell_name}"
     write_library(results, target.header, target.corner, target.library, out, generator)
-    return out
+    return out, []

@@ -109,6 +109,11 @@ def read_written(path, cell):
             when = arc.get("when")
             key = (output, text_of(arc["related_pin"]), text_of(when) if when is not None else "")
             power[key] = {name: read_table(arc, name, path) for name in ("rise_power", "fall_power")}
+            groups = arc.get_groups("short_circuit_power")
+            if len(groups) != 1:
+                raise InputError(path, None, f"internal_power of {power_group(*key)} holds {len(groups)} short_circuit_power groups")
+            power[key].update({f"short_circuit_{name}": read_table(groups[0], name, path)
+                               for name in ("rise_power", "fall_power")})
     leakage = {text_of(state["when"]): float(state["value"]) * leakage_w for state in group.get_groups("leakage_power")}
     if not timing or not power or not leakage or max_capacitance is None:
         raise InputError(path, None, f"cell {cell} lacks timing, internal_power, leakage_power or max_capacitance")
@@ -228,13 +233,17 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
         comparisons = []
         for arc in arcs:
             table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
+            short = written.power[(arc.output, arc.related, arc.when)][f"short_circuit_{arc.output_edge}_power"]
             for origin, slew, load in points[arc.index]:
                 point = by_point[(arc.index, settings.number(slew), settings.number(load))]
-                direct = direct_energy(bench, written, arc, load, point)
-                value = table.at(slew / written.time_s, load / written.capacitance_f) * written.energy_j
-                comparisons.append(Comparison(
-                    cell_name, power_group(arc.output, arc.related, arc.when), f"energy {arc.output_edge}", slew, load,
-                    value, direct, allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
+                x, y = slew / written.time_s, load / written.capacitance_f
+                for figure, grid, direct in (
+                        ("energy", table, direct_energy(bench, written, arc, load, point)),
+                        ("short-circuit energy", short, energy.short_circuit_energy(bench.vdd, point["qshort"]))):
+                    comparisons.append(Comparison(
+                        cell_name, power_group(arc.output, arc.related, arc.when), f"{figure} {arc.output_edge}",
+                        slew, load, grid.at(x, y) * written.energy_j, direct,
+                        allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
         return comparisons
 
 

@@ -86,6 +86,22 @@ library ("ufcellpower_own1v8_nominal_bench") {
                             "-0.002385133684, -0.002088808695, -0.001594179224", \
                             "0.007847834272, 0.002618796461, -0.001264411669");
                 }
+                short_circuit_power () {
+                    rise_power ("power_outputs_1") {
+                        index_1 ("0.01, 0.122474, 1.5");
+                        index_2 ("0.0005, 0.009566935246, 0.1830525");
+                        values ("1.7158599e-06, 2.0043432e-06, 1.9483884e-06", \
+                                "2.577348e-05, 2.1854034e-07, 2.697741e-07", \
+                                "0.009982197, 0.006760269, 0.00130053132");
+                    }
+                    fall_power ("power_outputs_1") {
+                        index_1 ("0.01, 0.122474, 1.5");
+                        index_2 ("0.0005, 0.009566935246, 0.1830525");
+                        values ("5.7390192e-06, 7.0586586e-06, 1.0804986e-05", \
+                                "5.2300242e-05, 2.9634138e-06, 9.992403e-06", \
+                                "0.0096872634, 0.0044686386, 0.000246753");
+                    }
+                }
             }
         }
     }

@@ -1,0 +1,5 @@
+.subckt stage_name_taken A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+C1 Y PWR_STAGE0 1f
+.ends stage_name_taken

@@ -1,0 +1,205 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ufcellpower import cli
+from ufcellpower.bench import arcs as arc_bench
+from ufcellpower.bench import completion, refinement, session
+from ufcellpower.bench.settings import number
+from ufcellpower.errors import InputError
+from ufcellpower.inputs import Cell
+
+ROOT = Path(__file__).resolve().parents[2]
+BOUND = refinement.Bound(time_pct=4.0, time_s=1.6e-12, energy_pct=4.0, energy_j=1.6e-15, passes=2)
+VDD = 1.8
+INVERTER = Cell("ufc_inv_svt_1", "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                {"Y": "!A"}, 1)
+ARCS = arc_bench.enumerate_arcs(INVERTER)
+LEAKAGE = {"A": 0.0, "!A": 0.0}
+
+
+def point(delay, transition=50e-12, energy=10e-15, load=1e-15):
+    # A falling output takes no load energy, so the supply charge alone gives the internal energy
+    return dict(delay=delay, transition=transition, qsupply=energy / VDD, qground=0.0, vstart=VDD, vend=0.0,
+                ipeak=1e-4, iend=0.0, tend=2e-9, load=load, factor=1.0, qshort=0.0)
+
+
+def grid_of(delay, slews, loads, centre_delay=None):
+    grid = refinement.Grid(slews, loads)
+    results = {refinement.GRID: {}, refinement.CENTRE: {}}
+    for arc in ARCS:
+        for slew in slews:
+            for load in loads:
+                results[refinement.GRID][refinement.key(arc, slew, load)] = (arc, slew, load, point(delay(slew, load)))
+        for (slew_low, slew_high), (load_low, load_high) in grid.cells():
+            slew, load = (slew_low + slew_high) / 2, (load_low + load_high) / 2
+            value = (centre_delay or delay)(slew, load)
+            results[refinement.CENTRE][refinement.key(arc, slew, load)] = (arc, slew, load, point(value))
+    grid.add(results)
+    return grid
+
+
+# A MISS JUST PAST THE BOUND AND ONE JUST INSIDE
+
+def test_the_centre_just_past_the_bound_adds_its_midpoints_and_the_one_just_inside_adds_none():
+    slews, loads = [10e-12, 100e-12, 200e-12], [1e-15, 2e-15]
+    flat = 100e-12
+    allowed = 4.0 / 100 * flat
+
+    def centre(slew, load):
+        if slew < 100e-12:
+            return flat - 1.01 * allowed * 100 / 104
+        return flat - 0.99 * allowed * 100 / 104
+
+    grid = grid_of(lambda slew, load: flat, slews, loads, centre)
+    misses = refinement.judge(VDD, ARCS, grid, [], LEAKAGE, BOUND)
+    assert {(miss.figure, miss.slew_interval) for miss in misses} == {("delay", (10e-12, 100e-12))}
+    assert all(1.0 < miss.share < 1.02 for miss in misses)
+    assert grid.refine(misses) == (1, 1)
+    assert grid.slews == pytest.approx([10e-12, 55e-12, 100e-12, 200e-12])
+    assert grid.loads == pytest.approx([1e-15, 1.5e-15, 2e-15])
+
+
+def test_the_bound_takes_the_larger_of_its_share_and_its_floor():
+    assert BOUND.allowed("time", 10e-12) == pytest.approx(1.6e-12)
+    assert BOUND.allowed("time", 100e-12) == pytest.approx(4e-12)
+    assert BOUND.allowed("energy", -100e-15) == pytest.approx(4e-15)
+    assert BOUND.allowed("energy", 1e-15) == pytest.approx(1.6e-15)
+
+
+def test_misses_come_worst_first_in_either_order():
+    slews, loads = [10e-12, 100e-12, 200e-12], [1e-15, 2e-15]
+    for first, second in ((0.8, 0.9), (0.9, 0.8)):
+        def centre(slew, load):
+            return 100e-12 * (first if slew < 100e-12 else second)
+        grid = grid_of(lambda slew, load: 100e-12, slews, loads, centre)
+        misses = refinement.judge(VDD, ARCS, grid, [], LEAKAGE, BOUND)
+        assert misses[0].share >= misses[-1].share
+        assert misses[0].direct == pytest.approx(100e-12 * min(first, second))
+
+
+def test_groups_hold_only_the_points_and_centres_not_run():
+    slews, loads = [10e-12, 100e-12], [1e-15, 3e-15]
+    grid = grid_of(lambda slew, load: 100e-12, slews, loads)
+    assert grid.groups(ARCS) == []
+    grid.slews, grid.loads = [10e-12, 55e-12, 100e-12], [1e-15, 2e-15, 3e-15]
+    groups = grid.groups(ARCS)
+    grid_points = {(group[1].index, number(slew), number(load)) for group in groups if group[0] == refinement.GRID
+                   for slew in group[2] for load in group[3]}
+    assert len(grid_points) == 2 * (9 - 4)
+    centres = {(group[1].index, number(slew), number(load)) for group in groups if group[0] == refinement.CENTRE
+               for slew in group[2] for load in group[3]}
+    assert len(centres) == 2 * 4
+
+
+def test_a_centre_not_run_fails():
+    grid = grid_of(lambda slew, load: 100e-12, [10e-12, 100e-12], [1e-15, 3e-15])
+    grid.centres.clear()
+    with pytest.raises(Exception, match="centre point of arc 0 .* was not run"):
+        refinement.judge(VDD, ARCS, grid, [], LEAKAGE, BOUND)
+
+
+def test_a_fixed_point_outside_the_grid_fails():
+    grid = grid_of(lambda slew, load: 100e-12, [10e-12, 100e-12], [1e-15, 3e-15])
+    grid.fixed[refinement.key(ARCS[0], 300e-12, 2e-15)] = (ARCS[0], 300e-12, 2e-15, point(100e-12))
+    with pytest.raises(Exception, match="outside the grid"):
+        refinement.judge(VDD, ARCS, grid, [(ARCS[0], 300e-12, 2e-15)], LEAKAGE, BOUND)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[grid_refinement]\ntime_pct = 4.0\n", "needs time_pct"),
+    ("[grid_refinement\n", "garbled"),
+    ("[grid_refinement]\ntime_pct = 4.0\ntime_ps = 1.6\nenergy_pct = 4.0\nenergy_fj = 1.6\npasses = 1.5\n",
+     "passes is not a whole number"),
+])
+def test_garbled_bounds_fail(tmp_path, text, message):
+    path = tmp_path / "accuracy.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        refinement.read_bound(path)
+
+
+def test_the_committed_bounds_read():
+    bound = refinement.read_bound(ROOT / "spec" / "accuracy.toml")
+    assert bound.passes == 2 and bound.time_s == pytest.approx(1.6e-12)
+
+
+# WHOLE CHARACTERISATION WITHOUT NGSPICE
+
+def kinked(slew, load):
+    # A kink away from every midpoint that a pass can add, so that each pass only halves the centre's error
+    return 100e-12 + abs(slew - 333e-12) + 1e3 * load
+
+
+def fake_sessions(monkeypatch, delay):
+    names = []
+
+    def run_session(bench, benches, plan, name):
+        names.append(name)
+        return name
+
+    def read_benches(bench, benches, plan, session_name):
+        if plan.grid_bench:
+            plan.centre_loads = [(low + high) / 2 for low, high in zip(plan.loads, plan.loads[1:])]
+            plan.leakage_steps = {"A": [(1e-12, 1e-12), (1e-13, 1e-12)], "!A": [(1e-12, 1e-12), (1e-13, 1e-12)]}
+            plan.pin_caps = [dict(pin="A", rise_capacitance_f=2e-15, fall_capacitance_f=2e-15)]
+        results = {}
+        for kind, arc, slews, loads in plan.groups:
+            for slew in slews:
+                for load in arc_bench.deck_loads(plan, loads):
+                    results.setdefault(kind, {})[refinement.key(arc, slew, load)] = (
+                        arc, slew, load, point(delay(slew, load), load=load))
+        plan.results = results
+
+    monkeypatch.setattr(session, "run_session", run_session)
+    monkeypatch.setattr(session, "read_benches", read_benches)
+    monkeypatch.setattr(session.ngspice, "ngspice_binary", lambda: "ngspice")
+    return names
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    folder = tmp_path / "project"
+    for name in ("inputs", "decks", "cells", "spec"):
+        shutil.copytree(ROOT / name, folder / name)
+    (folder / "reports").mkdir()
+    (folder / "reports" / "misses.csv").write_text("library,corner,cell,figure,error,reason\n")
+    monkeypatch.chdir(folder)
+    return folder
+
+
+CELL = ["--library", "hd-plain", "--corner", "nominal-bench", "sky130_fd_sc_hd__inv_4"]
+RAW = Path("build/raw/hd-plain/nominal-bench/sky130_fd_sc_hd__inv_4")
+
+
+def test_a_table_that_bilinear_fits_is_written_after_one_session(project, monkeypatch):
+    names = fake_sessions(monkeypatch, lambda slew, load: 20e-12 + 0.1 * slew + 1e3 * load)
+    assert cli.main(["characterise", *CELL]) == 0
+    record = json.loads((project / RAW / completion.RECORD_FILE).read_text())
+    assert names == ["session"] and record["verdict"] == "measured" and record["passes"] == 1
+    assert cli.main(["write", *CELL]) == 0
+
+
+def test_a_table_that_still_misses_after_the_last_pass_leaves_the_cell_out(project, monkeypatch, capsys):
+    committed = project / "liberty" / "nominal-bench" / "hd-plain" / "sky130_fd_sc_hd__inv_4.lib"
+    committed.parent.mkdir(parents=True)
+    committed.write_text("library (old) { }\n")
+    names = fake_sessions(monkeypatch, kinked)
+    assert cli.main(["characterise", *CELL]) == 0
+    error = capsys.readouterr().err
+    assert "misses the refinement bound" in error and "removed" in error
+    assert not committed.exists()
+    record = json.loads((project / RAW / completion.RECORD_FILE).read_text())
+    assert names == ["session", "pass2", "pass3"]
+    assert record["verdict"] == "miss" and record["passes"] == 3 and record["misses"]
+    assert len(record["slews_s"]) > 7
+    # An unlisted miss is an error, a listed one is left out
+    assert cli.main(["write", *CELL]) == 1
+    assert "list sky130_fd_sc_hd__inv_4 in" in capsys.readouterr().err
+    with open(project / "reports" / "misses.csv", "a") as handle:
+        handle.write("hd-plain,nominal-bench,sky130_fd_sc_hd__inv_4,refinement,5%,curved\n")
+    assert cli.main(["write", *CELL]) == 0
+    assert "left out sky130_fd_sc_hd__inv_4" in capsys.readouterr().out
+    assert not committed.exists()

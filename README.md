@@ -18,9 +18,9 @@ On a fresh Debian machine with the tools listed below:
 its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
 runs the proofs and signs off.
 
-Both sample cells, `sky130_fd_sc_hd__inv_4` and `ufc_inv_svt_1`, are listed misses until grid
-refinement lands, so no per-cell library is committed and `make lib` has no cell to build. Their
-tables are written under `build/liberty/` only.
+The written cells are `sky130_fd_sc_hd__inv_4` (hd-plain) and `ufc_inv_svt_1` (own1v8) at
+nominal-bench, on grids that refinement extended from the kit's index. Their per-cell libraries are
+committed under `liberty/`, and CI writes them again under `build/liberty/` and compares the two.
 
 ## Tools the project needs
 
@@ -47,6 +47,7 @@ the tests. All are served by PyPI under these names.
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
+| `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone |
 
