@@ -237,11 +237,11 @@ A committed per-cell library changes only when its cell's benches ran and their 
   fixed-point runs and the convergence study claim their folders the same way.
 - ngspice runs in a process group of its own, so that an interrupt ends it and whatever it started.
 - Old raw results go when the session starts. The last step of a characterisation writes
-  ``completion.json`` beside them with the final grid, the passes made, the verdict ``measured``
-  and a digest of what made them.
+  ``completion.json`` beside them with the final grid, the passes made, the verdict and a digest
+  of what made them.
 - The digest has five SHA-256 parts: the cell's entry in the cell list (with the kit and the
-  library's supply class), the netlist file, every deck template, the corner's entry and the
-  transient settings. ``write`` names the parts that changed since the run.
+  library's supply class), the netlist file, the deck templates the session includes, the corner's
+  entry and the transient settings. ``write`` names the parts that changed since the run.
 - Negative delays are legal. A slow input with a small load gives them.
 
 Misses and the pending list

@@ -351,7 +351,7 @@ def digest_inputs(tmp_path):
     corner = Part(name="nominal-bench", process="tt", temperature=25.0, supply={"1v8": 1.8}, header="h",
                   outside_model_range=None)
     transient = settings.Transient(8e-12, 0.125, 1e-3, "gear")
-    return dict(cell=cell, kit_name="sky130", supply="1v8", netlist=netlist, decks=decks, corner=corner,
+    return dict(cell=cell, kit_name="sky130", supply="1v8", netlist=netlist, decks=[decks / "arc.sp"], corner=corner,
                 transient=transient)
 
 
@@ -364,7 +364,7 @@ def change_netlist(values):
 
 
 def change_decks(values):
-    (values["decks"] / "arc.sp").write_text("* arc, changed\n")
+    values["decks"][0].write_text("* arc, changed\n")
 
 
 def change_corner(values):
@@ -390,15 +390,22 @@ def test_the_digest_names_each_changed_part(tmp_path, change, part):
     assert completion.changed_parts(before, completion.digest(**values)) == [part]
 
 
-def test_a_missing_netlist_or_empty_deck_folder_fails_the_digest(tmp_path):
+def test_a_missing_netlist_or_deck_template_fails_the_digest(tmp_path):
     values = digest_inputs(tmp_path)
     values["netlist"].unlink()
     with pytest.raises(InputError, match="cannot read the netlist"):
         completion.digest(**values)
     values = digest_inputs(tmp_path)
-    (values["decks"] / "arc.sp").unlink()
-    with pytest.raises(InputError, match="no deck template"):
+    values["decks"][0].unlink()
+    with pytest.raises(InputError, match="missing deck template"):
         completion.digest(**values)
+
+
+def test_a_deck_the_characterisation_does_not_include_leaves_the_digest(tmp_path):
+    values = digest_inputs(tmp_path)
+    before = completion.digest(**values)
+    (tmp_path / "decks" / "device_iv.sp").write_text("* another study\n")
+    assert completion.changed_parts(before, completion.digest(**values)) == []
 
 
 # WRONG DELAYS IN RAW RESULTS AND PER-CELL FILES

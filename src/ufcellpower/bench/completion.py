@@ -28,15 +28,14 @@ def canonical(value):
     return json.dumps(value, sort_keys=True, separators=(",", ":"), allow_nan=False)
 
 
-def folder_digest(folder):
-    folder = Path(folder)
-    files = sorted(path for path in folder.rglob("*") if path.is_file())
-    if not files:
-        raise InputError(folder, None, "no deck template")
+def templates_digest(paths):
     digest = hashlib.sha256()
-    for path in files:
-        digest.update(path.relative_to(folder).as_posix().encode() + b"\0")
-        digest.update(path.read_bytes() + b"\0")
+    for path in sorted(Path(path) for path in paths):
+        try:
+            text = path.read_bytes()
+        except OSError:
+            raise InputError(path, None, "missing deck template") from None
+        digest.update(path.name.encode() + b"\0" + text + b"\0")
     return digest.hexdigest()
 
 
@@ -55,7 +54,7 @@ def digest(cell, kit_name, supply, netlist, decks, corner, transient):
     return {
         "cell_entry": text_digest(canonical(entry)),
         "netlist": hashlib.sha256(netlist_text).hexdigest(),
-        "deck_templates": folder_digest(decks),
+        "deck_templates": templates_digest(decks),
         "corner": text_digest(canonical(corner_entry)),
         "transient_settings": text_digest(canonical(settings)),
     }

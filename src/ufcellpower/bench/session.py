@@ -163,9 +163,11 @@ def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
 
 
 def input_digest(root, target, transient):
+    # Only the templates a characterisation includes, so that a deck of another study changes nothing
+    templates = [SESSION_TEMPLATE, "_bench.sp"] + [module.TEMPLATE for module in BENCHES]
     return completion.digest(target.cell, target.kit.name, target.library.supply,
-                             target.cell.netlist_path(target.kit, root), Path(root) / "decks", target.corner,
-                             transient)
+                             target.cell.netlist_path(target.kit, root),
+                             [Path(root) / "decks" / name for name in templates], target.corner, transient)
 
 
 # WHOLE CELL

@@ -1,9 +1,8 @@
 # CI budget
 
 Measured on one run of `.ci/run` on a clean clone of commit 1624c2c, under `taskset -c 0,1` with an
-empty HOME. The
-step times come from the timestamps that the script prints, rounded to a tenth of a minute. The Python
-packages came from PyPI in this run, which is most of the set-up step.
+empty HOME. The step times come from the timestamps that the script prints, rounded to a tenth of a
+minute. The Python packages came from PyPI in this run, which is most of the set-up step.
 
 | step | minutes |
 |---|---|
