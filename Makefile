@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -82,6 +82,25 @@ speed:
 
 short-circuit-report:
 	$(UFC) short-circuit-report --raw $(RAW)
+
+playback: models/alpha_power.csv
+	$(UFC) playback
+
+# DEVICE FITS
+# Each corner's fit writes only build/fit/CORNER/, and one rule joins them, so parallel fits never
+# overwrite each other's rows.
+FIT_CORNERS = nominal-bench flight-cold
+FIT_DEVICE ?= pfet_g5v0d10v5
+
+build/fit/%/alpha_power.csv: decks/device_iv.sp inputs/corners.toml spec/accuracy.toml $(CODE)
+	$(UFC) fit --corner $*
+
+models/alpha_power.csv: $(foreach corner,$(FIT_CORNERS),build/fit/$(corner)/alpha_power.csv)
+	$(UFC) join-fits --out $@ $^
+
+# One device fitted again and compared with its committed row
+fit-check:
+	$(UFC) fit-check --corner nominal-bench --device $(FIT_DEVICE)
 
 test:
 	$(PYTHON) -m pytest -q tests/unit

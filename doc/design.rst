@@ -188,6 +188,32 @@ peaks and where ``signoff`` samples between grid points.
   ``completion.json``. ``characterise`` removes its committed library, and ``write`` leaves it out
   only when ``reports/misses.csv`` lists it, and otherwise fails.
 
+Device fits
+-----------
+
+The short-circuit model needs each device as the alpha-power law with a quadratic linear region.
+``device/law.py`` holds the law once, for the fitter, the playback deck and the closed form to come.
+
+- ``decks/device_iv.sp`` runs one session per corner. It loads the models once and sweeps every
+  device of the flavour table at its unit width and length, VGS from 0 to VDD and VDS from -0.1 V
+  to VDD, both in 0.05 V steps. PMOS values are magnitudes.
+- The same session prints the BSIM4 capacitances along an inverter trajectory (VGS + VDS = VDD).
+  Cgd is cgdo less cdg, Cgs is cgso less csg and Cdb is capbd, each averaged and divided by the
+  width.
+- ``device/fitter.py`` fits alpha, IDO, VDO and VTH with lmfit on relative error over the points
+  above 1% of ID(VDD, VDD) with VDS of zero or more, from fixed starting values. It refuses a fit
+  past the ``[fitter]`` bounds, and the refused device and corner stand on the pending list with
+  their errors.
+- ``make models/alpha_power.csv`` fits each corner into ``build/fit/CORNER/`` and joins them. CI
+  fits one device again with ``make fit-check`` and compares it with its committed row within 1%.
+- ``device/playback.py`` builds a flavour's unit inverter from two B-sources that carry the law
+  and six capacitors, and compares its delay and short-circuit energy with the transistor netlist
+  in ``reports/playback.md``. It needs both devices of the flavour fitted.
+
+Of the fourteen devices and corners, only pfet_g5v0d10v5 passes the fitter's bounds at either
+corner. The law has no output conductance and no current below VTH, and the sky130 devices have
+both, so no flavour can be played back yet.
+
 Fixed check points
 ------------------
 

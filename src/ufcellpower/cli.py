@@ -83,6 +83,47 @@ def run_short_circuit_report(args):
     short_circuit_report.run(Path.cwd(), " ".join(sys.argv[1:]), args.raw)
 
 
+def run_playback(args):
+    from .device import playback
+    models = args.models or playback.fitter.MODELS
+    found = playback.run(Path.cwd(), " ".join(sys.argv[1:]), models, args.corner, args.run, args.out)
+    for failure in found:
+        print(f"ufcellpower playback: {failure}", file=sys.stderr)
+    return 1 if found else 0
+
+
+def run_fit(args):
+    from .device import fitter
+    done = fitter.fit_corner(Path.cwd(), args.corner, args.device, args.out)
+    for row in done.rows:
+        print(f"{row.device} ({row.flavour}) at {row.corner}: alpha {row.alpha:.4g}, IDO {row.ido_a_per_um:.4g} A/um, "
+              f"VDO {row.vdo_v:.4g} V, VTH {row.vth_v:.4g} V, RMS {row.rms_pct:.2f}%, worst {row.worst_pct:.1f}%")
+    for miss in done.misses:
+        print(f"ufcellpower fit: {miss.describe()}; list it in signoff/pending", file=sys.stderr)
+    print(f"fitted {len(done.rows)} of {len(done.fitted)} devices at {args.corner} into {done.out} "
+          f"(session {done.seconds:.1f} s), misses in {done.misses_file}")
+
+
+def run_join_fits(args):
+    from .device import fitter
+    kit, corners, bounds = fitter.setting(Path.cwd())
+    out, rows = fitter.join(args.files, args.out, kit, corners, bounds)
+    print(f"joined {len(rows)} rows into {out}")
+
+
+def run_fit_check(args):
+    from .device import fitter
+    row, committed, differences = fitter.fit_check(Path.cwd(), args.corner, args.device, args.models)
+    column, worst = fitter.worst_difference(differences)
+    said = (f"{args.device} at {args.corner}: worst difference {100 * worst:+.3f}% on {column} "
+            f"({getattr(row, column):.6g} against {getattr(committed, column):.6g} at {args.models}:{committed.line})")
+    if abs(worst) > fitter.REFIT_SHARE:
+        print(f"ufcellpower fit-check: {said}, beyond {100 * fitter.REFIT_SHARE:g}%", file=sys.stderr)
+        return 1
+    print(said)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -130,6 +171,30 @@ def main(argv=None):
                                   help="report the short-circuit share of internal energy of the CI sample")
     command.add_argument("--raw", type=Path, default=RAW)
     command.set_defaults(action=run_short_circuit_report)
+
+    command = commands.add_parser("playback", help="play the fitted device law back in ngspice against the unit inverters")
+    command.add_argument("--models", type=Path, default=None, help="default models/alpha_power.csv")
+    command.add_argument("--corner", default="nominal-bench")
+    command.add_argument("--run", type=Path, default=RUN / "playback")
+    command.add_argument("--out", type=Path, default=Path("reports/playback.md"))
+    command.set_defaults(action=run_playback)
+
+    command = commands.add_parser("fit", help="sweep the devices of one corner in ngspice and fit the alpha-power law")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--device", default=None)
+    command.add_argument("--out", type=Path, default=None)
+    command.set_defaults(action=run_fit)
+
+    command = commands.add_parser("join-fits", help="join the fits of every corner into one file")
+    command.add_argument("--out", type=Path, required=True)
+    command.add_argument("files", type=Path, nargs="+")
+    command.set_defaults(action=run_join_fits)
+
+    command = commands.add_parser("fit-check", help="fit one device again and compare it with the committed row")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--device", required=True)
+    command.add_argument("--models", type=Path, default=Path("models/alpha_power.csv"))
+    command.set_defaults(action=run_fit_check)
 
     args = parser.parse_args(argv)
     previous = signal.signal(signal.SIGTERM, interrupt)

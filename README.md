@@ -50,6 +50,9 @@ the tests. All are served by PyPI under these names.
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
 | `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
+| `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
+| `fit-check` | fit one device again and compare it with its committed row within 1% |
+| `playback` | the fitted law played back as an inverter against the transistor netlist, into `reports/playback.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone |
 
@@ -70,5 +73,6 @@ refinement bound.
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `spec/accuracy.toml` | the accuracy bounds, locked |
 | `tests/cases/fixed_points/` | fixed check points of cells whose tables missed between grid points |
+| `models/alpha_power.csv` | the fitted device law per device and corner, generated and committed |
 | `reports/` | short reports and `misses.csv` |
 | `build/` | raw results, run folders, merged libraries (not committed) |
