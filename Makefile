@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report playback fit-check clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -82,6 +82,10 @@ speed:
 
 short-circuit-report:
 	$(UFC) short-circuit-report --raw $(RAW)
+
+# Pure Python over the committed Table I fixture, no ngspice
+closed-form-report:
+	$(UFC) closed-form-report
 
 playback: models/alpha_power.csv
 	$(UFC) playback

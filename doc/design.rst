@@ -214,6 +214,21 @@ Of the fourteen devices and corners, only pfet_g5v0d10v5 passes the fitter's bou
 corner. The law has no output conductance and no current below VTH, and the sky130 devices have
 both, so no flavour can be played back yet.
 
+Closed form and solver
+----------------------
+
+``shortcircuit/closed_form.py`` follows the architecture's three regions for a rising input, and
+the falling input is the rising input of the mirrored inverter. Every branch is named in the result.
+``shortcircuit/solver.py`` integrates the same output equation with the full device law, with Radau
+at rtol 1e-9 between the break points tn, tp and tau. ``make closed-form-report`` compares the two
+over the Table I sweep into ``reports/closed_form.md``. ``tests/fixtures/table_i.csv`` is written by
+``ufcellpower table-i`` from the reference document's text, and CI reads only the fixture.
+
+- The closed form gives exactly zero where the solver does, except at one falling point (tau 0.2037 ns).
+- At every judged point it lies 6.5% to 57% above the solver, against a bound of 3%. Its t3 matches
+  the solver's, but the straight line through the PMOS current at tp/2 puts tsatp early, so the
+  saturated integral runs long. Each point stands on the pending list with its error.
+
 Fixed check points
 ------------------
 

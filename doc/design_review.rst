@@ -283,7 +283,8 @@ draw of unseen points and a run of bad inputs.
        fractional power gives NaN.
      - high
      - The expansion point is clamped to tp as a named branch.
-     - Not built: ``ufcellpower:case:expansion-point-past-tp``.
+     - ``tests/unit/test_closed_form.py`` (both sides of 1.5 VTHN + VTHP = VDD and of 2 VTHN + VTHP =
+       VDD, with the clamp named in the result).
    * - T5
      - An unseen-point proof of delay and transition judges exactly what ``signoff`` judges between
        grid points.

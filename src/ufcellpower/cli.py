@@ -124,6 +124,18 @@ def run_fit_check(args):
     return 0
 
 
+def run_table_i(args):
+    from .shortcircuit import table_i
+    document = args.document or table_i.DOCUMENT
+    written = table_i.generate(document, args.out or table_i.FIXTURE)
+    print(f"wrote {written} from {document}")
+
+
+def run_closed_form_report(args):
+    from .shortcircuit import report
+    report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -195,6 +207,16 @@ def main(argv=None):
     command.add_argument("--device", required=True)
     command.add_argument("--models", type=Path, default=Path("models/alpha_power.csv"))
     command.set_defaults(action=run_fit_check)
+
+    command = commands.add_parser("table-i", help="write the Table I fixture from the reference document's text")
+    command.add_argument("--document", type=Path, default=None, help="default the reference beside the clone")
+    command.add_argument("--out", type=Path, default=None, help="default tests/fixtures/table_i.csv")
+    command.set_defaults(action=run_table_i)
+
+    command = commands.add_parser("closed-form-report",
+                                  help="compare the closed form with the numerical solver over the Table I sweep")
+    command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
+    command.set_defaults(action=run_closed_form_report)
 
     args = parser.parse_args(argv)
     previous = signal.signal(signal.SIGTERM, interrupt)

@@ -1,0 +1,271 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from ufcellpower.shortcircuit import closed_form
+from ufcellpower.shortcircuit.closed_form import (
+    EXPANSION_POINT_CLAMPED, NO_OVERLAP, OVERSHOOT_PAST_T3, SLOPE_AT_OVERLAP_MIDDLE, SLOPE_MATCH_MARGIN,
+    SLOPE_NOT_POSITIVE, T1_AFTER_TSATP, T1_CLAMPED, T2_AFTER_TSATP, T3_BEFORE_T2, TSATP_AFTER_TP,
+    VARIANT_EXPANSION_POINT_CLAMPED, verhulst)
+from ufcellpower.shortcircuit.inverter import Device, Inverter
+
+# Table I of the reference document, IDO at W 3.36 um (NMOS) and 6.72 um (PMOS)
+NMOS = Device(alpha=1.07, ido_a=1.98e-3, vdo_v=1.167, vth_v=0.67, cgs_f=6e-15, cgd_f=7.5e-15)
+PMOS = Device(alpha=1.167, ido_a=1.87e-3, vdo_v=1.99, vth_v=0.63, cgs_f=9e-15, cgd_f=12.5e-15)
+TABLE_I = Inverter(NMOS, PMOS, vdd_v=2.5, load_f=130e-15)
+SWEEP_S = np.geomspace(0.1e-9, 5e-9, 12)
+ZERO = {NO_OVERLAP, OVERSHOOT_PAST_T3, SLOPE_NOT_POSITIVE, T3_BEFORE_T2}
+
+
+def table_i(vdd_v=2.5, load_f=130e-15, nmos=None, pmos=None):
+    return Inverter(dataclasses.replace(NMOS, **(nmos or {})), dataclasses.replace(PMOS, **(pmos or {})),
+                    vdd_v, load_f)
+
+
+def check(result):
+    times = [getattr(result, field.name) for field in dataclasses.fields(result) if field.name != "branches"]
+    assert all(math.isfinite(value) for value in times)
+    branches = set(result.branches)
+    assert (result.energy_j == 0.0) == bool(branches & ZERO)
+    assert result.energy_j >= 0.0
+    if NO_OVERLAP in branches:
+        assert result.tp < result.tn
+        assert result.tsatp == result.t1 == result.t1_variant == result.t2 == result.t3 == result.tp
+        return
+    assert result.expansion_point == (result.tp if EXPANSION_POINT_CLAMPED in branches else 1.5 * result.tn)
+    assert result.variant_expansion_point == (
+        result.tp if VARIANT_EXPANSION_POINT_CLAMPED in branches else 2 * result.tn)
+    assert result.tn < result.tsatp <= result.tp
+    assert result.t3 <= result.tp
+    assert (result.tsatp == result.tp) == (TSATP_AFTER_TP in branches)
+    if T3_BEFORE_T2 in branches:
+        assert result.t3 <= result.t2
+        return
+    assert result.tn <= result.t1 <= result.t3
+    assert result.tn <= result.t1_variant <= result.t3
+    if branches & ZERO:
+        return
+    if T1_AFTER_TSATP in branches:
+        assert result.tsatp <= result.t1 == result.t2 < result.t3
+    elif T2_AFTER_TSATP in branches:
+        assert result.t1 < result.tsatp < result.t2 < result.t3
+    else:
+        assert result.t1 <= result.t2 <= result.tsatp
+        assert result.t2 < result.t3
+
+
+def quadrature(inverter, tau_s, result, edge="rise"):
+    # E_sc rebuilt from the result's crossing times and integrated numerically
+    inverter = inverter.for_edge(edge)
+    vdd = inverter.vdd_v
+    pmos = inverter.pmos.law(vdd)
+    gate_current = inverter.pmos.cgs_f * vdd / tau_s
+
+    def saturated(t):
+        return pmos.drain_current(vdd * (1 - t / tau_s), pmos.vdo_v) - gate_current
+
+    def ramp(t):
+        return gate_current * (t - result.t1) / (result.t2 - result.t1) - gate_current
+
+    start = max(result.t2, result.tsatp)
+    charge = quad(saturated, start, result.t3, epsabs=0, epsrel=1e-12)[0]
+    if result.t2 < result.tsatp:
+        charge += quad(ramp, result.t2, result.tsatp, epsabs=0, epsrel=1e-12)[0]
+    return vdd * charge
+
+
+# REGION 1
+
+def test_verhulst_solution_by_hand():
+    # a 2 mS, b 1 mA/V^2, m 0.1 mA, Co + CM 100 fF. Roots of u^2 - 2u - 0.1: r+ = 2.048809 V,
+    # r- = -0.048809 V; b (r+ - r-)/(Co + CM) = 2.097618e10 /s, so at 50 ps the exponent is 1.048809 and
+    # exp = 2.854249. E = (r+/r-) exp = -119.8105 and u = (r+ - E r-)/(1 - E) = -3.799018/120.8105.
+    assert verhulst(50e-12, 2e-3, 1e-3, 1e-4, 100e-15) == pytest.approx(-0.0314460, rel=1e-5)
+
+
+def test_verhulst_settles_on_the_negative_root():
+    assert verhulst(0.0, 2e-3, 1e-3, 1e-4, 100e-15) == 0.0
+    assert verhulst(1e-9, 2e-3, 1e-3, 1e-4, 100e-15) == pytest.approx(1 - math.sqrt(1.1), rel=1e-8)
+
+
+def test_without_miller_capacitance_region_1_has_no_overshoot():
+    assert verhulst(50e-12, 2e-3, 1e-3, 0.0, 100e-15) == 0.0
+
+
+# TABLE I
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fast_input_is_exactly_zero(edge):
+    result = closed_form.energy(TABLE_I, 0.1e-9, edge)
+    check(result)
+    assert result.energy_j == 0.0
+    assert OVERSHOOT_PAST_T3 in result.branches
+    assert result.t1 == result.t3
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_slow_input_takes_both_integrals(edge):
+    result = closed_form.energy(TABLE_I, 5e-9, edge)
+    check(result)
+    assert not set(result.branches) & ZERO
+    assert result.tn < result.t1 < result.t2 < result.tsatp < result.t3 < result.tp
+    assert result.energy_j == pytest.approx(quadrature(TABLE_I, 5e-9, result, edge), rel=1e-9)
+
+
+def test_no_branch_at_one_nanosecond():
+    result = closed_form.energy(TABLE_I, 1e-9)
+    check(result)
+    assert result.branches == ()
+    assert result.energy_j == pytest.approx(quadrature(TABLE_I, 1e-9, result), rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("tau_s", SWEEP_S)
+def test_sweep_is_finite_and_ordered(edge, tau_s):
+    check(closed_form.energy(TABLE_I, tau_s, edge))
+
+
+@pytest.mark.parametrize("tau_s", [0.5e-9, 2e-9, 5e-9])
+def test_falling_input_is_the_rising_input_of_the_mirrored_inverter(tau_s):
+    fall = closed_form.energy(TABLE_I, tau_s, "fall")
+    assert fall == closed_form.energy(TABLE_I.mirrored(), tau_s, "rise")
+    assert fall.energy_j != closed_form.energy(TABLE_I, tau_s, "rise").energy_j
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_energy_falls_as_the_load_rises(edge):
+    energies = [closed_form.energy(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
+    assert energies[0] > energies[1] > energies[2] > 0
+
+
+@pytest.mark.parametrize("tau_s", [2e-9, 5e-9])
+def test_miller_charge_is_not_short_circuit_energy(tau_s):
+    # The Miller current is drawn from the input, not from VDD. A larger CM only holds the output above
+    # VDD for longer, so E_sc must not rise; booked as short-circuit charge, the extra 198 fF would add
+    # about 1.24 pJ.
+    small = table_i(nmos={"cgd_f": 0.75e-15}, pmos={"cgs_f": 0.0, "cgd_f": 1.25e-15})
+    large = table_i(nmos={"cgd_f": 75e-15}, pmos={"cgs_f": 0.0, "cgd_f": 125e-15})
+    small_result = closed_form.energy(small, tau_s)
+    large_result = closed_form.energy(large, tau_s)
+    check(small_result)
+    check(large_result)
+    assert 0 < large_result.energy_j < small_result.energy_j
+
+
+# BRANCHES
+
+def test_no_overlap_when_the_thresholds_exceed_the_supply():
+    # VTHN + VTHP = 1.3 V
+    result = closed_form.energy(table_i(vdd_v=1.2), 1e-9)
+    check(result)
+    assert NO_OVERLAP in result.branches
+    assert result.energy_j == 0.0
+
+
+@pytest.mark.parametrize("vdd_v, clamped", [(1.62, True), (1.65, False)])
+def test_expansion_point_past_tp(vdd_v, clamped):
+    # 1.5 VTHN + VTHP = 1.635 V
+    result = closed_form.energy(table_i(vdd_v=vdd_v), 2e-9)
+    check(result)
+    assert (EXPANSION_POINT_CLAMPED in result.branches) == clamped
+    assert result.energy_j > 0
+
+
+@pytest.mark.parametrize("vdd_v, clamped", [(1.95, True), (1.99, False)])
+def test_variant_expansion_point_past_tp(vdd_v, clamped):
+    # 2 VTHN + VTHP = 1.97 V
+    result = closed_form.energy(table_i(vdd_v=vdd_v), 2e-9)
+    check(result)
+    assert (VARIANT_EXPANSION_POINT_CLAMPED in result.branches) == clamped
+    assert EXPANSION_POINT_CLAMPED not in result.branches
+
+
+@pytest.mark.parametrize("offset_v, middle", [(-0.02, True), (0.02, False)])
+def test_slope_match_moves_to_the_overlap_middle_inside_the_margin(offset_v, middle):
+    # tp/2 - tn = margin (tp - tn) where VDD = VTHP + VTHN (1 - margin)/(1/2 - margin), 2.1375 V here
+    edge_v = PMOS.vth_v + NMOS.vth_v * (1 - SLOPE_MATCH_MARGIN) / (0.5 - SLOPE_MATCH_MARGIN)
+    result = closed_form.energy(table_i(vdd_v=edge_v + offset_v), 2e-9)
+    check(result)
+    assert (SLOPE_AT_OVERLAP_MIDDLE in result.branches) == middle
+    assert result.energy_j > 0
+
+
+def test_t1_clamped_to_t3():
+    result = closed_form.energy(TABLE_I, 0.1e-9)
+    assert T1_CLAMPED in result.branches
+    assert result.t1 == result.t3
+
+
+def test_t1_clamped_to_tn():
+    # Low thresholds: at 1.5 tn the output still rises, and the expansion falls through VDD only before tn
+    inverter = table_i(nmos={"vth_v": 0.25, "alpha": 1.5}, pmos={"vth_v": 0.25})
+    result = closed_form.energy(inverter, 2e-9)
+    check(result)
+    assert T1_CLAMPED in result.branches
+    assert result.t1 == result.tn
+    assert result.energy_j > 0
+
+
+def test_complex_root_inside_the_interval_is_named():
+    result = closed_form.energy(TABLE_I, 5e-9)
+    assert T1_CLAMPED in result.branches
+    assert result.tn < result.t1 < result.t3
+
+
+def test_tsatp_after_tp():
+    inverter = table_i(load_f=13e-15, pmos={"cgd_f": 125e-15})
+    result = closed_form.energy(inverter, 0.1e-9)
+    check(result)
+    assert TSATP_AFTER_TP in result.branches
+    assert result.tsatp == result.tp
+
+
+def test_t2_after_tsatp_starts_the_saturated_integral_at_t2():
+    inverter = Inverter(Device(alpha=1.3, ido_a=2e-3, vdo_v=2.5, vth_v=0.25, cgs_f=5e-15, cgd_f=2e-15),
+                        Device(alpha=1.1, ido_a=2e-3, vdo_v=2.0, vth_v=0.3, cgs_f=50e-15, cgd_f=0.5e-15),
+                        vdd_v=2.5, load_f=30e-15)
+    result = closed_form.energy(inverter, 1e-9)
+    check(result)
+    assert T2_AFTER_TSATP in result.branches
+    assert result.energy_j == pytest.approx(quadrature(inverter, 1e-9, result), rel=1e-9)
+
+
+def test_t1_after_tsatp_takes_the_saturated_integral_from_t1():
+    inverter = table_i(load_f=13e-15, nmos={"vth_v": 0.25, "alpha": 1.5, "cgd_f": 75e-15}, pmos={"vth_v": 0.25})
+    result = closed_form.energy(inverter, 0.5e-9)
+    check(result)
+    assert T1_AFTER_TSATP in result.branches
+    assert result.energy_j == pytest.approx(quadrature(inverter, 0.5e-9, result), rel=1e-9)
+
+
+def test_slope_not_positive():
+    inverter = table_i(load_f=13e-15, nmos={"vth_v": 0.25, "alpha": 1.5}, pmos={"vth_v": 0.25})
+    result = closed_form.energy(inverter, 0.5e-9)
+    check(result)
+    assert SLOPE_NOT_POSITIVE in result.branches
+    assert result.energy_j == 0.0
+
+
+def test_t3_before_t2():
+    result = closed_form.energy(TABLE_I, 0.15e-9)
+    check(result)
+    assert T3_BEFORE_T2 in result.branches
+    assert result.tn < result.t3 < result.t2
+
+
+def test_t3_before_tn():
+    result = closed_form.energy(table_i(pmos={"cgs_f": 1e-12}), 0.5e-9)
+    check(result)
+    assert T3_BEFORE_T2 in result.branches
+    assert result.t3 < result.tn == result.t1 == result.t2
+
+
+# INPUTS
+
+@pytest.mark.parametrize("nmos_alpha, pmos_alpha", [(0.9, 1.2), (1.2, 0.9)])
+def test_alpha_below_one_is_refused(nmos_alpha, pmos_alpha):
+    with pytest.raises(ValueError, match="alpha of 1 or more"):
+        closed_form.energy(table_i(nmos={"alpha": nmos_alpha}, pmos={"alpha": pmos_alpha}), 1e-9)
