@@ -31,7 +31,9 @@ while index < length(block_loads)
   * last run again, so a point that never settled still fails its cell.
   while settled = 0
     let window = factor * ({{ slew }} / {{ ramp_share }} + {{ this.settle_base }} + settle_per_farad * load)
-    let tstop = {{ delay_start }} + window
+    * A doubled window ends half a step later. A doubled window is often a whole number of maximum
+    * steps, and ngspice 45 then stops at its end with 'Timestep too small'.
+    let tstop = {{ delay_start }} + window + (factor gt 1) * {{ step }} / 2
     let tend = tstop - {{ this.end_guard }}
     reset
     alter cload = load

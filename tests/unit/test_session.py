@@ -29,3 +29,13 @@ def test_a_point_whose_first_window_is_short_runs_again_doubled(tmp_path):
     (_, _, _, point), = results.values()
     assert point["factor"] == 2.0
     assert point["tend"] > 2 * (1e-10 / 0.6 + 1e-9)
+
+
+def test_a_window_a_whole_number_of_steps_long_still_runs(tmp_path):
+    # nor3_1 at its slowest slew and its max_capacitance settles only in the doubled window, which then
+    # lasts exactly 25 ns, 3125 steps of 8 ps. ngspice stopped there with 'Timestep too small'.
+    bench, _ = session.prepare(ROOT, "sky130_fd_sc_hd__nor3_1", "hd-plain", "nominal-bench", tmp_path / "run")
+    arc = arcs.enumerate_arcs(bench.cell)[0]
+    results = session.run_groups(bench, [(arc, [1.5e-9], [5.2195e-14])], 5.2195e-14, "whole_steps")
+    (_, _, _, point), = results.values()
+    assert point["factor"] == 2.0

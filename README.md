@@ -18,9 +18,9 @@ On a fresh Debian machine with the tools listed below:
 its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
 runs the proofs and signs off.
 
-The written cells at nominal-bench are `sky130_fd_sc_hd__inv_4` and `sky130_fd_sc_hd__xnor2_1`
-(hd-plain) and `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8), on grids that refinement
-extended from the kit's index.
+The written cells at nominal-bench are five of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1`,
+`xnor2_1` and `mux2i_2`, plain netlists) and `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1`
+(own1v8), on grids that refinement extended from the kit's index.
 Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4 and
 ufc_inv_svt_1, again under `build/liberty/` and compares it with the committed files.
 `sky130_fd_sc_hd__buf_8` is a listed miss.
@@ -45,7 +45,7 @@ the tests. All are served by PyPI under these names.
 | target | what it does |
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
-| `test` | unit tests; three of them start ngspice on short decks |
+| `test` | unit tests; four of them start ngspice on short decks |
 | `qa` | proofs on direct ngspice runs: internal energy at unseen points and grid cell centres, leakage against a lower gmin, internal energy by hand |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
