@@ -115,8 +115,10 @@ qa: sample merge
 # The committed libraries alone against direct runs, without rebuilding the sample. With no committed
 # library nothing is selected and pytest exits 5, so the target fails. The term liberty/ keeps out the
 # skipped placeholder that pytest makes of an empty parameter list, which would pass.
+# QA_CELL narrows the run to one committed cell, as the planted fault that edits one file does.
+QA_CELL ?=
 qa-committed:
-	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "energy_points and liberty/ and not build/liberty"
+	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "energy_points and liberty/ and not build/liberty$(if $(QA_CELL), and $(QA_CELL))"
 
 signoff: merge
 	signoff run signoff/hd.toml
