@@ -101,14 +101,14 @@ def test_the_parser_reads_one_value_per_device_and_row():
 
 def test_a_garbled_table_fails_at_its_line():
     path = CASES / "garbled.txt"
-    with pytest.raises(InputError, match=r"garbled\.txt:17: .*IDO\(mA\)"):
+    with pytest.raises(InputError, match=r"garbled\.txt:16: .*IDO\(mA\)"):
         table_i.parse(path.read_text(encoding="utf-8"), path)
 
 
 def test_a_garbled_document_fails_the_command_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "table_i.csv"
     assert cli.main(["table-i", "--document", str(CASES / "garbled.txt"), "--out", str(out)]) == 1
-    assert "garbled.txt:17" in capsys.readouterr().err
+    assert "garbled.txt:16" in capsys.readouterr().err
     assert not out.exists()
 
 
