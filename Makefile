@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -119,6 +119,16 @@ qa: sample merge
 QA_CELL ?=
 qa-committed:
 	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "energy_points and liberty/ and not build/liberty$(if $(QA_CELL), and $(QA_CELL))"
+
+# KIT COMPARISON
+# Internal power of the committed hd-plain cells against the kit's Liberty, pure Python, no ngspice
+KIT_COMPARISON = $(UFC) qa kit --liberty liberty --library hd-plain --corner $(CORNER)
+
+kit-comparison:
+	$(KIT_COMPARISON)
+
+kit-report:
+	$(KIT_COMPARISON) --report reports/kit_comparison.md
 
 signoff: merge
 	signoff run signoff/hd.toml

@@ -35,7 +35,8 @@ Code layout
    * - ``liberty/``
      - energy accounting, the writer, table checks and merge
    * - ``qa/``
-     - the proofs, fixed points, the convergence study, the speed run and the pending-list check
+     - the proofs, the kit comparison, fixed points, the convergence study, the speed run and the
+       pending-list check
 
 A new bench needs a template under ``decks/``, a module under ``bench/`` and a line in
 ``bench.session.BENCHES``.
@@ -150,6 +151,70 @@ compares only roughly or not at all.
 
 The energy proof runs on every committed per-cell library and on each per-cell library of the CI
 sample that has no committed file, so it runs in CI while every sample cell is a listed miss.
+
+Kit comparison
+--------------
+
+``ufcellpower qa kit`` compares the internal power of the hd cells on plain kit netlists with the
+kit's Liberty of the corner's header, ``sky130_fd_sc_hd__tt_025C_1v80.lib`` at nominal-bench. It reads
+the kit's values and never writes them into our files.
+
+- We cut the cell's group out of the kit's file and parse it alone. The kit writes one
+  ``internal_power`` group per related pin on the output, with no ``when``. A missing cell, a second
+  group for one related pin, a ``when``, or a rise plus fall of exactly zero at a point stops the cell
+  with the file and the cell named.
+- The points are the kit table's own index values, turned into seconds and farads with each file's
+  units. Our value at a point is bilinear lookup in our table, and a kit point outside our grid fails.
+  Our index holds the kit's values to six significant digits, so a point within that rounding of our
+  grid's end is taken at the end.
+- At each related pin and point, ours is the mean over our side states, with equal weights, of
+  ``rise_power`` plus ``fall_power``. The error is ours / kit - 1.
+- A cell's figure is the median of the error's magnitude over every related pin and point. The cell
+  passes at or below ``[kit_internal_power] median_pct`` of ``spec/accuracy.toml``.
+
+Beside the figure the report gives three more medians, which are not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - what changes against the figure
+   * - smallest state, largest state
+     - the side state of least or greatest rise plus fall at each point in place of the mean
+   * - per edge as written
+     - each edge on its own, ours being the state mean of that edge, both edges pooled
+   * - per edge, half C_load x VDD^2 moved
+     - as written, with C_load x VDD^2 / 2 added to our rise and taken from our fall, C_load the
+       point's load and VDD the library's supply at the corner
+
+The kit's ``fall_power`` goes negative by about C_load x VDD^2 / 2 at large loads. The last column
+shows how much of the per-edge error that split explains.
+
+The cells are every cell of the library in ``inputs/cells.toml`` with a per-cell library under the
+given root, or the cells named on the command line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - a written cell at or below the bound
+     - passes
+   * - a written cell above the bound that ``reports/misses.csv`` does not list
+     - fails
+   * - a cell listed with the figure ``kit-internal-power`` that is still above the bound
+     - measured and printed, does not fail
+   * - a listed cell at or below the bound
+     - fails, its listing must go
+   * - a named cell without a file, a garbled file, a kit point outside our grid
+     - fails
+   * - kit tables at another temperature or supply than the corner, as at flight-cold
+     - the run stops, since the comparison does not apply
+
+``make kit-comparison`` judges ``liberty/`` at ``CORNER`` and ``make kit-report`` also writes
+``reports/kit_comparison.md``, which names its command and commit. ``tests/proof/test_kit_comparison.py``
+runs the same gate over the committed files and over the sample's files under ``build/liberty`` that
+have no committed file.
 
 Short-circuit split
 -------------------

@@ -136,6 +136,15 @@ def run_closed_form_report(args):
     report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
 
 
+def run_qa_kit(args):
+    from .qa import kit_comparison
+    found = kit_comparison.run(Path.cwd(), args.library, args.corner, args.liberty, args.cells, args.report,
+                               " ".join(["ufcellpower", *args.argv]))
+    for verdict in found.failed:
+        print(f"ufcellpower qa kit: {verdict.describe()}", file=sys.stderr)
+    return 1 if found.failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -218,16 +227,29 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
     command.set_defaults(action=run_closed_form_report)
 
+    command = commands.add_parser("qa", help="checks of the written libraries that need no ngspice")
+    checks = command.add_subparsers(dest="check", required=True)
+
+    command = checks.add_parser("kit", help="internal power of plain kit netlists against the kit's Liberty")
+    command.add_argument("--liberty", type=Path, required=True, help="the root that holds CORNER/LIBRARY/CELL.lib")
+    command.add_argument("--library", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--report", type=Path, default=None, help="the report to write, reports/kit_comparison.md")
+    command.add_argument("cells", nargs="*", help="default every cell of the library with a file under the root")
+    command.set_defaults(action=run_qa_kit)
+
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
+    name = " ".join(filter(None, (args.command, getattr(args, "check", None))))
     previous = signal.signal(signal.SIGTERM, interrupt)
     try:
         status = args.action(args)
     except UfcError as error:
-        print(f"ufcellpower {args.command}: {error}", file=sys.stderr)
+        print(f"ufcellpower {name}: {error}", file=sys.stderr)
         return 1
     except (KeyboardInterrupt, Interrupted) as stop:
         number = getattr(stop, "signal_number", signal.SIGINT)
-        print(f"ufcellpower {args.command}: stopped by {signal.Signals(number).name}; ngspice was ended "
+        print(f"ufcellpower {name}: stopped by {signal.Signals(number).name}; ngspice was ended "
               "and no committed file was changed", file=sys.stderr)
         return 128 + number
     finally:

@@ -32,6 +32,8 @@ class Miss:
     corner: str
     cell: str
     line: int
+    figure: str = ""
+    error: str = ""
 
 
 def read_misses(path):
@@ -57,7 +59,8 @@ def read_misses(path):
         for column in ("library", "corner", "cell"):
             if not row[column].strip():
                 raise InputError(path, line, f"empty value in column {column}")
-        misses.append(Miss(row["library"].strip(), row["corner"].strip(), row["cell"].strip(), line))
+        misses.append(Miss(row["library"].strip(), row["corner"].strip(), row["cell"].strip(), line,
+                           row["figure"].strip(), row["error"].strip()))
     return misses
 
 

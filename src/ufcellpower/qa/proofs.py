@@ -72,14 +72,7 @@ class WrittenCell:
     max_capacitance_f: float
 
 
-def read_written(path, cell):
-    path = Path(path)
-    if not path.exists():
-        raise InputError(path, None, "missing library")
-    try:
-        library = parse_liberty(path.read_text())
-    except LibertyParserError as error:
-        raise InputError(path, getattr(error, "line_num", 0) + 1, f"cannot parse the library: {error}")
+def read_units(library, path):
     try:
         time_s = unit(library["time_unit"], "s")
         load_unit = library["capacitive_load_unit"]
@@ -88,6 +81,18 @@ def read_written(path, cell):
         leakage_w = unit(library["leakage_power_unit"], "W")
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise InputError(path, None, f"cannot read the library's units: {error!r}") from error
+    return time_s, capacitance_f, energy_j, leakage_w
+
+
+def read_written(path, cell):
+    path = Path(path)
+    if not path.exists():
+        raise InputError(path, None, "missing library")
+    try:
+        library = parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise InputError(path, getattr(error, "line_num", 0) + 1, f"cannot parse the library: {error}")
+    time_s, capacitance_f, energy_j, leakage_w = read_units(library, path)
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise InputError(path, None, f"cell {cell} is not in the library")

@@ -1,0 +1,159 @@
+/*
+ * Hand-made per-cell library for the kit comparison tests, in ps, fF and fJ.
+ */
+library ("ufcellpower_hd_plain_nominal_bench") {
+    time_unit : "1ps";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "ff");
+    nom_voltage : 1.8;
+    cell ("case_states") {
+        leakage_power () {
+            when : "A&B";
+            value : 0.5;
+        }
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("B") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            max_capacitance : 10;
+            timing () {
+                related_pin : "A";
+                timing_sense : "non_unate";
+                cell_rise ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                cell_fall ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                rise_transition ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                fall_transition ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "non_unate";
+                cell_rise ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                cell_fall ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                rise_transition ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+                fall_transition ("del_3_3") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("20, 30, 45", \
+                            "35, 45, 60", \
+                            "70, 80, 95");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "!B";
+                rise_power ("power_outputs_1") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("6, 8, 10", \
+                            "14, 22, 30", \
+                            "22, 36, 50");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("8, 6, 4", \
+                            "19, 17, 15", \
+                            "30, 28, 26");
+                }
+                short_circuit_power () {
+                    rise_power ("power_outputs_1") {
+                        index_1 ("10, 40, 100");
+                        index_2 ("1, 4, 10");
+                        values ("0.5, 0.4, 0.3", \
+                                "1, 0.8, 0.6", \
+                                "2, 1.6, 1.2");
+                    }
+                    fall_power ("power_outputs_1") {
+                        index_1 ("10, 40, 100");
+                        index_2 ("1, 4, 10");
+                        values ("0.6, 0.5, 0.4", \
+                                "1.1, 0.9, 0.7", \
+                                "2.2, 1.8, 1.4");
+                    }
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power ("power_outputs_1") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("3, 11.5, 20", \
+                            "9.5, 24.75, 40", \
+                            "16, 38, 60");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1 ("10, 40, 100");
+                    index_2 ("1, 4, 10");
+                    values ("5, 7.5, 10", \
+                            "12.5, 18.75, 25", \
+                            "20, 30, 40");
+                }
+                short_circuit_power () {
+                    rise_power ("power_outputs_1") {
+                        index_1 ("10, 40, 100");
+                        index_2 ("1, 4, 10");
+                        values ("0.5, 0.4, 0.3", \
+                                "1, 0.8, 0.6", \
+                                "2, 1.6, 1.2");
+                    }
+                    fall_power ("power_outputs_1") {
+                        index_1 ("10, 40, 100");
+                        index_2 ("1, 4, 10");
+                        values ("0.6, 0.5, 0.4", \
+                                "1.1, 0.9, 0.7", \
+                                "2.2, 1.8, 1.4");
+                    }
+                }
+            }
+        }
+    }
+}

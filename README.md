@@ -57,10 +57,17 @@ the tests. All are served by PyPI under these names.
 | `closed-form-report` | the closed form against the numerical solver over Table I, into `reports/closed_form.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone |
+| `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
+| `kit-report` | the same comparison, written into `reports/kit_comparison.md` |
 
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
 fixed check points directly against its written tables and exits 1 while any point misses the
 refinement bound.
+
+`ufcellpower qa kit --liberty ROOT --library hd-plain --corner CORNER [--report PATH] [CELL ...]` compares
+the internal power of every cell with a per-cell library under `ROOT`, or of the cells named, with the
+kit's Liberty of the corner. It prints one line per cell and exits 1 when a cell misses unlisted, a
+listed miss passes, or a cell cannot be compared.
 
 ## Layout
 
