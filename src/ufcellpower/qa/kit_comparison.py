@@ -444,7 +444,8 @@ def report(run, command, commit):
     if not run.misses:
         lines.append(f"No cell of {run.library} at {run.corner} is a listed {FIGURE} miss.")
     for miss in run.misses:
-        said = f"{miss.cell} is a listed miss of this figure (`{MISSES}` line {miss.line}, {miss.error})."
+        said = (f"{miss.cell} is a listed miss of this figure. Line {miss.line} of `{MISSES}` gives {miss.error} "
+                "and names the run that measured it.")
         if miss.cell not in measured:
             said += f" It has no per-cell library under `{run.liberty_root}/`, so this run does not measure it."
         lines.append(said)
