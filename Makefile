@@ -13,7 +13,7 @@ own1v8_CELLS ?= ufc_inv_svt_1 ufc_inv_lvt_1 ufc_inv_hvt_1
 LIBRARIES ?= $(foreach library,hd-plain own1v8,$(if $($(library)_CELLS),$(library)))
 
 # The CI sample is chosen by name and count, never by the commit.
-SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 own1v8/ufc_inv_svt_1
+SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 hd-plain/sky130_fd_sc_hd__xnor2_1 own1v8/ufc_inv_svt_1
 
 cells_of = $(foreach cell,$($(1)_CELLS),$(1)/$(CORNER)/$(cell))
 ALL = $(foreach library,$(LIBRARIES),$(call cells_of,$(library)))
@@ -23,7 +23,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -73,6 +73,18 @@ rewrite-sample:
 	$(foreach entry,$(WRITTEN_SAMPLE),$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 1,$(subst /, ,$(entry))) --corner $(CORNER) $(word 2,$(subst /, ,$(entry))) &&) true
 	$(MAKE) merge
 
+# One sample cell written again from its raw results under build/liberty, as a planted fault's build
+# needs. REWRITE is LIBRARY/CELL.
+REWRITE ?= hd-plain/sky130_fd_sc_hd__xnor2_1
+rewrite-built:
+	$(UFC) write --raw $(RAW) --out build/liberty --library $(word 1,$(subst /, ,$(REWRITE))) --corner $(CORNER) $(word 2,$(subst /, ,$(REWRITE)))
+
+# Each internal power table against direct runs at three of its grid points, both edges
+EDGE_CELL ?= hd-plain/sky130_fd_sc_hd__xnor2_1
+EDGE_LIBERTY ?= build/liberty
+edge-check:
+	$(UFC) qa edges --liberty $(EDGE_LIBERTY) --library $(word 1,$(subst /, ,$(EDGE_CELL))) --corner $(CORNER) $(word 2,$(subst /, ,$(EDGE_CELL)))
+
 convergence:
 	$(UFC) convergence
 
@@ -109,8 +121,13 @@ fit-check:
 test:
 	$(PYTHON) -m pytest -q tests/unit
 
+# Two shares of the proofs, one a core. -O keeps each share's report in one piece.
+QA_SHARES ?= 2
 qa: sample merge
-	$(PYTHON) -m pytest -q tests/proof
+	$(MAKE) -j$(QA_SHARES) -O $(foreach share,$(shell seq $(QA_SHARES)),qa-share-$(share))
+
+qa-share-%:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/proof --share $*/$(QA_SHARES)
 
 # The committed libraries alone against direct runs, without rebuilding the sample. With no committed
 # library nothing is selected and pytest exits 5, so the target fails. The term liberty/ keeps out the

@@ -142,6 +142,9 @@ compares only roughly or not at all.
    * - internal and short-circuit energy against direct runs
      - a fixed-seed draw per power group, off every index value, and the centre of every grid cell
      - ``[unseen_points]`` energy
+   * - internal and short-circuit energy of each edge against direct runs
+     - the first, middle and last grid point of every power table
+     - ``[unseen_points]`` energy
    * - leakage against a run one decade below the lowest gmin of the ladder
      - every input state
      - 5%
@@ -151,6 +154,15 @@ compares only roughly or not at all.
 
 The energy proof runs on every committed per-cell library and on each per-cell library of the CI
 sample that has no committed file, so it runs in CI while every sample cell is a listed miss.
+
+``signoff`` compares a pin's rise plus fall energy, which does not change when the two edges trade
+tables. The grid-point proof judges each edge on its own, and ``make edge-check`` runs it on one cell
+as the command of the planted fault that swaps ``rise_power`` and ``fall_power`` of xnor2_1.
+
+``make qa`` runs the proofs as two pytest processes, one a core. ``--share K/N`` deals the proofs out
+heaviest first to the lighter share. A proof that simulates a per-cell library weighs that file's
+size, which follows its count of tables and grid points, and every other proof weighs the same fixed
+amount.
 
 Kit comparison
 --------------

@@ -61,9 +61,9 @@ First round, before any code
      - high
      - Raw results keep charges and ``write`` subtracts, so a build rewrites from raw.
      - ``signoff/own1v8.toml``: the energy-unit fault rebuilds with ``make rewrite-sample`` and
-       fails ``arcs``, the doubled NMOS length needs no build and fails ``arcs``. The xnor2 swap and
-       the load-charge fault wait for ``ufcellpower:fault:xnor2-power-swap`` and
-       ``ufcellpower:fault:load-charge-left-in``.
+       fails ``arcs``, the doubled NMOS length needs no build and fails ``arcs``.
+       ``signoff/hd.toml``: the xnor2 swap rewrites xnor2_1 from raw results and fails
+       ``make edge-check``, the load charge rewrites the sample and fails ``make kit-comparison``.
    * - R8
      - A verbatim kit header gives own3v3 1.8 V and flight-cold -40 C in its conditions.
      - medium

@@ -145,6 +145,20 @@ def run_qa_kit(args):
     return 1 if found.failed else 0
 
 
+def run_qa_edges(args):
+    from .qa import proofs
+    run = args.run or RUN / "edge-points" / args.library / args.corner / args.cell
+    comparisons = proofs.edge_points(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
+    failed = [comparison for comparison in comparisons if not comparison.passed]
+    for comparison in failed:
+        print(f"{comparison.cell} {comparison.group} {comparison.figure} at slew {comparison.slew_s:.4g} s, "
+              f"load {comparison.load_f:.4g} F: table {comparison.table:.5g} J, direct {comparison.direct:.5g} J, "
+              f"allowed {comparison.limit:.3g} J", file=sys.stderr)
+    print(f"{args.cell}: {len(comparisons) - len(failed)} of {len(comparisons)} grid-point energies within the "
+          "unseen-point bound")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -227,7 +241,7 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
     command.set_defaults(action=run_closed_form_report)
 
-    command = commands.add_parser("qa", help="checks of the written libraries that need no ngspice")
+    command = commands.add_parser("qa", help="checks of the written libraries")
     checks = command.add_subparsers(dest="check", required=True)
 
     command = checks.add_parser("kit", help="internal power of plain kit netlists against the kit's Liberty")
@@ -237,6 +251,12 @@ def main(argv=None):
     command.add_argument("--report", type=Path, default=None, help="the report to write, reports/kit_comparison.md")
     command.add_argument("cells", nargs="*", help="default every cell of the library with a file under the root")
     command.set_defaults(action=run_qa_kit)
+
+    command = checks.add_parser("edges", help="each edge's internal energy at three grid points against direct runs")
+    command.add_argument("--liberty", type=Path, required=True, help="the root that holds CORNER/LIBRARY/CELL.lib")
+    command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/edge-points/...")
+    cell_arguments(command)
+    command.set_defaults(action=run_qa_edges)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

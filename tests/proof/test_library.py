@@ -39,6 +39,14 @@ def test_energy_points(liberty_root, corner, library, cell, root, run_folder):
 
 
 @pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
+def test_edge_points(liberty_root, corner, library, cell, root, run_folder):
+    comparisons = qa.edge_points(root, cell, library, corner, liberty_root, run_folder)
+    record(run_folder, comparisons)
+    failed = [comparison for comparison in comparisons if not comparison.passed]
+    assert not failed, summary(failed)
+
+
+@pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
 def test_leakage_against_lower_gmin(liberty_root, corner, library, cell, root, run_folder):
     comparisons = qa.leakage_second_run(root, cell, library, corner, liberty_root, run_folder)
     record(run_folder, comparisons)

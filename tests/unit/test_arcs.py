@@ -61,6 +61,49 @@ def test_nand2_has_one_side_state_per_pin():
     ]
 
 
+def test_mux2i_select_is_both_senses():
+    arcs = enumerate_arcs(cell("sky130_fd_sc_hd__mux2i_2", ["A0", "A1", "S"], "(!A0 & !S) | (!A1 & S)"))
+    assert summary(arcs) == [
+        ("A0", "!A1&!S", NEGATIVE, "rise", "fall", "A0&!A1&!S"),
+        ("A0", "!A1&!S", NEGATIVE, "fall", "rise", "!A0&!A1&!S"),
+        ("A0", "A1&!S", NEGATIVE, "rise", "fall", "A0&A1&!S"),
+        ("A0", "A1&!S", NEGATIVE, "fall", "rise", "!A0&A1&!S"),
+        ("A1", "!A0&S", NEGATIVE, "rise", "fall", "!A0&A1&S"),
+        ("A1", "!A0&S", NEGATIVE, "fall", "rise", "!A0&!A1&S"),
+        ("A1", "A0&S", NEGATIVE, "rise", "fall", "A0&A1&S"),
+        ("A1", "A0&S", NEGATIVE, "fall", "rise", "A0&!A1&S"),
+        ("S", "!A0&A1", NEGATIVE, "rise", "fall", "!A0&A1&S"),
+        ("S", "!A0&A1", NEGATIVE, "fall", "rise", "!A0&A1&!S"),
+        ("S", "A0&!A1", POSITIVE, "rise", "rise", "A0&!A1&S"),
+        ("S", "A0&!A1", POSITIVE, "fall", "fall", "A0&!A1&!S"),
+    ]
+
+
+def test_a2bb2oi_has_three_side_states_per_pin():
+    arcs = enumerate_arcs(cell("sky130_fd_sc_hd__a2bb2oi_1", ["A1_N", "A2_N", "B1", "B2"],
+                               "(A1_N & !B1) | (A1_N & !B2) | (A2_N & !B1) | (A2_N & !B2)"))
+    states = [(arc.related, arc.when, arc.sense) for arc in arcs if arc.input_edge == "rise"]
+    assert states == [
+        ("A1_N", "!A2_N&!B1&!B2", POSITIVE),
+        ("A1_N", "!A2_N&!B1&B2", POSITIVE),
+        ("A1_N", "!A2_N&B1&!B2", POSITIVE),
+        ("A2_N", "!A1_N&!B1&!B2", POSITIVE),
+        ("A2_N", "!A1_N&!B1&B2", POSITIVE),
+        ("A2_N", "!A1_N&B1&!B2", POSITIVE),
+        ("B1", "!A1_N&A2_N&B2", NEGATIVE),
+        ("B1", "A1_N&!A2_N&B2", NEGATIVE),
+        ("B1", "A1_N&A2_N&B2", NEGATIVE),
+        ("B2", "!A1_N&A2_N&B1", NEGATIVE),
+        ("B2", "A1_N&!A2_N&B1", NEGATIVE),
+        ("B2", "A1_N&A2_N&B1", NEGATIVE),
+    ]
+    assert len(arcs) == 24
+    assert summary(arcs)[:2] == [
+        ("A1_N", "!A2_N&!B1&!B2", POSITIVE, "rise", "rise", "A1_N&!A2_N&!B1&!B2"),
+        ("A1_N", "!A2_N&!B1&!B2", POSITIVE, "fall", "fall", "!A1_N&!A2_N&!B1&!B2"),
+    ]
+
+
 # BENCH THRESHOLDS
 
 def header(derate=1.0, lower=20.0, upper=80.0, edge=None, output_rise=50.0):

@@ -337,3 +337,76 @@ def test_energy_points_refuse_power_groups_that_differ_from_the_arcs(monkeypatch
     monkeypatch.setattr(session, "prepare", lambda *args: (SimpleNamespace(cell=nand, vdd=VDD), None))
     with pytest.raises(MeasurementError, match="differ in Y/A/-, Y/A/B, Y/B/A"):
         qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+
+
+# EDGE CHECK AT GRID POINTS
+
+@pytest.mark.parametrize("rows, columns, expected", [
+    (3, 3, [(0, 0), (1, 1), (2, 2)]),
+    (7, 4, [(0, 0), (3, 2), (6, 3)]),
+    (2, 5, [(0, 0), (1, 2), (1, 4)]),
+    (1, 1, [(0, 0)]),
+])
+def test_diagonal_points_are_first_middle_and_last(rows, columns, expected):
+    index_1 = [float(row + 1) for row in range(rows)]
+    index_2 = [10.0 * (column + 1) for column in range(columns)]
+    points = qa.diagonal_points(index_1, index_2)
+    assert points == [("grid", index_1[row], index_2[column]) for row, column in expected]
+
+
+def table_runs(monkeypatch, library, leakage_of):
+    """Direct runs whose internal energy equals the given library's table of the run's output edge."""
+    cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
+    tables = qa.read_written(library, CELL).power[POWER]
+    asked = []
+
+    def run_groups(bench, groups, max_capacitance, name):
+        results = {}
+        for arc, slews, loads in groups:
+            for slew in slews:
+                for load in loads:
+                    wanted = tables[f"{arc.output_edge}_power"].at(slew * 1e9, load * 1e12) * 1e-12
+                    load_term = VDD * load * VDD if arc.output_edge == "rise" else 0.0
+                    charge = (wanted + leakage_of[arc.final_state] * WINDOW_S + load_term) / VDD
+                    point = dict(qsupply=charge, tend=settings.DELAY_START + WINDOW_S, vstart=0.0,
+                                 vend=VDD if arc.output_edge == "rise" else 0.0, qshort=0.0)
+                    key = (arc.index, settings.number(slew), settings.number(load))
+                    asked.append(key)
+                    results[key] = (arc, slew, load, point)
+        return results
+
+    monkeypatch.setattr(session, "prepare", lambda *args: (SimpleNamespace(cell=cell, vdd=VDD), None))
+    monkeypatch.setattr(session, "run_groups", run_groups)
+    return asked
+
+
+def swapped_edges(text):
+    marked = text.replace("rise_power", "EDGE_MARK").replace("fall_power", "rise_power")
+    return marked.replace("EDGE_MARK", "fall_power")
+
+
+def test_edge_points_pass_the_written_edges_and_catch_swapped_ones(monkeypatch, tmp_path):
+    cell = written()
+    folder = tmp_path / "nominal-bench" / "own1v8"
+    folder.mkdir(parents=True)
+    shutil.copy(LIBRARY, folder / LIBRARY.name)
+    asked = table_runs(monkeypatch, LIBRARY, cell.leakage)
+    comparisons = qa.edge_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    energies = [comparison for comparison in comparisons if not comparison.figure.startswith("short-circuit")]
+    assert len(asked) == 2 * 3 and len(energies) == 2 * 3
+    assert {comparison.origin for comparison in comparisons} == {"grid"}
+    assert all(comparison.passed for comparison in energies)
+
+    # Swapped rise_power and fall_power
+    (folder / LIBRARY.name).write_text(swapped_edges(LIBRARY.read_text()))
+    swapped = qa.read_written(folder / LIBRARY.name, CELL).power[POWER]
+    assert swapped["rise_power"].values == cell.power[POWER]["fall_power"].values
+    comparisons = qa.edge_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    failed = {comparison.figure for comparison in comparisons if not comparison.passed}
+    assert {"energy rise", "energy fall"} <= failed
+
+
+def test_edge_points_refuse_a_missing_library(monkeypatch, tmp_path):
+    table_runs(monkeypatch, LIBRARY, written().leakage)
+    with pytest.raises(InputError, match="missing library"):
+        qa.edge_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")

@@ -203,9 +203,34 @@ def direct_energy(bench, written, arc, load, point):
                               settings.DELAY_START)
 
 
+def unseen_points(index_1, index_2, count, cell_name, group):
+    drawn = draw_points(index_1, index_2, count, cell_name, group)
+    return [("draw", slew, load) for slew, load in drawn] + [("centre", slew, load) for slew, load in grid_centres(index_1, index_2)]
+
+
+def diagonal_points(index_1, index_2):
+    """The first, middle and last point of a table's grid."""
+    pairs = dict.fromkeys(((0, 0), (len(index_1) // 2, len(index_2) // 2), (len(index_1) - 1, len(index_2) - 1)))
+    return [("grid", index_1[row], index_2[column]) for row, column in pairs]
+
+
 def energy_points(root, cell_name, library, corner_name, liberty_root, run_folder):
     spec = read_spec(root)["unseen_points"]
     count = int(spec["points_per_arc"])
+    return energy_comparisons(
+        root, cell_name, library, corner_name, liberty_root, run_folder, "energy_points",
+        lambda group, index_1, index_2: unseen_points(index_1, index_2, count, cell_name, group))
+
+
+def edge_points(root, cell_name, library, corner_name, liberty_root, run_folder):
+    """Each power table against direct runs at three of its own grid points, so that a table written
+    under the other edge's name cannot pass."""
+    return energy_comparisons(root, cell_name, library, corner_name, liberty_root, run_folder, "edge_points",
+                              lambda group, index_1, index_2: diagonal_points(index_1, index_2))
+
+
+def energy_comparisons(root, cell_name, library, corner_name, liberty_root, run_folder, name, choose):
+    spec = read_spec(root)["unseen_points"]
     with run_folders.claim(run_folder):
         bench, _ = session.prepare(root, cell_name, library, corner_name, run_folder)
         written = read_written(Path(liberty_root) / corner_name / library / f"{cell_name}.lib", cell_name)
@@ -221,9 +246,7 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
             table = written.power[(arc.output, arc.related, arc.when)][f"{arc.output_edge}_power"]
             index_1 = [value * written.time_s for value in table.index_1]
             index_2 = [value * written.capacitance_f for value in table.index_2]
-            drawn = draw_points(index_1, index_2, count, cell_name, power_group(arc.output, arc.related, arc.when))
-            points[arc.index] = ([("draw", slew, load) for slew, load in drawn]
-                                 + [("centre", slew, load) for slew, load in grid_centres(index_1, index_2)])
+            points[arc.index] = choose(power_group(arc.output, arc.related, arc.when), index_1, index_2)
 
         # DIRECT RUNS
         # A draw that rounds to a centre shares its run, since run_groups refuses a point asked twice.
@@ -231,7 +254,7 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
         for arc in arcs:
             for _, slew, load in points[arc.index]:
                 runs.setdefault((arc.index, settings.number(slew), settings.number(load)), (arc, [slew], [load]))
-        results = session.run_groups(bench, list(runs.values()), written.max_capacitance_f, "energy_points")
+        results = session.run_groups(bench, list(runs.values()), written.max_capacitance_f, name)
         by_point = {key: point for key, (_, _, _, point) in results.items()}
 
         # INTERNAL ENERGY, EVERY SIDE STATE

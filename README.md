@@ -21,8 +21,10 @@ runs the proofs and signs off.
 The written cells at nominal-bench are four of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1` and
 `mux2i_2`, plain netlists) and `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8), on grids
 that refinement extended from the kit's index.
-Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4 and
-ufc_inv_svt_1, again under `build/liberty/` and compares it with the committed files.
+Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4,
+xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and compares inv_4 and ufc_inv_svt_1 with the
+committed files. xnor2_1 has no committed file, so CI measures its listed miss again and runs the
+planted fault that swaps its edges on the file just written.
 `sky130_fd_sc_hd__buf_8` is a listed miss of grid refinement and `sky130_fd_sc_hd__xnor2_1` a listed miss
 of the kit comparison of internal power (`reports/misses.csv`).
 
@@ -47,7 +49,7 @@ the tests. All are served by PyPI under these names.
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
 | `test` | unit tests; four of them start ngspice on short decks |
-| `qa` | proofs on direct ngspice runs: internal energy at unseen points and grid cell centres, leakage against a lower gmin, internal energy by hand |
+| `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
@@ -60,6 +62,8 @@ the tests. All are served by PyPI under these names.
 | `qa-committed` | the energy proof on the committed per-cell libraries alone |
 | `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
 | `kit-report` | the same comparison, written into `reports/kit_comparison.md` |
+| `edge-check` | each edge's internal energy of `EDGE_CELL` (LIBRARY/CELL) at three grid points of every power table against direct runs |
+| `rewrite-built` | `REWRITE` (LIBRARY/CELL) written again from its raw results under `build/liberty/`, for a planted fault |
 
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
 fixed check points directly against its written tables and exits 1 while any point misses the
