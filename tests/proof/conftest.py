@@ -37,10 +37,16 @@ def run_folder(request):
 
 
 # SHARES OF THE PROOFS
-# CI runs the proofs as two processes, one a core. Each proof that simulates a per-cell library weighs
-# the size of that file, which follows its count of tables and grid points. The others weigh a fixed
-# share, and the heaviest proofs are dealt first to the lighter share.
-OTHER_WEIGHT = 20000
+# CI runs the proofs as two processes, one a core, and deals them out heaviest first to the lighter
+# share. A proof that simulates one per-cell library is dealt alone. Every other proof goes with the
+# rest of its file, so that a file's shared set-up runs in one process only. The weights are rough
+# seconds on one core, fitted to the proof durations of one run on ff07df2.
+SECONDS_PER_PROOF = 5.0
+SIMULATED = {
+    "test_energy_points": lambda kilobytes, states: 0.25 * kilobytes ** 1.5,
+    "test_leakage_against_lower_gmin": lambda kilobytes, states: 8.0 * states,
+    "test_edge_points": lambda kilobytes, states: 15.0 + 0.2 * kilobytes,
+}
 
 
 def pytest_addoption(parser):
@@ -54,23 +60,41 @@ def share_of(text):
     return int(match.group(1)), int(match.group(2))
 
 
-def weight(item):
+def simulated_library(item):
     spec = getattr(item, "callspec", None)
-    if spec is None or "cell" not in spec.params:
-        return OTHER_WEIGHT
+    if getattr(item, "originalname", None) not in SIMULATED or spec is None:
+        return None
     params = spec.params
-    path = Path(params["liberty_root"]) / params["corner"] / params["library"] / f"{params['cell']}.lib"
-    return path.stat().st_size if path.exists() else OTHER_WEIGHT
+    return Path(params["liberty_root"]) / params["corner"] / params["library"] / f"{params['cell']}.lib"
+
+
+def weight(item):
+    path = simulated_library(item)
+    if path is None:
+        return SECONDS_PER_PROOF
+    if not path.exists():
+        return SECONDS_PER_PROOF
+    text = path.read_text()
+    states = len(re.findall(r"^\s*leakage_power\s*\(", text, re.MULTILINE))
+    return SIMULATED[item.originalname](len(text) / 1000.0, states)
+
+
+def lots(items):
+    grouped = {}
+    for position, item in enumerate(items):
+        key = ("alone", position) if simulated_library(item) else ("file", str(item.path))
+        grouped.setdefault(key, []).append(position)
+    return [(sum(weight(items[position]) for position in positions), positions) for positions in grouped.values()]
 
 
 def dealt(items, shares):
-    loads = [0] * shares
+    loads = [0.0] * shares
     chosen = [[] for _ in range(shares)]
-    for position, item in sorted(enumerate(items), key=lambda pair: (-weight(pair[1]), pair[0])):
+    for load, positions in sorted(lots(items), key=lambda lot: (-lot[0], lot[1][0])):
         lightest = loads.index(min(loads))
-        loads[lightest] += weight(item)
-        chosen[lightest].append(position)
-    return chosen
+        loads[lightest] += load
+        chosen[lightest].extend(positions)
+    return [sorted(positions) for positions in chosen]
 
 
 def pytest_collection_modifyitems(config, items):
