@@ -10,7 +10,8 @@ MERGED ?= build/lib
 # A cell listed in reports/misses.csv stays out of these lists until it passes.
 hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2
 own1v8_CELLS ?= ufc_inv_svt_1 ufc_inv_lvt_1 ufc_inv_hvt_1
-LIBRARIES ?= $(foreach library,hd-plain own1v8,$(if $($(library)_CELLS),$(library)))
+own3v3_CELLS ?= ufc_inv_g5v_1
+LIBRARIES ?= $(foreach library,hd-plain own1v8 own3v3,$(if $($(library)_CELLS),$(library)))
 
 # The CI sample is chosen by name and count, never by the commit.
 SAMPLE = hd-plain/sky130_fd_sc_hd__inv_4 hd-plain/sky130_fd_sc_hd__xnor2_1 own1v8/ufc_inv_svt_1
@@ -23,7 +24,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -64,7 +65,7 @@ $(LIBERTY)/%.lib: $(RAW)/$$(word 2,$$(subst /, ,$$*))/$$(word 1,$$(subst /, ,$$*
 # Characterised and written under build/ so that signoff's rebuilt check compares it with liberty/.
 sample:
 	$(MAKE) write LIBERTY=build/liberty LIBRARIES="$(sort $(foreach entry,$(SAMPLE),$(word 1,$(subst /, ,$(entry)))))" \
-		$(foreach library,hd-plain own1v8,$(library)_CELLS="$(foreach entry,$(filter $(library)/%,$(SAMPLE)),$(word 2,$(subst /, ,$(entry))))")
+		$(foreach library,hd-plain own1v8 own3v3,$(library)_CELLS="$(foreach entry,$(filter $(library)/%,$(SAMPLE)),$(word 2,$(subst /, ,$(entry))))")
 
 # Planted faults rebuild the sample's committed files from raw results, without ngspice.
 WRITTEN_SAMPLE = $(foreach entry,$(SAMPLE),$(if $(filter $(word 2,$(subst /, ,$(entry))),$($(word 1,$(subst /, ,$(entry)))_CELLS)),$(entry)))
@@ -94,6 +95,10 @@ speed:
 
 short-circuit-report:
 	$(UFC) short-circuit-report --raw $(RAW)
+
+# Each flavour's unit inverter and buf_8 at three loads, into reports/short_circuit.md
+short-circuit-load:
+	$(UFC) short-circuit-load
 
 # Pure Python over the committed Table I fixture, no ngspice
 closed-form-report:
@@ -150,6 +155,7 @@ kit-report:
 signoff: merge
 	signoff run signoff/hd.toml
 	signoff run signoff/own1v8.toml
+	signoff run signoff/own3v3.toml
 
 clean:
 	rm -rf build

@@ -247,6 +247,20 @@ stage draws to switch the next is never booked as a crowbar current.
 - ``reports/short_circuit_split.md`` gives the share of internal energy that is short-circuit energy
   over the sample's grids.
 
+Short-circuit energy against load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make short-circuit-load`` runs the unit inverter of each flavour (svt, lvt and hvt in own1v8, g5v in
+own3v3) and buf_8 at the kit's slew index, on both input edges, at three loads. The loads are the
+first, middle and last point of the cell's load index before refinement, which is the kit's index for
+buf_8 and the seven geometric points up to the written ``max_capacitance`` for an own cell.
+
+- A slew is judged where the smallest load gives at least ``[short_circuit_against_load] floor_fj``.
+  Its energy must then fall strictly from load to load. Faster slews are reported only.
+- A missing run fails the cell. So does a cell with no judged slew, since nothing was checked.
+- ``reports/short_circuit.md`` names the judged slews per cell.
+  ``tests/proof/test_short_circuit_load.py`` runs the same test in CI.
+
 Grid refinement
 ---------------
 

@@ -136,6 +136,14 @@ def run_closed_form_report(args):
     report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
 
 
+def run_short_circuit_load(args):
+    from .shortcircuit import load
+    _, found = load.run(Path.cwd(), " ".join(["ufcellpower", *args.argv]), args.out or load.REPORT)
+    for failure in found:
+        print(f"ufcellpower short-circuit-load: {failure}", file=sys.stderr)
+    return 1 if found else 0
+
+
 def run_qa_kit(args):
     from .qa import kit_comparison
     found = kit_comparison.run(Path.cwd(), args.library, args.corner, args.liberty, args.cells, args.report,
@@ -240,6 +248,11 @@ def main(argv=None):
                                   help="compare the closed form with the numerical solver over the Table I sweep")
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
     command.set_defaults(action=run_closed_form_report)
+
+    command = commands.add_parser("short-circuit-load",
+                                  help="short-circuit energy of each flavour's unit inverter and buf_8 at three loads")
+    command.add_argument("--out", type=Path, default=None, help="default reports/short_circuit.md")
+    command.set_defaults(action=run_short_circuit_load)
 
     command = commands.add_parser("qa", help="checks of the written libraries")
     checks = command.add_subparsers(dest="check", required=True)

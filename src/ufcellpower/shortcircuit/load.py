@@ -1,0 +1,163 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import header as headers
+from ..bench import arcs as arc_bench
+from ..bench import run_folder as run_folders
+from ..bench import session, settings
+from ..errors import MeasurementError
+from ..liberty import energy
+from ..qa.proofs import read_spec, read_written
+from ..qa.speed import commit
+
+REPORT = Path("reports/short_circuit.md")
+GENERATOR = "make short-circuit-load"
+CORNER = "nominal-bench"
+RUN_ROOT = Path("build/run/short-circuit-load")
+
+# Each flavour's unit inverter, and buf_8, whose two stages switch in opposite directions
+TARGETS = (
+    ("svt", "own1v8", "ufc_inv_svt_1"),
+    ("lvt", "own1v8", "ufc_inv_lvt_1"),
+    ("hvt", "own1v8", "ufc_inv_hvt_1"),
+    ("g5v", "own3v3", "ufc_inv_g5v_1"),
+    ("two stages", "hd-plain", "sky130_fd_sc_hd__buf_8"),
+)
+
+
+@dataclass(frozen=True)
+class Bounds:
+    loads: int
+    floor_j: float
+
+
+@dataclass(frozen=True)
+class Row:
+    flavour: str
+    cell: str
+    input_edge: str
+    slew_s: float
+    loads_f: tuple
+    energies_j: tuple
+    floor_j: float
+
+    @property
+    def judged(self):
+        return self.energies_j[0] >= self.floor_j
+
+    @property
+    def passed(self):
+        """True or False on a judged slew, None on one that is only reported."""
+        if not self.judged:
+            return None
+        return all(later < earlier for earlier, later in zip(self.energies_j, self.energies_j[1:]))
+
+
+def read_bounds(root):
+    spec = read_spec(root)["short_circuit_against_load"]
+    return Bounds(int(spec["loads"]), float(spec["floor_fj"]) * 1e-15)
+
+
+def chosen_loads(index, count):
+    """The first, middle and last point of a load index, for three loads."""
+    if count != 3:
+        raise MeasurementError(f"the load test takes the first, middle and last load, not {count} loads")
+    if len(index) < 3:
+        raise MeasurementError(f"a load index of {len(index)} points has no middle point")
+    return (index[0], index[len(index) // 2], index[-1])
+
+
+def base_loads(root, cell, library, header):
+    """The cell's load index before refinement: the kit's for a kit cell, seven geometric points up to
+    the written max_capacitance for an own cell."""
+    if not headers.is_own(cell):
+        return header.loads_f(cell), header.max_capacitance_f(cell)
+    written = read_written(Path(root) / "liberty" / CORNER / library / f"{cell}.lib", cell)
+    return headers.own_loads_f(written.max_capacitance_f), written.max_capacitance_f
+
+
+def rows_of(flavour, cell, arcs, slews, loads, results, vdd, floor_j):
+    rows = []
+    for arc in arcs:
+        for slew in slews:
+            energies = []
+            for load in loads:
+                key = (arc.index, settings.number(slew), settings.number(load))
+                if key not in results:
+                    raise MeasurementError(f"{cell}: no direct run of input {arc.input_edge} at slew {slew!r} s, "
+                                           f"load {load!r} F")
+                energies.append(energy.short_circuit_energy(vdd, results[key][3]["qshort"]))
+            rows.append(Row(flavour, cell, arc.input_edge, slew, tuple(loads), tuple(energies), floor_j))
+    return rows
+
+
+def measure(root, flavour, library, cell, bounds, run_root=RUN_ROOT):
+    run_folder = Path(run_root) / library / cell
+    with run_folders.claim(run_folder):
+        bench, header = session.prepare(root, cell, library, CORNER, run_folder)
+        index, max_capacitance = base_loads(root, cell, library, header)
+        loads = chosen_loads(index, bounds.loads)
+        slews = header.slews_s(cell)
+        arcs = arc_bench.enumerate_arcs(bench.cell)
+        results = session.run_groups(bench, [(arc, slews, loads) for arc in arcs], max_capacitance,
+                                     "short_circuit_load")
+        return rows_of(flavour, cell, arcs, slews, loads, results, bench.vdd, bounds.floor_j)
+
+
+def failures(rows):
+    found = [f"{row.cell} input {row.input_edge} at slew {row.slew_s * 1e12:.4g} ps: "
+             + ", ".join(f"{value * 1e15:.4g} fJ" for value in row.energies_j)
+             + " does not fall strictly as the load rises" for row in rows if row.passed is False]
+    for cell in sorted({row.cell for row in rows}):
+        if not any(row.judged for row in rows if row.cell == cell):
+            found.append(f"{cell}: no slew reaches the floor at the smallest load, so nothing was judged")
+    return found
+
+
+# REPORT
+
+def report_text(rows, command, run, bounds):
+    lines = [
+        "# Short-circuit energy against load",
+        "",
+        f"Made by `{command}` on {run or 'a tree outside git'}, at {CORNER}.",
+        "",
+        "We run each flavour's unit inverter and buf_8 at the kit's slew index and at the first, middle and",
+        "last point of the cell's load index, on both input edges. The short-circuit energy is the written",
+        "definition, the sum over stages of VDD times the integral of the positive part of min(i_P, i_G).",
+        f"A slew is judged where the smallest load gives at least {bounds.floor_j * 1e15:g} fJ, and then the",
+        "energy must fall strictly from load to load. Faster slews are reported only.",
+        "",
+        "The comparison with the closed form is not in this report. It needs a fitted device law per",
+        "flavour, and the fitter refuses every flavour (see the fit rows of `signoff/pending`).",
+    ]
+    for cell in dict.fromkeys(row.cell for row in rows):
+        chosen = [row for row in rows if row.cell == cell]
+        loads = ", ".join(f"{value * 1e15:.4g}" for value in chosen[0].loads_f)
+        judged = sorted({f"{row.slew_s * 1e12:.4g}" for row in chosen if row.judged}, key=float)
+        lines += [
+            "",
+            f"## {cell} ({chosen[0].flavour})",
+            "",
+            f"Loads {loads} fF. Judged slews: {', '.join(judged) + ' ps' if judged else 'none'}.",
+            "",
+            "| input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |",
+            "|---|---|---|---|---|---|",
+        ]
+        for row in chosen:
+            verdict = {None: "reported", True: "falls", False: "does not fall"}[row.passed]
+            energies = " | ".join(f"{value * 1e15:.4g}" for value in row.energies_j)
+            lines.append(f"| {row.input_edge} | {row.slew_s * 1e12:.4g} | {energies} | {verdict} |")
+    return "\n".join(lines) + "\n"
+
+
+def run(root, command, out=REPORT, targets=TARGETS):
+    root = Path(root)
+    bounds = read_bounds(root)
+    rows = []
+    for flavour, library, cell in targets:
+        rows += measure(root, flavour, library, cell, bounds, root / RUN_ROOT)
+    out = root / out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report_text(rows, command, commit(root), bounds))
+    return rows, failures(rows)

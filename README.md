@@ -19,8 +19,8 @@ its test extra. `.ci/run` calls `make setup test` and then characterises the CI 
 runs the proofs and signs off.
 
 The written cells at nominal-bench are four of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1` and
-`mux2i_2`, plain netlists) and `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8), on grids
-that refinement extended from the kit's index.
+`mux2i_2`, plain netlists), `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8) and
+`ufc_inv_g5v_1` (own3v3), on grids that refinement extended from the kit's index.
 Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4,
 xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and compares inv_4 and ufc_inv_svt_1 with the
 committed files. xnor2_1 has no committed file, so CI measures its listed miss again and runs the
@@ -54,6 +54,7 @@ the tests. All are served by PyPI under these names.
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
 | `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
+| `short-circuit-load` | short-circuit energy of each flavour's unit inverter and buf_8 at three loads, judged to fall strictly, into `reports/short_circuit.md` |
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
 | `fit-check` | fit one device again and compare it with its committed row within 1% |
 | `playback` | the fitted law played back as an inverter against the transistor netlist, into `reports/playback.md` |
