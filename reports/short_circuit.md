@@ -1,6 +1,6 @@
 # Short-circuit energy against load
 
-Made by `ufcellpower short-circuit-load` on c9072b4bdc1fd2bba838bb5283a4b828ea707c62 with uncommitted changes in the working tree, at nominal-bench.
+Made by `ufcellpower short-circuit-load` on ff952e22d49dea0580e43bc328a5e9d7a9dc9b72, at nominal-bench.
 
 We run each flavour's unit inverter and buf_8 at the kit's slew index and at the first, middle and
 last point of the cell's load index, on both input edges. The short-circuit energy is the written
