@@ -238,6 +238,29 @@ def side_states(expr, inputs, pin):
     return states
 
 
+@dataclass(frozen=True)
+class SteadyState:
+    assignment: dict
+    when: str
+
+
+def steady_states(expressions, inputs, pin):
+    """The states of the other inputs under which a toggle of pin leaves every output steady."""
+    if not expressions:
+        raise ValueError("a cell without outputs has no steady states")
+    for expr in expressions:
+        _check_inputs(expr, inputs)
+    if pin not in inputs:
+        raise ValueError(f"pin {pin} is not among the inputs {list(inputs)}")
+    others = [name for name in inputs if name != pin]
+    states = []
+    for assignment in _vectors(others):
+        if all(expr.evaluate({**assignment, pin: False}) == expr.evaluate({**assignment, pin: True})
+               for expr in expressions):
+            states.append(SteadyState(assignment, when_text(assignment, others)))
+    return states
+
+
 def timing_sense(states):
     senses = {state.sense for state in states}
     if not senses:

@@ -1,6 +1,6 @@
 import pytest
 
-from ufcellpower.logic import liberty_text, parse, side_states, timing_sense, truth_table, when_text
+from ufcellpower.logic import liberty_text, parse, side_states, steady_states, timing_sense, truth_table, when_text
 
 A2BB2OI = "(A1_N & !B1) | (A1_N & !B2) | (A2_N & !B1) | (A2_N & !B2)"
 
@@ -11,6 +11,10 @@ def table_of(text, inputs):
 
 def arcs(text, inputs, pin):
     return [(state.when, state.sense) for state in side_states(parse(text), inputs, pin)]
+
+
+def steady(texts, inputs, pin):
+    return [state.when for state in steady_states([parse(text) for text in texts], inputs, pin)]
 
 
 # OPERATORS
@@ -149,6 +153,62 @@ def test_pin_without_effect_has_no_sense():
 def test_side_states_refuse_unknown_pin():
     with pytest.raises(ValueError, match="pin C"):
         side_states(parse("A & B"), ["A", "B"], "C")
+
+
+# STEADY STATES
+
+def test_inverter_and_xnor2_have_no_steady_toggle():
+    assert steady(["!A"], ["A"], "A") == []
+    for pin in ("A", "B"):
+        assert steady(["(!A & !B) | (A & B)"], ["A", "B"], pin) == []
+
+
+def test_nor3_steady_states():
+    inputs = ["A", "B", "C"]
+    assert steady(["!A & !B & !C"], inputs, "A") == ["!B&C", "B&!C", "B&C"]
+    assert steady(["!A & !B & !C"], inputs, "B") == ["!A&C", "A&!C", "A&C"]
+    assert steady(["!A & !B & !C"], inputs, "C") == ["!A&B", "A&!B", "A&B"]
+
+
+def test_mux2i_steady_states():
+    function = ["(!A0 & !S) | (!A1 & S)"]
+    inputs = ["A0", "A1", "S"]
+    # A0 while S selects A1, A1 while S selects A0, and S while both data inputs agree
+    assert steady(function, inputs, "A0") == ["!A1&S", "A1&S"]
+    assert steady(function, inputs, "A1") == ["!A0&!S", "A0&!S"]
+    assert steady(function, inputs, "S") == ["!A0&!A1", "A0&A1"]
+
+
+def test_a2bb2oi_steady_states():
+    inputs = ["A1_N", "A2_N", "B1", "B2"]
+    assert steady([A2BB2OI], inputs, "A1_N") == [
+        "!A2_N&B1&B2", "A2_N&!B1&!B2", "A2_N&!B1&B2", "A2_N&B1&!B2", "A2_N&B1&B2"]
+    assert steady([A2BB2OI], inputs, "B2") == [
+        "!A1_N&!A2_N&!B1", "!A1_N&!A2_N&B1", "!A1_N&A2_N&!B1", "A1_N&!A2_N&!B1", "A1_N&A2_N&!B1"]
+
+
+@pytest.mark.parametrize("function", ["!A & !B & !C", "(!A0 & !S) | (!A1 & S)", A2BB2OI])
+def test_steady_states_are_the_complement_of_the_side_states(function):
+    expression = parse(function)
+    inputs = expression.variables()
+    for pin in inputs:
+        states = [state.when for state in side_states(expression, inputs, pin)]
+        quiet = [state.when for state in steady_states([expression], inputs, pin)]
+        assert not set(states) & set(quiet)
+        assert len(states) + len(quiet) == 2 ** (len(inputs) - 1)
+
+
+def test_a_steady_toggle_leaves_every_output_steady():
+    # A toggles Y when B is high, and X when B is low, so no state of B leaves both outputs steady
+    assert steady(["A & B"], ["A", "B"], "A") == ["!B"]
+    assert steady(["A & B", "A & !B"], ["A", "B"], "A") == []
+
+
+def test_steady_states_refuse_an_unknown_pin_and_no_outputs():
+    with pytest.raises(ValueError, match="pin C"):
+        steady_states([parse("A & B")], ["A", "B"], "C")
+    with pytest.raises(ValueError, match="without outputs"):
+        steady_states([], ["A", "B"], "A")
 
 
 # LIBERTY TEXT
