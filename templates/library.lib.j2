@@ -7,6 +7,12 @@
 {% endfor %}
 {{ margin }}}
 {% endmacro %}
+{% macro line(kind, data, margin) %}
+{{ margin }}{{ kind }} ("{{ data.template }}") {
+{{ margin }}    index_1 ("{{ data.index_1 }}");
+{{ margin }}    values ("{{ data.row }}");
+{{ margin }}}
+{% endmacro %}
 /*
 {% for line in comment %}
  * {{ line }}
@@ -81,6 +87,14 @@ library ("{{ name }}") {
             fall_capacitance : {{ pin.fall_capacitance }};
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+{% for power in pin.powers %}
+            internal_power () {
+                when : "{{ power.when }}";
+{% for kind, data in power.tables %}
+{{ line(kind, data, "                ") }}
+{%- endfor %}
+            }
+{% endfor %}
         }
 {% endfor %}
 {% for pin in cell.outputs %}

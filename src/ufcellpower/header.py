@@ -30,6 +30,7 @@ UNITS = (
 )
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KEPT_GROUPS = ("lu_table_template", "power_lut_template", "normalized_driver_waveform")
+INPUT_POWER_VARIABLE = "input_transition_time"
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 VALUES_PATTERN = re.compile(r'\bvalues\s*\((?:[^()"]|"[^"]*")*\)\s*;?')
@@ -63,6 +64,7 @@ class KitHeader:
     template_names: tuple
     grids: dict
     slew_reference: str
+    input_templates: tuple = ()
 
     @property
     def time_s(self):
@@ -92,6 +94,15 @@ class KitHeader:
     @property
     def power_template(self):
         return self.grids[self.slew_reference].power_template
+
+    @property
+    def input_power_template(self):
+        # Asked only of a cell with steady toggles, so a header without the template fails that cell alone
+        if len(self.input_templates) != 1:
+            found = ", ".join(self.input_templates) or "none"
+            raise InputError(self.path, None, f"expected one power_lut_template on {INPUT_POWER_VARIABLE} alone "
+                             f"for input-pin internal power, found {found}")
+        return self.input_templates[0]
 
     def grid(self, cell):
         name = self.slew_reference if is_own(cell) else cell
@@ -287,6 +298,15 @@ def read_header(kit, corner, cells):
         if group.group_name in ("lu_table_template", "power_lut_template")
     )
 
+    # input-pin power template
+    input_templates = tuple(
+        str(group.args[0]).strip('"')
+        for group in library.groups
+        if group.group_name == "power_lut_template"
+        and str(getattr(group.get("variable_1"), "value", group.get("variable_1"))).strip('"') == INPUT_POWER_VARIABLE
+        and group.get("variable_2") is None
+    )
+
     # cell grids
     grids = {}
     for cell in wanted:
@@ -309,6 +329,7 @@ def read_header(kit, corner, cells):
         template_names=template_names,
         grids=grids,
         slew_reference=reference,
+        input_templates=input_templates,
     )
 
 

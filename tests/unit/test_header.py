@@ -55,6 +55,7 @@ def test_real_tt_header_of_inv_4():
     assert header.energy_j == pytest.approx(1e-12)
     assert header.delay_template == "del_1_7_7"
     assert header.power_template == "power_outputs_1"
+    assert header.input_power_template == "power_inputs_1"
     assert header.slews_s(INV_4)[-1] == pytest.approx(1.5e-9)
 
 
@@ -73,6 +74,14 @@ def test_template_and_waveform_groups_are_kept_verbatim(mini_kit):
     for block in header.template_groups + (header.driver_waveform_group,):
         assert "\n".join("    " + line for line in block.splitlines()) in text
     assert header.template_names == ("power_outputs_1", "del_1_7_7")
+
+
+def test_a_header_without_an_input_power_template_fails_only_when_asked(mini_kit):
+    header = read_header(mini_kit, corner("mini_tt"), [INV_4])
+    assert header.input_templates == ()
+    with pytest.raises(InputError, match=r"mini_tt\.lib: expected one power_lut_template on input_transition_time "
+                                         r"alone for input-pin internal power, found none"):
+        header.input_power_template
 
 
 def test_own_loads_are_seven_geometric_points():

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import shutil
 import tomllib
@@ -11,7 +12,7 @@ from ufcellpower.bench.raw import ArcPoint, read_raw, write_raw
 from ufcellpower.errors import InputError
 from ufcellpower.header import read_header
 from ufcellpower.kit import load_kit
-from ufcellpower.liberty.energy import internal_energy, load_energy, point_energy, supply_energy
+from ufcellpower.liberty.energy import internal_energy, load_energy, point_energy, supply_energy, toggle_energy
 from ufcellpower.liberty.writer import largest_transition, slowest_delay, write_library
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -94,6 +95,10 @@ def test_internal_energy_of_a_point_by_hand():
     assert internal_energy(3e-15, 1e-15) == pytest.approx(2e-15)
 
 
+def test_toggle_energy_takes_off_the_leakage_and_no_load():
+    assert toggle_energy(1.8, -1e-15, 2e-9, 1e-9, 4e-9) == pytest.approx(-1.8e-15 - 6e-18)
+
+
 # PICKERS
 
 SLOW_LOW_LOAD = [[3.0, 1.0], [2.0, 1.0]]
@@ -150,6 +155,36 @@ def test_units_and_energy_of_the_xnor2(tmp_path, headers):
             for row, column in itertools.product(range(3), range(3)):
                 expected = 2e-15 + 1.5e-15 * row + 0.02 * LOADS[column] + offset
                 assert values(table)[row][column] == pytest.approx(expected / 1e-12, rel=1e-9)
+
+
+def test_input_pins_hold_one_internal_power_per_steady_state(tmp_path, headers):
+    raw = read_raw(NAND2)
+    text = write(raw, headers, NOMINAL, OWN1V8, tmp_path / "nand2.lib")
+    cell = group(parse_liberty(text), "cell")
+    for pin, when, rise_state in (("A", "!B", "A&!B"), ("B", "!A", "!A&B")):
+        found, = [child for child in cell.get_groups("pin") if str(child.args[0]).strip('"') == pin]
+        power = group(found, "internal_power", when=when)
+        for kind, edge, state in (("rise_power", "rise", rise_state), ("fall_power", "fall", "!A&!B")):
+            table = group(power, kind)
+            assert str(table.args[0]).strip('"') == "power_inputs_1"
+            assert table.get_array("index_1").tolist() == [[0.01, 0.1, 1.0]]
+            rows = [point for point in raw.toggles if (point.pin, point.when, point.input_edge) == (pin, when, edge)]
+            leakage = raw.leakage[state].power_w
+            expected = [1.8 * row.supply_charge_c - leakage * (row.t_end_s - row.t_start_s) for row in rows]
+            assert values(table)[0] == pytest.approx([value / 1e-12 for value in expected], rel=1e-9)
+    assert [float(value) for value in values(group(group(found, "internal_power", when="!A"), "rise_power"))[0]] \
+        == pytest.approx([-0.00144, -0.00153, -0.0018], abs=1e-7)
+
+
+def test_the_input_power_template_comes_from_the_header(tmp_path, headers):
+    without = {name: dataclasses.replace(header, input_templates=()) for name, header in headers.items()}
+    with pytest.raises(InputError, match="expected one power_lut_template on input_transition_time alone"):
+        write(read_raw(NAND2), without, NOMINAL, OWN1V8, tmp_path / "nand2.lib")
+    # A cell without steady toggles does not need the template
+    write(read_raw(XNOR2), without, NOMINAL, HD_PLAIN, tmp_path / "xnor2.lib")
+    cell = group(parse_liberty((tmp_path / "xnor2.lib").read_text()), "cell")
+    assert all(not pin.get_groups("internal_power") for pin in cell.get_groups("pin")
+               if str(pin["direction"]).strip('"') == "input")
 
 
 def test_one_timing_group_per_related_pin_and_sense(tmp_path, headers):
@@ -242,12 +277,20 @@ def state_text(state, order):
 
 def synthetic_raw(folder, cell, inputs, function, evaluate, timing):
     arcs = []
+    toggles = []
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
             low, high = evaluate({**side, pin: 0}), evaluate({**side, pin: 1})
             if low == high:
+                for input_edge, slew in itertools.product(("rise", "fall"), SLEWS):
+                    rising_input = input_edge == "rise"
+                    toggles.append(dict(
+                        pin=pin, when=state_text(side, others), input_edge=input_edge, slew_s=slew,
+                        t_start_s=2e-11, t_end_s=2e-9, supply_charge_c=-1e-15 if rising_input else 1e-15,
+                        final_state=state_text({**side, pin: int(rising_input)}, inputs),
+                    ))
                 continue
             sense = "positive_unate" if high else "negative_unate"
             when = state_text(side, others)
@@ -274,7 +317,7 @@ def synthetic_raw(folder, cell, inputs, function, evaluate, timing):
         ports=inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"], function={"Y": function}, slews_s=SLEWS,
         loads_f=LOADS, max_capacitance_f=1e-13, area_um2=None, settings={},
     )
-    return write_raw(folder, info, arcs, leakage, caps)
+    return write_raw(folder, info, arcs, leakage, caps, toggles)
 
 
 def aoi21_timing(pin, when, row, column):

@@ -28,7 +28,7 @@ def cell_files(tmp_path_factory):
     # The NAND2's raw results under a second name serve as a second cell.
     info = dict(nand2.cell_info(), cell="ufc_nand2_lvt_1")
     other = write_raw(folder / "raw" / "ufc_nand2_lvt_1", info, nand2.arcs, nand2.leakage.values(),
-                      nand2.pin_caps.values())
+                      nand2.pin_caps.values(), nand2.toggles)
     paths = []
     for raw in (nand2, other):
         path = folder / "nominal-bench" / "own1v8" / f"{raw.cell}.lib"

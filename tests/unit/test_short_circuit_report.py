@@ -43,7 +43,7 @@ def raw_folder(root, charges=None, verdict=completion.MEASURED):
                 loads_f=list(LOADS), max_capacitance_f=LOADS[-1], area_um2=None, settings={})
     leakage = [dict(when=when, power_w=power, gmin_s=1e-15, steps=3) for when, power in LEAKAGE_W.items()]
     pin_cap = [dict(pin="A", rise_capacitance_f=2e-15, fall_capacitance_f=2e-15)]
-    raw.write_raw(folder, info, rows, leakage, pin_cap)
+    raw.write_raw(folder, info, rows, leakage, pin_cap, [])
     misses = ["a miss"] if verdict == completion.MISS else []
     completion.write_record(folder, DIGEST, SLEWS, LOADS, 2, verdict, misses)
     return folder

@@ -200,3 +200,75 @@ def test_write_refuses_a_delay_that_falls_with_load(tmp_path):
     with pytest.raises(InputError):
         write_library(read_raw(folder), header, NOMINAL, OWN1V8, fresh, "ufcellpower write ufc_nand2_svt_1")
     assert not fresh.parent.exists()
+
+
+# TABLES OF ONE INDEX
+
+@pytest.fixture(scope="module")
+def nand2_text(tmp_path_factory):
+    header = read_header(load_kit("sky130"), NOMINAL, [NAND2.name])
+    out = tmp_path_factory.mktemp("nand2") / "ufc_nand2_svt_1.lib"
+    write_library(read_raw(NAND2), header, NOMINAL, OWN1V8, out, "ufcellpower write ufc_nand2_svt_1")
+    return out.read_text()
+
+
+INPUT_TABLE = '                rise_power ("power_inputs_1") {\n'
+INPUT_PLACE = "cell ufc_nand2_svt_1 pin A when !B: rise_power "
+
+
+def with_input_line(text, offset, change):
+    lines = text.splitlines(keepends=True)
+    number = lines.index(INPUT_TABLE) + offset
+    lines[number] = change(lines[number])
+    return "".join(lines)
+
+
+def with_input_values(text, written):
+    return with_input_line(text, 2, lambda line: f'                    values ({written});\n')
+
+
+def test_a_written_table_of_one_index_passes(nand2_text, tmp_path):
+    assert nand2_text.count(INPUT_TABLE) == 2
+    check_library(nand2_text, NAND2 / "written.lib")
+    path = tmp_path / "ufc_nand2_svt_1.lib"
+    path.write_text(nand2_text)
+    merge([path], tmp_path / "merged.lib", EMPTY_MISSES)
+
+
+@pytest.mark.parametrize("written, message", [
+    ('"-0.00198, -0.00216, -0.00252", "-0.00198, -0.00216, -0.00252"',
+     "has 2 rows of values where a table of one index has one"),
+    ('"-0.00198, -0.00216"', "has 2 values where index_1 has 3"),
+    ('"-0.00198, -0.00216, -0.00252, -0.00252"', "has 4 values where index_1 has 3"),
+    ('""', "has 1 values where index_1 has 3"),
+    ('"-0.00198, nan, -0.00252"', "value 'nan' at index_1 0.1 is not a finite number"),
+    ('"-0.00198, -0.00216, inf"', "value 'inf' at index_1 1 is not a finite number"),
+], ids=["ragged", "short", "long", "empty", "nan", "inf"])
+def test_a_table_of_one_index_that_does_not_fill_it_is_refused(nand2_text, tmp_path, written, message):
+    text = with_input_values(nand2_text, written)
+    path = tmp_path / "ufc_nand2_svt_1.lib"
+    with refused(INPUT_PLACE + message, path):
+        check_library(text, path)
+    path.write_text(text)
+    with refused(INPUT_PLACE + message, path):
+        merge([path], tmp_path / "merged.lib", EMPTY_MISSES)
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def test_an_empty_index_of_one_is_refused(nand2_text):
+    text = with_input_line(nand2_text, 1, lambda line: '                    index_1 ("");\n')
+    with refused(INPUT_PLACE + "index_1 value '' is not a finite number", NAND2 / "written.lib"):
+        check_library(text, NAND2 / "written.lib")
+
+
+def test_a_second_index_on_a_template_of_one_variable_is_refused(nand2_text):
+    text = with_input_line(nand2_text, 1, lambda line: line + '                    index_2 ("0.001, 0.01, 0.1");\n')
+    with refused(INPUT_PLACE + "has an index_2, and its template power_inputs_1 has one variable",
+                 NAND2 / "written.lib"):
+        check_library(text, NAND2 / "written.lib")
+
+
+def test_a_table_of_one_index_on_an_unknown_template_is_refused(nand2_text):
+    text = with_input_line(nand2_text, 0, lambda line: line.replace("power_inputs_1", "power_inputs_9"))
+    with refused(INPUT_PLACE + "has no single quoted index_2", NAND2 / "written.lib"):
+        check_library(text, NAND2 / "written.lib")

@@ -6,12 +6,14 @@ import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import logic
 from ..errors import InputError
 
 CELL_FILE = "cell.json"
 ARCS_FILE = "arcs.csv"
 LEAKAGE_FILE = "leakage.csv"
 PIN_CAP_FILE = "pin_cap.csv"
+INPUT_POWER_FILE = "input_power.csv"
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 EDGES = ("rise", "fall")
@@ -29,6 +31,8 @@ ARC_NUMBERS = (
 ARC_COLUMNS = ARC_TEXT + ARC_NUMBERS + ("final_state",)
 LEAKAGE_COLUMNS = ("when", "power_w", "gmin_s", "steps")
 PIN_CAP_COLUMNS = ("pin", "rise_capacitance_f", "fall_capacitance_f")
+TOGGLE_NUMBERS = ("slew_s", "t_start_s", "t_end_s", "supply_charge_c")
+TOGGLE_COLUMNS = ("pin", "when", "input_edge") + TOGGLE_NUMBERS + ("final_state",)
 GRID_TOLERANCE = 1e-9
 
 
@@ -73,6 +77,19 @@ class PinCapacitance:
 
 
 @dataclass(frozen=True)
+class TogglePoint:
+    pin: str
+    when: str
+    input_edge: str
+    slew_s: float
+    t_start_s: float
+    t_end_s: float
+    supply_charge_c: float
+    final_state: str
+    line: int = field(default=None, compare=False)
+
+
+@dataclass(frozen=True)
 class RawCell:
     folder: Path
     cell: str
@@ -91,6 +108,7 @@ class RawCell:
     arcs: tuple
     leakage: dict
     pin_caps: dict
+    toggles: tuple
 
     @property
     def outputs(self):
@@ -109,13 +127,14 @@ class RawCell:
 
 # WRITING
 
-def write_raw(folder, cell_info, arcs, leakage, pin_cap):
+def write_raw(folder, cell_info, arcs, leakage, pin_cap, toggles):
     folder = Path(folder)
     texts = {
         CELL_FILE: cell_text(cell_info),
         ARCS_FILE: table_text(ARC_COLUMNS, arcs),
         LEAKAGE_FILE: table_text(LEAKAGE_COLUMNS, leakage),
         PIN_CAP_FILE: table_text(PIN_CAP_COLUMNS, pin_cap),
+        INPUT_POWER_FILE: table_text(TOGGLE_COLUMNS, toggles),
     }
     # Parse before writing, so that a folder on disk always reads back.
     raw = parse_raw(folder, texts)
@@ -172,7 +191,7 @@ def cell_field(value):
 def read_raw(folder):
     folder = Path(folder)
     texts = {}
-    for name in (CELL_FILE, ARCS_FILE, LEAKAGE_FILE, PIN_CAP_FILE):
+    for name in (CELL_FILE, ARCS_FILE, LEAKAGE_FILE, PIN_CAP_FILE, INPUT_POWER_FILE):
         path = folder / name
         try:
             texts[name] = path.read_text()
@@ -190,6 +209,8 @@ def parse_raw(folder, texts):
     leakage = parse_leakage(folder / LEAKAGE_FILE, texts[LEAKAGE_FILE], inputs)
     pin_caps = parse_pin_caps(folder / PIN_CAP_FILE, texts[PIN_CAP_FILE], inputs)
     arcs = parse_arcs(folder / ARCS_FILE, texts[ARCS_FILE], info, inputs, outputs, leakage)
+    toggles = parse_toggles(folder / INPUT_POWER_FILE, texts[INPUT_POWER_FILE], info, inputs, outputs, leakage,
+                            folder / CELL_FILE)
     return RawCell(
         folder=Path(folder),
         cell=info["cell"],
@@ -208,6 +229,7 @@ def parse_raw(folder, texts):
         arcs=arcs,
         leakage=leakage,
         pin_caps=pin_caps,
+        toggles=toggles,
     )
 
 
@@ -433,4 +455,66 @@ def parse_arcs(path, text, info, inputs, outputs, leakage):
     for pin in inputs:
         if not any(key[1] == pin for key in groups):
             raise InputError(path, None, f"no arc from input {pin}")
+    return tuple(points)
+
+
+def steady_states(info, inputs, outputs, cell_path):
+    try:
+        expressions = [logic.parse(info["function"][output]) for output in outputs]
+        return {(pin, state.when): state.assignment for pin in inputs
+                for state in logic.steady_states(expressions, list(inputs), pin)}
+    except ValueError as error:
+        raise InputError(cell_path, None, f"function: {error}") from error
+
+
+def parse_toggles(path, text, info, inputs, outputs, leakage, cell_path):
+    slews = [float(value) for value in info["slews_s"]]
+    states = steady_states(info, inputs, outputs, cell_path)
+    points = []
+    groups = {}
+    for line, row in read_rows(path, text, TOGGLE_COLUMNS):
+        # text columns
+        values = {column: text_field(path, line, row, column) for column in ("pin", "input_edge", "final_state")}
+        values["when"] = row["when"].strip()
+        pin, when, edge = values["pin"], values["when"], values["input_edge"]
+        if pin not in inputs:
+            raise InputError(path, line, f"pin {pin} is not an input of the cell")
+        if edge not in EDGES:
+            raise InputError(path, line, f"input_edge is not rise or fall: '{edge}'")
+        if (pin, when) not in states:
+            raise InputError(path, line, f"a toggle of {pin} when '{when}' changes an output, so it is no steady state")
+        final = logic.when_text({**states[(pin, when)], pin: edge == "rise"}, list(inputs))
+        if values["final_state"] != final:
+            raise InputError(path, line, f"final_state {values['final_state']} is not {final}, "
+                             f"where input {edge} leaves {pin}")
+        if final not in leakage:
+            raise InputError(path, line, f"final_state {final} has no row in {LEAKAGE_FILE}")
+        # number columns
+        for column in TOGGLE_NUMBERS:
+            values[column] = number_field(path, line, row, column)
+        slew = grid_value(slews, values["slew_s"])
+        if slew is None:
+            raise InputError(path, line, f"slew_s {values['slew_s']!r} is not one of the cell's slews_s")
+        values["slew_s"] = slew
+        if values["t_end_s"] <= values["t_start_s"]:
+            raise InputError(path, line, "t_end_s is not after t_start_s")
+
+        group = groups.setdefault((pin, when, edge), {"line": line, "slews": set()})
+        if slew in group["slews"]:
+            raise InputError(path, line, f"toggle of {pin} when '{when}' input {edge} at slew {slew!r} is repeated")
+        group["slews"].add(slew)
+        points.append(TogglePoint(**values, line=line))
+
+    # whole slew axis, both edges, every steady state
+    for (pin, when, edge), group in groups.items():
+        described = f"toggle of {pin} when '{when}' input {edge}"
+        for slew in slews:
+            if slew not in group["slews"]:
+                raise InputError(path, group["line"], f"{described} lacks slew {slew!r}")
+        other = "fall" if edge == "rise" else "rise"
+        if (pin, when, other) not in groups:
+            raise InputError(path, group["line"], f"{described} has no input {other} rows")
+    for pin, when in states:
+        if (pin, when, "rise") not in groups:
+            raise InputError(path, None, f"no rows for the steady state of {pin} when '{when}'")
     return tuple(points)

@@ -5,12 +5,13 @@ from pathlib import Path
 
 from ..errors import InputError, MeasurementError
 from ..liberty import energy
-from ..qa.interpolate import bilinear
+from ..qa.interpolate import bilinear, linear
 from .settings import DELAY_START, number
 
 GRID = "grid"
 CENTRE = "centre"
 FIXED = "fixed"
+TOGGLE_EDGES = ("rise", "fall")
 FIGURES = (("delay", "time"), ("transition", "time"), ("energy", "energy"))
 UNITS = {"time": (1e-12, "ps"), "energy": (1e-15, "fJ")}
 
@@ -74,10 +75,40 @@ class Miss:
                 f"direct {self.direct / scale:.4g} {unit}{percent}, {self.share:.2f} of the refinement bound")
 
 
+# A toggle's table has one axis, so a miss adds only its slew midpoint
+@dataclass(frozen=True)
+class ToggleMiss:
+    toggle: object
+    edge: str
+    slew: float
+    table: float
+    direct: float
+    allowed: float
+    slew_interval: tuple
+    figure = "energy"
+    origin = CENTRE
+    load_interval = None
+
+    @property
+    def share(self):
+        return abs(self.table - self.direct) / self.allowed
+
+    def describe(self):
+        scale, unit = UNITS["energy"]
+        percent = "" if self.direct == 0 else f", {100 * (self.table - self.direct) / abs(self.direct):+.2f}%"
+        return (f"{self.toggle.describe()} {self.edge}: energy at the centre slew {self.slew * 1e12:.4g} ps, "
+                f"table {self.table / scale:.4g} {unit}, direct {self.direct / scale:.4g} {unit}{percent}, "
+                f"{self.share:.2f} of the refinement bound")
+
+
 # GRID AND ITS CHECK POINTS
 
 def key(arc, slew, load):
     return (arc.index, number(slew), number(load))
+
+
+def toggle_key(toggle, slew):
+    return (toggle.index, number(slew))
 
 
 def midpoint(low, high):
@@ -91,6 +122,8 @@ class Grid:
         self.points = {}
         self.centres = {}
         self.fixed = {}
+        self.toggle_points = {}
+        self.toggle_centres = {}
 
     def add(self, results):
         for kind, store in ((GRID, self.points), (CENTRE, self.centres), (FIXED, self.fixed)):
@@ -101,6 +134,19 @@ class Grid:
         unknown = set(results) - {GRID, CENTRE, FIXED}
         if unknown:
             raise ValueError(f"results of unknown kind {sorted(unknown)}")
+
+    def add_toggles(self, results):
+        for kind, store in ((GRID, self.toggle_points), (CENTRE, self.toggle_centres)):
+            for point_key, result in results.get(kind, {}).items():
+                if point_key in store:
+                    raise MeasurementError(f"{kind} toggle point {point_key} ran twice")
+                store[point_key] = result
+        unknown = set(results) - {GRID, CENTRE}
+        if unknown:
+            raise ValueError(f"toggle results of unknown kind {sorted(unknown)}")
+
+    def slew_centres(self):
+        return [midpoint(low, high) for low, high in zip(self.slews, self.slews[1:])]
 
     def cells(self):
         for row in range(len(self.slews) - 1):
@@ -114,14 +160,22 @@ class Grid:
                                    f"load {number(load)} F was not run")
         return found[3]
 
+    def toggle_point(self, toggle, slew, store, kind):
+        found = store.get(toggle_key(toggle, slew))
+        if found is None:
+            raise MeasurementError(f"the {kind} point of the {toggle.describe()} toggle at slew {number(slew)} s "
+                                   "was not run")
+        return found[2]
+
     def refine(self, misses):
         slews = {number(slew): slew for slew in self.slews}
         loads = {number(load): load for load in self.loads}
         for miss in misses:
             slew = midpoint(*miss.slew_interval)
-            load = midpoint(*miss.load_interval)
             slews.setdefault(number(slew), slew)
-            loads.setdefault(number(load), load)
+            if miss.load_interval is not None:
+                load = midpoint(*miss.load_interval)
+                loads.setdefault(number(load), load)
         added = (len(slews) - len(self.slews), len(loads) - len(self.loads))
         self.slews = sorted(slews.values())
         self.loads = sorted(loads.values())
@@ -141,6 +195,18 @@ class Grid:
                 if key(arc, slew, load) not in self.centres:
                     centres.setdefault(slew, []).append(load)
             groups += [(CENTRE, arc, [slew], loads) for slew, loads in sorted(centres.items())]
+        return groups
+
+    def toggle_groups(self, toggles):
+        """The grid slews and slew centres of each toggle not run yet."""
+        groups = []
+        for toggle in toggles:
+            slews = [slew for slew in self.slews if toggle_key(toggle, slew) not in self.toggle_points]
+            if slews:
+                groups.append((GRID, toggle, slews))
+            centres = [slew for slew in self.slew_centres() if toggle_key(toggle, slew) not in self.toggle_centres]
+            if centres:
+                groups.append((CENTRE, toggle, centres))
         return groups
 
 
@@ -182,4 +248,23 @@ def judge(vdd, arcs, grid, fixed_points, leakage, bound):
                 if abs(table - direct) > allowed:
                     misses.append(Miss(arc, figure, slew, load, table, direct, allowed, origin,
                                        interval(grid.slews, slew), interval(grid.loads, load)))
+    return sorted(misses, key=lambda miss: -miss.share)
+
+
+def judge_toggles(vdd, toggles, grid, leakage, bound):
+    """Every slew centre of each toggle's table against linear interpolation along the grid's slews."""
+    misses = []
+    for toggle in toggles:
+        for edge in TOGGLE_EDGES:
+            leakage_w = leakage[toggle.final_states[edge]]
+            values = [energy.run_toggle_energy(vdd, grid.toggle_point(toggle, slew, grid.toggle_points, GRID),
+                                               edge, leakage_w) for slew in grid.slews]
+            for interval_slews in zip(grid.slews, grid.slews[1:]):
+                slew = midpoint(*interval_slews)
+                table = linear(grid.slews, values, slew)
+                point = grid.toggle_point(toggle, slew, grid.toggle_centres, CENTRE)
+                direct = energy.run_toggle_energy(vdd, point, edge, leakage_w)
+                allowed = bound.allowed("energy", direct)
+                if abs(table - direct) > allowed:
+                    misses.append(ToggleMiss(toggle, edge, slew, table, direct, allowed, interval_slews))
     return sorted(misses, key=lambda miss: -miss.share)

@@ -9,13 +9,16 @@ from .. import inputs
 from .. import kit as kits
 from .. import stages as stage_finder
 from ..errors import InputError, MeasurementError
-from . import arcs, completion, leakage, max_capacitance, ngspice, pin_capacitance, raw, refinement, truth
+from . import (arcs, completion, input_power, leakage, max_capacitance, ngspice, pin_capacitance, raw, refinement,
+               truth)
 from . import run_folder as run_folders
 from .settings import DELAY_START, RAMP_SHARE, number, read_transient
 
 # The benches of one characterisation, in the order the session runs them. The truth table comes first
 # and stops the session on a mismatch. Leakage comes last, because its gmin options outlive its block.
-BENCHES = (truth, max_capacitance, arcs, pin_capacitance, leakage)
+BENCHES = (truth, max_capacitance, arcs, input_power, pin_capacitance, leakage)
+# A refinement pass runs the new rows and columns of the arcs and the new slews of the input toggles
+PASS_BENCHES = (arcs, input_power)
 SESSION_TEMPLATE = "session.sp"
 DIRECT = "direct"
 
@@ -103,9 +106,12 @@ class Plan:
     own: bool = False
     grid_bench: bool = True
     groups: list = field(default_factory=list)
+    toggle_groups: list = field(default_factory=list)
+    toggle_load: float = None
     gmins: list = field(default_factory=lambda: list(leakage.GMIN_LADDER))
     leakage_state: str = None
     results: dict = None
+    toggle_results: dict = None
     leakage_steps: dict = None
     pin_caps: list = None
 
@@ -185,7 +191,7 @@ def fixed_points(root, bench, arc_list):
     return list(runs.values())
 
 
-def cell_plan(bench, header, arc_list, fixed):
+def cell_plan(bench, header, arc_list, toggles, fixed):
     plan = Plan(slews=list(header.slews_s(bench.cell.name)), own=headers.is_own(bench.cell.name))
     if not plan.own:
         plan.loads = list(header.loads_f(bench.cell.name))
@@ -194,19 +200,28 @@ def cell_plan(bench, header, arc_list, fixed):
     plan.groups = ([(refinement.GRID, arc, plan.slews, arcs.GRID) for arc in arc_list]
                    + [(refinement.CENTRE, arc, centre_slews, arcs.CENTRES) for arc in arc_list]
                    + [(refinement.FIXED, arc, [slew], [load]) for arc, slew, load in fixed])
+    plan.toggle_groups = ([(refinement.GRID, toggle, plan.slews) for toggle in toggles]
+                          + [(refinement.CENTRE, toggle, centre_slews) for toggle in toggles if centre_slews])
     return plan
+
+
+def judge(bench, arc_list, toggles, grid, fixed, leakage_w, bound):
+    misses = (refinement.judge(bench.vdd, arc_list, grid, fixed, leakage_w, bound)
+              + refinement.judge_toggles(bench.vdd, toggles, grid, leakage_w, bound))
+    return sorted(misses, key=lambda miss: -miss.share)
 
 
 def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_folder):
     bench, header = prepare(root, cell_name, library, corner_name, run_folder)
     bound = refinement.read_bound(Path(root) / "spec" / "accuracy.toml")
     arc_list = arcs.enumerate_arcs(bench.cell)
+    toggles = input_power.enumerate_toggles(bench.cell)
     fixed = fixed_points(root, bench, arc_list)
     ngspice.ngspice_binary()
     with run_folders.claim(bench.run_folder):
         # Old raw results go before the session, so that an interrupted run leaves none to write from
         shutil.rmtree(raw_folder, ignore_errors=True)
-        plan = cell_plan(bench, header, arc_list, fixed)
+        plan = cell_plan(bench, header, arc_list, toggles, fixed)
         session = run_session(bench, BENCHES, plan, "session")
         write_sessions(bench)
         read_benches(bench, BENCHES, plan, session)
@@ -216,17 +231,20 @@ def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_fol
         # GRID REFINEMENT
         grid = refinement.Grid(plan.slews, plan.loads)
         grid.add(plan.results)
-        misses = refinement.judge(bench.vdd, arc_list, grid, fixed, leakage_w, bound)
+        grid.add_toggles(plan.toggle_results)
+        misses = judge(bench, arc_list, toggles, grid, fixed, leakage_w, bound)
         passes = 1
         while misses and passes <= bound.passes:
             grid.refine(misses)
             refined = Plan(slews=grid.slews, max_capacitance=plan.max_capacitance, grid_bench=False,
-                           groups=grid.groups(arc_list))
-            session = run_session(bench, (arcs,), refined, f"pass{passes + 1}")
+                           groups=grid.groups(arc_list), toggle_groups=grid.toggle_groups(toggles),
+                           toggle_load=grid.loads[0])
+            session = run_session(bench, PASS_BENCHES, refined, f"pass{passes + 1}")
             write_sessions(bench)
-            read_benches(bench, (arcs,), refined, session)
+            read_benches(bench, PASS_BENCHES, refined, session)
             grid.add(refined.results)
-            misses = refinement.judge(bench.vdd, arc_list, grid, fixed, leakage_w, bound)
+            grid.add_toggles(refined.toggle_results)
+            misses = judge(bench, arc_list, toggles, grid, fixed, leakage_w, bound)
             passes += 1
 
         area = None if plan.own else kits.cell_area_um2(bench.kit, bench.cell.name)
@@ -238,7 +256,8 @@ def characterise_cell(root, cell_name, library, corner_name, raw_folder, run_fol
             settings=dict(step_s=bench.transient.step, step_per_ramp=bench.transient.step_per_ramp,
                           reltol=bench.transient.reltol, method=bench.transient.method),
         )
-        raw.write_raw(raw_folder, info, arcs.arc_rows(grid.points), leakage_rows, plan.pin_caps)
+        raw.write_raw(raw_folder, info, arcs.arc_rows(grid.points), leakage_rows, plan.pin_caps,
+                      input_power.toggle_rows(grid.toggle_points))
         completion.write_record(raw_folder, bench.digest, grid.slews, grid.loads, passes=passes,
                                 verdict=completion.MISS if misses else completion.MEASURED,
                                 misses=[miss.describe() for miss in misses])
@@ -265,6 +284,15 @@ def run_groups(bench, groups, max_capacitance_f, name):
 
 def run_arcs(bench, arc_list, slews, loads, max_capacitance_f, name="arcs"):
     return run_groups(bench, [(arc, slews, loads) for arc in arc_list], max_capacitance_f, name)
+
+
+# Each group is a toggle with the slews to run it at, all at one load
+def run_toggles(bench, groups, load_f, name):
+    plan = Plan(slews=sorted({slew for _, slews in groups for slew in slews}), grid_bench=False,
+                toggle_groups=[(DIRECT, toggle, list(slews)) for toggle, slews in groups], toggle_load=load_f)
+    session = run_session(bench, (input_power,), plan, name)
+    read_benches(bench, (input_power,), plan, session)
+    return plan.toggle_results.get(DIRECT, {})
 
 
 def run_leakage(bench, gmins=None, state=None, name="leakage"):

@@ -25,5 +25,20 @@ def point_energy(raw, point):
     return internal_energy(supply, load)
 
 
+# A toggle that leaves every output steady delivers no load energy
+def toggle_energy(vdd, supply_charge_c, leakage_w, t_start_s, t_end_s):
+    return internal_energy(supply_energy(vdd, supply_charge_c, leakage_w, t_start_s, t_end_s), 0.0)
+
+
+def run_toggle_energy(vdd, point, edge, leakage_w):
+    """Internal energy of one edge of a toggle run, from the values that the input power bench prints."""
+    return toggle_energy(vdd, point[f"qsupply_{edge}"], leakage_w, point[f"tstart_{edge}"], point[f"tend_{edge}"])
+
+
+def row_toggle_energy(raw, row):
+    leakage_w = raw.leakage[row.final_state].power_w
+    return toggle_energy(raw.vdd, row.supply_charge_c, leakage_w, row.t_start_s, row.t_end_s)
+
+
 def short_circuit_energy(vdd, short_circuit_charge_c):
     return vdd * short_circuit_charge_c

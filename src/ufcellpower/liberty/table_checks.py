@@ -8,6 +8,7 @@ LOAD = "total_output_net_capacitance"
 SLEW = "input_net_transition"
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 TIMING_TABLES = ("cell_rise", "cell_fall") + TRANSITION_TABLES
+POWER_TABLES = ("rise_power", "fall_power")
 TABLE_ATTRIBUTES = ("index_1", "index_2", "index_3", "values")
 PLACE_KEYS = ("cell", "pin", "related_pin", "when")
 
@@ -144,6 +145,7 @@ def check_library(text, path):
         raise InputError(path, None, f"expected one library group, found {names}")
     library = statements[0]
     templates = lu_templates(library, path)
+    power_templates = lu_templates(library, path, "power_lut_template")
     cells = [group for group in library.groups if group.name == "cell"]
     if not cells:
         raise InputError(path, library.line, "the library has no cell")
@@ -153,21 +155,27 @@ def check_library(text, path):
         if not tables:
             raise InputError(path, cell.line, f"cell {name} has no lookup table")
         for table, place in tables:
-            check_table(table, place, templates, path)
+            # Timing tables always pair slew and load, so only other tables may have one index
+            template = (power_templates if table.name in POWER_TABLES else templates).get(first_argument(table))
+            if (table.name not in TIMING_TABLES and template is not None
+                    and variable_count(template) == template.count("variable_1") == 1):
+                check_line(table, place, path)
+            else:
+                check_table(table, place, templates, path)
 
 
 def first_argument(group):
     return group.args[0] if group.args else ""
 
 
-def lu_templates(library, path):
+def lu_templates(library, path, kind="lu_table_template"):
     templates = {}
     for group in library.groups:
-        if group.name != "lu_table_template":
+        if group.name != kind:
             continue
         name = first_argument(group)
         if name in templates:
-            raise InputError(path, group.line, f"lu_table_template {name} is defined twice")
+            raise InputError(path, group.line, f"{kind} {name} is defined twice")
         templates[name] = group
     return templates
 
@@ -185,11 +193,40 @@ def lookup_tables(group, place):
         yield from lookup_tables(child, inner)
 
 
-def check_table(table, place, templates, path):
+def table_fault(table, place, path):
     where = " ".join(f"{key} {place[key]}" for key in PLACE_KEYS if key in place)
 
     def fault(message):
         return InputError(path, table.line, f"{where}: {table.name} {message}")
+    return fault
+
+
+def variable_count(template):
+    return sum(template.count(f"variable_{number}") for number in (1, 2, 3))
+
+
+# A table on a template of one variable has one index and one row of values
+def check_line(table, place, path):
+    fault = table_fault(table, place, path)
+    for name in ("index_2", "index_3"):
+        if table.count(name):
+            raise fault(f"has an {name}, and its template {first_argument(table)} has one variable")
+    index_1 = index(table, "index_1", fault)
+    if table.count("values") != 1:
+        raise fault(f"has {table.count('values')} values attributes")
+    rows = table.attribute("values").values
+    if len(rows) != 1:
+        raise fault(f"has {len(rows)} rows of values where a table of one index has one")
+    fields = [item.strip() for item in rows[0].split(",")]
+    if len(fields) != len(index_1):
+        raise fault(f"has {len(fields)} values where index_1 has {len(index_1)}")
+    for column, item in enumerate(fields):
+        if not finite(item):
+            raise fault(f"value '{item}' at index_1 {index_1[column]} is not a finite number")
+
+
+def check_table(table, place, templates, path):
+    fault = table_fault(table, place, path)
 
     if table.count("index_3"):
         raise fault("has an index_3, and only tables of two indexes are checked")

@@ -9,7 +9,7 @@ from ..bench.raw import CELL_FILE, EDGES
 from ..bench.session import input_digest
 from ..bench.settings import read_transient
 from ..errors import InputError
-from .energy import point_energy, short_circuit_energy
+from .energy import point_energy, row_toggle_energy, short_circuit_energy
 from .table_checks import check_library
 
 TEMPLATE_DIR = Path(__file__).resolve().parents[3] / "templates"
@@ -67,6 +67,14 @@ def table(template, index_1, index_2, values):
     }
 
 
+def line_table(template, index_1, values):
+    return {
+        "template": template,
+        "index_1": number_list(index_1),
+        "row": number_list(values),
+    }
+
+
 # CELL TABLES
 
 def arc_grids(raw):
@@ -86,6 +94,28 @@ def side_states(raw, output, pin):
         if point.output == output and point.related_pin == pin:
             senses.setdefault(point.when, point.sense)
     return senses
+
+
+def toggle_lines(raw):
+    slews = {slew: row for row, slew in enumerate(raw.slews_s)}
+    lines = {}
+    for row in raw.toggles:
+        line = lines.setdefault((row.pin, row.when, row.input_edge), [None] * len(slews))
+        line[slews[row.slew_s]] = row
+    return lines
+
+
+def input_powers(raw, header, pin, lines, slews):
+    states = sorted({when for toggle_pin, when, _ in lines if toggle_pin == pin})
+    return [{
+        "when": when,
+        "tables": [
+            (f"{edge}_power", line_table(header.input_power_template, slews,
+                                         [row_toggle_energy(raw, row) / header.energy_j
+                                          for row in lines[(pin, when, edge)]]))
+            for edge in EDGES
+        ],
+    } for when in states]
 
 
 def cell_context(raw, header):
@@ -150,6 +180,7 @@ def cell_context(raw, header):
 
     # leakage and input pins
     leakages = [(state.when, state.power_w / header.leakage_w) for state in raw.leakage.values()]
+    lines = toggle_lines(raw)
     inputs = []
     for pin in raw.inputs:
         caps = raw.pin_caps[pin]
@@ -160,6 +191,7 @@ def cell_context(raw, header):
             "capacitance": number((rise + fall) / 2),
             "rise_capacitance": number(rise),
             "fall_capacitance": number(fall),
+            "powers": input_powers(raw, header, pin, lines, slews),
         })
     return {
         "name": raw.cell,
