@@ -337,3 +337,116 @@ def test_energy_points_refuse_power_groups_that_differ_from_the_arcs(monkeypatch
     monkeypatch.setattr(session, "prepare", lambda *args: (SimpleNamespace(cell=nand, vdd=VDD), None))
     with pytest.raises(MeasurementError, match="differ in Y/A/-, Y/A/B, Y/B/A"):
         qa.energy_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+
+
+# INPUT-PIN ENERGY PROOF WITHOUT NGSPICE
+
+NAND2_RAW = ROOT / "tests" / "cases" / "liberty" / "raw" / "own1v8" / "nominal-bench" / "ufc_nand2_svt_1"
+NAND2 = Cell("ufc_nand2_svt_1", "own1v8", "cells/ufc_nand2_svt_1.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+             {"Y": "!(A & B)"}, 1)
+TOGGLE_WINDOW_S = 2e-9
+
+
+def toggle_charge(toggle, slew, edge):
+    # Unequal edges that change with the slew, so that a swap or a lookup at the wrong slew shows
+    return (-1.0e-15 if edge == "rise" else 1.3e-15) * (1 + 1e8 * slew) * (2 if toggle.pin == "B" else 1)
+
+
+def toggle_point(toggle, slew):
+    return dict(qsupply_rise=toggle_charge(toggle, slew, "rise"), qsupply_fall=toggle_charge(toggle, slew, "fall"),
+                tstart_rise=2e-11, tend_rise=2e-11 + TOGGLE_WINDOW_S, tstart_fall=3e-9,
+                tend_fall=3e-9 + TOGGLE_WINDOW_S)
+
+
+@pytest.fixture
+def nand2_library(tmp_path):
+    from ufcellpower.bench.raw import read_raw
+    from ufcellpower.header import read_header
+    from ufcellpower.kit import load_kit
+    from ufcellpower.liberty.writer import write_library
+    corner = SimpleNamespace(name="nominal-bench", process="tt", temperature=25.0, supply={"1v8": 1.8},
+                             header="sky130_fd_sc_hd__tt_025C_1v80", outside_model_range=None)
+    path = tmp_path / "nominal-bench" / "own1v8" / "ufc_nand2_svt_1.lib"
+    write_library(read_raw(NAND2_RAW), read_header(load_kit("sky130"), corner, [NAND2.name]), corner,
+                  SimpleNamespace(name="own1v8", supply="1v8"), path, "ufcellpower write ufc_nand2_svt_1")
+    return path
+
+
+def nand2_runs(monkeypatch, toggles_asked):
+    point = dict(qsupply=SUPPLY_CHARGE_C, tend=settings.DELAY_START + WINDOW_S, vstart=0.0, vend=VDD,
+                 qshort=SHORT_CIRCUIT_CHARGE_C)
+    runs.fake_runs(monkeypatch, NAND2, VDD, point, [], toggle_point, toggles_asked)
+
+
+def test_energy_points_judge_each_input_pin_table_at_its_draws_and_slew_centres(monkeypatch, tmp_path, nand2_library):
+    asked = []
+    nand2_runs(monkeypatch, asked)
+    comparisons = qa.energy_points(ROOT, NAND2.name, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    count = SPEC["points_per_arc"]
+    assert len(asked) == len({key for key, _ in asked}) == 2 * (count + 2)
+    assert all(load == pytest.approx(1e-15) for _, load in asked)
+    written = qa.read_written(nand2_library, NAND2.name)
+    toggles = [comparison for comparison in comparisons if comparison.figure.startswith("input energy")]
+    assert {comparison.group for comparison in toggles} == {"A/!B", "B/!A"}
+    for group, pin, when, finals in (("A/!B", "A", "!B", {"rise": "A&!B", "fall": "!A&!B"}),
+                                     ("B/!A", "B", "!A", {"rise": "!A&B", "fall": "!A&!B"})):
+        for edge in ("rise", "fall"):
+            chosen = [comparison for comparison in toggles
+                      if comparison.group == group and comparison.figure == f"input energy {edge}"]
+            assert [comparison.origin for comparison in chosen] == ["draw"] * count + ["centre"] * 2
+            assert [comparison.slew_s for comparison in chosen[-2:]] == pytest.approx([5.5e-11, 5.5e-10])
+            assert all(not any(abs(comparison.slew_s - value) <= 0.01 * value for value in (1e-11, 1e-10, 1e-9))
+                       for comparison in chosen)
+            table = written.input_power[(pin, when)][f"{edge}_power"]
+            toggle = SimpleNamespace(pin=pin)
+            for comparison in chosen:
+                expected = VDD * toggle_charge(toggle, comparison.slew_s, edge) \
+                    - written.leakage[finals[edge]] * TOGGLE_WINDOW_S
+                assert comparison.direct == pytest.approx(expected, rel=1e-12)
+                assert comparison.table == pytest.approx(table.at(comparison.slew_s * 1e9) * 1e-12, rel=1e-12)
+
+
+def test_input_pin_draws_repeat_for_one_table_and_differ_for_another():
+    index = [1e-11, 1e-10, 1e-9]
+    first = qa.draw_slews(index, 8, NAND2.name, "A/!B")
+    assert first == qa.draw_slews(index, 8, NAND2.name, "A/!B")
+    assert first != qa.draw_slews(index, 8, NAND2.name, "B/!A")
+    with pytest.raises(MeasurementError, match="cannot draw 2 slews off the index"):
+        qa.draw_slews([1e-11, 1.01e-11], 2, NAND2.name, "A/!B")
+
+
+@pytest.mark.parametrize("old, new, names", [
+    ('when : "!B";\n                rise_power', 'when : "B";\n                rise_power', "A/!B, A/B"),
+    ('when : "!A";\n                rise_power', 'when : "A";\n                rise_power', "B/!A, B/A"),
+], ids=["not steady", "other pin"])
+def test_energy_points_refuse_input_pin_groups_that_differ_from_the_steady_states(monkeypatch, tmp_path,
+                                                                                  nand2_library, old, new, names):
+    text = nand2_library.read_text()
+    assert text.count(old) == 1
+    nand2_library.write_text(text.replace(old, new))
+    asked = []
+    nand2_runs(monkeypatch, asked)
+    with pytest.raises(MeasurementError, match=f"input-pin internal_power groups .* differ in {re.escape(names)}$"):
+        qa.energy_points(ROOT, NAND2.name, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+    assert asked == []
+
+
+def test_a_written_file_without_input_pin_groups_fails_for_a_cell_with_steady_toggles(monkeypatch, tmp_path,
+                                                                                       nand2_library):
+    text = nand2_library.read_text()
+    start = text.index('            internal_power () {\n                when : "!B"')
+    end = text.index("\n            }\n", text.index("fall_power", start)) + len("\n            }\n")
+    nand2_library.write_text(text[:start] + text[end:])
+    nand2_runs(monkeypatch, [])
+    with pytest.raises(MeasurementError, match="differ in A/!B$"):
+        qa.energy_points(ROOT, NAND2.name, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
+
+
+def test_an_input_pin_table_that_does_not_fill_its_index_fails_to_read(nand2_library):
+    text = nand2_library.read_text()
+    start = text.index('rise_power ("power_inputs_1")')
+    values = text.index("values (", start)
+    end = text.index(");", values)
+    nand2_library.write_text(text[:values] + 'values ("-0.00198, -0.00216"' + text[end:])
+    with pytest.raises(InputError, match=r"rise_power table has shape \(1, 2\) for an index of 3"):
+        qa.read_written(nand2_library, NAND2.name)

@@ -9,13 +9,14 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import header as headers
 from ..bench import arcs as arc_bench
+from ..bench import input_power as input_bench
 from ..bench import leakage as leakage_bench
 from ..bench import run_folder as run_folders
 from ..bench import session, settings
 from ..errors import InputError, MeasurementError
 from ..liberty import energy
 from .convergence import allowed
-from .interpolate import bilinear
+from .interpolate import bilinear, linear
 
 SEED = 20261219
 OFF_INDEX_SHARE = 0.01
@@ -41,6 +42,32 @@ class Table:
 
     def at(self, x, y):
         return bilinear(self.index_1, self.index_2, self.values, x, y)
+
+
+@dataclass
+class Line:
+    index_1: list
+    values: list
+
+    def at(self, x):
+        return linear(self.index_1, self.values, x)
+
+
+def read_line(group, name, path):
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise InputError(path, None, f"expected one {name} table, found {len(tables)}")
+    table = tables[0]
+    if table.get("index_2") is not None:
+        raise InputError(path, None, f"{name} of an input pin has an index_2")
+    index_1 = [float(value) for value in np.ravel(table.get_array("index_1"))]
+    try:
+        values = np.asarray(table.get_array("values"), dtype=float)
+    except ValueError:
+        raise InputError(path, None, f"{name} values are not one row of {len(index_1)} numbers")
+    if values.shape != (1, len(index_1)) or not np.all(np.isfinite(values)):
+        raise InputError(path, None, f"{name} table has shape {values.shape} for an index of {len(index_1)}")
+    return Line(index_1, values[0].tolist())
 
 
 def read_table(group, name, path):
@@ -70,6 +97,11 @@ class WrittenCell:
     power: dict
     leakage: dict
     max_capacitance_f: float
+    input_power: dict
+
+    @property
+    def least_load_f(self):
+        return min(tables["rise_power"].index_2[0] for tables in self.power.values()) * self.capacitance_f
 
 
 def read_written(path, cell):
@@ -92,9 +124,15 @@ def read_written(path, cell):
     if len(groups) != 1:
         raise InputError(path, None, f"cell {cell} is not in the library")
     group = groups[0]
-    timing, power = {}, {}
+    timing, power, input_power = {}, {}, {}
     max_capacitance = None
     for pin in group.get_groups("pin"):
+        if text_of(pin["direction"]) == "input":
+            for state in pin.get_groups("internal_power"):
+                key = (text_of(pin.args[0]), text_of(state["when"]) if state.get("when") is not None else "")
+                if key in input_power:
+                    raise InputError(path, None, f"input {input_group(*key)} has two internal_power groups")
+                input_power[key] = {name: read_line(state, name, path) for name in ("rise_power", "fall_power")}
         if text_of(pin["direction"]) != "output":
             continue
         output = text_of(pin.args[0])
@@ -117,7 +155,8 @@ def read_written(path, cell):
     leakage = {text_of(state["when"]): float(state["value"]) * leakage_w for state in group.get_groups("leakage_power")}
     if not timing or not power or not leakage or max_capacitance is None:
         raise InputError(path, None, f"cell {cell} lacks timing, internal_power, leakage_power or max_capacitance")
-    return WrittenCell(path, time_s, capacitance_f, energy_j, leakage_w, timing, power, leakage, max_capacitance)
+    return WrittenCell(path, time_s, capacitance_f, energy_j, leakage_w, timing, power, leakage, max_capacitance,
+                       input_power)
 
 
 # BOUNDS
@@ -150,6 +189,27 @@ def draw_points(index_1, index_2, count, cell, group):
             continue
         points.append((slew, load))
     return points
+
+
+def draw_slews(index_1, count, cell, group):
+    """Slews drawn per input-pin table with a fixed seed, uniform in the logarithm inside the index's range and
+    at least 1% away from every index value."""
+    generator = np.random.default_rng([SEED, zlib.crc32(f"{cell}/{group}".encode())])
+    slews = []
+    attempts = 0
+    while len(slews) < count:
+        attempts += 1
+        if attempts > 1000 * count:
+            raise MeasurementError(f"{cell}: cannot draw {count} slews off the index")
+        slew = math.exp(generator.uniform(math.log(index_1[0]), math.log(index_1[-1])))
+        if any(abs(slew - value) <= OFF_INDEX_SHARE * value for value in index_1):
+            continue
+        slews.append(slew)
+    return slews
+
+
+def slew_centres(index_1):
+    return [(low + high) / 2 for low, high in zip(index_1, index_1[1:])]
 
 
 def grid_centres(index_1, index_2):
@@ -191,6 +251,10 @@ def worst(comparisons):
 
 def power_group(output, related, when):
     return f"{output}/{related}/{when or '-'}"
+
+
+def input_group(pin, when):
+    return f"{pin}/{when or '-'}"
 
 
 def direct_energy(bench, written, arc, load, point):
@@ -244,7 +308,50 @@ def energy_points(root, cell_name, library, corner_name, liberty_root, run_folde
                         cell_name, power_group(arc.output, arc.related, arc.when), f"{figure} {arc.output_edge}",
                         slew, load, grid.at(x, y) * written.energy_j, direct,
                         allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
-        return comparisons
+        return comparisons + input_energy_points(bench, written, cell_name, spec)
+
+
+# INPUT-PIN ENERGY BETWEEN GRID SLEWS
+
+def input_energy_points(bench, written, cell_name, spec):
+    count = int(spec["points_per_arc"])
+    toggles = input_bench.enumerate_toggles(bench.cell)
+    keys = {(toggle.pin, toggle.when) for toggle in toggles}
+    if keys != set(written.input_power):
+        names = ", ".join(input_group(*key) for key in sorted(keys ^ set(written.input_power)))
+        raise MeasurementError(f"{cell_name}: the input-pin internal_power groups of {written.path} and the cell's "
+                               f"steady states differ in {names}")
+    if not toggles:
+        return []
+
+    # SLEWS PER INPUT-PIN TABLE
+    points = {}
+    for toggle in toggles:
+        table = written.input_power[(toggle.pin, toggle.when)]["rise_power"]
+        index_1 = [value * written.time_s for value in table.index_1]
+        drawn = draw_slews(index_1, count, cell_name, input_group(toggle.pin, toggle.when))
+        points[toggle.index] = [("draw", slew) for slew in drawn] + [("centre", slew) for slew in slew_centres(index_1)]
+
+    # DIRECT RUNS
+    # Both edges come from one run, at the smallest load of the cell's grid.
+    # A draw that rounds to a centre shares its run, since run_toggles refuses a point asked twice.
+    groups = [(toggle, list({settings.number(slew): slew for _, slew in points[toggle.index]}.values()))
+              for toggle in toggles]
+    results = session.run_toggles(bench, groups, written.least_load_f, "input_points")
+    by_point = {key: point for key, (_, _, point) in results.items()}
+
+    comparisons = []
+    for toggle in toggles:
+        tables = written.input_power[(toggle.pin, toggle.when)]
+        for origin, slew in points[toggle.index]:
+            point = by_point[input_bench.key(toggle, slew)]
+            for edge in input_bench.EDGES:
+                direct = energy.run_toggle_energy(bench.vdd, point, edge, written.leakage[toggle.final_states[edge]])
+                comparisons.append(Comparison(
+                    cell_name, input_group(toggle.pin, toggle.when), f"input energy {edge}", slew,
+                    written.least_load_f, tables[f"{edge}_power"].at(slew / written.time_s) * written.energy_j,
+                    direct, allowed(direct, spec["energy_pct"], spec["energy_fj"] * 1e-15), origin))
+    return comparisons
 
 
 # LEAKAGE AGAINST A SECOND RUN
