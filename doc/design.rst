@@ -63,6 +63,10 @@ load of the models. ``bench.session.BENCHES`` lists them in the order they run.
    * - ``arcs``
      - every arc at every slew and load of the grid
      - nothing
+   * - ``input_power``
+     - every input toggle that leaves every output steady, at every slew of the grid and the
+       smallest load
+     - ``half`` back at 1 s
    * - ``pin_cap``
      - a 1 ns ramp on each input with the output unloaded
      - nothing
@@ -77,8 +81,8 @@ lines, then destroys the plot. The parser files every ngspice error line under t
 or under set-up before the first one. It refuses a bench with any error line, a failed ``.measure``, a
 value of nan, a missing point or a missing value, and names the bench.
 
-The proofs, the fixed points and the convergence study run their own sessions with the ``arcs`` or
-``leakage`` bench alone, on the loads they give.
+The proofs, the fixed points and the convergence study run their own sessions with the ``arcs``,
+``input_power`` or ``leakage`` bench alone, on the loads they give.
 
 The input is a straight ramp from rail to rail over slew / 0.6, starting 20 ps into the transient.
 
@@ -141,6 +145,12 @@ compares only roughly or not at all.
    * - internal and short-circuit energy against direct runs
      - a fixed-seed draw per power group, off every index value, and the centre of every grid cell
      - ``[unseen_points]`` energy
+   * - input-pin internal energy against direct runs
+     - a fixed-seed draw of slews per steady state, off every index value, and every slew centre
+     - ``[unseen_points]`` energy
+   * - nor3_1 input-pin internal energy against a plain deck with 10 ns windows and a 1 ps step
+     - pin A when B&!C, both edges, the index slew nearest 0.1 ns
+     - 5%
    * - leakage against a run one decade below the lowest gmin of the ladder
      - every input state
      - 5%
@@ -170,6 +180,48 @@ stage draws to switch the next is never booked as a crowbar current.
 - ``reports/short_circuit_split.md`` gives the share of internal energy that is short-circuit energy
   over the sample's grids.
 
+Input-pin internal power
+------------------------
+
+A toggle that leaves every output steady still moves charge inside the cell, through gate
+capacitance and the nodes of transistor stacks. We write it in the input pin's group.
+
+- ``logic.steady_states`` lists, for each input, every state of the other inputs under which a
+  toggle of the pin changes no output. It is the complement of the side states.
+- The ``input_power`` bench drives the pin from 0 to VDD and back with the ``half`` return edge,
+  holds the other inputs at the state and loads the output with the smallest load of the cell's
+  grid. Each edge has a window of its own, judged by the arcs' rule, and both windows double
+  together.
+- ``input_power.csv`` keeps per toggle, edge and slew the window and the VPWR plus VPB charge.
+  ``write`` takes off the final state's leakage over the window. There is no load energy, because
+  the output does not move.
+- Each input pin holds one ``internal_power`` group per steady state with its ``when``, and
+  ``rise_power`` and ``fall_power`` for the input's edges. The tables have one index, the cell's
+  slews, on the header's template of ``input_transition_time`` alone (``power_inputs_1`` in the
+  kit's hd Liberty).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - steady states
+   * - sky130_fd_sc_hd__nor3_1
+     - 9
+   * - sky130_fd_sc_hd__a2bb2oi_1
+     - 20
+   * - sky130_fd_sc_hd__mux2i_2
+     - 6
+   * - inv_4, xnor2_1, buf_8 and the own inverters
+     - 0
+
+A toggle inside a stack leaves a floating node whose junction current decays over tens of
+nanoseconds, while a slow toggle draws a peak below a microampere. nor3_1's B at 1.5 ns with A high
+needed 50 ns before its current fell below 0.1% of that peak. The first window of a toggle is
+therefore slew / 0.6 + 1 ns + 6 x ``default_max_transition``, the arcs' first length at
+``max_capacitance``. Each stretch between the ramps and the stop lasts a whole number of maximum
+steps, because ngspice 45 stops with 'Timestep too small' where a quiet stretch ends half a step off
+a breakpoint.
+
 Grid refinement
 ---------------
 
@@ -180,8 +232,11 @@ peaks and where ``signoff`` samples between grid points.
 - Delay, transition and internal energy at each centre and fixed point are judged against bilinear
   interpolation of the arc's own table, by the ``[grid_refinement]`` bound of
   ``spec/accuracy.toml``.
-- A miss adds the midpoints of both intervals of its grid cell to the index. One more session runs the
-  new rows and columns and the centres of the cells they create, and the judgement runs again.
+- Each input-pin table is judged at the midpoint of every slew interval against linear interpolation,
+  by the same energy bound.
+- A miss adds the midpoints of both intervals of its grid cell to the index, and an input-pin miss
+  adds its slew midpoint, which adds a row to every table of the cell. One more session runs the new
+  rows and columns and the centres of the cells they create, and the judgement runs again.
 - At most ``passes`` such sessions run. The centres of the final grid have always run when the cell's
   verdict is taken.
 - A cell that still misses keeps its raw results with the verdict ``miss`` and its misses in

@@ -2,7 +2,8 @@
 
 ufcellpower characterises sky130 standard cells from their transistor netlists with ngspice and
 writes Liberty that OpenSTA and Yosys read: NLDM delay and transition tables, internal power per
-related pin and side state, leakage per input state, pin capacitance, functions and timing senses.
+related pin and side state, input-pin internal power per steady state, leakage per input state, pin
+capacitance, functions and timing senses.
 Every number in a written library comes from this project's own ngspice runs.
 
 ## Set-up
