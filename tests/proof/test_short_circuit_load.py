@@ -23,7 +23,7 @@ def cases():
         yield pytest.param(flavour, library, cell, marks=marks, id=cell)
 
 
-@pytest.mark.parametrize("flavour, library, cell", cases())
+@pytest.mark.parametrize("flavour, library, cell", list(cases()))
 def test_short_circuit_energy_falls_as_the_load_rises(flavour, library, cell, root, run_folder):
     bounds = load.read_bounds(root)
     rows = load.measure(root, flavour, library, cell, bounds, run_folder)
