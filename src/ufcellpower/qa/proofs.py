@@ -176,41 +176,30 @@ def read_spec(root):
 
 # ENERGY BETWEEN GRID POINTS
 
-def draw_points(index_1, index_2, count, cell, group):
-    """Points drawn per power group with a fixed seed, uniform in the logarithm inside the grid's range and
-    at least 1% away from every index value."""
+def draw_off_index(indexes, count, cell, group, what):
+    """Values drawn per table with a fixed seed, one per index, each uniform in the logarithm inside its
+    index's range and at least 1% away from every value of it."""
     generator = np.random.default_rng([SEED, zlib.crc32(f"{cell}/{group}".encode())])
-    points = []
+    drawn = []
     attempts = 0
-    while len(points) < count:
+    while len(drawn) < count:
         attempts += 1
         if attempts > 1000 * count:
-            raise MeasurementError(f"{cell}: cannot draw {count} points off the index")
-        slew = math.exp(generator.uniform(math.log(index_1[0]), math.log(index_1[-1])))
-        load = math.exp(generator.uniform(math.log(index_2[0]), math.log(index_2[-1])))
-        if any(abs(slew - value) <= OFF_INDEX_SHARE * value for value in index_1):
+            raise MeasurementError(f"{cell}: cannot draw {count} {what} off the index")
+        values = tuple(math.exp(generator.uniform(math.log(index[0]), math.log(index[-1]))) for index in indexes)
+        if any(any(abs(value - point) <= OFF_INDEX_SHARE * point for point in index)
+               for value, index in zip(values, indexes)):
             continue
-        if any(abs(load - value) <= OFF_INDEX_SHARE * value for value in index_2):
-            continue
-        points.append((slew, load))
-    return points
+        drawn.append(values)
+    return drawn
+
+
+def draw_points(index_1, index_2, count, cell, group):
+    return draw_off_index((index_1, index_2), count, cell, group, "points")
 
 
 def draw_slews(index_1, count, cell, group):
-    """Slews drawn per input-pin table with a fixed seed, uniform in the logarithm inside the index's range and
-    at least 1% away from every index value."""
-    generator = np.random.default_rng([SEED, zlib.crc32(f"{cell}/{group}".encode())])
-    slews = []
-    attempts = 0
-    while len(slews) < count:
-        attempts += 1
-        if attempts > 1000 * count:
-            raise MeasurementError(f"{cell}: cannot draw {count} slews off the index")
-        slew = math.exp(generator.uniform(math.log(index_1[0]), math.log(index_1[-1])))
-        if any(abs(slew - value) <= OFF_INDEX_SHARE * value for value in index_1):
-            continue
-        slews.append(slew)
-    return slews
+    return [slew for slew, in draw_off_index((index_1,), count, cell, group, "slews")]
 
 
 def slew_centres(index_1):
