@@ -1,6 +1,6 @@
 import pytest
 
-from ufcellpower.qa.interpolate import bilinear
+from ufcellpower.qa.interpolate import bilinear, linear
 
 # corners of one bilinear cell
 INDEX_1 = [1.0, 2.0]
@@ -53,3 +53,28 @@ def test_bad_tables_are_refused():
         bilinear([1.0, 1.0], INDEX_2, CORNERS, 1.0, 10.0)
     with pytest.raises(ValueError, match="rows"):
         bilinear(INDEX_1, INDEX_2, [[1.0, 2.0]], 1.0, 10.0)
+
+
+# ONE INDEX, AS IN THE INPUT-PIN TABLES
+
+LINE_INDEX = [0.01, 0.1, 1.5]
+LINE_VALUES = [2.0, 3.0, -1.0]
+
+
+def test_line_at_its_points_and_inside():
+    for x, value in zip(LINE_INDEX, LINE_VALUES):
+        assert linear(LINE_INDEX, LINE_VALUES, x) == value
+    assert linear(LINE_INDEX, LINE_VALUES, 0.055) == pytest.approx(2.5)
+
+
+def test_line_in_its_last_interval_and_off_both_ends():
+    assert linear(LINE_INDEX, LINE_VALUES, 0.8) == pytest.approx(3.0 - 4.0 * 0.7 / 1.4)
+    assert linear(LINE_INDEX, LINE_VALUES, 2.9) == pytest.approx(-1.0 - 4.0)
+    assert linear(LINE_INDEX, LINE_VALUES, 0.0) == pytest.approx(2.0 - 0.01 / 0.09)
+
+
+def test_bad_lines_are_refused():
+    with pytest.raises(ValueError, match="3 values for an index of 2"):
+        linear([0.1, 1.0], LINE_VALUES, 0.5)
+    with pytest.raises(ValueError, match="strictly increasing"):
+        linear([0.1, 0.1, 1.0], LINE_VALUES, 0.5)

@@ -48,11 +48,6 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 def linear(index_1, values, x):
-    index_1 = [float(value) for value in index_1]
-    check_axis(index_1, "index_1")
     if len(values) != len(index_1):
         raise ValueError(f"{len(values)} values for an index of {len(index_1)}")
-    row = axis_interval(index_1, x)
-    along = axis_fraction(index_1, row, x)
-    next_row = min(row + 1, len(index_1) - 1)
-    return (1 - along) * values[row] + along * values[next_row]
+    return bilinear(index_1, [0.0], [[value] for value in values], x, 0.0)
