@@ -147,7 +147,8 @@ Second round, cases from reading the plan
        the other corner's old rows.
      - medium
      - Each fit writes only ``build/fit/CORNER/``. One rule builds the shared file from both.
-     - Not built: ``ufcellpower:case:fit-per-corner``.
+     - ``tests/unit/test_fitter.py`` (a fit writes only its own corner's folder, and ``make -n``
+       shows both fits before the one join).
 
 Third round, the changed plan
 -----------------------------

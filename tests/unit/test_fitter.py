@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -311,3 +312,35 @@ def test_fit_check_command_exits_1_beyond_one_percent(monkeypatch, capsys, commi
     differences["cdb_f_per_um"] = -0.0101
     assert cli.main(["fit-check", "--corner", "nominal-bench", "--device", "pfet_g5v0d10v5"]) == 1
     assert "worst difference -1.010% on cdb_f_per_um" in capsys.readouterr().err
+
+
+# ONE FOLDER A CORNER
+
+def test_a_fit_writes_only_its_own_corner(monkeypatch, committed, tmp_path):
+    measured, _, _ = committed
+    root = tmp_path / "project"
+    root.mkdir()
+    for name in ("inputs", "spec"):
+        (root / name).symlink_to(ROOT / name)
+    other = root / "build" / "fit" / "flight-cold" / "alpha_power.csv"
+    other.parent.mkdir(parents=True)
+    other.write_text("rows of the other corner\n")
+    monkeypatch.setattr(fitter.sweeps, "run", lambda *args: [measured])
+    found = fitter.fit_corner(root, "nominal-bench", "pfet_g5v0d10v5")
+    assert found.out == root / "build" / "fit" / "nominal-bench" / "pfet_g5v0d10v5" / "alpha_power.csv"
+    written = [path.relative_to(root) for path in (root / "build" / "fit").rglob("*") if path.is_file() and path != other]
+    assert written and all(path.parts[:3] == ("build", "fit", "nominal-bench") for path in written)
+    assert other.read_text() == "rows of the other corner\n"
+    assert not (root / "models").exists()
+
+
+def test_one_rule_joins_the_corners_after_both_fits():
+    made = subprocess.run(["make", "-n", "-B", "models/alpha_power.csv"], cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    commands = [line for line in made.stdout.splitlines() if "ufcellpower.cli" in line]
+    assert [command.split("ufcellpower.cli ", 1)[1] for command in commands] == [
+        "fit --corner nominal-bench",
+        "fit --corner flight-cold",
+        "join-fits --out models/alpha_power.csv build/fit/nominal-bench/alpha_power.csv "
+        "build/fit/flight-cold/alpha_power.csv",
+    ]
