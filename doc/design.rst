@@ -471,5 +471,5 @@ Changes to the plan
        from both corners' fits.
      - Two fits under ``make -j`` would otherwise overwrite each other's rows.
 
-The last three belong to parts not built yet. Their rules stand here and their cases on the pending
-list.
+The short-circuit gate and the closed-form slope belong to parts not built yet. Their rules stand
+here and their cases on the pending list.
