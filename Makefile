@@ -86,8 +86,24 @@ EDGE_LIBERTY ?= build/liberty
 edge-check:
 	$(UFC) qa edges --liberty $(EDGE_LIBERTY) --library $(word 1,$(subst /, ,$(EDGE_CELL))) --corner $(CORNER) $(word 2,$(subst /, ,$(EDGE_CELL)))
 
+# CONVERGENCE STUDY
+# One run a cell, three at once, then one join writes inputs/transient.toml and the report. The cell
+# runs read no transient settings, so the file they lead to is not among their sources.
+CONVERGENCE ?= build/convergence
+CONVERGENCE_CELLS ?= hd-plain/sky130_fd_sc_hd__inv_4 hd-plain/sky130_fd_sc_hd__buf_8 own1v8/ufc_inv_lvt_1
+CONVERGENCE_JOBS ?= 3
+CONVERGENCE_FILES = $(foreach entry,$(CONVERGENCE_CELLS),$(CONVERGENCE)/$(CORNER)/$(word 2,$(subst /, ,$(entry))).json)
+STUDY_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml
+library_of = $(word 1,$(subst /, ,$(filter %/$(1),$(CONVERGENCE_CELLS))))
+
 convergence:
-	$(UFC) convergence
+	$(MAKE) -j$(CONVERGENCE_JOBS) $(CONVERGENCE_FILES)
+	$(UFC) join-convergence --transient inputs/transient.toml --report reports/convergence.md $(CONVERGENCE_FILES)
+
+# The stem is CORNER/CELL
+$(CONVERGENCE)/%.json: $(STUDY_SOURCES) $(CODE)
+	$(UFC) convergence --out $(CONVERGENCE) --run $(RUN)/convergence --library $(call library_of,$(notdir $*)) \
+		--corner $(patsubst %/,%,$(dir $*)) $(notdir $*)
 
 # Pinned to the highest core the process may use, so `taskset -c 5 make speed` times on core 5.
 speed:

@@ -60,7 +60,23 @@ def run_merge(args):
 
 def run_convergence(args):
     from .qa import convergence
-    convergence.run(Path.cwd(), args.cell, args.library, args.corner, args.run, " ".join(sys.argv[1:]))
+    path, study = convergence.run(Path.cwd(), args.cell, args.library, args.corner, args.out, args.run,
+                                  " ".join(["ufcellpower", *args.argv]))
+    print(f"studied {args.cell} of {args.library} at {args.corner} in {study.seconds:.0f} s into {path}")
+
+
+def run_join_convergence(args):
+    from .qa import convergence
+    chosen, verdicts, studies = convergence.join(Path.cwd(), args.files, args.transient, args.report,
+                                                 " ".join(["ufcellpower", *args.argv]))
+    if chosen is None:
+        for line in convergence.misses(studies, verdicts):
+            print(f"ufcellpower join-convergence: {line}", file=sys.stderr)
+        print(f"ufcellpower join-convergence: no candidate lies inside at every point; wrote {args.report} "
+              f"and left {args.transient} as it was", file=sys.stderr)
+        return 1
+    print(f"chose maximum step {chosen.step:g} s, share {chosen.step_per_ramp:g}, reltol {chosen.reltol:g} "
+          f"into {args.transient} and {args.report}")
 
 
 def run_fixed_points(args):
@@ -193,12 +209,18 @@ def main(argv=None):
     command.add_argument("--misses", type=Path, default=MISSES)
     command.set_defaults(action=run_merge)
 
-    command = commands.add_parser("convergence", help="pick the transient settings every bench uses")
-    command.add_argument("--library", default="hd-plain")
-    command.add_argument("--corner", default="nominal-bench")
+    command = commands.add_parser("convergence", help="run one cell's study of the transient settings")
+    cell_arguments(command)
+    command.add_argument("--out", type=Path, default=Path("build/convergence"), help="writes OUT/CORNER/CELL.json")
     command.add_argument("--run", type=Path, default=RUN / "convergence")
-    command.add_argument("cell", nargs="?", default="sky130_fd_sc_hd__inv_4")
     command.set_defaults(action=run_convergence)
+
+    command = commands.add_parser("join-convergence",
+                                  help="choose the transient settings from the cell studies and report them")
+    command.add_argument("--transient", type=Path, default=Path("inputs/transient.toml"))
+    command.add_argument("--report", type=Path, default=Path("reports/convergence.md"))
+    command.add_argument("files", type=Path, nargs="+")
+    command.set_defaults(action=run_join_convergence)
 
     command = commands.add_parser("fixed-points", help="run one cell's fixed check points against its written tables")
     cell_arguments(command)

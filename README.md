@@ -53,7 +53,7 @@ the tests. All are served by PyPI under these names.
 | `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
-| `convergence` | the transient settings study, which rewrites `inputs/transient.toml` |
+| `convergence` | the transient settings study, one run a cell for inv_4, buf_8 and ufc_inv_lvt_1, three at once, then a join that rewrites `inputs/transient.toml` and `reports/convergence.md` |
 | `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
 | `short-circuit-load` | short-circuit energy of each flavour's unit inverter and buf_8 at three loads, judged to fall strictly, into `reports/short_circuit.md` |
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
