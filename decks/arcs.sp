@@ -26,6 +26,8 @@ while index < length(block_loads)
     let load = block_loads[index]
   end
   let factor = 1
+  let maxstep = {{ step }}
+  let reruns = 0
   let settled = 0
   * The window doubles until the point settles, at most {{ this.doublings }} times. The reader judges the
   * last run again, so a point that never settled still fails its cell.
@@ -33,11 +35,11 @@ while index < length(block_loads)
     let window = factor * ({{ slew }} / {{ ramp_share }} + {{ this.settle_base }} + settle_per_farad * load)
     * A doubled window ends half a step later. A doubled window is often a whole number of maximum
     * steps, and ngspice 45 then stops at its end with 'Timestep too small'.
-    let tstop = {{ delay_start }} + window + (factor gt 1) * {{ step }} / 2
+    let tstop = {{ delay_start }} + window + (factor gt 1) * maxstep / 2
     let tend = tstop - {{ this.end_guard }}
     reset
     alter cload = load
-    tran {{ step }} $&tstop 0 {{ step }}
+    tran $&maxstep $&tstop 0 $&maxstep
     let isupply = -(i(vvpwr) + i(vvpb))
     let iground = i(vvgnd) + i(vvnb)
     let isupplyabs = abs(isupply)
@@ -64,10 +66,24 @@ while index < length(block_loads)
         let factor = 2 * factor
         destroy all
       end
+    else
+      * STEP RULE
+      * The output edge (transition / {{ ramp_share }}) must hold 1 / {{ this.step_share }} maximum steps. A finer
+      * step measures a faster edge, so the rerun takes the asked step divided by {{ this.rerun_divisor }} and is
+      * judged by its own edge. The reader fails a point still short after {{ this.step_reruns }} reruns.
+      let asked = {{ this.step_share }} * transition / {{ ramp_share }}
+      if maxstep > asked
+        if reruns lt {{ this.step_reruns }}
+          let maxstep = asked / {{ this.rerun_divisor }}
+          let reruns = reruns + 1
+          let settled = 0
+          destroy all
+        end
+      end
     end
   end
   echo POINT {{ block.group }}:{{ slew }}:$&index
-  print delay transition qsupply qground vstart vend ipeak iend tend load factor{% for index, power, ground in this.stages %} qshort_stage{{ index }}{% endfor %}
+  print delay transition qsupply qground vstart vend ipeak iend tend load factor maxstep reruns{% for index, power, ground in this.stages %} qshort_stage{{ index }}{% endfor %}
 
   echo END
   destroy all

@@ -115,11 +115,30 @@ itself fails.
 Transient settings
 ~~~~~~~~~~~~~~~~~~
 
-``inputs/transient.toml`` holds the integration method, reltol, a maximum step ``step_s`` and its
-share of the ramp ``step_per_ramp``. At each point the maximum step is the smaller of ``step_s`` and
-``step_per_ramp`` x slew / 0.6, so the fastest slews, whose windows are shortest, get the finest
-steps. The max_capacitance bisection uses the step of the fastest slew, and the pin capacitance bench
-the step of its 1 ns ramp.
+``inputs/transient.toml`` holds the integration method, reltol, a maximum step ``step_s`` and a
+share ``step_per_ramp``. The maximum step of an arc point is the smallest of ``step_s``, the share of
+the input ramp (slew / 0.6) and the same share of the output edge (transition / 0.6). The max_capacitance
+bisection uses the step of the fastest slew, and the pin capacitance bench the step of its 1 ns ramp.
+
+The output edge is known only after the run, so the arcs deck runs each point first under the ramp
+rule and then applies the step rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what the deck does
+   * - the edge holds at least 1 / ``step_per_ramp`` steps
+     - keeps the run
+   * - it holds fewer
+     - runs the point again at the step that the edge asks for, divided by 1.5, and judges the rerun by
+       its own edge
+   * - still fewer after two reruns
+     - keeps the last run, and the reader fails the point and its cell
+
+A finer step measures a faster edge (inv_4 at 80.65 ps and 0.537 fF falls in 14.8 ps at an 8 ps step and
+in 12.3 ps at 0.8 ps), so a rerun at exactly the asked step would ask again. The reader judges the kept
+run once more in ``bench/rules.py``, and ``arcs.csv`` records each point's step in ``step_s``.
 
 ``make convergence`` writes the file. It runs inv_4 at the fastest and slowest slew with the smallest
 and largest load of the kit's grid, on both edges, for five candidates that halve the step, its

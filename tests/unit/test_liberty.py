@@ -83,7 +83,8 @@ def test_load_energy_on_a_rising_output_only():
 def test_internal_energy_of_a_point_by_hand():
     raw = SimpleNamespace(vdd=1.8, leakage={"A": SimpleNamespace(power_w=5e-9)})
     common = dict(related_pin="A", when="", slew_s=1e-10, load_f=1e-14, delay_s=5e-11,
-                  transition_s=6e-11, t_start_s=1e-9, t_end_s=3e-9, ground_charge_c=0.0, short_circuit_charge_c=1e-16,
+                  transition_s=6e-11, step_s=8e-12, t_start_s=1e-9, t_end_s=3e-9, ground_charge_c=0.0,
+                  short_circuit_charge_c=1e-16,
                   final_state="A")
     rising = ArcPoint(output="Y", input_edge="rise", output_edge="rise", sense="positive_unate",
                       supply_charge_c=2.5e-14, vout_start_v=0.0, vout_end_v=1.8, **common)
@@ -302,7 +303,7 @@ def synthetic_raw(folder, cell, inputs, function, evaluate, timing):
                     arcs.append(dict(
                         output="Y", related_pin=pin, when=when, input_edge=input_edge, output_edge=output_edge,
                         sense=sense, slew_s=slew, load_f=load, delay_s=delay, transition_s=transition,
-                        t_start_s=1e-9, t_end_s=3e-9, supply_charge_c=1e-15, ground_charge_c=1e-15,
+                        step_s=8e-12, t_start_s=1e-9, t_end_s=3e-9, supply_charge_c=1e-15, ground_charge_c=1e-15,
                         short_circuit_charge_c=1e-16, vout_start_v=0.0 if output_edge == "rise" else 1.8,
                         vout_end_v=1.8 if output_edge == "rise" else 0.0,
                         final_state=state_text({**side, pin: int(rising_input)}, inputs),

@@ -29,7 +29,7 @@ NAND2_LEAKAGE = {"!A&!B": 0.0, "!A&B": 0.0, "A&!B": 0.0, "A&B": 0.0}
 def point(delay, transition=50e-12, energy=10e-15, load=1e-15):
     # A falling output takes no load energy, so the supply charge alone gives the internal energy
     return dict(delay=delay, transition=transition, qsupply=energy / VDD, qground=0.0, vstart=VDD, vend=0.0,
-                ipeak=1e-4, iend=0.0, tend=2e-9, load=load, factor=1.0, qshort=0.0)
+                ipeak=1e-4, iend=0.0, tend=2e-9, load=load, factor=1.0, maxstep=8e-12, reruns=0.0, qshort=0.0)
 
 
 def grid_of(delay, slews, loads, centre_delay=None):

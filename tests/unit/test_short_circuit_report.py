@@ -25,7 +25,7 @@ def arc_row(output_edge, slew, load, supply_charge, short_circuit_charge):
     rises = output_edge == "rise"
     return dict(output="Y", related_pin="A", when="", input_edge="fall" if rises else "rise", output_edge=output_edge,
                 sense="negative_unate", slew_s=slew, load_f=load, delay_s=2e-11, transition_s=3e-11,
-                t_start_s=WINDOW[0], t_end_s=WINDOW[1], supply_charge_c=supply_charge, ground_charge_c=1e-15,
+                step_s=8e-12, t_start_s=WINDOW[0], t_end_s=WINDOW[1], supply_charge_c=supply_charge, ground_charge_c=1e-15,
                 short_circuit_charge_c=short_circuit_charge, vout_start_v=0.0 if rises else VDD,
                 vout_end_v=VDD if rises else 0.0, final_state="!A" if rises else "A")
 

@@ -14,7 +14,8 @@ GRID = "loads"
 CENTRES = "centres"
 # Loads reach the deck as seven-digit text
 LOAD_TOLERANCE = 1e-6
-VALUES = ("delay", "transition", "qsupply", "qground", "vstart", "vend", "ipeak", "iend", "tend", "load", "factor")
+VALUES = ("delay", "transition", "qsupply", "qground", "vstart", "vend", "ipeak", "iend", "tend", "load", "factor",
+          "maxstep", "reruns")
 
 
 def stage_values(bench):
@@ -67,13 +68,17 @@ def block(bench, group, arc, slews, loads):
     return dict(
         group=group, arc=arc.index, related=arc.related, when=arc.when, input_edge=arc.input_edge,
         output_edge=arc.output_edge, levels=levels,
-        slews=[(number(slew), number(bench.transient.step_for(slew / RAMP_SHARE))) for slew in slews],
+        slews=[(number(slew), first_step(bench, slew)) for slew in slews],
         vector=loads if isinstance(loads, str) else None,
         loads=None if isinstance(loads, str) else [number(load) for load in loads],
         rail=number(bench.vdd if arc.output_edge == "rise" else 0.0),
         transition_from=number(low if arc.output_edge == "rise" else high),
         transition_to=number(high if arc.output_edge == "rise" else low),
     )
+
+
+def first_step(bench, slew):
+    return number(bench.transient.step_for(slew / RAMP_SHARE))
 
 
 def context(bench, plan):
@@ -86,6 +91,8 @@ def context(bench, plan):
         vmid=number(bench.vdd * bench.thresholds["input_rise"] / 100),
         doublings=rules.WINDOW_DOUBLINGS, rail_band=number(rules.RAIL_SHARE * bench.vdd),
         current_share=number(rules.CURRENT_SHARE),
+        step_share=number(bench.transient.step_per_ramp), rerun_divisor=number(rules.RERUN_DIVISOR),
+        step_reruns=rules.STEP_RERUNS,
         stages=bench.stage_currents(),
     )
 
@@ -115,6 +122,7 @@ def read(bench, plan, session):
     values = ngspice.require(section, list(expected), VALUES + stage_values(bench), session.deck)
     results = {}
     unsettled = []
+    short = []
     for key, (kind, arc, slew, load) in expected.items():
         point = values[key]
         if abs(point["load"] - load) > LOAD_TOLERANCE * load:
@@ -125,6 +133,11 @@ def read(bench, plan, session):
             current_end=point["iend"], current_peak=point["ipeak"])
         if not check.settled:
             unsettled.append((arc, slew, load, check.reason))
+        else:
+            step = rules.step_held(point["maxstep"], float(first_step(bench, slew)), point["transition"],
+                                   bench.transient.step_per_ramp, RAMP_SHARE, point["reruns"])
+            if not step.held:
+                short.append((arc, slew, load, step.reason))
         point["qshort"] = sum(point[name] for name in stage_values(bench))
         results.setdefault(kind, {})[(arc.index, number(slew), number(load))] = (arc, slew, load, point)
     if unsettled:
@@ -132,6 +145,11 @@ def read(bench, plan, session):
         raise MeasurementError(
             f"{bench.cell.name}: {len(unsettled)} points did not settle after {rules.WINDOW_DOUBLINGS} "
             f"doublings of the window, first arc {arc.index} slew {slew:.4g} s load {load:.4g} F: {reason}")
+    if short:
+        arc, slew, load, reason = short[0]
+        raise MeasurementError(
+            f"{bench.cell.name}: {len(short)} points fell short of the step rule, first arc {arc.index} "
+            f"slew {slew:.4g} s load {load:.4g} F: {reason}")
     plan.results = results
 
 
@@ -142,7 +160,7 @@ def arc_rows(results):
         rows.append(dict(
             output=arc.output, related_pin=arc.related, when=arc.when, input_edge=arc.input_edge,
             output_edge=arc.output_edge, sense=arc.sense, slew_s=slew, load_f=load,
-            delay_s=point["delay"], transition_s=point["transition"], t_start_s=DELAY_START,
+            delay_s=point["delay"], transition_s=point["transition"], step_s=point["maxstep"], t_start_s=DELAY_START,
             t_end_s=point["tend"], supply_charge_c=point["qsupply"], ground_charge_c=point["qground"],
             short_circuit_charge_c=point["qshort"],
             vout_start_v=point["vstart"], vout_end_v=point["vend"], final_state=arc.final_state,

@@ -25,7 +25,7 @@ CELL_KEYS = (
 )
 ARC_TEXT = ("output", "related_pin", "when", "input_edge", "output_edge", "sense")
 ARC_NUMBERS = (
-    "slew_s", "load_f", "delay_s", "transition_s", "t_start_s", "t_end_s",
+    "slew_s", "load_f", "delay_s", "transition_s", "step_s", "t_start_s", "t_end_s",
     "supply_charge_c", "ground_charge_c", "short_circuit_charge_c", "vout_start_v", "vout_end_v",
 )
 ARC_COLUMNS = ARC_TEXT + ARC_NUMBERS + ("final_state",)
@@ -48,6 +48,7 @@ class ArcPoint:
     load_f: float
     delay_s: float
     transition_s: float
+    step_s: float
     t_start_s: float
     t_end_s: float
     supply_charge_c: float
@@ -428,6 +429,8 @@ def parse_arcs(path, text, info, inputs, outputs, leakage):
             raise InputError(path, line, "t_end_s is not after t_start_s")
         if values["transition_s"] <= 0:
             raise InputError(path, line, f"transition_s is not positive: {values['transition_s']!r}")
+        if values["step_s"] <= 0:
+            raise InputError(path, line, f"step_s is not positive: {values['step_s']!r}")
         if values["short_circuit_charge_c"] < 0:
             raise InputError(path, line, f"short_circuit_charge_c is negative: {values['short_circuit_charge_c']!r}")
 

@@ -7,6 +7,10 @@ RAIL_SHARE = 1e-3
 CURRENT_SHARE = 1e-3
 WINDOW_DOUBLINGS = 3
 LEAKAGE_STEP_CHANGE = 0.01
+STEP_RERUNS = 2
+RERUN_DIVISOR = 1.5
+# The deck prints twelve digits, so its own comparison may differ from ours in the last of them
+STEP_TOLERANCE = 1e-9
 
 
 # WINDOW RULE
@@ -32,6 +36,46 @@ def window_settled(t_end, ramp_end, vout_end, rail, vdd, current_end, current_pe
     if abs(current_end) > CURRENT_SHARE * current_peak:
         return WindowCheck(False, f"supply current {current_end:.3g} A is above {CURRENT_SHARE:g} of its peak {current_peak:.3g} A")
     return WindowCheck(True, "settled")
+
+
+# STEP RULE
+
+@dataclass(frozen=True)
+class StepCheck:
+    held: bool
+    asked: float
+    reason: str
+
+
+def asked_step(transition, share, ramp_share):
+    """The largest step that the share allows on an output edge of transition / ramp_share."""
+    return share * transition / ramp_share
+
+
+def step_held(step, first_step, transition, share, ramp_share, reruns):
+    """Judges the run that a point kept. It ran at first_step under the ramp rule, or at a finer step after
+    reruns; its own output edge must hold the share."""
+    for name, value in (("step", step), ("first_step", first_step), ("transition", transition),
+                        ("share", share), ("ramp_share", ramp_share), ("reruns", reruns)):
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"step rule: {name} is {value}")
+    if min(step, first_step, share, ramp_share) <= 0:
+        raise MeasurementError(f"step rule: step {step:g}, first step {first_step:g}, share {share:g} and ramp "
+                               f"share {ramp_share:g} must be positive")
+    if reruns != int(reruns) or not 0 <= reruns <= STEP_RERUNS:
+        raise MeasurementError(f"step rule: {reruns:g} reruns, where at most {STEP_RERUNS} are allowed")
+    if transition <= 0:
+        return StepCheck(False, 0.0, f"transition {transition:.4g} s is not positive")
+    if step > first_step * (1 + STEP_TOLERANCE):
+        return StepCheck(False, 0.0, f"step {step:.4g} s is above the ramp rule's {first_step:.4g} s")
+    if (reruns == 0) != (step >= first_step * (1 - STEP_TOLERANCE)):
+        return StepCheck(False, 0.0, f"step {step:.4g} s after {reruns:g} reruns from {first_step:.4g} s")
+    asked = asked_step(transition, share, ramp_share)
+    if step > asked * (1 + STEP_TOLERANCE):
+        edge = transition / ramp_share
+        return StepCheck(False, asked, f"the output edge of {edge:.4g} s holds {edge / step:.3g} steps of {step:.4g} s "
+                                       f"after {reruns:g} reruns, where the share asks {1 / share:.3g}")
+    return StepCheck(True, asked, "held")
 
 
 # LEAKAGE GMIN RULE
