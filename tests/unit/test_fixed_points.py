@@ -21,6 +21,10 @@ PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 INVERTER = Cell("ufc_inv_svt_1", "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                 {"Y": "!A"}, 1)
 HD_INVERTER = Cell("sky130_fd_sc_hd__inv_4", "hd-plain", "kit", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
+NOR3 = Cell("sky130_fd_sc_hd__nor3_1", "hd-plain", "kit", ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"],
+            {"Y": "!A & !B & !C"}, 1)
+LVT_INVERTER = Cell("ufc_inv_lvt_1", "own1v8", "cells/ufc_inv_lvt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                    {"Y": "!A"}, 1)
 NAND = Cell("nand", "own1v8", "cells/nand.spice", PORTS, {"Y": "!(A & B)"}, 1)
 XOR = Cell("xor", "own1v8", "cells/xor.spice", PORTS, {"Y": "A ^ B"}, 1)
 FOUND = "a test draw"
@@ -64,11 +68,27 @@ def test_the_committed_inverter_points_read():
     assert all("three seeds" in point.found_by for point in points)
 
 
-def test_the_committed_hd_point_reads():
-    (point,) = fixed_points.read(COMMITTED / "hd-plain" / "sky130_fd_sc_hd__inv_4.csv", HD_INVERTER)
-    assert (point.line, point.table, point.group) == (2, "cell_fall", "Y/A/negative_unate")
-    assert (point.slew_s, point.load_f, point.direct) == pytest.approx((592.3e-12, 32.51e-15, 131.9e-12))
-    assert "fixed-seed draw" in point.found_by
+def test_the_committed_hd_points_read():
+    first, falling, rising = fixed_points.read(COMMITTED / "hd-plain" / "sky130_fd_sc_hd__inv_4.csv", HD_INVERTER)
+    assert (first.line, first.table, first.group) == (2, "cell_fall", "Y/A/negative_unate")
+    assert (first.slew_s, first.load_f, first.direct) == pytest.approx((592.3e-12, 32.51e-15, 131.9e-12))
+    assert "fixed-seed draw" in first.found_by
+    assert [(point.line, point.table, point.group) for point in (falling, rising)] == \
+        [(3, "fall_transition", "Y/A/negative_unate"), (4, "rise_transition", "Y/A/negative_unate")]
+    assert (falling.slew_s, falling.load_f, falling.direct) == pytest.approx((80.65e-12, 0.537e-15, 12.31e-12))
+    assert (rising.slew_s, rising.load_f, rising.direct) == pytest.approx((80.65e-12, 0.537e-15, 18.24e-12))
+
+
+# The held-out draw of the step rule found these small loads after middle slews past the bound
+@pytest.mark.parametrize("library, cell, related, slew, load, direct", [
+    ("hd-plain", NOR3, "B", 55.37e-12, 0.5578e-15, 15.94e-12),
+    ("own1v8", LVT_INVERTER, "A", 80.65e-12, 0.5304e-15, 12.23e-12),
+], ids=["nor3_1", "ufc_inv_lvt_1"])
+def test_the_committed_fast_edge_points_read(library, cell, related, slew, load, direct):
+    (point,) = fixed_points.read(COMMITTED / library / f"{cell.name}.csv", cell)
+    assert (point.line, point.table, point.group) == (2, "fall_transition", f"Y/{related}/negative_unate")
+    assert (point.slew_s, point.load_f, point.direct) == pytest.approx((slew, load, direct))
+    assert "four times finer" in point.found_by
 
 
 # READER, REFUSALS
