@@ -83,7 +83,8 @@ or under set-up before the first one. It refuses a bench with any error line, a 
 value of nan, a missing point or a missing value, and names the bench.
 
 The proofs, the fixed points and the convergence study run their own sessions with the ``arcs``,
-``input_power`` or ``leakage`` bench alone, on the loads they give.
+``input_power`` or ``leakage`` bench alone, on the loads they give. The convergence study of an own
+cell first runs ``truth`` and ``max_capacitance`` for its load grid.
 
 The input is a straight ramp from rail to rail over slew / 0.6, starting 20 ps into the transient.
 
@@ -140,14 +141,39 @@ A finer step measures a faster edge (inv_4 at 80.65 ps and 0.537 fF falls in 14.
 in 12.3 ps at 0.8 ps), so a rerun at exactly the asked step would ask again. The reader judges the kept
 run once more in ``bench/rules.py``, and ``arcs.csv`` records each point's step in ``step_s``.
 
-``make convergence`` writes the file. It runs inv_4 at the fastest and slowest slew with the smallest
-and largest load of the kit's grid, on both edges, for five candidates that halve the step, its
-share and reltol from 16 ps, 1/4 and 2e-3. Each candidate is judged against one reference run whose
-step and share are 16 times and whose reltol is 25 times smaller than the finest candidate's. The
-coarsest candidate whose delay, transition and internal energy lie within a quarter of the
-unseen-point bounds of the reference at every point is chosen. A candidate is never judged by its own
-halving, because at the fastest slew the moves need not shrink. ``reports/convergence.md`` gives the
-study and names its run.
+``make convergence`` writes the file. The study runs where outputs are fastest as well as at the
+grid's corners, on every arc of inv_4, buf_8 and ufc_inv_lvt_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - study points
+     - the four corners of the base grid, every slew at the two smallest loads, and the centres of the
+       grid cells between those loads
+   * - base grid
+     - the kit's slews, with the kit's loads for an hd cell and the loads of the max_capacitance bench,
+       run with the finest candidate, for an own cell
+   * - candidates
+     - five, each halving the step, its share and reltol, from 16 ps, 1/4 and 2e-3
+   * - reference
+     - a step and share 16 times and a reltol 25 times smaller than the finest candidate's
+   * - figures
+     - delay, transition, internal energy, and short-circuit energy judged with the energy bound
+   * - chosen
+     - the coarsest candidate whose figures lie within a quarter of the unseen-point bounds of the
+       reference at every point of every cell
+
+Every run goes through the arcs deck with its reruns, as the characteriser's do. A candidate is never
+judged by its own halving, because at the fastest slew the moves need not shrink.
+
+Each cell runs in its own process and run folder and writes ``build/convergence/CORNER/CELL.json``
+with every candidate and the reference, per point and figure, with the step and reruns of each point.
+``make convergence`` runs the three cells three at once and then the join, which refuses a missing,
+garbled or incomplete cell file or one whose candidate settings differ from the others'. The join
+writes the settings file when a candidate is inside, and the convergence report in any case, naming
+the run of each cell and its commit.
 
 Proofs
 ------

@@ -124,7 +124,7 @@ def test_groups_ask_no_point_twice():
 def test_a_run_gives_the_four_figures_with_its_step_and_reruns(monkeypatch):
     arc = Arc(0, "Y", "A", "", "negative_unate", "rise", "fall", {}, "A")
     point = dict(delay=20e-12, transition=15e-12, qsupply=2e-15, vstart=1.8, vend=0.0, tend=1e-9, qshort=0.5e-15,
-                 step=0.3e-12, reruns=1)
+                 maxstep=0.3e-12, reruns=1.0)
     asked = []
 
     def run_groups(bench, groups, max_capacitance, name):

@@ -11,7 +11,7 @@ from ..bench import arcs as arc_bench
 from ..bench import leakage as leakage_bench
 from ..bench import max_capacitance as max_capacitance_bench
 from ..bench import run_folder as run_folders
-from ..bench import session, settings, truth
+from ..bench import rules, session, settings, truth
 from ..bench.refinement import midpoint
 from ..errors import InputError, MeasurementError
 from ..liberty import energy
@@ -28,8 +28,6 @@ FIGURES = ("delay", "transition", "energy", "short_circuit")
 ENERGY_FIGURES = ("energy", "short_circuit")
 FIGURE_NAMES = {"delay": "delay", "transition": "transition", "energy": "internal energy",
                 "short_circuit": "short-circuit energy"}
-# The deck reruns a point whose output edge asks for a finer step at most twice
-MOST_RERUNS = 2
 CORNER_POINT, SMALL_LOAD, CENTRE = "corner", "small load", "centre"
 KINDS = (CORNER_POINT, SMALL_LOAD, CENTRE)
 RUN_ROOT = Path("build/run/convergence")
@@ -160,7 +158,7 @@ def figures_of(vdd, arc, load, point, leakage_w):
         delay=point["delay"], transition=point["transition"],
         energy=energy.run_energy(vdd, point, leakage_w[arc.final_state], load, arc.output_edge, settings.DELAY_START),
         short_circuit=energy.short_circuit_energy(vdd, point["qshort"]),
-        step=point["step"], reruns=point["reruns"],
+        step=point["maxstep"], reruns=int(point["reruns"]),
     )
 
 
@@ -295,9 +293,9 @@ def read_run(table, expected, path, where):
         values = {figure: number_in(row, figure, path, f"{where} at {point}") for figure in FIGURES}
         values["step"] = number_in(row, "step", path, f"{where} at {point}")
         values["reruns"] = number_in(row, "reruns", path, f"{where} at {point}")
-        if not values["step"] > 0 or values["reruns"] not in range(MOST_RERUNS + 1):
+        if not values["step"] > 0 or values["reruns"] not in range(rules.STEP_RERUNS + 1):
             raise InputError(path, None, f"{where} at {point}: step {values['step']:g} s and {values['reruns']:g} "
-                             f"reruns, outside a positive step and 0 to {MOST_RERUNS} reruns")
+                             f"reruns, outside a positive step and 0 to {rules.STEP_RERUNS} reruns")
         values["reruns"] = int(values["reruns"])
         results[point] = values
     if set(results) != expected:
