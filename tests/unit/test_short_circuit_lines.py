@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ufcellpower.bench import arcs, ngspice, session
+from ufcellpower.bench.settings import Transient
 from ufcellpower.errors import MeasurementError, SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,12 +13,14 @@ LOG = ROOT / "tests" / "cases" / "short_circuit" / "arcs_session.txt"
 INVERTER = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
 SLEW = 500e-12
 LOAD = 5e-15
+# The settings in force when the log was written, not the committed ones, which the study may change
+WRITTEN_WITH = Transient(8e-12, 0.125, 1e-3, "gear")
 PRINTED_STAGE_LINE = re.compile(r"^tran1\.qshort_stage0 = \S+\n", re.MULTILINE)
 
 
 @pytest.fixture
 def bench_and_plan(tmp_path):
-    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run")
+    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run", transient=WRITTEN_WITH)
     plan = session.Plan(slews=[SLEW], grid_bench=False,
                         groups=[(session.DIRECT, arc, [SLEW], [LOAD]) for arc in arcs.enumerate_arcs(bench.cell)])
     return bench, plan

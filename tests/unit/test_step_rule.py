@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from ufcellpower.bench import arcs, ngspice, rules, session
-from ufcellpower.bench.settings import RAMP_SHARE
+from ufcellpower.bench.settings import RAMP_SHARE, Transient
 from ufcellpower.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,6 +15,8 @@ SLEW = 500e-12
 LOAD = 5e-15
 SHARE = 0.125
 FIRST = 8e-12
+# The settings in force when the log was written, not the committed ones, which the study may change
+WRITTEN_WITH = Transient(FIRST, SHARE, 1e-3, "gear")
 
 
 def edge_for(step):
@@ -83,7 +85,7 @@ def test_garbled_values_are_refused(arguments):
 
 @pytest.fixture
 def bench_and_plan(tmp_path):
-    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run")
+    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run", transient=WRITTEN_WITH)
     plan = session.Plan(slews=[SLEW], grid_bench=False,
                         groups=[(session.DIRECT, arc, [SLEW], [LOAD]) for arc in arcs.enumerate_arcs(bench.cell)])
     return bench, plan
