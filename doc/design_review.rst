@@ -81,8 +81,8 @@ First round, before any code
      - medium
      - Convergence study at the worst points, accepted at a quarter of the bound. Refinement at
        arithmetic midpoints.
-     - ``reports/convergence.md`` for inv_4 at nominal-bench, and ``tests/unit/test_refinement.py``
-       for refinement at the centres. buf_8 and flight-cold wait for their rows.
+     - ``reports/convergence.md`` for inv_4, buf_8 and ufc_inv_lvt_1 at nominal-bench, and
+       ``tests/unit/test_refinement.py`` for refinement at the centres. flight-cold waits for its row.
    * - R11
      - A session that keeps every plot grows to gigabytes.
      - medium
@@ -227,8 +227,9 @@ ordinary operation, limits and budgets.
      - medium
      - The study stops after six halvings and fails. Short-circuit energy, buf_8 and flight-cold join
        it with their parts.
-     - ``tests/unit/test_convergence.py``. The rest waits for
-       ``ufcellpower:case:convergence-short-circuit`` and ``ufcellpower:corner:hd-plain/flight-cold``.
+     - ``tests/unit/test_convergence.py`` (the short-circuit figure judged) and ``reports/convergence.md``
+       for inv_4, buf_8 and ufc_inv_lvt_1 at nominal-bench. flight-cold waits for
+       ``ufcellpower:corner:hd-plain/flight-cold``.
    * - D10
      - A short-circuit edge gate within 10% misses a swap where the edges differ by less than that.
      - low

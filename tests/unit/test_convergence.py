@@ -472,7 +472,7 @@ def test_the_join_without_a_setting_inside_keeps_the_settings(project):
     assert chosen is None
     assert (project / "inputs" / "transient.toml").read_text() == "kept\n"
     assert "No candidate lies inside at every point" in (project / "reports" / "convergence.md").read_text()
-    assert convergence.misses(studies, verdicts)[0].startswith("candidate 1 misses short-circuit energy by 2.00")
+    assert convergence.misses(studies, verdicts)[0].startswith("candidate 1: worst short-circuit energy, 2.00 of")
 
 
 def test_the_join_command_refuses_a_missing_file(project, monkeypatch, capsys):

@@ -613,6 +613,6 @@ def misses(studies, verdicts):
     lines = []
     for level, (_, rows) in enumerate(verdicts):
         row = worst(rows)
-        lines.append(f"candidate {level + 1} misses {FIGURE_NAMES[row['figure']]} by {row['share']:.2f} of its "
-                     f"allowed error at {point_name(by_cell[row['cell']], row['point'])}")
+        lines.append(f"candidate {level + 1}: worst {FIGURE_NAMES[row['figure']]}, {row['share']:.2f} of its allowed "
+                     f"error, at {point_name(by_cell[row['cell']], row['point'])}")
     return lines
