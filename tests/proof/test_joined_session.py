@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ufcellpower.bench.settings import RAMP_SHARE, Transient, number
+
 ROOT = Path(__file__).resolve().parents[2]
 SEPARATE = ROOT / "tests" / "cases" / "bench" / "separate_benches"
 BUILT = ROOT / "build" / "raw"
@@ -44,15 +46,26 @@ def test_the_joined_session_gives_the_raw_results_of_separate_benches(library, c
     separate_arcs = ordered(rows(separate_folder, "arcs.csv"))
     joined_arcs = rows(joined_folder, "arcs.csv")
     assert len(separate_arcs) > 0
+    # The separate benches knew only the ramp rule. A point that the step rule ran again at a finer step
+    # is another run, so only points kept at the ramp rule's step are compared.
+    settings = separate["settings"]
+    transient = Transient(settings["step_s"], settings["step_per_ramp"], settings["reltol"], settings["method"])
+    compared = 0
     for other in separate_arcs:
         matches = [one for one in joined_arcs if [one[name] for name in KEY[:-1]] == [other[name] for name in KEY[:-1]]
                    and close(one["slew_s"], other["slew_s"], 0.0) and close(one["load_f"], other["load_f"], 0.0)]
         assert len(matches) == 1, f"{[other[key] for key in KEY]} load {other['load_f']} has {len(matches)} joined rows"
         one = matches[0]
+        first = float(number(transient.step_for(float(one["slew_s"]) / RAMP_SHARE)))
+        if float(one["step_s"]) < first:
+            continue
+        assert close(one["step_s"], first, 0.0)
+        compared += 1
         assert one["final_state"] == other["final_state"]
         for name, floor in FLOORS.items():
             assert close(one[name], other[name], floor), \
                 f"{name} at {[one[key] for key in KEY]} load {one['load_f']}: {one[name]} against {other[name]}"
+    assert compared >= len(separate_arcs) / 2, f"only {compared} of {len(separate_arcs)} points kept the ramp rule's step"
     joined_leakage = {row["when"]: row for row in rows(joined_folder, "leakage.csv")}
     separate_leakage = {row["when"]: row for row in rows(separate_folder, "leakage.csv")}
     assert joined_leakage.keys() == separate_leakage.keys()

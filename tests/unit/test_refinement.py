@@ -14,7 +14,7 @@ from ufcellpower.errors import InputError
 from ufcellpower.inputs import Cell
 
 ROOT = Path(__file__).resolve().parents[2]
-BOUND = refinement.Bound(time_pct=4.0, time_s=1.6e-12, energy_pct=4.0, energy_j=1.6e-15, passes=2)
+BOUND = refinement.Bound(time_pct=3.75, time_s=1.5e-12, energy_pct=3.75, energy_j=1.5e-15, passes=2)
 VDD = 1.8
 INVERTER = Cell("ufc_inv_svt_1", "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                 {"Y": "!A"}, 1)
@@ -52,12 +52,12 @@ def grid_of(delay, slews, loads, centre_delay=None):
 def test_the_centre_just_past_the_bound_adds_its_midpoints_and_the_one_just_inside_adds_none():
     slews, loads = [10e-12, 100e-12, 200e-12], [1e-15, 2e-15]
     flat = 100e-12
-    allowed = 4.0 / 100 * flat
+    allowed = 3.75 / 100 * flat
 
     def centre(slew, load):
         if slew < 100e-12:
-            return flat - 1.01 * allowed * 100 / 104
-        return flat - 0.99 * allowed * 100 / 104
+            return flat - 1.01 * allowed * 100 / 103.75
+        return flat - 0.99 * allowed * 100 / 103.75
 
     grid = grid_of(lambda slew, load: flat, slews, loads, centre)
     misses = refinement.judge(VDD, ARCS, grid, [], LEAKAGE, BOUND)
@@ -69,10 +69,10 @@ def test_the_centre_just_past_the_bound_adds_its_midpoints_and_the_one_just_insi
 
 
 def test_the_bound_takes_the_larger_of_its_share_and_its_floor():
-    assert BOUND.allowed("time", 10e-12) == pytest.approx(1.6e-12)
-    assert BOUND.allowed("time", 100e-12) == pytest.approx(4e-12)
-    assert BOUND.allowed("energy", -100e-15) == pytest.approx(4e-15)
-    assert BOUND.allowed("energy", 1e-15) == pytest.approx(1.6e-15)
+    assert BOUND.allowed("time", 10e-12) == pytest.approx(1.5e-12, rel=1e-9)
+    assert BOUND.allowed("time", 100e-12) == pytest.approx(3.75e-12, rel=1e-9)
+    assert BOUND.allowed("energy", -100e-15) == pytest.approx(3.75e-15, rel=1e-9)
+    assert BOUND.allowed("energy", 1e-15) == pytest.approx(1.5e-15, rel=1e-9)
 
 
 def test_misses_come_worst_first_in_either_order():
@@ -141,9 +141,9 @@ def test_a_toggle_centre_just_past_the_bound_adds_its_slew_and_one_just_inside_a
     table = (first + second) / 2
 
     def centre(slew):
-        # The 4% share of the direct value exceeds the floor of 1.6 fJ here
+        # The 3.75% share of the direct value exceeds the floor of 1.5 fJ here
         share = 1.01 if slew < 100e-12 else 0.99
-        return (table / (1 + 0.04 * share), -table / (1 + 0.04 * 0.99))
+        return (table / (1 + 0.0375 * share), -table / (1 + 0.0375 * 0.99))
 
     grid = toggle_grid(slews, lambda slew: (values[slew], -values[slew]), centre)
     misses = refinement.judge_toggles(VDD, TOGGLES, grid, NAND2_LEAKAGE, BOUND)
@@ -189,7 +189,9 @@ def test_garbled_bounds_fail(tmp_path, text, message):
 
 def test_the_committed_bounds_read():
     bound = refinement.read_bound(ROOT / "spec" / "accuracy.toml")
-    assert bound.passes == 2 and bound.time_s == pytest.approx(1.6e-12)
+    assert bound.passes == BOUND.passes
+    assert (bound.time_pct, bound.time_s, bound.energy_pct, bound.energy_j) == pytest.approx(
+        (BOUND.time_pct, BOUND.time_s, BOUND.energy_pct, BOUND.energy_j), rel=1e-9)
 
 
 # WHOLE CHARACTERISATION WITHOUT NGSPICE
