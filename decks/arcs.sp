@@ -32,10 +32,12 @@ while index < length(block_loads)
   * The window doubles until the point settles, at most {{ this.doublings }} times. The reader judges the
   * last run again, so a point that never settled still fails its cell.
   while settled = 0
-    let window = factor * ({{ slew }} / {{ ramp_share }} + {{ this.settle_base }} + settle_per_farad * load)
-    * A doubled window ends half a step later. A doubled window is often a whole number of maximum
-    * steps, and ngspice 45 then stops at its end with 'Timestep too small'.
-    let tstop = {{ delay_start }} + window + (factor gt 1) * maxstep / 2
+    let ramp = {{ slew }} / {{ ramp_share }}
+    let window = factor * (ramp + {{ this.settle_base }} + settle_per_farad * load)
+    * The stretch after the ramp lasts a whole number of maximum steps. One that ends a small part of
+    * a step past a whole number stops ngspice 45 with 'Timestep too small' (mux2i_2 at 1.5 ns, 4 ps).
+    let tail = maxstep * ceil((window - ramp) / maxstep)
+    let tstop = {{ delay_start }} + ramp + tail
     let tend = tstop - {{ this.end_guard }}
     reset
     alter cload = load
