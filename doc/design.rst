@@ -102,7 +102,8 @@ swing inside the same window.
    * - start
      - the start of the input ramp
    * - first length
-     - slew / 0.6 + 1 ns + 6 x ``default_max_transition`` x load / ``max_capacitance``
+     - slew / 0.6 + 1 ns + 6 x ``default_max_transition`` x load / ``max_capacitance``, with the
+       stretch after the ramp rounded up to a whole number of maximum steps
    * - settled when, all three
      - the ramp is over, the output lies within 0.1% of VDD of its rail, and the supply current is
        below 0.1% of its peak in the window
@@ -111,7 +112,9 @@ swing inside the same window.
        the last run by the same rule, and a point still unsettled fails its cell
 
 The integrals end 1 ps before the transient's stop time, because a ``.measure`` at the stop time
-itself fails.
+itself fails. A stretch that ends a small part of a step past a whole number of maximum steps stops
+ngspice 45 with 'Timestep too small' (mux2i_2 at 1.5 ns with a doubled window and a 4 ps step), so
+both the arcs and the toggle decks round their stretches up.
 
 Transient settings
 ~~~~~~~~~~~~~~~~~~

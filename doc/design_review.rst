@@ -323,3 +323,56 @@ draw of unseen points and a run of bad inputs.
        a wrong table, shared a run folder or left ngspice running, and the digest in each of its
        five parts) and ``tests/unit/test_table_checks.py`` (a row taken out of a
        7 x 7 table, the load rule one step past and just inside, transitions of zero or less).
+
+Fifth round, the plan changed after the third landing
+-----------------------------------------------------
+
+The plan changed to a step rule that follows the output edge, proof records, templates of each
+table's own size, a corner check in merge, the closed form's region 2 in segments and a study set of
+device parameters. One reading of the requirements, the measurements behind the changes and the
+changed plan found V1 to V5. A draw with three new seeds, judged at a step four times finer, found W1.
+Rows for the other findings come with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A rerun at exactly the step that a fast output edge asks for never passes its own test. inv_4's
+       fall at 80.65 ps and 0.537 fF measures a 24.7 ps edge at 8 ps and asks for 3.08 ps, and the
+       finer run measures a faster edge, so every rerun asks again.
+     - high
+     - The rerun takes the asked step divided by 1.5 and is judged by its own edge. One more rerun by
+       the same rule is allowed, and a point still short fails its cell. The transient study runs the
+       same deck.
+     - ``tests/unit/test_step_rule.py`` (an edge just under and just over the share, a rerun that
+       holds by its own edge, a rerun at exactly the asked step, a second rerun still short, and the
+       reader on a kept rerun and on a point still short), ``tests/proof/test_step_rule.py`` (the
+       kept step at inv_4's point against a run at a quarter of the settings, within a quarter of the
+       bound), and ``tests/unit/test_convergence.py`` (the study's choice where the coarsest setting
+       misses only at a small-load centre). ``reports/convergence.md`` gives the study's run, with the
+       steps and reruns of each setting.
+   * - V5
+     - Refinement accepted 4% or 1.6 ps against runs at the chosen step, and the study allows 1.25% or
+       0.5 ps of step error, so a centre with 1.55 ps of interpolation error and 0.48 ps of step error
+       in the same direction passes both and misses ``signoff`` at 2.03 ps.
+     - medium
+     - The refinement bound is 3.75% or 1.5 ps (3.75% or 1.5 fJ), so that the two allowances add up to
+       the 5% or 2 ps of the bound.
+     - ``spec/accuracy.toml``, compared with the specification's limits by ``signoff run``, and
+       ``tests/unit/test_refinement.py`` (a centre just past and just inside the tightened bound, on
+       a delay table and on a toggle table of each edge).
+   * - W1
+     - Four transitions of committed cells lay past 2 ps at small loads after middle slews (inv_4
+       twice, nor3_1, ufc_inv_lvt_1). At grid points the tables were up to 8.3% from a converged run
+       there.
+     - high
+     - The step rule of V1, and the four points as fixed check points that refinement runs in every
+       characterisation of their cells.
+     - ``tests/cases/fixed_points/`` and ``tests/unit/test_fixed_points.py`` (the four points read
+       from the committed files).
