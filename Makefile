@@ -8,7 +8,8 @@ MERGED ?= build/lib
 
 # CELLS OF THE WRITTEN LIBRARIES
 # A cell listed in reports/misses.csv stays out of these lists until it passes.
-hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2
+hd-plain_CELLS ?= sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2 \
+	sky130_fd_sc_hd__buf_8
 own1v8_CELLS ?= ufc_inv_svt_1 ufc_inv_lvt_1 ufc_inv_hvt_1
 own3v3_CELLS ?= ufc_inv_g5v_1
 LIBRARIES ?= $(foreach library,hd-plain own1v8 own3v3,$(if $($(library)_CELLS),$(library)))

@@ -19,15 +19,14 @@ On a fresh Debian machine with the tools listed below:
 its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
 runs the proofs and signs off.
 
-The written cells at nominal-bench are four of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1` and
-`mux2i_2`, plain netlists), `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8) and
+The written cells at nominal-bench are five of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1`,
+`mux2i_2` and `buf_8`, plain netlists), `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8) and
 `ufc_inv_g5v_1` (own3v3), on grids that refinement extended from the kit's index.
 Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4,
 xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and compares inv_4 and ufc_inv_svt_1 with the
 committed files. xnor2_1 has no committed file, so CI measures its listed miss again and runs the
 planted fault that swaps its edges on the file just written.
-`sky130_fd_sc_hd__buf_8` is a listed miss of grid refinement and `sky130_fd_sc_hd__xnor2_1` a listed miss
-of the kit comparison of internal power (`reports/misses.csv`).
+`sky130_fd_sc_hd__xnor2_1` is a listed miss of the kit comparison of internal power (`reports/misses.csv`).
 
 ## Tools the project needs
 
