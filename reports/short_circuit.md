@@ -1,6 +1,6 @@
 # Short-circuit energy against load
 
-Made by `ufcellpower short-circuit-load` on ff952e22d49dea0580e43bc328a5e9d7a9dc9b72, at nominal-bench.
+Made by `ufcellpower short-circuit-load` on ac02c7eddf597f59907cf87cdf11002b612ed00d, at nominal-bench.
 
 We run each flavour's unit inverter and buf_8 at the kit's slew index and at the first, middle and
 last point of the cell's load index, on both input edges. The short-circuit energy is the written
@@ -17,20 +17,20 @@ Loads 0.5, 9.569, 183.1 fF. Judged slews: 650.7, 1500 ps.
 
 | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|
-| rise | 10 | 0.005739 | 0.007059 | 0.0108 | reported |
-| rise | 23.05 | 0.007245 | 0.006434 | 0.01037 | reported |
-| rise | 53.13 | 0.0008091 | 0.005455 | 0.01015 | reported |
-| rise | 122.5 | 0.0523 | 0.002963 | 0.009992 | reported |
-| rise | 282.3 | 0.6864 | 0.0008336 | 0.009832 | reported |
-| rise | 650.7 | 3.133 | 0.6921 | 0.009449 | falls |
-| rise | 1500 | 9.687 | 4.469 | 0.2468 | falls |
-| fall | 10 | 0.001716 | 0.002004 | 0.001948 | reported |
-| fall | 23.05 | 0.0008875 | 0.0009717 | 0.0009683 | reported |
-| fall | 53.13 | 0.0003953 | 0.0004824 | 0.0004969 | reported |
-| fall | 122.5 | 0.02577 | 0.0002185 | 0.0002698 | reported |
-| fall | 282.3 | 0.8122 | 0.1943 | 0.000189 | reported |
-| fall | 650.7 | 3.371 | 1.779 | 0.02673 | falls |
-| fall | 1500 | 9.982 | 6.76 | 1.301 | falls |
+| rise | 10 | 0.005774 | 0.006836 | 0.01066 | reported |
+| rise | 23.05 | 0.001686 | 0.006435 | 0.01036 | reported |
+| rise | 53.13 | 0.0007894 | 0.005492 | 0.01015 | reported |
+| rise | 122.5 | 0.0306 | 0.002986 | 0.01001 | reported |
+| rise | 282.3 | 0.6867 | 0.0008363 | 0.009831 | reported |
+| rise | 650.7 | 3.132 | 0.69 | 0.009452 | falls |
+| rise | 1500 | 9.687 | 4.468 | 0.2465 | falls |
+| fall | 10 | 0.001219 | 0.00166 | 0.001648 | reported |
+| fall | 23.05 | 0.0006105 | 0.000925 | 0.0009244 | reported |
+| fall | 53.13 | 0.0003115 | 0.0004726 | 0.000488 | reported |
+| fall | 122.5 | 0.03007 | 0.0002293 | 0.0002785 | reported |
+| fall | 282.3 | 0.8067 | 0.1911 | 0.0001862 | reported |
+| fall | 650.7 | 3.369 | 1.777 | 0.02659 | falls |
+| fall | 1500 | 9.982 | 6.759 | 1.3 | falls |
 
 ## ufc_inv_lvt_1 (lvt)
 
@@ -38,19 +38,19 @@ Loads 0.5, 9.095, 165.4 fF. Judged slews: 282.3, 650.7, 1500 ps.
 
 | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|
-| rise | 10 | 0.01267 | 0.01122 | 0.08177 | reported |
-| rise | 23.05 | 0.07187 | 0.04921 | 0.08181 | reported |
-| rise | 53.13 | 0.01055 | 0.01354 | 0.06245 | reported |
-| rise | 122.5 | 0.2889 | 0.007725 | 0.05199 | reported |
-| rise | 282.3 | 2.731 | 0.8731 | 0.05234 | falls |
-| rise | 650.7 | 10.11 | 6.289 | 0.4418 | falls |
-| rise | 1500 | 28.26 | 22.16 | 5.59 | falls |
-| fall | 10 | 0.004413 | 0.002986 | 0.003167 | reported |
-| fall | 23.05 | 0.00141 | 0.001985 | 0.001895 | reported |
-| fall | 53.13 | 0.0005651 | 0.001425 | 0.00152 | reported |
-| fall | 122.5 | 0.6262 | 0.07388 | 0.001362 | reported |
-| fall | 282.3 | 3.439 | 1.809 | 0.005336 | falls |
-| fall | 650.7 | 11.01 | 7.666 | 1.437 | falls |
+| rise | 10 | 0.005538 | 0.008284 | 0.05208 | reported |
+| rise | 23.05 | 0.005625 | 0.007993 | 0.05173 | reported |
+| rise | 53.13 | 0.005584 | 0.008042 | 0.05183 | reported |
+| rise | 122.5 | 0.2635 | 0.008085 | 0.05201 | reported |
+| rise | 282.3 | 2.729 | 0.8716 | 0.05235 | falls |
+| rise | 650.7 | 10.1 | 6.285 | 0.4415 | falls |
+| rise | 1500 | 28.26 | 22.16 | 5.589 | falls |
+| fall | 10 | 0.002939 | 0.002957 | 0.002907 | reported |
+| fall | 23.05 | 0.001356 | 0.001936 | 0.001921 | reported |
+| fall | 53.13 | 0.0005456 | 0.001422 | 0.001535 | reported |
+| fall | 122.5 | 0.613 | 0.07256 | 0.001367 | reported |
+| fall | 282.3 | 3.43 | 1.804 | 0.005015 | falls |
+| fall | 650.7 | 11.01 | 7.662 | 1.435 | falls |
 | fall | 1500 | 29.3 | 23.41 | 8.665 | falls |
 
 ## ufc_inv_hvt_1 (hvt)
@@ -59,20 +59,20 @@ Loads 0.5, 8.438, 142.4 fF. Judged slews: 1500 ps.
 
 | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|
-| rise | 10 | 0.0007463 | 0.001168 | 0.001179 | reported |
-| rise | 23.05 | 0.006848 | 0.0006533 | 0.0006678 | reported |
-| rise | 53.13 | 0.0002737 | 0.0003204 | 0.000361 | reported |
-| rise | 122.5 | 0.0001002 | 0.0001089 | 0.0001902 | reported |
-| rise | 282.3 | 0.002326 | 5.302e-05 | 0.0001366 | reported |
-| rise | 650.7 | 0.4196 | 0.02922 | 9.089e-05 | reported |
-| rise | 1500 | 2.128 | 0.8331 | 4.063e-05 | falls |
-| fall | 10 | 0.001809 | 0.00185 | 0.001941 | reported |
-| fall | 23.05 | 0.0009009 | 0.0009787 | 0.0009612 | reported |
-| fall | 53.13 | 0.0004019 | 0.0004907 | 0.0004918 | reported |
-| fall | 122.5 | 0.0001563 | 0.000235 | 0.0002691 | reported |
-| fall | 282.3 | 0.002671 | 0.000111 | 0.000189 | reported |
-| fall | 650.7 | 0.4559 | 0.08975 | 0.0001427 | reported |
-| fall | 1500 | 2.135 | 1.026 | 0.01479 | falls |
+| rise | 10 | 0.0004426 | 0.0009231 | 0.0009335 | reported |
+| rise | 23.05 | 0.0002553 | 0.0005955 | 0.0006067 | reported |
+| rise | 53.13 | 0.000143 | 0.0003049 | 0.0003464 | reported |
+| rise | 122.5 | 8.376e-05 | 0.0001223 | 0.0002023 | reported |
+| rise | 282.3 | 0.0003895 | 4.936e-05 | 0.0001333 | reported |
+| rise | 650.7 | 0.4183 | 0.02864 | 8.942e-05 | reported |
+| rise | 1500 | 2.128 | 0.8323 | 3.997e-05 | falls |
+| fall | 10 | 0.0007165 | 0.001582 | 0.001658 | reported |
+| fall | 23.05 | 0.0006581 | 0.0009198 | 0.0009201 | reported |
+| fall | 53.13 | 0.0003211 | 0.0004809 | 0.0004849 | reported |
+| fall | 122.5 | 0.0001516 | 0.0002459 | 0.0002776 | reported |
+| fall | 282.3 | 0.003275 | 0.0001081 | 0.0001863 | reported |
+| fall | 650.7 | 0.4545 | 0.08923 | 0.0001416 | reported |
+| fall | 1500 | 2.134 | 1.025 | 0.01475 | falls |
 
 ## ufc_inv_g5v_1 (g5v)
 
@@ -80,20 +80,20 @@ Loads 0.5, 6.823, 93.12 fF. Judged slews: 282.3, 650.7, 1500 ps.
 
 | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|
-| rise | 10 | 0.09099 | 0.01164 | 0.01419 | reported |
-| rise | 23.05 | 0.006914 | 0.007839 | 0.007683 | reported |
-| rise | 53.13 | 0.003496 | 0.004104 | 0.004235 | reported |
-| rise | 122.5 | 0.1398 | 0.001636 | 0.002069 | reported |
-| rise | 282.3 | 4.653 | 1.216 | 0.001456 | falls |
-| rise | 650.7 | 19.59 | 11.48 | 0.8813 | falls |
-| rise | 1500 | 56.97 | 43.63 | 12.29 | falls |
-| fall | 10 | 0.05619 | 0.004692 | 0.006227 | reported |
-| fall | 23.05 | 0.002729 | 0.002576 | 0.003301 | reported |
-| fall | 53.13 | 0.001225 | 0.001282 | 0.001228 | reported |
-| fall | 122.5 | 0.2179 | 0.000612 | 0.000715 | reported |
-| fall | 282.3 | 5.164 | 2 | 0.0004357 | falls |
-| fall | 650.7 | 20.3 | 13.4 | 1.725 | falls |
-| fall | 1500 | 57.8 | 46.19 | 15.73 | falls |
+| rise | 10 | 0.0207 | 0.008271 | 0.01103 | reported |
+| rise | 23.05 | 0.004277 | 0.007111 | 0.007145 | reported |
+| rise | 53.13 | 0.00227 | 0.003881 | 0.00401 | reported |
+| rise | 122.5 | 0.1332 | 0.001817 | 0.002227 | reported |
+| rise | 282.3 | 4.651 | 1.219 | 0.001405 | falls |
+| rise | 650.7 | 19.59 | 11.48 | 0.8808 | falls |
+| rise | 1500 | 56.97 | 43.62 | 12.29 | falls |
+| fall | 10 | 0.008843 | 0.004202 | 0.006086 | reported |
+| fall | 23.05 | 0.002379 | 0.002177 | 0.003375 | reported |
+| fall | 53.13 | 0.001207 | 0.001338 | 0.001336 | reported |
+| fall | 122.5 | 0.2179 | 0.0006317 | 0.0007306 | reported |
+| fall | 282.3 | 5.151 | 1.999 | 0.0004313 | falls |
+| fall | 650.7 | 20.29 | 13.39 | 1.724 | falls |
+| fall | 1500 | 57.8 | 46.19 | 15.72 | falls |
 
 ## sky130_fd_sc_hd__buf_8 (two stages)
 
@@ -101,17 +101,17 @@ Loads 0.5, 50, 5000 fF. Judged slews: 1775, 5000 ps.
 
 | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|
-| rise | 10 | 0.003404 | 0.01303 | 0.004179 | reported |
-| rise | 28.17 | 0.001579 | 0.01287 | 0.005359 | reported |
-| rise | 79.37 | 0.0005669 | 0.02672 | 0.02073 | reported |
-| rise | 223.6 | 0.0002016 | 0.00296 | 0.00404 | reported |
-| rise | 630 | 0.2712 | 0.278 | 0.2701 | reported |
-| rise | 1775 | 5.157 | 5.005 | 5.022 | does not fall |
-| rise | 5000 | 29.49 | 24.81 | 24.83 | does not fall |
-| fall | 10 | 0.02188 | 0.01187 | 0.006961 | reported |
-| fall | 28.17 | 0.00245 | 0.01586 | 0.003369 | reported |
-| fall | 79.37 | 0.0009947 | 0.001003 | 0.001917 | reported |
-| fall | 223.6 | 0.0004214 | 0.0003465 | 0.001243 | reported |
-| fall | 630 | 0.5066 | 0.4318 | 0.4252 | reported |
-| fall | 1775 | 7.269 | 5.1 | 5.088 | falls |
-| fall | 5000 | 31.8 | 23.94 | 23.74 | falls |
+| rise | 10 | 0.002755 | 0.01718 | 0.003602 | reported |
+| rise | 28.17 | 0.001261 | 0.02108 | 0.002324 | reported |
+| rise | 79.37 | 0.0004177 | 0.013 | 0.00137 | reported |
+| rise | 223.6 | 0.0001248 | 0.002556 | 0.001029 | reported |
+| rise | 630 | 0.2687 | 0.2739 | 0.2678 | reported |
+| rise | 1775 | 5.146 | 5.003 | 5.02 | does not fall |
+| rise | 5000 | 29.5 | 24.81 | 24.83 | does not fall |
+| fall | 10 | 0.01659 | 0.01112 | 0.005639 | reported |
+| fall | 28.17 | 0.00695 | 0.003748 | 0.003832 | reported |
+| fall | 79.37 | 0.001753 | 0.003868 | 0.001907 | reported |
+| fall | 223.6 | 0.0003829 | 0.0004796 | 0.001232 | reported |
+| fall | 630 | 0.4415 | 0.4294 | 0.4227 | reported |
+| fall | 1775 | 7.267 | 5.098 | 5.086 | falls |
+| fall | 5000 | 31.8 | 23.93 | 23.73 | falls |
