@@ -1,6 +1,29 @@
+from pathlib import Path
 from types import SimpleNamespace
 
-from ufcellpower.bench import session, settings
+from ufcellpower.bench import arcs, ngspice, session, settings
+
+# An arcs session log written by session.run_groups for both arcs of the own inverter at 500 ps and 5 fF,
+# with the settings in force then, not the committed ones, which the study may change
+WRITTEN_LOG = Path(__file__).resolve().parents[2] / "tests" / "cases" / "short_circuit" / "arcs_session.txt"
+WRITTEN_CELL = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
+WRITTEN_SLEW = 500e-12
+WRITTEN_LOAD = 5e-15
+WRITTEN_WITH = settings.Transient(8e-12, 0.125, 1e-3, "gear")
+
+
+def written_log_bench(folder):
+    """The bench and plan that read the written log."""
+    bench, _ = session.prepare(WRITTEN_LOG.parents[3], *WRITTEN_CELL, folder, transient=WRITTEN_WITH)
+    plan = session.Plan(slews=[WRITTEN_SLEW], grid_bench=False,
+                        groups=[(session.DIRECT, arc, [WRITTEN_SLEW], [WRITTEN_LOAD])
+                                for arc in arcs.enumerate_arcs(bench.cell)])
+    return bench, plan
+
+
+def read_log(bench, plan, text):
+    session.read_benches(bench, (arcs,), plan, ngspice.parse(text, WRITTEN_LOG))
+    return plan.results[session.DIRECT]
 
 
 def fake_runs(monkeypatch, cell, vdd, point, asked, toggle_point=None, toggles_asked=None):

@@ -1,34 +1,19 @@
 import re
-from pathlib import Path
 
 import pytest
 
-from ufcellpower.bench import arcs, ngspice, session
-from ufcellpower.bench.settings import Transient
 from ufcellpower.errors import MeasurementError, SimulationError
 
-ROOT = Path(__file__).resolve().parents[2]
-# Written by session.run_groups for both arcs of the own inverter at one point
-LOG = ROOT / "tests" / "cases" / "short_circuit" / "arcs_session.txt"
-INVERTER = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
-SLEW = 500e-12
-LOAD = 5e-15
-# The settings in force when the log was written, not the committed ones, which the study may change
-WRITTEN_WITH = Transient(8e-12, 0.125, 1e-3, "gear")
+from runs import WRITTEN_LOG as LOG
+from runs import read_log as read
+from runs import written_log_bench
+
 PRINTED_STAGE_LINE = re.compile(r"^tran1\.qshort_stage0 = \S+\n", re.MULTILINE)
 
 
 @pytest.fixture
 def bench_and_plan(tmp_path):
-    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run", transient=WRITTEN_WITH)
-    plan = session.Plan(slews=[SLEW], grid_bench=False,
-                        groups=[(session.DIRECT, arc, [SLEW], [LOAD]) for arc in arcs.enumerate_arcs(bench.cell)])
-    return bench, plan
-
-
-def read(bench, plan, text):
-    session.read_benches(bench, (arcs,), plan, ngspice.parse(text, LOG))
-    return plan.results[session.DIRECT]
+    return written_log_bench(tmp_path / "run")
 
 
 def test_the_session_log_as_written_gives_the_printed_stage_charges(bench_and_plan):

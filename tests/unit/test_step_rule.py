@@ -1,22 +1,18 @@
 import re
-from pathlib import Path
 
 import pytest
 
-from ufcellpower.bench import arcs, ngspice, rules, session
-from ufcellpower.bench.settings import RAMP_SHARE, Transient
+from ufcellpower.bench import arcs, rules
+from ufcellpower.bench.settings import RAMP_SHARE
 from ufcellpower.errors import MeasurementError
 
-ROOT = Path(__file__).resolve().parents[2]
-# Written by session.run_groups for both arcs of the own inverter at 500 ps and 5 fF, where neither reran
-LOG = ROOT / "tests" / "cases" / "short_circuit" / "arcs_session.txt"
-INVERTER = ("ufc_inv_svt_1", "own1v8", "nominal-bench")
-SLEW = 500e-12
-LOAD = 5e-15
-SHARE = 0.125
-FIRST = 8e-12
-# The settings in force when the log was written, not the committed ones, which the study may change
-WRITTEN_WITH = Transient(FIRST, SHARE, 1e-3, "gear")
+from runs import WRITTEN_LOG as LOG
+from runs import WRITTEN_WITH
+from runs import read_log as read
+from runs import written_log_bench
+
+SHARE = WRITTEN_WITH.step_per_ramp
+FIRST = WRITTEN_WITH.step
 
 
 def edge_for(step):
@@ -85,15 +81,7 @@ def test_garbled_values_are_refused(arguments):
 
 @pytest.fixture
 def bench_and_plan(tmp_path):
-    bench, _ = session.prepare(ROOT, *INVERTER, tmp_path / "run", transient=WRITTEN_WITH)
-    plan = session.Plan(slews=[SLEW], grid_bench=False,
-                        groups=[(session.DIRECT, arc, [SLEW], [LOAD]) for arc in arcs.enumerate_arcs(bench.cell)])
-    return bench, plan
-
-
-def read(bench, plan, text):
-    session.read_benches(bench, (arcs,), plan, ngspice.parse(text, LOG))
-    return plan.results[session.DIRECT]
+    return written_log_bench(tmp_path / "run")
 
 
 def printed(text, name, value):
