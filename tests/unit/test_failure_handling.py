@@ -235,8 +235,11 @@ def test_a_signal_ends_ngspice_and_exits_with_one_line(project, tmp_path, number
                               f'sleep 300 &\necho $! > {pids}/child.tmp\nmv {pids}/child.tmp {pids}/child\nwait\n')
     environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}",
                        PYTHONPATH=str(ROOT / "src"))
+    # A runner started in the background hands its children SIGINT ignored, and Python then keeps it
+    # ignored, so the child takes the default action back before it starts.
     process = subprocess.Popen([sys.executable, "-m", "ufcellpower.cli", "characterise", *CELL], cwd=project,
-                               env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         simulator = wait_for(pids / "ngspice")
         child = wait_for(pids / "child")
