@@ -13,7 +13,7 @@ SEPARATE = ROOT / "tests" / "cases" / "bench" / "separate_benches"
 CORNER = "nominal-bench"
 # The separate benches printed seven significant digits, so their last digit bounds the agreement
 RELATIVE = 1e-5
-FLOORS = {"delay_s": 1e-16, "transition_s": 1e-16, "t_end_s": 1e-16, "supply_charge_c": 1e-21,
+FLOORS = {"delay_s": 1e-16, "transition_s": 1e-16, "supply_charge_c": 1e-21,
           "ground_charge_c": 1e-21, "vout_start_v": 1e-6, "vout_end_v": 1e-6, "load_f": 1e-21}
 KEY = ("output", "related_pin", "when", "input_edge")
 
@@ -76,6 +76,12 @@ def test_the_joined_session_gives_the_raw_results_of_separate_benches(library, c
             assert close(one[name], other[name], floor), \
                 f"{name} at {[one[key] for key in KEY]} slew {one['slew_s']} load {one['load_f']}: " \
                 f"{one[name]} against {other[name]}"
+        # The window now ends a whole number of maximum steps after the ramp, which moves its end later by
+        # up to one step, through a stretch where the output has settled
+        later, printed = one["t_end_s"] - float(other["t_end_s"]), RELATIVE * float(other["t_end_s"])
+        assert -printed <= later <= one["step_s"] + printed, \
+            f"t_end_s at {[one[key] for key in KEY]} slew {one['slew_s']} load {one['load_f']}: " \
+            f"{one['t_end_s']} against {other['t_end_s']}"
     assert compared >= len(separate_arcs) / 2, f"only {compared} of {len(separate_arcs)} points kept the ramp rule's step"
 
     separate_leakage = {row["when"]: row for row in rows(folder, "leakage.csv")}
