@@ -209,6 +209,9 @@ compares only roughly or not at all.
    * - internal energy at the largest load against C_load x VDD^2
      - every slew of every power table
      - a tenth of C_load x VDD^2
+   * - transition of the run that the step rule kept, against a run at a quarter of the step and share
+     - inv_4 at 80.65 ps and 0.537 fF, both edges
+     - a quarter of ``[unseen_points]`` time
 
 The energy proof runs on every committed per-cell library and on each per-cell library of the CI
 sample that has no committed file, so it runs in CI while every sample cell is a listed miss.

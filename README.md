@@ -49,7 +49,7 @@ the tests. All are served by PyPI under these names.
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
 | `test` | unit tests; four of them start ngspice on short decks |
-| `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison |
+| `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison, the step rule's rerun against a quarter step |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, one run a cell for inv_4, buf_8 and ufc_inv_lvt_1, three at once, then a join that rewrites `inputs/transient.toml` and `reports/convergence.md` |
