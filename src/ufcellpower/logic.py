@@ -293,3 +293,13 @@ def liberty_text(expr):
             parts.append(f"({text})" if isinstance(operand, _Chain) else text)
         return joiner.join(parts)
     raise ValueError(f"not an expression: {expr!r}")
+
+
+# GROUP NAMES
+
+def power_group(output, related, when):
+    return f"{output}/{related}/{when or '-'}"
+
+
+def input_group(pin, when):
+    return f"{pin}/{when or '-'}"

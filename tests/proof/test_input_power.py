@@ -6,7 +6,7 @@ import pytest
 from ufcellpower import header as headers
 from ufcellpower.bench import ngspice
 from ufcellpower.bench.settings import RAMP_SHARE, number
-from ufcellpower.qa import proofs as qa
+from ufcellpower.liberty.reader import read_written
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "input_power"
@@ -42,7 +42,7 @@ def render(**context):
 
 def test_nor3_input_power_matches_a_plain_deck_on_each_edge(run_folder):
     cell_name, library, corner = CELL
-    written = qa.read_written(ROOT / "liberty" / corner / library / f"{cell_name}.lib", cell_name)
+    written = read_written(ROOT / "liberty" / corner / library / f"{cell_name}.lib", cell_name)
     tables = written.input_power[(PIN, WHEN)]
     index = tables["rise_power"].index_1
     column = min(range(len(index)), key=lambda position: abs(index[position] * written.time_s - SLEW_NEAR_S))

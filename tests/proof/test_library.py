@@ -3,6 +3,7 @@ import csv
 import pytest
 
 from ufcellpower.inputs import load_cells, load_corners
+from ufcellpower.liberty.reader import read_written
 from ufcellpower.qa import proofs as qa
 
 from conftest import judged_cells
@@ -59,7 +60,7 @@ def test_internal_energy_at_largest_load_by_hand(liberty_root, corner, library, 
     cells = load_cells(root / "inputs" / "cells.toml", root)
     supply = cells.libraries[library].supply
     vdd = load_corners(root / "inputs" / "corners.toml", cells).corner(corner).supply[supply]
-    written = qa.read_written(liberty_root / corner / library / f"{cell}.lib", cell)
+    written = read_written(liberty_root / corner / library / f"{cell}.lib", cell)
     comparisons = qa.energy_by_hand(written, vdd)
     failed = [comparison for comparison in comparisons if not comparison.passed]
     assert not failed, summary(failed)

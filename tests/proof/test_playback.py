@@ -5,7 +5,7 @@ import pytest
 
 from ufcellpower import kit as kits
 from ufcellpower.device import fitter, playback
-from ufcellpower.qa.proofs import read_spec
+from ufcellpower.bounds import read_spec
 
 ROOT = Path(__file__).resolve().parents[2]
 FLAVOUR = "svt"

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from ufcellpower.bench import arcs, session
-from ufcellpower.qa.convergence import allowed, read_bounds
+from ufcellpower.bounds import allowed
+from ufcellpower.qa.convergence import read_bounds
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = ("sky130_fd_sc_hd__inv_4", "hd-plain", "nominal-bench")

@@ -13,7 +13,7 @@ def test_no_code_reads_a_wider_bound():
 
 
 def test_the_locked_bounds_are_the_ones_the_proofs_use():
-    from ufcellpower.qa import proofs as qa
-    spec = qa.read_spec(SOURCES.parents[1])
-    assert qa.allowed(100e-12, spec["unseen_points"]["time_pct"], spec["unseen_points"]["time_ps"] * 1e-12) == pytest.approx(5e-12)
-    assert qa.allowed(10e-15, spec["unseen_points"]["energy_pct"], spec["unseen_points"]["energy_fj"] * 1e-15) == pytest.approx(2e-15)
+    from ufcellpower.bounds import allowed, read_spec
+    spec = read_spec(SOURCES.parents[1])
+    assert allowed(100e-12, spec["unseen_points"]["time_pct"], spec["unseen_points"]["time_ps"] * 1e-12) == pytest.approx(5e-12)
+    assert allowed(10e-15, spec["unseen_points"]["energy_pct"], spec["unseen_points"]["energy_fj"] * 1e-15) == pytest.approx(2e-15)

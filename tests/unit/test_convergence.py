@@ -10,10 +10,11 @@ from ufcellpower import cli
 from ufcellpower.bench import session
 from ufcellpower.bench.arcs import Arc
 from ufcellpower.bench.settings import Transient, number, read_transient
+from ufcellpower.bounds import allowed
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.qa import convergence
 from ufcellpower.qa.convergence import (CENTRE, CORNER_POINT, FIGURES, SMALL_LOAD, Bounds, CellStudy, Run,
-                                        against_reference, allowed, choose, read_bounds, read_cell, read_cells,
+                                        against_reference, choose, read_bounds, read_cell, read_cells,
                                         study_points, verdicts_of, within, worst)
 
 ACCURACY = Path(__file__).resolve().parents[2] / "spec" / "accuracy.toml"

@@ -4,9 +4,12 @@ from pathlib import Path
 import pytest
 
 from ufcellpower import cli
+from ufcellpower.bench import fixed_points as point_file
 from ufcellpower.bench import settings
+from ufcellpower.bounds import read_spec
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.inputs import Cell
+from ufcellpower.liberty.reader import read_written
 from ufcellpower.qa import fixed_points
 from ufcellpower.qa import proofs as qa
 
@@ -15,8 +18,8 @@ import runs
 ROOT = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "tests" / "cases" / "fixed_points" / "nominal-bench"
 LIBRARY = ROOT / "tests" / "cases" / "qa" / "ufc_inv_svt_1.lib"
-SPEC = qa.read_spec(ROOT)["grid_refinement"]
-HEADER = ",".join(fixed_points.COLUMNS)
+SPEC = read_spec(ROOT)["grid_refinement"]
+HEADER = ",".join(point_file.COLUMNS)
 PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 INVERTER = Cell("ufc_inv_svt_1", "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                 {"Y": "!A"}, 1)
@@ -45,7 +48,7 @@ def test_a_good_file_reads_in_si_units_with_its_lines(tmp_path):
         f"fall_transition,Y,A,negative_unate,,30,1.5,12.25,ps,{FOUND}",
         f"rise_power,Y,A,,B,75,20,-0.35,fJ,{FOUND}",
         f"fall_power,Y,A,,!B,75,20,1.5,fJ,\"{FOUND}, second run\"")
-    points = fixed_points.read(path, XOR)
+    points = point_file.read(path, XOR)
     assert [point.line for point in points] == [2, 3, 4, 5]
     first, transition, rise, fall = points
     assert (first.table, first.output, first.related_pin, first.timing_sense, first.when) == \
@@ -59,7 +62,7 @@ def test_a_good_file_reads_in_si_units_with_its_lines(tmp_path):
 
 
 def test_the_committed_inverter_points_read():
-    points = fixed_points.read(COMMITTED / "own1v8" / "ufc_inv_svt_1.csv", INVERTER)
+    points = point_file.read(COMMITTED / "own1v8" / "ufc_inv_svt_1.csv", INVERTER)
     expected = [(362.6e-12, 13.65e-15, 153.26e-12), (191.1e-12, 6.96e-15, 82.68e-12), (1417e-12, 2.56e-15, 62.48e-12)]
     assert [point.line for point in points] == [2, 3, 4]
     for point, (slew, load, direct) in zip(points, expected, strict=True):
@@ -69,7 +72,7 @@ def test_the_committed_inverter_points_read():
 
 
 def test_the_committed_hd_points_read():
-    first, falling, rising = fixed_points.read(COMMITTED / "hd-plain" / "sky130_fd_sc_hd__inv_4.csv", HD_INVERTER)
+    first, falling, rising = point_file.read(COMMITTED / "hd-plain" / "sky130_fd_sc_hd__inv_4.csv", HD_INVERTER)
     assert (first.line, first.table, first.group) == (2, "cell_fall", "Y/A/negative_unate")
     assert (first.slew_s, first.load_f, first.direct) == pytest.approx((592.3e-12, 32.51e-15, 131.9e-12))
     assert "fixed-seed draw" in first.found_by
@@ -85,7 +88,7 @@ def test_the_committed_hd_points_read():
     ("own1v8", LVT_INVERTER, "A", 80.65e-12, 0.5304e-15, 12.23e-12),
 ], ids=["nor3_1", "ufc_inv_lvt_1"])
 def test_the_committed_fast_edge_points_read(library, cell, related, slew, load, direct):
-    (point,) = fixed_points.read(COMMITTED / library / f"{cell.name}.csv", cell)
+    (point,) = point_file.read(COMMITTED / library / f"{cell.name}.csv", cell)
     assert (point.line, point.table, point.group) == (2, "fall_transition", f"Y/{related}/negative_unate")
     assert (point.slew_s, point.load_f, point.direct) == pytest.approx((slew, load, direct))
     assert "four times finer" in point.found_by
@@ -95,20 +98,20 @@ def test_the_committed_fast_edge_points_read(library, cell, related, slew, load,
 
 def test_a_missing_file_is_refused(tmp_path):
     with pytest.raises(InputError, match="missing fixed-point file"):
-        fixed_points.read(tmp_path / "absent.csv", INVERTER)
+        point_file.read(tmp_path / "absent.csv", INVERTER)
 
 
 def test_an_empty_file_is_refused(tmp_path):
     path = tmp_path / "cell.csv"
     path.write_text("")
     with pytest.raises(InputError, match="empty file") as raised:
-        fixed_points.read(path, INVERTER)
+        point_file.read(path, INVERTER)
     assert raised.value.line == 1
 
 
 def test_a_header_alone_is_refused(tmp_path):
     with pytest.raises(InputError, match="no point below the header") as raised:
-        fixed_points.read(written_file(tmp_path), INVERTER)
+        point_file.read(written_file(tmp_path), INVERTER)
     assert raised.value.line == 1
 
 
@@ -120,7 +123,7 @@ def test_a_header_alone_is_refused(tmp_path):
 def test_a_wrong_header_is_refused(tmp_path, header):
     path = written_file(tmp_path, f"cell_fall,Y,A,negative_unate,,100,5,60,ps,{FOUND}", header=header)
     with pytest.raises(InputError, match="header is") as raised:
-        fixed_points.read(path, INVERTER)
+        point_file.read(path, INVERTER)
     assert raised.value.line == 1
 
 
@@ -146,7 +149,7 @@ GOOD = f"cell_fall,Y,A,negative_unate,,100,5,60,ps,{FOUND}"
 def test_a_garbled_row_is_refused_with_its_line(tmp_path, row, message):
     path = written_file(tmp_path, GOOD, row)
     with pytest.raises(InputError, match=message) as raised:
-        fixed_points.read(path, INVERTER)
+        point_file.read(path, INVERTER)
     assert raised.value.line == 3
     assert raised.value.path == str(path)
 
@@ -154,7 +157,7 @@ def test_a_garbled_row_is_refused_with_its_line(tmp_path, row, message):
 def test_a_negative_delay_and_a_negative_energy_read(tmp_path):
     path = written_file(tmp_path, f"cell_fall,Y,A,negative_unate,,1400,0.6,-5.5,ps,{FOUND}",
                         f"fall_power,Y,A,,,12,0.6,-2.2,fJ,{FOUND}")
-    assert [point.direct for point in fixed_points.read(path, INVERTER)] == pytest.approx([-5.5e-12, -2.2e-15])
+    assert [point.direct for point in point_file.read(path, INVERTER)] == pytest.approx([-5.5e-12, -2.2e-15])
 
 
 @pytest.mark.parametrize("cell, row, message", [
@@ -173,7 +176,7 @@ def test_a_negative_delay_and_a_negative_energy_read(tmp_path):
 def test_a_figure_the_cell_lacks_is_refused(tmp_path, cell, row, message):
     path = written_file(tmp_path, row)
     with pytest.raises(InputError, match=message) as raised:
-        fixed_points.read(path, cell)
+        point_file.read(path, cell)
     assert raised.value.line == 2
 
 
@@ -181,7 +184,7 @@ def test_a_repeated_point_is_refused(tmp_path):
     path = written_file(tmp_path, GOOD, f"fall_transition,Y,A,negative_unate,,100,5,40,ps,{FOUND}",
                         GOOD.replace("60", "61"))
     with pytest.raises(InputError, match="the point of line 2 again") as raised:
-        fixed_points.read(path, INVERTER)
+        point_file.read(path, INVERTER)
     assert raised.value.line == 4
 
 
@@ -189,7 +192,7 @@ def test_a_repeated_point_is_refused(tmp_path):
 
 def point_of(table):
     unit = "fJ" if table.endswith("_power") else "ps"
-    return fixed_points.FixedPoint(2, table, "Y", "A", "" if unit == "fJ" else "negative_unate", "", 1e-10, 1e-14,
+    return point_file.FixedPoint(2, table, "Y", "A", "" if unit == "fJ" else "negative_unate", "", 1e-10, 1e-14,
                                    0.0, unit, FOUND)
 
 
@@ -254,7 +257,7 @@ def test_check_judges_the_committed_points_against_the_table(monkeypatch, tmp_pa
     fake_runs(monkeypatch, INVERTER, asked)
     comparisons = fixed_points.check(ROOT, "ufc_inv_svt_1", "own1v8", "nominal-bench", liberty_root(tmp_path),
                                      tmp_path / "run")
-    table = qa.read_written(LIBRARY, "ufc_inv_svt_1").timing[("Y", "A", "negative_unate")]["cell_fall"]
+    table = read_written(LIBRARY, "ufc_inv_svt_1").timing[("Y", "A", "negative_unate")]["cell_fall"]
     assert len(asked) == 3 and len(comparisons) == 3
     for comparison in comparisons:
         assert comparison.origin == "fixed"
@@ -275,7 +278,7 @@ def test_check_shares_runs_and_takes_energy_as_the_proof_does(monkeypatch, tmp_p
     assert len(asked) == 1
     delay, transition, energy = comparisons
     assert (delay.direct, transition.direct) == (DELAY_S, TRANSITION_S)
-    leakage = qa.read_written(LIBRARY, "ufc_inv_svt_1").leakage["A"]
+    leakage = read_written(LIBRARY, "ufc_inv_svt_1").leakage["A"]
     assert energy.direct == pytest.approx(VDD * SUPPLY_CHARGE_C - leakage * WINDOW_S, rel=1e-12)
     assert energy.limit == pytest.approx(SPEC["energy_fj"] * 1e-15)
 
@@ -283,7 +286,7 @@ def test_check_shares_runs_and_takes_energy_as_the_proof_does(monkeypatch, tmp_p
 # COMMAND
 
 def comparison_of(share, line=2):
-    point = fixed_points.FixedPoint(line, "cell_fall", "Y", "A", "negative_unate", "", 362.6e-12, 13.65e-15,
+    point = point_file.FixedPoint(line, "cell_fall", "Y", "A", "negative_unate", "", 362.6e-12, 13.65e-15,
                                     153.26e-12, "ps", FOUND)
     limit = fixed_points.limit(point, 153.26e-12, SPEC)
     return fixed_points.FixedComparison("ufc_inv_svt_1", point.group, point.table, point.slew_s, point.load_f,

@@ -1,6 +1,6 @@
 import pytest
 
-from ufcellpower.qa.interpolate import bilinear, linear
+from ufcellpower.bench.interpolate import bilinear, linear
 
 # corners of one bilinear cell
 INDEX_1 = [1.0, 2.0]

@@ -6,7 +6,7 @@ import pytest
 from ufcellpower import cli
 from ufcellpower.errors import InputError
 from ufcellpower.qa import kit_comparison as comparison
-from ufcellpower.qa.proofs import read_written
+from ufcellpower.liberty.reader import read_written
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "qa" / "kit"

@@ -7,8 +7,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ufcellpower.bench import session, settings
+from ufcellpower.bounds import allowed, read_spec
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.inputs import Cell
+from ufcellpower.liberty.reader import Table, read_written
 from ufcellpower.qa import proofs as qa
 
 import runs
@@ -19,7 +21,7 @@ LIBRARY = CASES / "ufc_inv_svt_1.lib"
 CELL = "ufc_inv_svt_1"
 ARC = ("Y", "A", "negative_unate")
 POWER = ("Y", "A", "")
-SPEC = qa.read_spec(ROOT)["unseen_points"]
+SPEC = read_spec(ROOT)["unseen_points"]
 
 
 def comparison(table, direct, limit, figure="delay rise", group="Y/A/negative_unate"):
@@ -27,7 +29,7 @@ def comparison(table, direct, limit, figure="delay rise", group="Y/A/negative_un
 
 
 def written():
-    return qa.read_written(LIBRARY, CELL)
+    return read_written(LIBRARY, CELL)
 
 
 # COMPARISON AND WORST
@@ -57,14 +59,14 @@ def test_relative_part_applies_to_large_values():
     absolute = SPEC["time_ps"] * 1e-12
     crossover = absolute * 100.0 / SPEC["time_pct"]
     for value in (10 * crossover, -10 * crossover):
-        assert qa.allowed(value, SPEC["time_pct"], absolute) == pytest.approx(10 * absolute)
+        assert allowed(value, SPEC["time_pct"], absolute) == pytest.approx(10 * absolute)
 
 
 def test_absolute_part_applies_to_small_values():
     absolute = SPEC["time_ps"] * 1e-12
     crossover = absolute * 100.0 / SPEC["time_pct"]
     for value in (crossover / 10, -crossover / 10, 0.0):
-        assert qa.allowed(value, SPEC["time_pct"], absolute) == absolute
+        assert allowed(value, SPEC["time_pct"], absolute) == absolute
 
 
 # POINTS BETWEEN THE GRID
@@ -111,7 +113,7 @@ CENTRE_VALUES = [[0.1 * (row + 1) ** 2 + 0.01 * (column + 1) ** 3 + 0.007 * row 
 
 
 def centre_table():
-    return qa.Table(CENTRE_INDEX_1, CENTRE_INDEX_2, CENTRE_VALUES)
+    return Table(CENTRE_INDEX_1, CENTRE_INDEX_2, CENTRE_VALUES)
 
 
 def test_centres_number_one_per_grid_cell():
@@ -167,19 +169,19 @@ def test_read_written_units_tables_leakage_and_max_capacitance():
 
 def test_missing_library_raises(tmp_path):
     with pytest.raises(InputError, match="missing library"):
-        qa.read_written(tmp_path / "absent.lib", CELL)
+        read_written(tmp_path / "absent.lib", CELL)
 
 
 def test_garbled_library_raises_with_its_line():
     with pytest.raises(InputError, match="cannot parse") as raised:
-        qa.read_written(CASES / "garbled.lib", CELL)
+        read_written(CASES / "garbled.lib", CELL)
     assert raised.value.path == str(CASES / "garbled.lib")
     assert raised.value.line == 43
 
 
 def test_missing_cell_raises():
     with pytest.raises(InputError, match="ufc_nand2_svt_1 is not in the library"):
-        qa.read_written(LIBRARY, "ufc_nand2_svt_1")
+        read_written(LIBRARY, "ufc_nand2_svt_1")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -188,12 +190,12 @@ def test_missing_cell_raises():
 ])
 def test_values_that_do_not_fit_the_index_raise(case, message):
     with pytest.raises(InputError, match=message):
-        qa.read_written(CASES / case, CELL)
+        read_written(CASES / case, CELL)
 
 
 def test_cell_without_internal_power_raises():
     with pytest.raises(InputError, match="lacks"):
-        qa.read_written(CASES / "no_internal_power.lib", CELL)
+        read_written(CASES / "no_internal_power.lib", CELL)
 
 
 # TABLE LOOKUP
@@ -264,7 +266,7 @@ def test_written_energies_at_largest_load_pass():
 def test_wrong_load_term_fails_at_largest_load(shares, failing, tmp_path):
     path = tmp_path / LIBRARY.name
     path.write_text(with_load_term(shares))
-    comparisons = qa.energy_by_hand(qa.read_written(path, CELL), supply_v())
+    comparisons = qa.energy_by_hand(read_written(path, CELL), supply_v())
     failed = [c for c in comparisons if not c.passed]
     assert {c.figure for c in failed} == failing
     assert len(failed) == 3 * len(failing)
@@ -357,7 +359,7 @@ def test_diagonal_points_are_first_middle_and_last(rows, columns, expected):
 def table_runs(monkeypatch, library, leakage_of):
     """Direct runs whose internal energy equals the given library's table of the run's output edge."""
     cell = Cell(CELL, "own1v8", "cells/ufc_inv_svt_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"Y": "!A"}, 1)
-    tables = qa.read_written(library, CELL).power[POWER]
+    tables = read_written(library, CELL).power[POWER]
     asked = []
 
     def run_groups(bench, groups, max_capacitance, name):
@@ -399,7 +401,7 @@ def test_edge_points_pass_the_written_edges_and_catch_swapped_ones(monkeypatch, 
 
     # Swapped rise_power and fall_power
     (folder / LIBRARY.name).write_text(swapped_edges(LIBRARY.read_text()))
-    swapped = qa.read_written(folder / LIBRARY.name, CELL).power[POWER]
+    swapped = read_written(folder / LIBRARY.name, CELL).power[POWER]
     assert swapped["rise_power"].values == cell.power[POWER]["fall_power"].values
     comparisons = qa.edge_points(ROOT, CELL, "own1v8", "nominal-bench", tmp_path, tmp_path / "run")
     failed = {comparison.figure for comparison in comparisons if not comparison.passed}
@@ -458,7 +460,7 @@ def test_energy_points_judge_each_input_pin_table_at_its_draws_and_slew_centres(
     count = SPEC["points_per_arc"]
     assert len(asked) == len({key for key, _ in asked}) == 2 * (count + 2)
     assert all(load == pytest.approx(1e-15) for _, load in asked)
-    written = qa.read_written(nand2_library, NAND2.name)
+    written = read_written(nand2_library, NAND2.name)
     toggles = [comparison for comparison in comparisons if comparison.figure.startswith("input energy")]
     assert {comparison.group for comparison in toggles} == {"A/!B", "B/!A"}
     for group, pin, when, finals in (("A/!B", "A", "!B", {"rise": "A&!B", "fall": "!A&!B"}),
@@ -522,4 +524,4 @@ def test_an_input_pin_table_that_does_not_fill_its_index_fails_to_read(nand2_lib
     end = text.index(");", values)
     nand2_library.write_text(text[:values] + 'values ("-0.00198, -0.00216"' + text[end:])
     with pytest.raises(InputError, match=r"rise_power table has shape \(1, 2\) for an index of 3"):
-        qa.read_written(nand2_library, NAND2.name)
+        read_written(nand2_library, NAND2.name)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ufcellpower.qa.proofs import read_spec
+from ufcellpower.bounds import read_spec
 from ufcellpower.shortcircuit import solver, table_i
 from ufcellpower.shortcircuit.inverter import Device, Inverter
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ..errors import InputError, MeasurementError
 from ..liberty import energy
-from ..qa.interpolate import bilinear, linear
+from .interpolate import bilinear, linear
 from .settings import DELAY_START, number
 
 GRID = "grid"

@@ -12,6 +12,7 @@ from ..errors import InputError, MeasurementError
 from . import (arcs, completion, input_power, leakage, max_capacitance, ngspice, pin_capacitance, raw, refinement,
                truth)
 from . import run_folder as run_folders
+from .fixed_points import arcs_of, path_of, read as read_fixed_points
 from .settings import DELAY_START, RAMP_SHARE, number, read_transient
 
 # The benches of one characterisation, in the order the session runs them. The truth table comes first
@@ -180,13 +181,12 @@ def input_digest(root, target, transient):
 
 def fixed_points(root, bench, arc_list):
     # Held-out draws that found a table past its bound run with the base grid, arc by arc
-    from ..qa import fixed_points as fixed
-    path = fixed.path_of(root, bench.corner.name, bench.library, bench.cell.name)
+    path = path_of(root, bench.corner.name, bench.library, bench.cell.name)
     if not path.exists():
         return []
     runs = {}
-    for point in fixed.read(path, bench.cell):
-        for arc in fixed.arcs_of(point, arc_list):
+    for point in read_fixed_points(path, bench.cell):
+        for arc in arcs_of(point, arc_list):
             runs.setdefault(refinement.key(arc, point.slew_s, point.load_f), (arc, point.slew_s, point.load_f))
     return list(runs.values())
 

@@ -13,10 +13,9 @@ from ..bench import ngspice, rules
 from ..bench.run_folder import claim
 from ..bench.session import bench_thresholds, decks
 from ..bench.settings import DELAY_START, END_GUARD, RAMP_SHARE, SETTLE_BASE, number, read_transient
+from ..bounds import read_spec
 from ..errors import InputError, MeasurementError
-from ..qa.proofs import read_spec
-from ..qa.short_circuit_report import picoseconds, run_line
-from ..qa.speed import commit
+from ..reporting import commit, picoseconds, run_line
 from . import fitter
 from .law import Law
 

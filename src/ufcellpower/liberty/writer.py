@@ -10,6 +10,7 @@ from ..bench.session import input_digest
 from ..bench.settings import read_transient
 from ..errors import InputError
 from .energy import point_energy, row_toggle_energy, short_circuit_energy
+from .misses import read_misses
 from .table_checks import check_library
 
 TEMPLATE_DIR = Path(__file__).resolve().parents[3] / "templates"
@@ -278,7 +279,6 @@ def write_library(raw, header, corner, library, out_path, generator):
 
 
 def write_cell(root, cell_name, library, corner_name, raw_root, out_root, misses_csv):
-    from .merge import read_misses
     target = headers.load_target(root, cell_name, library, corner_name)
     folder = Path(raw_root) / library / corner_name / cell_name
     record = completion.read_record(folder)

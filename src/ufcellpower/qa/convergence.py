@@ -13,9 +13,10 @@ from ..bench import max_capacitance as max_capacitance_bench
 from ..bench import run_folder as run_folders
 from ..bench import rules, session, settings, truth
 from ..bench.refinement import midpoint
+from ..bounds import allowed
 from ..errors import InputError, MeasurementError
 from ..liberty import energy
-from .speed import commit
+from ..reporting import commit
 
 METHOD = "gear"
 COARSEST_STEP_S = 16e-12
@@ -58,10 +59,6 @@ def read_bounds(path):
         )
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise InputError(path, None, f"cannot read the convergence bounds: {error!r}") from error
-
-
-def allowed(value, percent, absolute):
-    return max(abs(value) * percent / 100.0, absolute)
 
 
 def limit_of(figure, reference_value, bounds):

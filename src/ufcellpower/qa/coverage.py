@@ -3,7 +3,7 @@ from pathlib import Path
 
 from ..errors import InputError
 from ..inputs import load_cells, load_corners
-from ..liberty.merge import read_misses
+from ..liberty.misses import read_misses
 
 KEY = re.compile(r"^(\S+)\s+(\S.*)$")
 SIGNOFF_CONFIGS = {"hd-plain": "hd", "hd-extracted": "hd", "own1v8": "own1v8", "own3v3": "own3v3"}

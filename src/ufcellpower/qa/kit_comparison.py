@@ -7,11 +7,13 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import header as headers
 from .. import kit as kits
+from ..bounds import read_spec
 from ..errors import InputError, UfcError
 from ..inputs import KIT_NETLIST, load_cells, load_corners
-from ..liberty.merge import read_misses
-from .proofs import Table, power_group, read_spec, read_table, read_units, read_written, text_of
-from .speed import commit
+from ..liberty.misses import read_misses
+from ..liberty.reader import Table, read_table, read_units, read_written, text_of
+from ..logic import power_group
+from ..reporting import commit
 
 FIGURE = "kit-internal-power"
 MISSES = Path("reports/misses.csv")

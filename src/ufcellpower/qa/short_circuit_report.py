@@ -12,7 +12,7 @@ from ..bench.session import input_digest
 from ..bench.settings import read_transient
 from ..errors import InputError
 from ..liberty.energy import point_energy, short_circuit_energy
-from .speed import commit
+from ..reporting import commit, picoseconds, run_line
 
 CELLS = (("hd-plain", "sky130_fd_sc_hd__inv_4"), ("own1v8", "ufc_inv_svt_1"))
 CORNER = "nominal-bench"
@@ -139,10 +139,6 @@ def current_digest(root, library, corner, cell):
 
 # REPORT
 
-def picoseconds(value):
-    return f"{value * 1e12:.4g}"
-
-
 def femtofarads(value):
     return f"{value * 1e15:.3g}"
 
@@ -150,11 +146,6 @@ def femtofarads(value):
 def percent(value):
     value *= 100
     return f"{value:.0f}%" if abs(value) >= 100 else f"{value:.3g}%"
-
-
-def run_line(command, started, revision):
-    text = f"`{command}` started {started}"
-    return text + (f" at commit {revision}" if revision else " outside a git checkout")
 
 
 def split_section(split):

@@ -1,6 +1,5 @@
 import csv
 import os
-import subprocess
 from dataclasses import dataclass
 from datetime import datetime
 from pathlib import Path
@@ -10,6 +9,7 @@ from ..bench import arcs as arc_bench
 from ..bench import ngspice, raw, session
 from ..bench import run_folder as run_folders
 from ..errors import UfcError
+from ..reporting import commit
 
 CELLS = (("hd-plain", "sky130_fd_sc_hd__inv_4"), ("own1v8", "ufc_inv_svt_1"))
 CORNER = "nominal-bench"
@@ -154,18 +154,6 @@ def pin(core=None):
 
 
 # REPORT
-
-def commit(root):
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
-        if head.returncode != 0:
-            return None
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
-    except OSError:
-        return None
-    changed = status.returncode != 0 or bool(status.stdout.strip())
-    return head.stdout.strip() + (" with uncommitted changes in the working tree" if changed else "")
-
 
 def seconds(value):
     return f"{value:.1f}"

@@ -5,10 +5,11 @@ from .. import header as headers
 from ..bench import arcs as arc_bench
 from ..bench import run_folder as run_folders
 from ..bench import session, settings
+from ..bounds import read_spec
 from ..errors import MeasurementError
 from ..liberty import energy
-from ..qa.proofs import read_spec, read_written
-from ..qa.speed import commit
+from ..liberty.reader import read_written
+from ..reporting import commit
 
 REPORT = Path("reports/short_circuit.md")
 GENERATOR = "make short-circuit-load"

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import InputError
-from ..qa.proofs import read_spec
-from ..qa.speed import commit
+from ..bounds import read_spec
+from ..reporting import commit
 from . import closed_form, solver, table_i
 
 REPORT = Path("reports/closed_form.md")
