@@ -285,7 +285,7 @@ given root, or the cells named on the command line.
      - the run stops, since the comparison does not apply
 
 ``make kit-comparison`` judges ``liberty/`` at ``CORNER`` and ``make kit-report`` also writes
-``reports/kit_comparison.md``, which names its command and commit. ``tests/proof/test_kit_comparison.py``
+``reports/kit_comparison.md``, which names its command and commit. ``tests/proof/test_kit_comparison_runs.py``
 runs the same gate over the committed files and over the sample's files under ``build/liberty`` that
 have no committed file.
 
@@ -320,7 +320,7 @@ buf_8 and the seven geometric points up to the written ``max_capacitance`` for a
   Its energy must then fall strictly from load to load. Faster slews are reported only.
 - A missing run fails the cell. So does a cell with no judged slew, since nothing was checked.
 - ``reports/short_circuit.md`` names the judged slews per cell.
-  ``tests/proof/test_short_circuit_load.py`` runs the same test in CI.
+  ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI.
 
 Input-pin internal power
 ------------------------

@@ -352,7 +352,7 @@ Rows for the other findings come with their parts.
        same deck.
      - ``tests/unit/test_step_rule.py`` (an edge just under and just over the share, a rerun that
        holds by its own edge, a rerun at exactly the asked step, a second rerun still short, and the
-       reader on a kept rerun and on a point still short), ``tests/proof/test_step_rule.py`` (the
+       reader on a kept rerun and on a point still short), ``tests/proof/test_step_rule_runs.py`` (the
        kept step at inv_4's point against a run at a quarter of the settings, within a quarter of the
        bound), and ``tests/unit/test_convergence.py`` (the study's choice where the coarsest setting
        misses only at a small-load centre). ``reports/convergence.md`` gives the study's run, with the

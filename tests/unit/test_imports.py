@@ -78,3 +78,10 @@ def test_the_graph_sees_relative_and_deferred_imports():
     assert "ufcellpower.bench.fixed_points" in GRAPH["ufcellpower.bench.session"]
     assert "ufcellpower.bench.session" in GRAPH["ufcellpower.cli"]
     assert "ufcellpower.bounds" in GRAPH["ufcellpower.qa.proofs"]
+
+
+def test_no_two_test_files_share_a_name():
+    # pytest's default import mode keys a test module by its file name, so `pytest tests` stops on a pair
+    tests = PACKAGE.parents[1] / "tests"
+    names = [path.name for path in tests.rglob("test_*.py")]
+    assert sorted({name for name in names if names.count(name) > 1}) == []
