@@ -28,15 +28,27 @@ Code layout
    * - folder under ``src/ufcellpower/``
      - holds
    * - top level
-     - command line, inputs and netlists, logic, kit facts and the kit header
+     - command line, inputs and netlists, logic and group names, kit facts and the kit header, the
+       bounds of ``spec/accuracy.toml`` with the rule that applies them, and the commit line of reports
    * - ``bench/``
-     - the ngspice runner, the session, one module per bench, the window and gmin rules, raw
-       results, the completion record and run folders
+     - the ngspice runner, the session, one module per bench, the window, gmin and step rules,
+       interpolation, the fixed-point reader, refinement, raw results, the completion record and run
+       folders
    * - ``liberty/``
-     - energy accounting, the writer, table checks and merge
+     - energy accounting, the writer, the reader of written files, table checks, the misses file and
+       merge
+   * - ``device/``
+     - the alpha-power law, the sweep, the fitter and playback
+   * - ``shortcircuit/``
+     - the closed form, the numerical solver, Table I and short-circuit energy against load
    * - ``qa/``
-     - the proofs, the kit comparison, fixed points, the convergence study, the speed run and the
-       pending-list check
+     - the proofs, the kit comparison, the fixed-point check, the convergence study, the speed run and
+       the pending-list check
+
+Imports run down this table only. ``bench/`` reads its fixed points and step rule from itself, and the
+proofs import them from there. One import runs the other way: refinement in ``bench/`` judges energy
+at grid-cell centres with the energy accounting of ``liberty/``, which imports nothing of the package.
+``tests/unit/test_imports.py`` holds the graph to these rules and finds no circle.
 
 A new bench needs a template under ``decks/``, a module under ``bench/`` and a line in
 ``bench.session.BENCHES``.
