@@ -25,7 +25,7 @@ CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -168,6 +168,11 @@ kit-comparison:
 
 kit-report:
 	$(KIT_COMPARISON) --report reports/kit_comparison.md
+
+# YOSYS MAPPING
+# A design of synth/ mapped by abc -liberty with each merged library, logs in build/synth/CORNER/
+yosys-map: merge
+	$(UFC) yosys-map --corner $(CORNER) --merged $(MERGED) --out build/synth $(MERGE_LIBRARIES)
 
 signoff: merge
 	signoff run signoff/hd.toml

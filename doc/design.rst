@@ -434,6 +434,53 @@ Held-out draws that found a table past its bound become fixed points of that cel
 ``ufcellpower fixed-points`` also runs them directly against a written table and judges them by the
 refinement bound.
 
+Mapping in Yosys
+----------------
+
+``make yosys-map`` merges and then maps one design of ``synth/`` with each merged library.
+``synth/map.tcl`` reads the design, runs ``synth``, ``abc -liberty`` and ``stat -liberty``, and
+``ufcellpower yosys-map`` runs it once a library. A library passes when Yosys exits 0 and the stat
+section counts at least one cell, every one of them a cell of that library. Every other outcome fails
+with one line that names the library and quotes ABC's or Yosys's own reason where there is one. These
+outcomes are a missing Yosys or library file, a crash or a non-zero exit, a stat section that is
+absent or cannot be read, and a count with no cell of the library or with a cell of another.
+
+The design follows the functions of the library's cells, so a library that gains cells or a corner
+needs no change here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - logic
+     - mapped with a library that holds
+   * - ``synth/gates.v``
+     - XNOR, inverted mux, NOR3 and the A2BB2OI function
+     - a two-input AND, NAND, OR or NOR gate, with any input inverted
+   * - ``synth/inverters.v``
+     - four inverters
+     - an inverter, and no such two-input gate
+
+ABC's mappers (``&nf`` in Yosys's default script, and ``map``) must match every AND node
+of the design's AIG in one phase or the other, and only a two-input gate of the AND kind matches
+the smallest cut of such a node. Without one, ``&nf`` stops on an assertion in ``Nf_ManCutMatch``
+and ``map`` says that it could not match both phases of a node. hd-plain has no such gate
+(xnor2_1, its only two-input cell, is a listed miss, and XNOR cannot match an AND node either), so
+it maps the inverters today, even for the NOR3 function that nor3_1 itself implements.
+
+Two limits of ABC decide the verdict whatever the design:
+
+- ABC's ``read_lib`` refuses a library of fewer than three functions ("Library with only 1 cell
+  classes cannot be used."). own1v8 and own3v3 hold one function today and two once NAND2 joins, so
+  both fail, and each stands on the pending list.
+- ABC's Liberty reader aborts in ``Scl_LibertyScanTable`` on a table whose index length differs from
+  its template's. This is why each table must name a template of its own size.
+
+Each Yosys run gets a short folder of its own under ``/tmp`` as TMPDIR. Yosys's abc hangs under a
+TMPDIR of 45 characters where TERM is dumb or unset, as in CI, and Yosys keeps ABC's reading of each
+Liberty file under TMPDIR by the file's path, which served a stale reading after an edit that kept the
+file's size. Logs and stat sections go to ``build/synth/CORNER/LIB.log`` and ``LIB.stat``.
+
 Failure handling
 ----------------
 

@@ -183,6 +183,18 @@ def run_qa_edges(args):
     return 1 if failed else 0
 
 
+def run_yosys_map(args):
+    from .qa import mapping
+    failed = 0
+    for library in args.libraries:
+        try:
+            print(mapping.map_library(Path.cwd(), library, args.corner, args.merged, args.out).describe())
+        except mapping.MappingError as error:
+            print(f"ufcellpower yosys-map: {library}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -275,6 +287,13 @@ def main(argv=None):
                                   help="short-circuit energy of each flavour's unit inverter and buf_8 at three loads")
     command.add_argument("--out", type=Path, default=None, help="default reports/short_circuit.md")
     command.set_defaults(action=run_short_circuit_load)
+
+    command = commands.add_parser("yosys-map", help="map a design of synth/ with each merged library in Yosys")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--merged", type=Path, default=MERGED)
+    command.add_argument("--out", type=Path, default=Path("build/synth"), help="logs and stat sections, OUT/CORNER/LIB")
+    command.add_argument("libraries", nargs="+")
+    command.set_defaults(action=run_yosys_map)
 
     command = commands.add_parser("qa", help="checks of the written libraries")
     checks = command.add_subparsers(dest="check", required=True)

@@ -35,6 +35,7 @@ planted fault that swaps its edges on the file just written.
 | ngspice 45 | every bench |
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | device models (`libs.tech/combined`), hd SPICE, LEF and Liberty headers |
 | `signoff` | the project's sign-off: `make signoff` or `signoff run signoff/NAME.toml` |
+| Yosys with its ABC | `make yosys-map` |
 | Python 3.11, GNU make, patch | the package, the job graph, the planted faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -48,9 +49,10 @@ the tests. All are served by PyPI under these names.
 | target | what it does |
 |---|---|
 | `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
-| `test` | unit tests; four of them start ngspice on short decks |
+| `test` | unit tests; four of them start ngspice on short decks, and seven start Yosys on a hand-made library |
 | `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison, the step rule's rerun against a quarter step |
 | `signoff` | `signoff run` for each configuration |
+| `yosys-map` | merge, then map a design of `synth/` with `abc -liberty` against each merged library at `CORNER`, failing unless Yosys exits 0 and `stat -liberty` counts only cells of that library, at least one |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, one run a cell for inv_4, buf_8 and ufc_inv_lvt_1, three at once, then a join that rewrites `inputs/transient.toml` and `reports/convergence.md` |
 | `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
@@ -82,6 +84,7 @@ listed miss passes, or a cell cannot be compared.
 | `src/ufcellpower/` | the package, with `bench/`, `liberty/` and `qa/` as `doc/design.rst` lays out |
 | `inputs/` | cell list, corner list, transient settings |
 | `cells/` | the project's own netlists |
+| `synth/` | the designs and the Yosys script of `make yosys-map` |
 | `decks/` | SPICE deck templates of the benches |
 | `templates/` | the Liberty template |
 | `liberty/CORNER/LIB/CELL.lib` | per-cell libraries, generated and committed |
