@@ -485,6 +485,10 @@ Two limits of ABC decide the verdict whatever the design:
 - ABC's ``read_lib`` refuses a library of fewer than three functions ("Library with only 1 cell
   classes cannot be used."). own1v8 and own3v3 hold one function today and two once NAND2 joins, so
   both fail, and each stands on the pending list.
+
+A library whose mapping stands on the pending list as ``ufcellpower:mapping:LIB`` still runs and
+prints its failure, which does not fail the step. A listed library that maps fails the step until its
+row leaves the list, and a missing pending list fails it.
 - ABC's Liberty reader aborts in ``Scl_LibertyScanTable`` on a table whose index length differs from
   its template's. This is why each table must name a template of its own size.
 

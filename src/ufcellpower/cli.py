@@ -185,14 +185,10 @@ def run_qa_edges(args):
 
 def run_yosys_map(args):
     from .qa import mapping
-    failed = 0
-    for library in args.libraries:
-        try:
-            print(mapping.map_library(Path.cwd(), library, args.corner, args.merged, args.out).describe())
-        except mapping.MappingError as error:
-            print(f"ufcellpower yosys-map: {library}: {error}", file=sys.stderr)
-            failed += 1
-    return 1 if failed else 0
+    lines, failures = mapping.map_libraries(Path.cwd(), args.libraries, args.corner, args.merged, args.out)
+    for line in lines:
+        print(line)
+    return 1 if failures else 0
 
 
 def main(argv=None):

@@ -174,27 +174,55 @@ def test_a_missing_yosys_fails(tmp_path, monkeypatch):
 
 # COMMAND LINE
 
-def merged_root(tmp_path, library, source):
+def merged_root(tmp_path, library, source, pending=""):
     shutil.copytree(ROOT / "synth", tmp_path / "synth")
     (tmp_path / "merged" / "nominal-bench").mkdir(parents=True)
     shutil.copy(source, tmp_path / "merged" / "nominal-bench" / f"ufcellpower_{library}.lib")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("# open items\n" + pending)
     return tmp_path
+
+
+def map_command(*libraries):
+    return cli.main(["yosys-map", "--corner", "nominal-bench", "--merged", "merged", *libraries])
 
 
 def test_the_command_maps_each_library_and_names_each_failure(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(merged_root(tmp_path, "good", THREE))
-    status = cli.main(["yosys-map", "--corner", "nominal-bench", "--merged", "merged", "good", "absent"])
-    out, err = capsys.readouterr()
+    status = map_command("good", "absent")
+    lines = capsys.readouterr().out.splitlines()
     assert status == 1
-    assert out.startswith("good: gates.v mapped to ")
-    assert err.splitlines() == ["ufcellpower yosys-map: absent: merged/nominal-bench/ufcellpower_absent.lib does "
-                                "not exist; make merge writes it"]
+    assert lines[0].startswith("good: gates.v mapped to ")
+    assert lines[1] == ("absent: FAILS: merged/nominal-bench/ufcellpower_absent.lib does not exist; "
+                        "make merge writes it")
     assert (tmp_path / "build" / "synth" / "nominal-bench" / "good.stat").is_file()
 
 
 def test_the_command_fails_on_a_library_that_abc_refuses(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(merged_root(tmp_path, "own", CASES / "inverter_only.lib"))
-    assert cli.main(["yosys-map", "--corner", "nominal-bench", "--merged", "merged", "own"]) == 1
-    err = capsys.readouterr().err
-    assert err.startswith("ufcellpower yosys-map: own: yosys exited 1: Library with only 1 cell classes")
-    assert len(err.splitlines()) == 1
+    assert map_command("own") == 1
+    (line,) = capsys.readouterr().out.splitlines()
+    assert line.startswith("own: FAILS: yosys exited 1: Library with only 1 cell classes")
+
+
+def test_a_listed_failure_runs_and_is_printed_but_not_counted(tmp_path, monkeypatch, capsys):
+    pending = "ufcellpower:mapping:own   fails: ABC refuses a library of one function\n"
+    monkeypatch.chdir(merged_root(tmp_path, "own", CASES / "inverter_only.lib", pending))
+    assert map_command("own") == 0
+    (line,) = capsys.readouterr().out.splitlines()
+    assert line.startswith("own: listed as ufcellpower:mapping:own, fails: yosys exited 1: Library with only 1")
+
+
+def test_a_listed_library_that_maps_fails_until_its_row_leaves(tmp_path, monkeypatch, capsys):
+    pending = "ufcellpower:mapping:good   fails: a row that a mapping has outlived\n"
+    monkeypatch.chdir(merged_root(tmp_path, "good", THREE, pending))
+    assert map_command("good") == 1
+    (line,) = capsys.readouterr().out.splitlines()
+    assert line.endswith("FAILS: ufcellpower:mapping:good stands on the pending list, remove the row")
+
+
+def test_a_missing_pending_list_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(merged_root(tmp_path, "good", THREE))
+    (tmp_path / "signoff" / "pending").unlink()
+    assert map_command("good") != 0
+    assert "signoff/pending does not exist" in capsys.readouterr().err

@@ -12,8 +12,11 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import logic
 from ..errors import UfcError
+from .coverage import read_pending
 
 SYNTH = Path("synth")
+PENDING = Path("signoff/pending")
+PENDING_KEY = "ufcellpower:mapping:{library}"
 SCRIPT = "map.tcl"
 OUT = Path("build/synth")
 TIME_LIMIT_S = 300
@@ -211,3 +214,38 @@ def map_library(root, library, corner, merged, out=OUT):
     started = time.monotonic()
     counts = map_design(root / SYNTH / SCRIPT, design, root / liberty, cells, Path(out) / corner / f"{library}.log")
     return Mapping(library, liberty, design, counts, time.monotonic() - started)
+
+
+# PENDING LIST
+
+def listed_libraries(root):
+    path = Path(root) / PENDING
+    if not path.is_file():
+        raise MappingError(f"{path} does not exist, so no listed mapping can be told from a new failure")
+    prefix = PENDING_KEY.format(library="")
+    return {key[len(prefix):] for key, _, _ in read_pending(path) if key.startswith(prefix)}
+
+
+def map_libraries(root, libraries, corner, merged, out=OUT):
+    """Maps each library and returns its lines and the count of failures. A library whose mapping stands
+    on the pending list still runs, and its failure is printed but not counted. Its success is counted,
+    because the row must then leave the list."""
+    listed = listed_libraries(root)
+    lines, failures = [], 0
+    for library in libraries:
+        key = PENDING_KEY.format(library=library)
+        try:
+            mapping = map_library(root, library, corner, merged, out)
+        except MappingError as error:
+            if library in listed:
+                lines.append(f"{library}: listed as {key}, fails: {error}")
+            else:
+                lines.append(f"{library}: FAILS: {error}")
+                failures += 1
+            continue
+        if library in listed:
+            lines.append(f"{mapping.describe()}; FAILS: {key} stands on the pending list, remove the row")
+            failures += 1
+        else:
+            lines.append(mapping.describe())
+    return lines, failures
