@@ -21,11 +21,12 @@ cells_of = $(foreach cell,$($(1)_CELLS),$(1)/$(CORNER)/$(cell))
 ALL = $(foreach library,$(LIBRARIES),$(call cells_of,$(library)))
 RAW_FILES = $(foreach entry,$(ALL),$(RAW)/$(entry)/completion.json)
 CELL_LIBS = $(foreach entry,$(ALL),$(LIBERTY)/$(word 2,$(subst /, ,$(entry)))/$(word 1,$(subst /, ,$(entry)))/$(word 3,$(subst /, ,$(entry))).lib)
+CELL_RECORDS = $(CELL_LIBS:.lib=.proof.json)
 
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge sample rewrite-sample rewrite-built edge-check test qa qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -38,7 +39,10 @@ setup: .venv/installed
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-lib: write
+# A failing proof leaves a record with verdict fail that make takes as up to date, so the record check
+# runs on every cell written at each run of `make lib`.
+lib: $(CELL_RECORDS)
+	$(UFC) qa records --liberty $(LIBERTY) $(CELL_LIBS)
 	$(MAKE) merge
 
 characterise: $(RAW_FILES)
@@ -61,6 +65,24 @@ $(RAW)/%/completion.json: $(BENCH_SOURCES) $(CODE)
 # The stem is CORNER/LIBRARY/CELL.
 $(LIBERTY)/%.lib: $(RAW)/$$(word 2,$$(subst /, ,$$*))/$$(word 1,$$(subst /, ,$$*))/$$(word 3,$$(subst /, ,$$*))/completion.json templates/library.lib.j2 $(CODE)
 	$(UFC) write --raw $(RAW) --out $(LIBERTY) --library $(word 2,$(subst /, ,$*)) --corner $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+
+# PROOF RECORDS
+# The stem is CORNER/LIBRARY/CELL. Every per-cell proof runs on the file just written, and the record
+# beside it carries the verdict and the digests of what the proof read.
+prove = $(UFC) prove --liberty $(LIBERTY) --library $(word 2,$(subst /, ,$(1))) --corner $(word 1,$(subst /, ,$(1))) \
+	--run $(RUN)/proof/$(word 2,$(subst /, ,$(1)))/$(word 1,$(subst /, ,$(1)))/$(word 3,$(subst /, ,$(1))) $(word 3,$(subst /, ,$(1)))
+
+$(LIBERTY)/%.proof.json: $(LIBERTY)/%.lib $(BENCH_SOURCES) spec/accuracy.toml $(CODE)
+	$(call prove,$*)
+
+# Every committed file proved again as it stands and its record rewritten, without raw results, after a
+# change that rewrites committed files or what their proofs read. The targets are never files, so each
+# runs every time, one cell a job under -j.
+COMMITTED_LIBS = $(wildcard $(LIBERTY)/*/*/*.lib)
+records: $(addprefix prove/,$(COMMITTED_LIBS))
+
+prove/$(LIBERTY)/%.lib:
+	$(call prove,$*)
 
 # CI SAMPLE
 # Characterised and written under build/ so that signoff's rebuilt check compares it with liberty/.
@@ -145,11 +167,15 @@ test:
 
 # Two shares of the proofs, one a core. -O keeps each share's report in one piece.
 QA_SHARES ?= 2
-qa: sample merge
+qa: sample merge qa-records
 	$(MAKE) -j$(QA_SHARES) -O $(foreach share,$(shell seq $(QA_SHARES)),qa-share-$(share))
 
 qa-share-%:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/proof --share $*/$(QA_SHARES)
+
+# The proof record of every committed file, read without simulating
+qa-records:
+	$(UFC) qa records --liberty $(LIBERTY)
 
 # The committed libraries alone against direct runs, without rebuilding the sample. With no committed
 # library nothing is selected and pytest exits 5, so the target fails. The term liberty/ keeps out the
@@ -157,7 +183,7 @@ qa-share-%:
 # QA_CELL narrows the run to one committed cell, as the planted fault that edits one file does.
 QA_CELL ?=
 qa-committed:
-	$(PYTHON) -m pytest -q tests/proof/test_library.py -k "energy_points and liberty/ and not build/liberty$(if $(QA_CELL), and $(QA_CELL))"
+	$(PYTHON) -m pytest -q tests/proof/test_library.py --judged committed -k "energy_points and liberty/$(if $(QA_CELL), and $(QA_CELL))"
 
 # KIT COMPARISON
 # Internal power of the committed hd-plain cells against the kit's Liberty, pure Python, no ngspice

@@ -38,6 +38,12 @@ def run_characterise(args):
 
 
 def remove(written):
+    from .qa.records import record_path
+    # The proof record goes with its file, since the record check refuses a record without one
+    record = record_path(written)
+    if record.exists():
+        record.unlink()
+        print(f"removed {record}", file=sys.stderr)
     if written.exists():
         written.unlink()
         print(f"removed {written}; list the cell in reports/misses.csv and signoff/pending", file=sys.stderr)
@@ -50,6 +56,17 @@ def run_write(args):
         print(f"left out {args.cell}, a listed miss: {misses[0]}")
     else:
         print(f"wrote {out}")
+
+
+def run_prove(args):
+    from .qa import records
+    run = args.run or RUN / "proof" / args.library / args.corner / args.cell
+    path, record = records.prove(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run, args.record)
+    for name, part in record["proofs"].items():
+        print(f"{args.cell} {name}: {part['verdict']}, worst share {part['worst_share']:.3g} of the bound over "
+              f"{part['comparisons']} comparisons, {part['worst']}")
+    print(f"wrote {path} with verdict {record['verdict']}")
+    return 0 if record["verdict"] == records.PASS else 1
 
 
 def run_merge(args):
@@ -183,6 +200,17 @@ def run_qa_edges(args):
     return 1 if failed else 0
 
 
+def run_qa_records(args):
+    from .qa import records
+    findings = records.check(Path.cwd(), args.liberty, args.files)
+    for finding in findings:
+        print(finding.describe())
+    failed = [finding for finding in findings if not finding.passed]
+    print(f"{len(findings) - len(failed)} of {len(findings)} per-cell libraries carry a passing proof record "
+          "that matches every digest")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufcellpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -200,6 +228,13 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=LIBERTY)
     command.add_argument("--misses", type=Path, default=MISSES)
     command.set_defaults(action=run_write)
+
+    command = commands.add_parser("prove", help="run every per-cell proof of one written file and write its record")
+    cell_arguments(command)
+    command.add_argument("--liberty", type=Path, default=LIBERTY, help="the root that holds CORNER/LIBRARY/CELL.lib")
+    command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/proof/...")
+    command.add_argument("--record", type=Path, default=None, help="default CELL.proof.json beside the file")
+    command.set_defaults(action=run_prove)
 
     command = commands.add_parser("merge", help="merge the per-cell libraries of a library and corner")
     command.add_argument("--library", required=True)
@@ -292,6 +327,11 @@ def main(argv=None):
     command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/edge-points/...")
     cell_arguments(command)
     command.set_defaults(action=run_qa_edges)
+
+    command = checks.add_parser("records", help="the proof record of each committed file, without simulating")
+    command.add_argument("--liberty", type=Path, default=LIBERTY)
+    command.add_argument("files", type=Path, nargs="*", help="default every CORNER/LIBRARY/CELL.lib under the root")
+    command.set_defaults(action=run_qa_records)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

@@ -12,15 +12,15 @@ def per_cell_libraries(folder):
     return [(path.parts[-3], path.parts[-2], path.stem) for path in sorted(folder.glob("*/*/*.lib"))]
 
 
-def judged_cells():
-    """Every committed per-cell library, and every one of the sample just written under build/liberty
-    whose cell and corner has no committed file."""
-    committed = per_cell_libraries(COMMITTED)
-    cells = [pytest.param(COMMITTED, corner, library, cell, id=f"liberty/{corner}/{library}/{cell}")
-             for corner, library, cell in committed]
-    cells += [pytest.param(SAMPLE, corner, library, cell, id=f"build/liberty/{corner}/{library}/{cell}")
-              for corner, library, cell in per_cell_libraries(SAMPLE) if (corner, library, cell) not in committed]
-    return cells
+# CI proves the sample just written under build/liberty. Each committed file carries the record of its
+# own proof, which `make qa-records` checks without simulating, and `make qa-committed` proves it again.
+JUDGED = {"sample": (SAMPLE, "build/liberty"), "committed": (COMMITTED, "liberty")}
+
+
+def judged_cells(which):
+    folder, name = JUDGED[which]
+    return [pytest.param(folder, corner, library, cell, id=f"{name}/{corner}/{library}/{cell}")
+            for corner, library, cell in per_cell_libraries(folder)]
 
 
 @pytest.fixture
@@ -51,6 +51,8 @@ SIMULATED = {
 
 def pytest_addoption(parser):
     parser.addoption("--share", default="1/1", help="run share K of N, for example 1/2")
+    parser.addoption("--judged", default="sample", choices=sorted(JUDGED),
+                     help="the per-cell libraries that tests/proof/test_library.py proves")
 
 
 def share_of(text):
@@ -65,6 +67,10 @@ def simulated_library(item):
     if getattr(item, "originalname", None) not in SIMULATED or spec is None:
         return None
     params = spec.params
+    # An empty judged set leaves pytest's placeholder without parameters, and test_judged_set_is_not_empty
+    # fails that run
+    if not isinstance(params.get("liberty_root"), Path):
+        return None
     return Path(params["liberty_root"]) / params["corner"] / params["library"] / f"{params['cell']}.lib"
 
 

@@ -1,14 +1,15 @@
 import csv
 
-import pytest
-
 from ufcellpower.inputs import load_cells, load_corners
 from ufcellpower.liberty.reader import read_written
 from ufcellpower.qa import proofs as qa
 
-from conftest import judged_cells
+from conftest import JUDGED, judged_cells
 
-JUDGED = judged_cells()
+
+def pytest_generate_tests(metafunc):
+    if "cell" in metafunc.fixturenames:
+        metafunc.parametrize("liberty_root, corner, library, cell", judged_cells(metafunc.config.getoption("judged")))
 
 
 def record(run_folder, comparisons):
@@ -27,11 +28,11 @@ def summary(failed):
         f"allowed {comparison.limit:.3g}" for comparison in failed)
 
 
-def test_judged_set_is_not_empty():
-    assert JUDGED, "no per-cell library under liberty/ or build/liberty/"
+def test_judged_set_is_not_empty(request):
+    which = request.config.getoption("judged")
+    assert judged_cells(which), f"no per-cell library under {JUDGED[which][1]}/"
 
 
-@pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
 def test_energy_points(liberty_root, corner, library, cell, root, run_folder):
     comparisons = qa.energy_points(root, cell, library, corner, liberty_root, run_folder)
     record(run_folder, comparisons)
@@ -39,7 +40,6 @@ def test_energy_points(liberty_root, corner, library, cell, root, run_folder):
     assert not failed, summary(failed)
 
 
-@pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
 def test_edge_points(liberty_root, corner, library, cell, root, run_folder):
     comparisons = qa.edge_points(root, cell, library, corner, liberty_root, run_folder)
     record(run_folder, comparisons)
@@ -47,7 +47,6 @@ def test_edge_points(liberty_root, corner, library, cell, root, run_folder):
     assert not failed, summary(failed)
 
 
-@pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
 def test_leakage_against_lower_gmin(liberty_root, corner, library, cell, root, run_folder):
     comparisons = qa.leakage_second_run(root, cell, library, corner, liberty_root, run_folder)
     record(run_folder, comparisons)
@@ -55,7 +54,6 @@ def test_leakage_against_lower_gmin(liberty_root, corner, library, cell, root, r
     assert not failed, summary(failed)
 
 
-@pytest.mark.parametrize("liberty_root, corner, library, cell", JUDGED)
 def test_internal_energy_at_largest_load_by_hand(liberty_root, corner, library, cell, root):
     cells = load_cells(root / "inputs" / "cells.toml", root)
     supply = cells.libraries[library].supply

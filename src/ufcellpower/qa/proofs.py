@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import header as headers
 from ..bench import arcs as arc_bench
 from ..bench import input_power as input_bench
 from ..bench import leakage as leakage_bench
@@ -251,3 +252,22 @@ def energy_by_hand(written, vdd):
                 comparisons.append(Comparison(written.path.stem, power_group(output, related, when), name,
                                               slew * written.time_s, load, value, 0.0, HAND_ENERGY_SHARE * hand))
     return comparisons
+
+
+# EVERY PER-CELL PROOF OF ONE WRITTEN FILE
+
+# Named as the tests of tests/proof/test_library.py that run them
+PER_CELL = ("energy_points", "edge_points", "leakage_against_lower_gmin", "internal_energy_at_largest_load_by_hand")
+
+
+def per_cell(root, cell_name, library, corner_name, liberty_root, run_folder):
+    """The comparisons of each per-cell proof, each simulated one in a run folder of its own."""
+    folder = Path(run_folder)
+    path = Path(liberty_root) / corner_name / library / f"{cell_name}.lib"
+    vdd = headers.load_target(root, cell_name, library, corner_name).vdd
+    found = {}
+    for name, proof in (("energy_points", energy_points), ("edge_points", edge_points),
+                        ("leakage_against_lower_gmin", leakage_second_run)):
+        found[name] = proof(root, cell_name, library, corner_name, liberty_root, folder / name)
+    found["internal_energy_at_largest_load_by_hand"] = energy_by_hand(read_written(path, cell_name), vdd)
+    return found

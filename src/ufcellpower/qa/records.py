@@ -1,0 +1,274 @@
+import hashlib
+import json
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import header as headers
+from ..bench import completion
+from ..bench.session import input_digest
+from ..bench.settings import read_transient
+from ..errors import InputError
+from . import proofs
+
+SUFFIX = ".proof.json"
+PASS = "pass"
+FAIL = "fail"
+
+# The proof module and the modules whose numbers it uses, read from the clone. A change to any of them
+# leaves every record stale, so the list holds only code that the proofs' figures pass through.
+PROOF_CODE = (
+    "src/ufcellpower/qa/proofs.py",
+    "src/ufcellpower/liberty/reader.py",
+    "src/ufcellpower/bench/interpolate.py",
+    "src/ufcellpower/liberty/energy.py",
+    "src/ufcellpower/bounds.py",
+    "src/ufcellpower/bench/session.py",
+    "src/ufcellpower/bench/arcs.py",
+    "src/ufcellpower/bench/input_power.py",
+    "src/ufcellpower/bench/leakage.py",
+    "src/ufcellpower/bench/rules.py",
+    "src/ufcellpower/bench/settings.py",
+    "src/ufcellpower/bench/ngspice.py",
+    "src/ufcellpower/bench/run_folder.py",
+    "src/ufcellpower/stages.py",
+    "src/ufcellpower/header.py",
+    "src/ufcellpower/logic.py",
+    "src/ufcellpower/errors.py",
+)
+
+DIGESTS = {
+    "written_file": "the written file",
+    "cell_inputs": "the cell's entry in the cell list, its netlist or its corner",
+    "deck_templates": "the deck templates",
+    "transient_settings": "the transient settings",
+    "accuracy_bounds": "spec/accuracy.toml",
+    "proof_code": "the proof's code",
+}
+# The parts of the raw results' input digest that belong to the cell, joined into one
+CELL_PARTS = ("cell_entry", "netlist", "corner")
+
+FIELDS = ("cell", "library", "corner", "generator", "verdict", "worst_share", "comparisons", "proofs", "digests")
+PROOF_FIELDS = ("verdict", "worst_share", "comparisons", "worst")
+SHA256 = re.compile(r"[0-9a-f]{64}")
+
+
+def record_path(library_file):
+    return Path(library_file).with_suffix(SUFFIX)
+
+
+def library_file(liberty_root, corner, library, cell):
+    return Path(liberty_root) / corner / library / f"{cell}.lib"
+
+
+# DIGESTS
+
+def file_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read: {error.strerror}") from None
+
+
+def code_digest(root):
+    digest = hashlib.sha256()
+    for name in PROOF_CODE:
+        path = Path(root) / name
+        try:
+            text = path.read_bytes()
+        except OSError:
+            raise InputError(path, None, "missing source of the proof") from None
+        digest.update(name.encode() + b"\0" + text + b"\0")
+    return digest.hexdigest()
+
+
+def digests(root, path, cell, library, corner):
+    root = Path(root)
+    target = headers.load_target(root, cell, library, corner)
+    parts = input_digest(root, target, read_transient(root / "inputs" / "transient.toml"))
+    return {
+        "written_file": file_digest(path),
+        "cell_inputs": completion.text_digest(completion.canonical({part: parts[part] for part in CELL_PARTS})),
+        "deck_templates": parts["deck_templates"],
+        "transient_settings": parts["transient_settings"],
+        "accuracy_bounds": file_digest(root / "spec" / "accuracy.toml"),
+        "proof_code": code_digest(root),
+    }
+
+
+def changed(recorded, current):
+    return [name for name in DIGESTS if recorded[name] != current[name]]
+
+
+# WRITING A RECORD
+
+def describe(comparison):
+    name = " ".join(filter(None, (comparison.group, comparison.origin, comparison.figure)))
+    where = f" at slew {comparison.slew_s:.4g} s, load {comparison.load_f:.4g} F" if comparison.load_f else ""
+    return (f"{name}{where}: table {comparison.table:.5g}, direct {comparison.direct:.5g}, "
+            f"allowed {comparison.limit:.3g}")
+
+
+def verdict(comparisons):
+    return PASS if all(comparison.passed for comparison in comparisons) else FAIL
+
+
+def summary(found):
+    """Verdict, worst share of the bound and count of comparisons of each proof and of all of them."""
+    every = [comparison for name in proofs.PER_CELL for comparison in found[name]]
+    parts = {}
+    for name in proofs.PER_CELL:
+        worst = proofs.worst(found[name])
+        parts[name] = dict(verdict=verdict(found[name]), worst_share=worst.share, comparisons=len(found[name]),
+                           worst=describe(worst))
+    return dict(verdict=PASS if all(part["verdict"] == PASS for part in parts.values()) else FAIL,
+                worst_share=proofs.worst(every).share, comparisons=len(every), proofs=parts)
+
+
+def generator(liberty_root, cell, library, corner):
+    return f"ufcellpower prove --liberty {liberty_root} --library {library} --corner {corner} {cell}"
+
+
+def write_record(path, record):
+    # Sorted keys and one trailing newline, so that a rerun of an unchanged proof gives the same bytes.
+    # The text goes to a side file first, so that an interrupted write leaves no half record.
+    path = Path(path)
+    text = json.dumps(record, sort_keys=True, indent=2, allow_nan=False) + "\n"
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
+
+
+def prove(root, cell, library, corner, liberty_root, run_folder, out=None):
+    """Runs every per-cell proof on one written file and writes its record, verdict fail included. Nothing
+    is written when a proof stops before its end or an input changes while it runs."""
+    path = library_file(liberty_root, corner, library, cell)
+    before = digests(root, path, cell, library, corner)
+    found = proofs.per_cell(root, cell, library, corner, liberty_root, run_folder)
+    moved = changed(before, digests(root, path, cell, library, corner))
+    if moved:
+        raise InputError(path, None, f"{', '.join(DIGESTS[name] for name in moved)} changed while the proof "
+                         "ran, so no record was written; prove it again")
+    record = dict(cell=cell, library=library, corner=corner, generator=generator(liberty_root, cell, library, corner),
+                  digests=before, **summary(found))
+    return write_record(out or record_path(path), record), record
+
+
+# READING A RECORD
+
+def share(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
+
+
+def count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
+def exact_keys(path, value, expected, what):
+    if not isinstance(value, dict):
+        raise InputError(path, None, f"{what} is not a JSON object")
+    missing = [key for key in expected if key not in value]
+    unknown = sorted(key for key in value if key not in expected)
+    if missing:
+        raise InputError(path, None, f"{what} lacks the field {', '.join(missing)}")
+    if unknown:
+        raise InputError(path, None, f"{what} has the unknown field {', '.join(unknown)}")
+
+
+def check_summary(path, part, what):
+    if part["verdict"] not in (PASS, FAIL):
+        raise InputError(path, None, f"{what} has verdict {part['verdict']!r}, neither {PASS} nor {FAIL}")
+    if not share(part["worst_share"]):
+        raise InputError(path, None, f"{what} has a worst share that is not a number of at least 0")
+    if not count(part["comparisons"]):
+        raise InputError(path, None, f"{what} has a count of comparisons that is not a whole number above 0")
+    if part["verdict"] == PASS and part["worst_share"] > 1:
+        raise InputError(path, None, f"{what} passed with a worst share of {part['worst_share']:.4g}, beyond the bound")
+
+
+def read_record(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, None, f"cannot read: {error.strerror}") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise InputError(path, error.lineno, f"not JSON: {error.msg}") from None
+    exact_keys(path, record, FIELDS, "the record")
+    for key in ("cell", "library", "corner", "generator"):
+        if not isinstance(record[key], str) or not record[key]:
+            raise InputError(path, None, f"{key} is not a name")
+    check_summary(path, record, "the record")
+    exact_keys(path, record["proofs"], proofs.PER_CELL, "proofs")
+    for name in proofs.PER_CELL:
+        exact_keys(path, record["proofs"][name], PROOF_FIELDS, f"proof {name}")
+        check_summary(path, record["proofs"][name], f"proof {name}")
+    if record["verdict"] != (PASS if all(part["verdict"] == PASS for part in record["proofs"].values()) else FAIL):
+        raise InputError(path, None, f"verdict {record['verdict']} disagrees with the verdicts of its proofs")
+    exact_keys(path, record["digests"], DIGESTS, "digests")
+    for name, value in record["digests"].items():
+        if not isinstance(value, str) or not SHA256.fullmatch(value):
+            raise InputError(path, None, f"digest {name} is not a SHA-256 in hexadecimal")
+    return record
+
+
+# THE CHECK OF COMMITTED FILES
+
+@dataclass
+class Finding:
+    path: Path
+    reasons: list
+    worst_share: float = None
+
+    @property
+    def passed(self):
+        return not self.reasons
+
+    def describe(self):
+        if self.passed:
+            return f"{self.path}: proof record passed, worst share {self.worst_share:.3g} of the bound, every digest matches"
+        return f"{self.path}: {'; '.join(self.reasons)}"
+
+
+def check_file(root, path):
+    path = Path(path)
+    corner, library, cell = path.parts[-3], path.parts[-2], path.stem
+    record_file = record_path(path)
+    if not record_file.exists():
+        return Finding(path, [f"no proof record {record_file}; prove the file with make lib or ufcellpower prove"])
+    try:
+        record = read_record(record_file)
+        if (record["cell"], record["library"], record["corner"]) != (cell, library, corner):
+            return Finding(path, [f"{record_file} is the record of {record['cell']} of {record['library']} "
+                                  f"at {record['corner']}"])
+        current = digests(root, path, cell, library, corner)
+    except InputError as error:
+        return Finding(path, [str(error)])
+    reasons = []
+    if record["verdict"] != PASS:
+        worst = max(record["proofs"], key=lambda name: record["proofs"][name]["worst_share"])
+        reasons.append(f"{record_file} holds verdict {record['verdict']}, worst share "
+                       f"{record['worst_share']:.3g} of the bound in {worst}")
+    reasons += [f"{record_file} is stale, digest {name} differs: {DIGESTS[name]} changed since the proof"
+                for name in changed(record["digests"], current)]
+    return Finding(path, reasons, record["worst_share"])
+
+
+def check(root, liberty_root, files=()):
+    """A finding per per-cell library, the ones named or every one under the root, and one per record
+    under the root whose library file is gone."""
+    liberty_root = Path(liberty_root)
+    paths = sorted(Path(path) for path in files) or sorted(liberty_root.glob("*/*/*.lib"))
+    if not paths:
+        raise InputError(liberty_root, None, "no per-cell library to check")
+    findings = [check_file(root, path) for path in paths]
+    if not files:
+        for record_file in sorted(liberty_root.glob(f"*/*/*{SUFFIX}")):
+            if not record_file.with_name(record_file.name[:-len(SUFFIX)] + ".lib").exists():
+                findings.append(Finding(record_file, ["a proof record without its library file; remove it"]))
+    return findings
