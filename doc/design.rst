@@ -15,9 +15,13 @@ Flow
   ``build/raw/LIB/CORNER/CELL/`` in SI units.
 - ``ufcellpower write`` turns raw results into ``liberty/CORNER/LIB/CELL.lib``. Internal energy is the
   supply energy less the window's leakage, less C_load x VDD x dV on a rising output.
+- ``ufcellpower prove`` runs the per-cell proofs on a written file and writes its proof record
+  ``liberty/CORNER/LIB/CELL.proof.json`` beside it.
 - ``make merge`` joins the per-cell files of each library folder into
   ``build/lib/CORNER/ufcellpower_LIB.lib``.
-- ``make qa`` runs the proofs on direct ngspice runs. ``signoff run`` judges the merged libraries.
+- ``make lib`` characterises, writes, proves and merges every cell of the written libraries.
+- ``make qa`` runs the proofs on direct ngspice runs of the CI sample and checks the proof record of
+  every committed file. ``signoff run`` judges the merged libraries.
 
 Code layout
 -----------
@@ -35,8 +39,8 @@ Code layout
    * - ``liberty/``
      - energy accounting, the writer, table checks and merge
    * - ``qa/``
-     - the proofs, the kit comparison, fixed points, the convergence study, the speed run and the
-       pending-list check
+     - the proofs, the proof records and their check, the kit comparison, fixed points, the
+       convergence study, the speed run and the pending-list check
 
 A new bench needs a template under ``decks/``, a module under ``bench/`` and a line in
 ``bench.session.BENCHES``.
@@ -213,8 +217,11 @@ compares only roughly or not at all.
      - inv_4 at 80.65 ps and 0.537 fF, both edges
      - a quarter of ``[unseen_points]`` time
 
-The energy proof runs on every committed per-cell library and on each per-cell library of the CI
-sample that has no committed file, so it runs in CI while every sample cell is a listed miss.
+``tests/proof/test_library.py`` runs the per-cell proofs on the sample that CI has just written under
+``build/liberty``, which holds xnor2_1 too, since its miss is the kit comparison and not refinement.
+``make qa-committed`` runs the energy proof again on every committed file, and ``QA_CELL`` narrows
+it to one cell. A committed file is not simulated again in CI. It carries the record of its own
+proof instead.
 
 ``signoff`` compares a pin's rise plus fall energy, which does not change when the two edges trade
 tables. The grid-point proof judges each edge on its own, and ``make edge-check`` runs it on one cell
@@ -224,6 +231,95 @@ as the command of the planted fault that swaps ``rise_power`` and ``fall_power``
 heaviest first to the lighter share. A proof that simulates a per-cell library weighs that file's
 size, which follows its count of tables and grid points, and every other proof weighs the same fixed
 amount.
+
+Proof records
+~~~~~~~~~~~~~
+
+``make lib`` proves each cell it writes and commits the proof beside the file, so that CI reads the
+proof of a committed file instead of running it again and its proof time does not grow with the
+library. A record covers the four per-cell proofs of ``tests/proof/test_library.py``, under the names
+of its tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - proof
+     - judges
+   * - ``energy_points``
+     - internal, short-circuit and input-pin energy at the draws and grid cell centres
+   * - ``edge_points``
+     - each edge's energy at three grid points of every power table
+   * - ``leakage_against_lower_gmin``
+     - every leakage state
+   * - ``internal_energy_at_largest_load_by_hand``
+     - internal energy at the largest load, without a run
+
+The record is JSON with sorted keys and a trailing newline, so that proving an unchanged file again
+gives the same bytes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - holds
+   * - ``cell``, ``library``, ``corner``
+     - the file proved
+   * - ``generator``
+     - the command that wrote the record
+   * - ``verdict``
+     - ``pass`` when every comparison of every proof lies within its bound, else ``fail``
+   * - ``worst_share``
+     - the greatest error over bound of any comparison
+   * - ``comparisons``
+     - the points judged, one comparison per figure and point
+   * - ``proofs``
+     - the verdict, worst share, count and worst comparison of each proof
+   * - ``digests``
+     - a SHA-256 of each input below
+
+.. list-table::
+   :header-rows: 1
+
+   * - digest
+     - of
+   * - ``written_file``
+     - the bytes of the per-cell file
+   * - ``cell_inputs``
+     - the cell's entry in the cell list, its netlist and its corner, the parts of the raw results'
+       input digest that belong to the cell
+   * - ``deck_templates``
+     - the templates that a characterisation includes, among them the benches that the proofs run
+   * - ``transient_settings``
+     - the settings of ``inputs/transient.toml``, as the raw results digest them
+   * - ``accuracy_bounds``
+     - ``spec/accuracy.toml``
+   * - ``proof_code``
+     - the files of ``qa.records.PROOF_CODE``, the proof module and the modules whose numbers it uses
+
+A unit test holds ``PROOF_CODE`` to every package module that ``qa/proofs.py`` imports.
+
+- ``ufcellpower prove --library LIB --corner CORNER CELL`` runs the four proofs and writes the
+  record once they have run to their end. A failing proof writes verdict ``fail`` and exits 1. A
+  proof that stops, or an input that changes while it runs, writes no record.
+- The rule ``liberty/%.proof.json: liberty/%.lib`` makes the record, and ``make lib`` needs the record
+  of every cell it writes. It then checks those records, because make takes a record with verdict
+  ``fail`` as up to date on the next run.
+- ``make records`` proves every committed file again as it stands and rewrites its record, without
+  raw results, after a change that rewrites the committed files or what their proofs read.
+- ``make qa-records`` (``ufcellpower qa records``) reads the record of every committed file without
+  simulating and prints one line per file. ``make qa`` runs it before the proofs of the sample.
+
+The check refuses a file whose record is missing, garbled, short of a field, of another cell or
+holds verdict ``fail``, and names each digest that differs. A record without its file fails too, and
+``characterise`` removes the record with the file when a cell misses.
+
+inv_4 and ufc_inv_svt_1 are sample cells with committed files. CI proves their files under
+``build/liberty``, and their committed files still need a passing record. ``signoff``'s
+``[[rebuilt]]`` lets a rebuilt figure differ from the committed one by 1% or 0.5 ps, so the proof of
+the rebuilt file does not prove the committed bytes. The record does.
+
+The planted fault ``edited_committed_file`` raises ufc_inv_svt_1's committed ``rise_power`` as
+``stale_committed_energy`` does, and the record check must print ``digest written_file differs``.
 
 Kit comparison
 --------------

@@ -47,9 +47,11 @@ the tests. All are served by PyPI under these names.
 
 | target | what it does |
 |---|---|
-| `lib` | characterise, write and merge every cell of the written libraries at `CORNER` (default nominal-bench) |
+| `lib` | characterise, write, prove and merge every cell of the written libraries at `CORNER` (default nominal-bench), with a proof record beside each file |
 | `test` | unit tests; four of them start ngspice on short decks |
-| `qa` | proofs on direct ngspice runs, in two shares, one a core: internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand, the kit comparison, the step rule's rerun against a quarter step |
+| `qa` | the record check of the committed files, then the proofs on direct ngspice runs in two shares, one a core. The per-cell proofs judge the sample's files (internal energy at unseen points, grid cell centres and three grid points of each edge, leakage against a lower gmin, internal energy by hand). The kit comparison and the step rule's rerun against a quarter step run in the same shares |
+| `qa-records` | the proof record of every committed file, read without simulating, which must be present, passed and match every digest |
+| `records` | every committed file proved again as it stands and its record rewritten, one cell a job under `-j` |
 | `signoff` | `signoff run` for each configuration |
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, one run a cell for inv_4, buf_8 and ufc_inv_lvt_1, three at once, then a join that rewrites `inputs/transient.toml` and `reports/convergence.md` |
@@ -60,7 +62,7 @@ the tests. All are served by PyPI under these names.
 | `playback` | the fitted law played back as an inverter against the transistor netlist, into `reports/playback.md` |
 | `closed-form-report` | the closed form against the numerical solver over Table I, into `reports/closed_form.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
-| `qa-committed` | the energy proof on the committed per-cell libraries alone |
+| `qa-committed` | the energy proof on the committed per-cell libraries alone, or on `QA_CELL` |
 | `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
 | `kit-report` | the same comparison, written into `reports/kit_comparison.md` |
 | `edge-check` | each edge's internal energy of `EDGE_CELL` (LIBRARY/CELL) at three grid points of every power table against direct runs |
@@ -69,6 +71,12 @@ the tests. All are served by PyPI under these names.
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
 fixed check points directly against its written tables and exits 1 while any point misses the
 refinement bound.
+
+`ufcellpower prove --library LIB --corner CORNER [--liberty ROOT] [--record PATH] CELL` runs every
+per-cell proof on one written file and writes its record, `CELL.proof.json` beside the file unless
+`--record` names another path. It exits 1 when a proof fails, after writing the record with verdict
+fail. `ufcellpower qa records [--liberty ROOT] [FILE ...]` checks the records of every per-cell file
+under `ROOT`, or of the files named, prints one line per file and exits 1 on any refusal.
 
 `ufcellpower qa kit --liberty ROOT --library hd-plain --corner CORNER [--report PATH] [CELL ...]` compares
 the internal power of every cell with a per-cell library under `ROOT`, or of the cells named, with the
@@ -85,6 +93,7 @@ listed miss passes, or a cell cannot be compared.
 | `decks/` | SPICE deck templates of the benches |
 | `templates/` | the Liberty template |
 | `liberty/CORNER/LIB/CELL.lib` | per-cell libraries, generated and committed |
+| `liberty/CORNER/LIB/CELL.proof.json` | the proof record of each per-cell library, generated and committed |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `spec/accuracy.toml` | the accuracy bounds, locked |
 | `tests/cases/fixed_points/` | fixed check points of cells whose tables missed between grid points |
