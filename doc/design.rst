@@ -339,8 +339,8 @@ capacitance and the nodes of transistor stacks. We write it in the input pin's g
   the output does not move.
 - Each input pin holds one ``internal_power`` group per steady state with its ``when``, and
   ``rise_power`` and ``fall_power`` for the input's edges. The tables have one index, the cell's
-  slews, on the header's template of ``input_transition_time`` alone (``power_inputs_1`` in the
-  kit's hd Liberty).
+  slews, on a template of ``input_transition_time`` alone, whose variable comes from the kit's
+  ``power_inputs_1``.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +384,70 @@ peaks and where ``signoff`` samples between grid points.
 - A cell that still misses keeps its raw results with the verdict ``miss`` and its misses in
   ``completion.json``. ``characterise`` removes its committed library, and ``write`` leaves it out
   only when ``reports/misses.csv`` lists it, and otherwise fails.
+
+Templates and merge
+-------------------
+
+Refinement gives each cell a grid of its own, so we write each table on a template of exactly its
+size. ABC's Liberty reader in Yosys stops with an assertion in ``Scl_LibertyScanTable`` on a table
+whose index is longer or shorter than its template's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - group
+     - name
+     - variables, from the kit's
+   * - delay and transition
+     - ``lu_table_template``
+     - ``delay_S_L``
+     - ``del_1_7_7``
+   * - internal power and its short-circuit part
+     - ``power_lut_template``
+     - ``power_S_L``
+     - ``power_outputs_1``
+   * - input-pin internal power
+     - ``power_lut_template``
+     - ``input_power_S``
+     - ``power_inputs_1``
+
+S is the count of slews and L of loads. A template's own index is 1 to N, as in the kit, because every
+table gives its own.
+
+- A per-cell file declares the templates its tables use and the kit's ``driver_waveform_template``,
+  which its ``normalized_driver_waveform`` names. The kit's constraint templates are not written, as
+  no cell has a constraint table.
+- The table checks refuse a table whose template is missing or has another count of points on any
+  index, naming the table. ``write`` and ``merge`` both run them.
+- ``merge`` takes the header without its templates from each file and refuses any difference. It
+  declares the union of the templates once, in the order of their names with sizes as numbers, and
+  refuses one name with two definitions, naming both files.
+
+``merge --corner C`` checks each file against corner C of ``inputs/corners.toml`` and the library's
+supply before it compares files, so the file of another corner is named whatever its place in the
+folder's order. The message names the file, the line and both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - where a per-cell file states it
+   * - corner name
+     - the library name, ``operating_conditions``, ``default_operating_conditions``, ``--corner`` in
+       the comment's command
+   * - process
+     - ``nom_process`` and the process of ``operating_conditions``, both 1 at every corner
+   * - temperature
+     - ``nom_temperature`` and the temperature of ``operating_conditions``
+   * - voltage
+     - ``nom_voltage``, the voltage of ``operating_conditions``, and ``voltage_map`` of VPWR, VPB,
+       VGND and VNB
+   * - model range
+     - the note in the header comment at flight-cold
+
+The process corner's name (tt, ss) is in no item of the file. A file is tied to its process only
+through the corner's name.
 
 Device fits
 -----------
@@ -468,6 +532,12 @@ A committed per-cell library changes only when its cell's benches ran and their 
    * - a table that does not fill its index, a delay or transition that falls as the load rises,
        a transition of zero or less
      - ``write`` and ``merge`` refuse it, naming the table and the point
+     - kept
+   * - a table whose template is missing or of another size
+     - ``write`` and ``merge`` refuse it, naming the table
+     - kept
+   * - a per-cell file of another corner, process, temperature or voltage than the merge's corner
+     - ``merge`` refuses it, naming the file and both values
      - kept
 
 - A run folder ``build/run/LIB/CORNER/CELL`` is held by a ``flock`` on ``CELL.lock`` beside it and

@@ -1,5 +1,5 @@
 {% macro lookup(kind, data, margin) %}
-{{ margin }}{{ kind }} ("{{ data.template }}") {
+{{ margin }}{{ kind }} ("{{ data.template.name }}") {
 {{ margin }}    index_1 ("{{ data.index_1 }}");
 {{ margin }}    index_2 ("{{ data.index_2 }}");
 {% for row in data.rows %}
@@ -8,7 +8,7 @@
 {{ margin }}}
 {% endmacro %}
 {% macro line(kind, data, margin) %}
-{{ margin }}{{ kind }} ("{{ data.template }}") {
+{{ margin }}{{ kind }} ("{{ data.template.name }}") {
 {{ margin }}    index_1 ("{{ data.index_1 }}");
 {{ margin }}    values ("{{ data.row }}");
 {{ margin }}}

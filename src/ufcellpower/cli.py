@@ -54,7 +54,7 @@ def run_write(args):
 
 def run_merge(args):
     from .liberty import merge
-    out = merge.merge_library(args.library, args.corner, args.liberty, args.out, args.misses)
+    out = merge.merge_library(args.library, args.corner, args.liberty, args.out, args.misses, Path.cwd())
     print(f"merged {out}")
 
 

@@ -29,7 +29,9 @@ UNITS = (
     "pulling_resistance_unit",
 )
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-KEPT_GROUPS = ("lu_table_template", "power_lut_template", "normalized_driver_waveform")
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+WAVEFORM_GROUP = "normalized_driver_waveform"
+KEPT_GROUPS = TEMPLATE_GROUPS + (WAVEFORM_GROUP,)
 INPUT_POWER_VARIABLE = "input_transition_time"
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
@@ -50,6 +52,13 @@ class CellGrid:
 
 
 @dataclass(frozen=True)
+class KitTemplate:
+    group: str
+    name: str
+    variables: tuple
+
+
+@dataclass(frozen=True)
 class KitHeader:
     path: Path
     name: str
@@ -59,9 +68,10 @@ class KitHeader:
     thresholds: dict
     slew_derate_from_library: float
     default_max_transition: float
-    template_groups: tuple
+    templates: dict
+    waveform_template: str
+    waveform_template_group: str
     driver_waveform_group: str
-    template_names: tuple
     grids: dict
     slew_reference: str
     input_templates: tuple = ()
@@ -89,11 +99,11 @@ class KitHeader:
 
     @property
     def delay_template(self):
-        return self.grids[self.slew_reference].delay_template
+        return self.templates[self.grids[self.slew_reference].delay_template]
 
     @property
     def power_template(self):
-        return self.grids[self.slew_reference].power_template
+        return self.templates[self.grids[self.slew_reference].power_template]
 
     @property
     def input_power_template(self):
@@ -102,7 +112,7 @@ class KitHeader:
             found = ", ".join(self.input_templates) or "none"
             raise InputError(self.path, None, f"expected one power_lut_template on {INPUT_POWER_VARIABLE} alone "
                              f"for input-pin internal power, found {found}")
-        return self.input_templates[0]
+        return self.templates[self.input_templates[0]]
 
     def grid(self, cell):
         name = self.slew_reference if is_own(cell) else cell
@@ -202,11 +212,11 @@ def without_values(block):
 
 
 def kept_groups(text, path):
-    pattern = re.compile(r"^[ \t]*(" + "|".join(KEPT_GROUPS) + r")\s*\(", re.MULTILINE)
+    pattern = re.compile(r'^[ \t]*(' + "|".join(KEPT_GROUPS) + r')\s*\(\s*"?([^")]*?)"?\s*\)', re.MULTILINE)
     groups = []
     for match in pattern.finditer(text):
         end = group_end(text, match.start(), path)
-        groups.append((match.group(1), dedent(text[match.start():end])))
+        groups.append((match.group(1), match.group(2), dedent(text[match.start():end])))
     return groups
 
 
@@ -286,25 +296,32 @@ def read_header(kit, corner, cells):
     except ValueError as error:
         raise InputError(path, None, str(error))
 
-    # kept groups
+    # driver waveform and the template it names
     groups = kept_groups(head, path)
-    templates = tuple(block for kind, block in groups if kind != "normalized_driver_waveform")
-    waveforms = [block for kind, block in groups if kind == "normalized_driver_waveform"]
+    waveforms = [(name, block) for kind, name, block in groups if kind == WAVEFORM_GROUP]
     if len(waveforms) != 1:
-        raise InputError(path, None, f"expected one normalized_driver_waveform group, found {len(waveforms)}")
-    template_names = tuple(
-        str(group.args[0]).strip('"')
-        for group in library.groups
-        if group.group_name in ("lu_table_template", "power_lut_template")
-    )
+        raise InputError(path, None, f"expected one {WAVEFORM_GROUP} group, found {len(waveforms)}")
+    waveform_name, waveform = waveforms[0]
+    waveform_templates = [block for kind, name, block in groups if kind in TEMPLATE_GROUPS and name == waveform_name]
+    if len(waveform_templates) != 1:
+        raise InputError(path, None, f"{WAVEFORM_GROUP} names template {waveform_name}, "
+                         f"defined {len(waveform_templates)} times in the header")
+
+    # template variables
+    templates = {}
+    for group in library.groups:
+        if group.group_name in TEMPLATE_GROUPS:
+            name = str(group.args[0]).strip('"')
+            variables = tuple(
+                str(getattr(group.get(key), "value", group.get(key))).strip('"')
+                for key in ("variable_1", "variable_2", "variable_3") if group.get(key) is not None
+            )
+            templates[name] = KitTemplate(group.group_name, name, variables)
 
     # input-pin power template
     input_templates = tuple(
-        str(group.args[0]).strip('"')
-        for group in library.groups
-        if group.group_name == "power_lut_template"
-        and str(getattr(group.get("variable_1"), "value", group.get("variable_1"))).strip('"') == INPUT_POWER_VARIABLE
-        and group.get("variable_2") is None
+        template.name for template in templates.values()
+        if template.group == "power_lut_template" and template.variables == (INPUT_POWER_VARIABLE,)
     )
 
     # cell grids
@@ -312,8 +329,11 @@ def read_header(kit, corner, cells):
     for cell in wanted:
         grids[cell] = read_grid(library, cell, cell_lines[cell], path)
         for template in (grids[cell].delay_template, grids[cell].power_template):
-            if template not in template_names:
+            if template not in templates:
                 raise InputError(path, cell_lines[cell], f"cell {cell} uses template {template}, not in the header")
+            if len(templates[template].variables) != 2:
+                raise InputError(path, cell_lines[cell], f"template {template} of cell {cell} has "
+                                 f"{len(templates[template].variables)} variables where its tables have two indexes")
 
     return KitHeader(
         path=path,
@@ -324,9 +344,10 @@ def read_header(kit, corner, cells):
         thresholds={name: item(name, float) for name in THRESHOLDS},
         slew_derate_from_library=item("slew_derate_from_library", float),
         default_max_transition=item("default_max_transition", float),
-        template_groups=templates,
-        driver_waveform_group=waveforms[0],
-        template_names=template_names,
+        templates=templates,
+        waveform_template=waveform_name,
+        waveform_template_group=waveform_templates[0],
+        driver_waveform_group=waveform,
         grids=grids,
         slew_reference=reference,
         input_templates=input_templates,

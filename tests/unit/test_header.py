@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from ufcellpower.errors import InputError
-from ufcellpower.header import own_loads_f, read_header, unit_scale
+from ufcellpower.header import KitTemplate, own_loads_f, read_header, unit_scale
 from ufcellpower.kit import load_kit
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "liberty" / "header"
@@ -53,9 +53,13 @@ def test_real_tt_header_of_inv_4():
     assert header.capacitance_f == pytest.approx(1e-12)
     assert header.leakage_w == pytest.approx(1e-9)
     assert header.energy_j == pytest.approx(1e-12)
-    assert header.delay_template == "del_1_7_7"
-    assert header.power_template == "power_outputs_1"
-    assert header.input_power_template == "power_inputs_1"
+    assert header.delay_template == KitTemplate("lu_table_template", "del_1_7_7",
+                                                ("input_net_transition", "total_output_net_capacitance"))
+    assert header.power_template == KitTemplate("power_lut_template", "power_outputs_1",
+                                                ("input_transition_time", "total_output_net_capacitance"))
+    assert header.input_power_template == KitTemplate("power_lut_template", "power_inputs_1",
+                                                      ("input_transition_time",))
+    assert header.waveform_template == "driver_waveform_template"
     assert header.slews_s(INV_4)[-1] == pytest.approx(1.5e-9)
 
 
@@ -68,12 +72,32 @@ def test_own_cell_takes_the_slew_index_of_inv_1(mini_kit):
         header.loads_f("ufc_inv_svt_1")
 
 
-def test_template_and_waveform_groups_are_kept_verbatim(mini_kit):
+def test_the_waveform_and_its_template_are_kept_verbatim(mini_kit):
     header = read_header(mini_kit, corner("mini_tt"), [INV_4])
     text = (CASES / "mini_tt.lib").read_text()
-    for block in header.template_groups + (header.driver_waveform_group,):
+    for block in (header.waveform_template_group, header.driver_waveform_group):
         assert "\n".join("    " + line for line in block.splitlines()) in text
-    assert header.template_names == ("power_outputs_1", "del_1_7_7")
+    assert header.waveform_template == "del_1_7_7"
+    assert header.waveform_template_group.startswith('lu_table_template ("del_1_7_7")')
+    assert sorted(header.templates) == ["del_1_7_7", "power_outputs_1"]
+
+
+def delay_template_without_its_load(text):
+    start = text.index('lu_table_template ("del_1_7_7")')
+    return text[:start] + text[start:].replace('        variable_2 : "total_output_net_capacitance";\n', "", 1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('normalized_driver_waveform ("del_1_7_7")', 'normalized_driver_waveform ("ramp")'),
+     r"mini_tt\.lib: normalized_driver_waveform names template ramp, defined 0 times in the header"),
+    (delay_template_without_its_load,
+     r"mini_tt\.lib:\d+: template del_1_7_7 of cell sky130_fd_sc_hd__inv_1 has 1 variables where its tables have two"),
+], ids=["waveform template missing", "delay template of one variable"])
+def test_a_header_whose_templates_cannot_serve_is_refused(tmp_path, change, message):
+    (tmp_path / "mini_tt.lib").write_text(change((CASES / "mini_tt.lib").read_text()))
+    kit = dataclasses.replace(load_kit("sky130"), liberty_dir=tmp_path)
+    with pytest.raises(InputError, match=message):
+        read_header(kit, corner("mini_tt"), [INV_4])
 
 
 def test_a_header_without_an_input_power_template_fails_only_when_asked(mini_kit):

@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -13,6 +14,8 @@ from ufcellpower.errors import InputError
 from ufcellpower.header import read_header
 from ufcellpower.kit import load_kit
 from ufcellpower.liberty.energy import internal_energy, load_energy, point_energy, supply_energy, toggle_energy
+from ufcellpower.liberty import writer
+from ufcellpower.liberty.reader import read_written
 from ufcellpower.liberty.writer import largest_transition, slowest_delay, write_library
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -143,7 +146,7 @@ def test_units_and_energy_of_the_xnor2(tmp_path, headers):
     assert fall.get_array("index_1").tolist() == [[0.01, 0.1, 1.0]]
     assert fall.get_array("index_2").tolist() == [[0.001, 0.01, 0.1]]
     assert values(fall)[0][0] == pytest.approx(0.0225)
-    assert str(fall.args[0]).strip('"') == "del_1_7_7"
+    assert str(fall.args[0]).strip('"') == "delay_3_3"
 
     # energy in pJ
     # The raw xnor2 was built so that its internal energy is 2 fJ, plus 1.5 fJ per slew step, plus 0.02 times
@@ -152,7 +155,7 @@ def test_units_and_energy_of_the_xnor2(tmp_path, headers):
         power = group(output, "internal_power", related_pin="A", when=when)
         for kind in ("rise_power", "fall_power"):
             table = group(power, kind)
-            assert str(table.args[0]).strip('"') == "power_outputs_1"
+            assert str(table.args[0]).strip('"') == "power_3_3"
             for row, column in itertools.product(range(3), range(3)):
                 expected = 2e-15 + 1.5e-15 * row + 0.02 * LOADS[column] + offset
                 assert values(table)[row][column] == pytest.approx(expected / 1e-12, rel=1e-9)
@@ -167,7 +170,7 @@ def test_input_pins_hold_one_internal_power_per_steady_state(tmp_path, headers):
         power = group(found, "internal_power", when=when)
         for kind, edge, state in (("rise_power", "rise", rise_state), ("fall_power", "fall", "!A&!B")):
             table = group(power, kind)
-            assert str(table.args[0]).strip('"') == "power_inputs_1"
+            assert str(table.args[0]).strip('"') == "input_power_3"
             assert table.get_array("index_1").tolist() == [[0.01, 0.1, 1.0]]
             rows = [point for point in raw.toggles if (point.pin, point.when, point.input_edge) == (pin, when, edge)]
             leakage = raw.leakage[state].power_w
@@ -268,6 +271,84 @@ def test_raw_with_another_supply_is_refused(tmp_path, headers):
     raw = raw_at(tmp_path, NOMINAL, "own1v8", 1.7)
     with pytest.raises(InputError, match=r"cell\.json: vdd is 1\.7 V"):
         write(raw, headers, NOMINAL, OWN1V8, tmp_path / "out.lib")
+
+
+# TEMPLATES
+
+KIT_TEMPLATES = ("del_1_7_7", "power_outputs_1", "power_inputs_1", "constraint_3_0_1", "vio_3_3_1")
+
+
+def two_load_nand2(tmp_path):
+    nand2 = read_raw(NAND2)
+    loads = nand2.loads_f[:2]
+    return write_raw(tmp_path / "raw", dict(nand2.cell_info(), loads_f=loads),
+                     [arc for arc in nand2.arcs if arc.load_f in loads], nand2.leakage.values(),
+                     nand2.pin_caps.values(), nand2.toggles)
+
+
+def templates_of(library):
+    return {str(group.args[0]).strip('"'): group for group in library.groups
+            if group.group_name in ("lu_table_template", "power_lut_template")}
+
+
+def sizes(group):
+    return tuple(group.get_array(key).size for key in ("index_1", "index_2") if group.get(key) is not None)
+
+
+def test_a_table_of_its_own_size_names_a_template_of_that_size(tmp_path, headers):
+    path = tmp_path / "nand2.lib"
+    write(two_load_nand2(tmp_path), headers, NOMINAL, OWN1V8, path)
+    library = parse_liberty(path.read_text())
+    templates = templates_of(library)
+    assert sorted(templates) == ["delay_3_2", "driver_waveform_template", "input_power_3", "power_3_2"]
+    assert not set(KIT_TEMPLATES) & set(templates)
+    assert templates["delay_3_2"].group_name == "lu_table_template"
+    assert sizes(templates["delay_3_2"]) == (3, 2)
+    assert templates["power_3_2"].group_name == "power_lut_template"
+    assert str(templates["power_3_2"]["variable_2"]).strip('"') == "total_output_net_capacitance"
+    assert sizes(templates["input_power_3"]) == (3,)
+    assert templates["input_power_3"].get("variable_2") is None
+
+    cell = group(library, "cell")
+    output = group(cell, "pin", direction="output")
+    for timing in output.get_groups("timing"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            table = group(timing, kind)
+            assert str(table.args[0]).strip('"') == "delay_3_2" and sizes(table) == (3, 2)
+    for power in output.get_groups("internal_power"):
+        for parent in (power, group(power, "short_circuit_power")):
+            for kind in ("rise_power", "fall_power"):
+                table = group(parent, kind)
+                assert str(table.args[0]).strip('"') == "power_3_2" and sizes(table) == (3, 2)
+
+    written = read_written(path, "ufc_nand2_svt_1")
+    assert {len(table.index_1) for tables in written.timing.values() for table in tables.values()} == {3}
+    assert {len(table.index_2) for tables in written.power.values() for table in tables.values()} == {2}
+    assert {len(line.index_1) for lines in written.input_power.values() for line in lines.values()} == {3}
+
+
+def test_the_written_header_keeps_the_waveform_and_its_template(tmp_path, headers):
+    text = write(read_raw(XNOR2), headers, NOMINAL, HD_PLAIN, tmp_path / "xnor2.lib")
+    library = parse_liberty(text)
+    assert sorted(templates_of(library)) == ["delay_3_3", "driver_waveform_template", "power_3_3"]
+    waveform = group(library, "normalized_driver_waveform")
+    assert str(waveform.args[0]).strip('"') == "driver_waveform_template"
+
+
+def test_a_template_of_another_size_is_refused_by_the_writer(tmp_path, headers, monkeypatch):
+    declared = writer.template_group
+
+    def one_point_short(template):
+        # Drops the last point of the first index and keeps the name
+        return re.sub(r', [0-9]+"\)', '")', declared(template), count=1)
+
+    monkeypatch.setattr(writer, "template_group", one_point_short)
+    out = tmp_path / "xnor2.lib"
+    with pytest.raises(InputError, match=re.escape(
+            "cell sky130_fd_sc_hd__xnor2_1 pin Y related_pin A: cell_rise has 3 points on index_1 "
+            "where its template delay_3_3 has 2 points")):
+        write(read_raw(XNOR2), headers, NOMINAL, HD_PLAIN, out)
+    assert not out.exists()
 
 
 # SYNTHETIC CELLS

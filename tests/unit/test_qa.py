@@ -519,7 +519,7 @@ def test_a_written_file_without_input_pin_groups_fails_for_a_cell_with_steady_to
 
 def test_an_input_pin_table_that_does_not_fill_its_index_fails_to_read(nand2_library):
     text = nand2_library.read_text()
-    start = text.index('rise_power ("power_inputs_1")')
+    start = text.index('rise_power ("input_power_3")')
     values = text.index("values (", start)
     end = text.index(");", values)
     nand2_library.write_text(text[:values] + 'values ("-0.00198, -0.00216"' + text[end:])

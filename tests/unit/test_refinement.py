@@ -324,5 +324,5 @@ def test_a_toggle_table_that_misses_adds_a_slew_to_every_table_and_the_pass_runs
     powers = pin_a.get_groups("internal_power")
     assert [str(power["when"]).strip('"') for power in powers] == ["!B&C", "B&!C", "B&C"]
     rise = powers[0].get_groups("rise_power")[0]
-    assert str(rise.args[0]).strip('"') == "power_inputs_1"
+    assert str(rise.args[0]).strip('"') == "input_power_8"
     assert len(rise.get_array("values")[0]) == 8

@@ -25,6 +25,7 @@ PLACE = "cell ufc_inv_svt_1 pin Y related_pin A: "
 NOMINAL = SimpleNamespace(name="nominal-bench", process="tt", temperature=25.0, supply={"1v8": 1.8, "3v3": 3.3},
                           header="sky130_fd_sc_hd__tt_025C_1v80", outside_model_range=None)
 OWN1V8 = SimpleNamespace(name="own1v8", supply="1v8")
+COMMAND = "ufcellpower write --library own1v8 --corner nominal-bench ufc_nand2_svt_1"
 
 
 def table_line(text, kind):
@@ -71,7 +72,7 @@ def refused(message, path=INVERTER):
 
 def test_a_written_library_passes(tmp_path):
     check_library(TEXT, INVERTER)
-    merge([INVERTER], tmp_path / "merged.lib", EMPTY_MISSES)
+    merge([INVERTER], tmp_path / "merged.lib", EMPTY_MISSES, OWN1V8, NOMINAL)
     assert (tmp_path / "merged.lib").exists()
 
 
@@ -95,7 +96,7 @@ def test_merge_refuses_values_that_do_not_fill_the_index(tmp_path, change, messa
     faulty.write_text(change(TEXT))
     line = table_line(TEXT, "cell_rise")
     with pytest.raises(InputError, match=rf"{faulty.name}:{line}: {re.escape(PLACE + message)}$"):
-        merge([faulty], tmp_path / "merged.lib", EMPTY_MISSES)
+        merge([faulty], tmp_path / "merged.lib", EMPTY_MISSES, OWN1V8, NOMINAL)
     assert not (tmp_path / "merged.lib").exists()
 
 
@@ -151,17 +152,58 @@ def test_load_on_index_1_is_judged_along_index_1():
         check_library(with_value(text, "cell_rise", 2, 1, "0.1089345"), LOAD_FIRST)
 
 
-def test_a_missing_template_is_refused():
-    start = TEXT.index('    lu_table_template ("del_1_7_7")')
-    text = TEXT[:start] + TEXT[TEXT.index("    }\n", start) + 6:]
-    with refused(f"{PLACE}cell_rise uses template 'del_1_7_7', which is not an lu_table_template"):
-        check_library(text, INVERTER)
+def without_template(text, name):
+    start = text.index(f'_template ("{name}")')
+    start = text.rindex("\n", 0, start) + 1
+    return text[:start] + text[text.index("    }\n", start) + 6:]
+
+
+def with_template_line(text, name, key, line):
+    start = text.index(f'_template ("{name}")')
+    at = text.index(f"        {key}", start)
+    return text[:at] + line + text[text.index("\n", at) + 1:]
+
+
+@pytest.mark.parametrize("name, table", [("delay_7_7", "cell_rise"), ("power_7_7", "rise_power")])
+def test_a_missing_template_is_refused(name, table):
+    kind = "an lu_table_template" if name.startswith("delay") else "a power_lut_template"
+    with refused(f"{PLACE}{table} uses template '{name}', which is not {kind} of the library"):
+        check_library(without_template(TEXT, name), INVERTER)
 
 
 def test_a_template_without_a_load_variable_is_refused():
-    start = TEXT.index('    lu_table_template ("del_1_7_7")')
-    text = TEXT[:start] + TEXT[start:].replace('        variable_2 : "total_output_net_capacitance";\n', "", 1)
-    with refused(f"{PLACE}cell_rise uses template del_1_7_7, which has no total_output_net_capacitance variable"):
+    text = with_template_line(TEXT, "delay_7_7", "variable_2", "")
+    with refused(f"{PLACE}cell_rise uses template delay_7_7, which has no total_output_net_capacitance variable"):
+        check_library(text, INVERTER)
+
+
+# TEMPLATE SIZE
+
+@pytest.mark.parametrize("name, key, points, message", [
+    ("delay_7_7", "index_2", "1, 2, 3, 4, 5, 6",
+     "cell_rise has 7 points on index_2 where its template delay_7_7 has 6 points"),
+    ("delay_7_7", "index_1", "1, 2, 3, 4, 5, 6, 7, 8",
+     "cell_rise has 7 points on index_1 where its template delay_7_7 has 8 points"),
+    ("power_7_7", "index_1", "1, 2, 3, 4, 5, 6, 7, 8",
+     "rise_power has 7 points on index_1 where its template power_7_7 has 8 points"),
+    ("power_7_7", "index_2", "1, 2", "rise_power has 7 points on index_2 where its template power_7_7 has 2 points"),
+    ("delay_7_7", "index_1", "1, x, 3, 4, 5, 6, 7",
+     "cell_rise uses template delay_7_7, whose index_1 value 'x' is not a finite number"),
+], ids=["delay short", "delay long", "power long", "power short", "garbled"])
+def test_a_template_of_another_size_is_refused(tmp_path, name, key, points, message):
+    text = with_template_line(TEXT, name, key, f'        {key} ("{points}");\n')
+    with refused(PLACE + message):
+        check_library(text, INVERTER)
+    faulty = tmp_path / INVERTER.name
+    faulty.write_text(text)
+    with refused(PLACE + message, faulty):
+        merge([faulty], tmp_path / "merged.lib", EMPTY_MISSES, OWN1V8, NOMINAL)
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def test_a_template_without_an_index_is_refused():
+    text = with_template_line(TEXT, "delay_7_7", "index_2", "")
+    with refused(f"{PLACE}cell_rise has 7 points on index_2 where its template delay_7_7 has no index_2"):
         check_library(text, INVERTER)
 
 
@@ -194,11 +236,11 @@ def test_write_refuses_a_delay_that_falls_with_load(tmp_path):
     with pytest.raises(InputError, match=re.escape(
             "cell ufc_nand2_svt_1 pin Y related_pin A: cell_fall falls as the load rises at slew 0.01, "
             "from 0.055 at load 0.01 to 0.054 at load 0.1")):
-        write_library(read_raw(folder), header, NOMINAL, OWN1V8, out, "ufcellpower write ufc_nand2_svt_1")
+        write_library(read_raw(folder), header, NOMINAL, OWN1V8, out, COMMAND)
     assert out.read_text() == "library written before\n"
     fresh = tmp_path / "fresh" / "ufc_nand2_svt_1.lib"
     with pytest.raises(InputError):
-        write_library(read_raw(folder), header, NOMINAL, OWN1V8, fresh, "ufcellpower write ufc_nand2_svt_1")
+        write_library(read_raw(folder), header, NOMINAL, OWN1V8, fresh, COMMAND)
     assert not fresh.parent.exists()
 
 
@@ -208,11 +250,11 @@ def test_write_refuses_a_delay_that_falls_with_load(tmp_path):
 def nand2_text(tmp_path_factory):
     header = read_header(load_kit("sky130"), NOMINAL, [NAND2.name])
     out = tmp_path_factory.mktemp("nand2") / "ufc_nand2_svt_1.lib"
-    write_library(read_raw(NAND2), header, NOMINAL, OWN1V8, out, "ufcellpower write ufc_nand2_svt_1")
+    write_library(read_raw(NAND2), header, NOMINAL, OWN1V8, out, COMMAND)
     return out.read_text()
 
 
-INPUT_TABLE = '                rise_power ("power_inputs_1") {\n'
+INPUT_TABLE = '                rise_power ("input_power_3") {\n'
 INPUT_PLACE = "cell ufc_nand2_svt_1 pin A when !B: rise_power "
 
 
@@ -232,7 +274,7 @@ def test_a_written_table_of_one_index_passes(nand2_text, tmp_path):
     check_library(nand2_text, NAND2 / "written.lib")
     path = tmp_path / "ufc_nand2_svt_1.lib"
     path.write_text(nand2_text)
-    merge([path], tmp_path / "merged.lib", EMPTY_MISSES)
+    merge([path], tmp_path / "merged.lib", EMPTY_MISSES, OWN1V8, NOMINAL)
 
 
 @pytest.mark.parametrize("written, message", [
@@ -251,7 +293,7 @@ def test_a_table_of_one_index_that_does_not_fill_it_is_refused(nand2_text, tmp_p
         check_library(text, path)
     path.write_text(text)
     with refused(INPUT_PLACE + message, path):
-        merge([path], tmp_path / "merged.lib", EMPTY_MISSES)
+        merge([path], tmp_path / "merged.lib", EMPTY_MISSES, OWN1V8, NOMINAL)
     assert not (tmp_path / "merged.lib").exists()
 
 
@@ -263,12 +305,31 @@ def test_an_empty_index_of_one_is_refused(nand2_text):
 
 def test_a_second_index_on_a_template_of_one_variable_is_refused(nand2_text):
     text = with_input_line(nand2_text, 1, lambda line: line + '                    index_2 ("0.001, 0.01, 0.1");\n')
-    with refused(INPUT_PLACE + "has an index_2, and its template power_inputs_1 has one variable",
+    with refused(INPUT_PLACE + "has an index_2, and its template input_power_3 has one variable",
                  NAND2 / "written.lib"):
         check_library(text, NAND2 / "written.lib")
 
 
 def test_a_table_of_one_index_on_an_unknown_template_is_refused(nand2_text):
-    text = with_input_line(nand2_text, 0, lambda line: line.replace("power_inputs_1", "power_inputs_9"))
-    with refused(INPUT_PLACE + "has no single quoted index_2", NAND2 / "written.lib"):
+    text = with_input_line(nand2_text, 0, lambda line: line.replace("input_power_3", "input_power_9"))
+    with refused(INPUT_PLACE + "uses template 'input_power_9', which is not a power_lut_template of the library",
+                 NAND2 / "written.lib"):
+        check_library(text, NAND2 / "written.lib")
+
+
+@pytest.mark.parametrize("points, message", [
+    ("1, 2", "has 3 points on index_1 where its template input_power_3 has 2 points"),
+    ("1, 2, 3, 4", "has 3 points on index_1 where its template input_power_3 has 4 points"),
+])
+def test_a_table_of_one_index_on_a_template_of_another_size_is_refused(nand2_text, points, message):
+    text = with_template_line(nand2_text, "input_power_3", "index_1", f'        index_1 ("{points}");\n')
+    with refused(INPUT_PLACE + message, NAND2 / "written.lib"):
+        check_library(text, NAND2 / "written.lib")
+
+
+def test_a_table_of_one_index_whose_template_has_a_second_index_is_refused(nand2_text):
+    start = nand2_text.index('power_lut_template ("input_power_3")')
+    at = nand2_text.index("\n", nand2_text.index("index_1", start)) + 1
+    text = nand2_text[:at] + '        index_2 ("1, 2");\n' + nand2_text[at:]
+    with refused(INPUT_PLACE + "has no index_2 where its template input_power_3 has 2 points", NAND2 / "written.lib"):
         check_library(text, NAND2 / "written.lib")

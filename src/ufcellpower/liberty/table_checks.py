@@ -9,8 +9,10 @@ SLEW = "input_net_transition"
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 TIMING_TABLES = ("cell_rise", "cell_fall") + TRANSITION_TABLES
 POWER_TABLES = ("rise_power", "fall_power")
-TABLE_ATTRIBUTES = ("index_1", "index_2", "index_3", "values")
+INDEXES = ("index_1", "index_2", "index_3")
+TABLE_ATTRIBUTES = INDEXES + ("values",)
 PLACE_KEYS = ("cell", "pin", "related_pin", "when")
+TEMPLATE_KINDS = {"lu_table_template": "an lu_table_template", "power_lut_template": "a power_lut_template"}
 
 NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 TOKEN = re.compile(r"""
@@ -136,6 +138,7 @@ class Reader:
 
 # TABLES
 
+# The parsed library group is returned, so that merge reads the header's conditions without parsing again
 def check_library(text, path):
     if not text or not text.strip():
         raise InputError(path, None, "no library text")
@@ -144,8 +147,7 @@ def check_library(text, path):
         names = ", ".join(statement.name for statement in statements) or "nothing"
         raise InputError(path, None, f"expected one library group, found {names}")
     library = statements[0]
-    templates = lu_templates(library, path)
-    power_templates = lu_templates(library, path, "power_lut_template")
+    templates = {kind: templates_of(library, path, kind) for kind in TEMPLATE_KINDS}
     cells = [group for group in library.groups if group.name == "cell"]
     if not cells:
         raise InputError(path, library.line, "the library has no cell")
@@ -155,20 +157,21 @@ def check_library(text, path):
         if not tables:
             raise InputError(path, cell.line, f"cell {name} has no lookup table")
         for table, place in tables:
+            template = table_template(table, place, templates, path)
             # Timing tables always pair slew and load, so only other tables may have one index
-            template = (power_templates if table.name in POWER_TABLES else templates).get(first_argument(table))
-            if (table.name not in TIMING_TABLES and template is not None
-                    and variable_count(template) == template.count("variable_1") == 1):
+            if table.name not in TIMING_TABLES and variable_count(template) == template.count("variable_1") == 1:
                 check_line(table, place, path)
             else:
-                check_table(table, place, templates, path)
+                check_table(table, place, template, path)
+            check_template_size(table, place, template, path)
+    return library
 
 
 def first_argument(group):
     return group.args[0] if group.args else ""
 
 
-def lu_templates(library, path, kind="lu_table_template"):
+def templates_of(library, path, kind):
     templates = {}
     for group in library.groups:
         if group.name != kind:
@@ -205,6 +208,42 @@ def variable_count(template):
     return sum(template.count(f"variable_{number}") for number in (1, 2, 3))
 
 
+def table_template(table, place, templates, path):
+    kind = "power_lut_template" if table.name in POWER_TABLES else "lu_table_template"
+    name = first_argument(table)
+    template = templates[kind].get(name)
+    if template is None:
+        fault = table_fault(table, place, path)
+        raise fault(f"uses template '{name}', which is not {TEMPLATE_KINDS[kind]} of the library")
+    return template
+
+
+# ABC's Liberty reader in Yosys aborts on a table whose index length differs from its template's
+def check_template_size(table, place, template, path):
+    fault = table_fault(table, place, path)
+    name = first_argument(table)
+    for key in INDEXES:
+        own = len(index(table, key, fault)) if table.count(key) else 0
+        declared = template_points(template, key, fault)
+        if own != declared:
+            has = f"has {own} points on {key}" if own else f"has no {key}"
+            declared = f"{declared} points" if declared else f"no {key}"
+            raise fault(f"{has} where its template {name} has {declared}")
+
+
+def template_points(template, key, fault):
+    if not template.count(key):
+        return 0
+    attribute = template.attribute(key)
+    if attribute is None or len(attribute.values) != 1:
+        raise fault(f"uses template {first_argument(template)}, which has no single quoted {key}")
+    fields = [item.strip() for item in attribute.values[0].split(",")]
+    for item in fields:
+        if not finite(item):
+            raise fault(f"uses template {first_argument(template)}, whose {key} value '{item}' is not a finite number")
+    return len(fields)
+
+
 # A table on a template of one variable has one index and one row of values
 def check_line(table, place, path):
     fault = table_fault(table, place, path)
@@ -225,14 +264,14 @@ def check_line(table, place, path):
             raise fault(f"value '{item}' at index_1 {index_1[column]} is not a finite number")
 
 
-def check_table(table, place, templates, path):
+def check_table(table, place, template, path):
     fault = table_fault(table, place, path)
 
     if table.count("index_3"):
         raise fault("has an index_3, and only tables of two indexes are checked")
     index_1 = index(table, "index_1", fault)
     index_2 = index(table, "index_2", fault)
-    load_first = load_on_index_1(table, templates, fault) if table.name in TIMING_TABLES else None
+    load_first = load_on_index_1(table, template, fault) if table.name in TIMING_TABLES else None
 
     def slew_and_load(row, column):
         return (index_2[column], index_1[row]) if load_first else (index_1[row], index_2[column])
@@ -298,12 +337,9 @@ def index(table, name, fault):
     return fields
 
 
-def load_on_index_1(table, templates, fault):
-    # The load axis comes from the template alone. A table whose template is missing is refused, not guessed.
+def load_on_index_1(table, template, fault):
+    # The load axis comes from the template alone
     name = first_argument(table)
-    template = templates.get(name)
-    if template is None:
-        raise fault(f"uses template '{name}', which is not an lu_table_template of the library")
     if template.count("variable_3"):
         raise fault(f"uses template {name}, which has a variable_3")
     variables = tuple(

@@ -7,13 +7,13 @@ library ("ufcellpower_own1v8_nominal_bench") {
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
     nom_voltage : 1.8;
-    power_lut_template ("power_outputs_1") {
+    power_lut_template ("power_3_3") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("del_1_3_3") {
+    lu_table_template ("delay_3_3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3");
@@ -41,28 +41,28 @@ library ("ufcellpower_own1v8_nominal_bench") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_3_3") {
+                cell_rise ("delay_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("0.01300616, 0.06486445, 1.019802", \
                             "0.03386005, 0.1089777, 1.064376", \
                             "0.1054531, 0.3358012, 1.616313");
                 }
-                cell_fall ("del_1_3_3") {
+                cell_fall ("delay_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("0.009946124, 0.03998079, 0.5971953", \
                             "0.02191521, 0.08055259, 0.6404465", \
                             "-0.00554772, 0.1951111, 1.169916");
                 }
-                rise_transition ("del_1_3_3") {
+                rise_transition ("delay_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("0.008702162, 0.08280392, 1.499495", \
                             "0.0289155, 0.09059407, 1.499496", \
                             "0.1498932, 0.3276346, 1.541514");
                 }
-                fall_transition ("del_1_3_3") {
+                fall_transition ("delay_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("0.005062246, 0.04278499, 0.7754797", \
@@ -72,14 +72,14 @@ library ("ufcellpower_own1v8_nominal_bench") {
             }
             internal_power () {
                 related_pin : "A";
-                rise_power ("power_outputs_1") {
+                rise_power ("power_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("0.004790557925, 0.005516910278, 0.005654586968", \
                             "0.005303682083, 0.005213682237, 0.005698326926", \
                             "0.01586573237, 0.01263113973, 0.007199736923");
                 }
-                fall_power ("power_outputs_1") {
+                fall_power ("power_3_3") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.009566935246, 0.1830525");
                     values ("-0.002266743066, -0.001638514277, -0.001558124208", \
@@ -87,14 +87,14 @@ library ("ufcellpower_own1v8_nominal_bench") {
                             "0.007847834272, 0.002618796461, -0.001264411669");
                 }
                 short_circuit_power () {
-                    rise_power ("power_outputs_1") {
+                    rise_power ("power_3_3") {
                         index_1 ("0.01, 0.122474, 1.5");
                         index_2 ("0.0005, 0.009566935246, 0.1830525");
                         values ("1.7158599e-06, 2.0043432e-06, 1.9483884e-06", \
                                 "2.577348e-05, 2.1854034e-07, 2.697741e-07", \
                                 "0.009982197, 0.006760269, 0.00130053132");
                     }
-                    fall_power ("power_outputs_1") {
+                    fall_power ("power_3_3") {
                         index_1 ("0.01, 0.122474, 1.5");
                         index_2 ("0.0005, 0.009566935246, 0.1830525");
                         values ("5.7390192e-06, 7.0586586e-06, 1.0804986e-05", \

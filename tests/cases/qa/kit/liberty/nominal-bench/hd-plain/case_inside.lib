@@ -22,28 +22,28 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             timing () {
                 related_pin : "A";
                 timing_sense : "non_unate";
-                cell_rise ("del_3_3") {
+                cell_rise ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                cell_fall ("del_3_3") {
+                cell_fall ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                rise_transition ("del_3_3") {
+                rise_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                fall_transition ("del_3_3") {
+                fall_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
@@ -53,14 +53,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             }
             internal_power () {
                 related_pin : "A";
-                rise_power ("power_outputs_1") {
+                rise_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("6, 8, 10", \
                             "15.5, 20.25, 25", \
                             "25, 32.5, 40");
                 }
-                fall_power ("power_outputs_1") {
+                fall_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("7.99, 5.005, 2.02", \
@@ -68,14 +68,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
                             "30.96, 19.52, 8.08");
                 }
                 short_circuit_power () {
-                    rise_power ("power_outputs_1") {
+                    rise_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.5, 0.4, 0.3", \
                                 "1, 0.8, 0.6", \
                                 "2, 1.6, 1.2");
                     }
-                    fall_power ("power_outputs_1") {
+                    fall_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.6, 0.5, 0.4", \

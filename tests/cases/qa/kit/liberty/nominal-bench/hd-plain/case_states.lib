@@ -25,28 +25,28 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             timing () {
                 related_pin : "A";
                 timing_sense : "non_unate";
-                cell_rise ("del_3_3") {
+                cell_rise ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                cell_fall ("del_3_3") {
+                cell_fall ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                rise_transition ("del_3_3") {
+                rise_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                fall_transition ("del_3_3") {
+                fall_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
@@ -57,28 +57,28 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             timing () {
                 related_pin : "B";
                 timing_sense : "non_unate";
-                cell_rise ("del_3_3") {
+                cell_rise ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                cell_fall ("del_3_3") {
+                cell_fall ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                rise_transition ("del_3_3") {
+                rise_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                fall_transition ("del_3_3") {
+                fall_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
@@ -89,14 +89,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             internal_power () {
                 related_pin : "A";
                 when : "!B";
-                rise_power ("power_outputs_1") {
+                rise_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("6, 8, 10", \
                             "14, 22, 30", \
                             "22, 36, 50");
                 }
-                fall_power ("power_outputs_1") {
+                fall_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("8, 6, 4", \
@@ -104,14 +104,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
                             "30, 28, 26");
                 }
                 short_circuit_power () {
-                    rise_power ("power_outputs_1") {
+                    rise_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.5, 0.4, 0.3", \
                                 "1, 0.8, 0.6", \
                                 "2, 1.6, 1.2");
                     }
-                    fall_power ("power_outputs_1") {
+                    fall_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.6, 0.5, 0.4", \
@@ -123,14 +123,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             internal_power () {
                 related_pin : "A";
                 when : "B";
-                rise_power ("power_outputs_1") {
+                rise_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("3, 11.5, 20", \
                             "9.5, 24.75, 40", \
                             "16, 38, 60");
                 }
-                fall_power ("power_outputs_1") {
+                fall_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("5, 7.5, 10", \
@@ -138,14 +138,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
                             "20, 30, 40");
                 }
                 short_circuit_power () {
-                    rise_power ("power_outputs_1") {
+                    rise_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.5, 0.4, 0.3", \
                                 "1, 0.8, 0.6", \
                                 "2, 1.6, 1.2");
                     }
-                    fall_power ("power_outputs_1") {
+                    fall_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.6, 0.5, 0.4", \

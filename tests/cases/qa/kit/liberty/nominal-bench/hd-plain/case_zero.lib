@@ -22,28 +22,28 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             timing () {
                 related_pin : "A";
                 timing_sense : "non_unate";
-                cell_rise ("del_3_3") {
+                cell_rise ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                cell_fall ("del_3_3") {
+                cell_fall ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                rise_transition ("del_3_3") {
+                rise_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
                             "35, 45, 60", \
                             "70, 80, 95");
                 }
-                fall_transition ("del_3_3") {
+                fall_transition ("delay_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("20, 30, 45", \
@@ -53,14 +53,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
             }
             internal_power () {
                 related_pin : "A";
-                rise_power ("power_outputs_1") {
+                rise_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("4.5, 8.25, 12", \
                             "13.25, 17.125, 21", \
                             "22, 26, 30");
                 }
-                fall_power ("power_outputs_1") {
+                fall_power ("power_3_3") {
                     index_1 ("10, 40, 100");
                     index_2 ("1, 4, 10");
                     values ("6.5, 5.25, 4", \
@@ -68,14 +68,14 @@ library ("ufcellpower_hd_plain_nominal_bench") {
                             "30, 20, 10");
                 }
                 short_circuit_power () {
-                    rise_power ("power_outputs_1") {
+                    rise_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.5, 0.4, 0.3", \
                                 "1, 0.8, 0.6", \
                                 "2, 1.6, 1.2");
                     }
-                    fall_power ("power_outputs_1") {
+                    fall_power ("power_3_3") {
                         index_1 ("10, 40, 100");
                         index_2 ("1, 4, 10");
                         values ("0.6, 0.5, 0.4", \
