@@ -71,7 +71,7 @@ def run_prove(args):
 
 def run_merge(args):
     from .liberty import merge
-    out = merge.merge_library(args.library, args.corner, args.liberty, args.out, args.misses)
+    out = merge.merge_library(args.library, args.corner, args.liberty, args.out, args.misses, Path.cwd())
     print(f"merged {out}")
 
 
