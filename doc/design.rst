@@ -545,7 +545,8 @@ folder's order. The message names the file, the line and both values.
      - the library name, ``operating_conditions``, ``default_operating_conditions``, ``--corner`` in
        the comment's command
    * - process
-     - ``nom_process`` and the process of ``operating_conditions``, both 1 at every corner
+     - ``nom_process`` and the process of ``operating_conditions``, both 1 at every corner, and the
+       process corner's name (tt, ss) in the header comment
    * - temperature
      - ``nom_temperature`` and the temperature of ``operating_conditions``
    * - voltage
@@ -554,8 +555,8 @@ folder's order. The message names the file, the line and both values.
    * - model range
      - the note in the header comment at flight-cold
 
-The process corner's name (tt, ss) is in no item of the file. A file is tied to its process only
-through the corner's name.
+Liberty's process items are numbers, so the comment line ``Process corner tt.`` carries the name.
+A file written before the corner list changed a corner's process is refused by that line.
 
 Device fits
 -----------

@@ -53,6 +53,7 @@ def run_write(args):
     from .liberty import writer
     out, misses = writer.write_cell(Path.cwd(), args.cell, args.library, args.corner, args.raw, args.out, args.misses)
     if out is None:
+        remove(args.out / args.corner / args.library / f"{args.cell}.lib")
         print(f"left out {args.cell}, a listed miss: {misses[0]}")
     else:
         print(f"wrote {out}")

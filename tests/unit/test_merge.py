@@ -289,15 +289,17 @@ COMMAND_LINE = " * Command: ufcellpower write --library own1v8 --corner nominal-
     ('voltage_map ("VNB", 0);', 'voltage_map ("VDDIO", 3.3);\n    voltage_map ("VNB", 0);',
      "voltage_map VDDIO 3.3 where corner nominal-bench has none"),
     # comment
+    (" * Process corner tt.\n", " * Process corner ss.\n",
+     "header comment says 'Process corner ss.' where corner nominal-bench has 'Process corner tt.'"),
     (COMMAND_LINE, f"{COMMAND_LINE} * {NOTE}\n",
-     f"header comment says '{NOTE}' where corner nominal-bench has 'no note'"),
+     f"header comment says '{NOTE} Process corner tt.' where corner nominal-bench has 'Process corner tt.'"),
 ], ids=["library", "operating_conditions", "default_operating_conditions", "command", "nom_process",
         "operating process", "nom_temperature", "operating temperature", "nom_voltage", "operating voltage",
-        "VPWR", "VPB", "extra rail", "note"])
+        "VPWR", "VPB", "extra rail", "process name", "note"])
 def test_each_item_of_another_corner_is_refused_on_its_own(tmp_path, cell_files, old, new, message):
     text, line = changed(cell_files[0].read_text(), old, new)
     # A wrong note is reported at the comment's first line
-    line = 1 if old == COMMAND_LINE else line
+    line = 1 if old in (COMMAND_LINE, " * Process corner tt.\n") else line
     stray = tmp_path / "ufc_nand2_svt_1.lib"
     stray.write_text(text)
     with pytest.raises(InputError, match=rf"^{re.escape(str(stray))}:{line}: {re.escape(message)}$"):

@@ -278,9 +278,13 @@ def test_a_table_that_still_misses_after_the_last_pass_leaves_the_cell_out(proje
     assert "list sky130_fd_sc_hd__inv_4 in" in capsys.readouterr().err
     with open(project / "reports" / "misses.csv", "a") as handle:
         handle.write("hd-plain,nominal-bench,sky130_fd_sc_hd__inv_4,refinement,5%,curved\n")
+    # A file and its proof record written again by hand go out together when write leaves the cell out
+    committed.write_text("library (old) { }\n")
+    proof = committed.with_suffix(".proof.json")
+    proof.write_text("{}\n")
     assert cli.main(["write", *CELL]) == 0
     assert "left out sky130_fd_sc_hd__inv_4" in capsys.readouterr().out
-    assert not committed.exists()
+    assert not committed.exists() and not proof.exists()
 
 
 NOR3 = ["--library", "hd-plain", "--corner", "nominal-bench", "sky130_fd_sc_hd__nor3_1"]

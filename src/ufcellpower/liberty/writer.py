@@ -288,7 +288,11 @@ def corner_conditions(library, corner):
     if library.supply not in corner.supply:
         raise ValueError(f"corner {corner.name} has no {library.supply} supply for library {library.name}")
     supply = number(corner.supply[library.supply])
+    # Liberty's process items are numbers, so the process corner's name is stated in the header comment
+    notes = (f"Process corner {corner.process}.",)
     note = getattr(corner, "outside_model_range", None)
+    if note:
+        notes += (note.strip().rstrip(".") + ".",)
     return Conditions(
         library=library_name(library.name, corner.name),
         operating_conditions=corner.name.replace("-", "_"),
@@ -296,7 +300,7 @@ def corner_conditions(library, corner):
         voltage=supply,
         temperature=number(corner.temperature),
         voltage_maps=(("VPWR", supply), ("VPB", supply), ("VGND", number(0)), ("VNB", number(0))),
-        notes=(note.strip().rstrip(".") + ".",) if note else (),
+        notes=notes,
     )
 
 
