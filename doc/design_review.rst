@@ -330,8 +330,9 @@ Fifth round, the plan changed after the third landing
 The plan changed to a step rule that follows the output edge, proof records, templates of each
 table's own size, a corner check in merge, the closed form's region 2 in segments and a study set of
 device parameters. One reading of the requirements, the measurements behind the changes and the
-changed plan found V1 to V5. A draw with three new seeds, judged at a step four times finer, found W1.
-Rows for the other findings come with their parts.
+changed plan found V1 to V5. A draw with three new seeds, judged at a step four times finer, found W1,
+and a new user's run of Yosys and merge in a clean clone found W2. Rows for the other findings come
+with their parts.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +358,22 @@ Rows for the other findings come with their parts.
        bound), and ``tests/unit/test_convergence.py`` (the study's choice where the coarsest setting
        misses only at a small-load centre). ``reports/convergence.md`` gives the study's run, with the
        steps and reruns of each setting.
+   * - V2
+     - Proof records and extracted netlists under ``build/`` are absent from a clean clone, so CI's
+       record check would fail on every landing (5 files then, 42 of 48 at full size), and the
+       extracted variant of ``signoff`` names netlists that no CI step makes.
+     - high
+     - Each record is committed beside its Liberty file, ``liberty/CORNER/LIB/CELL.proof.json``, with
+       the verdict, the worst share, the points judged and digests of the file, the cell's inputs,
+       the decks, the transient settings, the bounds and the proof's code. ``make lib`` writes it,
+       ``make qa`` proves the CI sample and checks every committed record without simulating. The
+       extraction step in CI comes with the extracted library, which stands on the pending list as
+       ``ufcellpower:library:hd-extracted``.
+     - ``tests/unit/test_records.py`` (a record that is missing, failing, garbled, short of a field,
+       of another cell, without its file, or stale in each digest, each refused by name, and one
+       that matches passing), the planted fault ``edited_committed_file`` in
+       ``signoff/own1v8.toml``, and ``stale_committed_energy``, which ``make qa-committed`` still
+       catches.
    * - V5
      - Refinement accepted 4% or 1.6 ps against runs at the chosen step, and the study allows 1.25% or
        0.5 ps of step error, so a centre with 1.55 ps of interpolation error and 0.48 ps of step error
@@ -376,3 +393,24 @@ Rows for the other findings come with their parts.
        characterisation of their cells.
      - ``tests/cases/fixed_points/`` and ``tests/unit/test_fixed_points.py`` (the four points read
        from the committed files).
+   * - W2
+     - Yosys's ``abc -liberty`` aborted on every merged library in ``Scl_LibertyScanTable``, because
+       refined tables of 11 x 13 sat under the kit's 7 x 7 templates. ``merge --corner
+       nominal-bench`` took a lone flight-cold file of own1v8 without a word, and beside nominal
+       files refused it as a header difference that blamed the good file when the stray one sorted
+       first.
+     - high
+     - Each table names a template of its own size, ``delay_S_L``, ``power_S_L`` or
+       ``input_power_S``, which its file declares, and the writer and merge refuse any other size.
+       Merge declares the union of templates once. Merge checks each file against the corner list
+       before comparing files and names the file and both values. The process corner's name is in
+       the header comment, since Liberty's process items are numbers. ``make yosys-map`` maps a
+       design of ``synth/`` with every merged library in CI. hd-plain has no two-input gate of the
+       AND kind that ABC's mappers need, so it maps the inverter design. ABC refuses own1v8 and
+       own3v3, which hold fewer than three functions, and both stand on the pending list.
+     - ``tests/unit/test_liberty.py`` (a table of its own size read back through liberty-parser, a
+       template of another size refused), ``tests/unit/test_table_checks.py``,
+       ``tests/unit/test_merge.py`` (the lone file, the stray file sorting first and last, each
+       item of the corner on its own, the union of templates, one name defined twice), and
+       ``tests/unit/test_mapping.py`` (a test copy whose template size is wrong, a design that maps
+       no cell, a library that ABC refuses, listed and unlisted).
