@@ -8,25 +8,86 @@ Every number in a written library comes from this project's own ngspice runs.
 
 ## Set-up
 
-On a fresh Debian machine with the tools listed below:
+On a fresh Debian machine with the tools listed below, from the root of a clone:
 
-| what | command |
+| what | command | time on 2 cores, 24 GiB |
+|---|---|---|
+| run the main job: characterise and write the CI sample under `build/`, merge the committed libraries | `make setup sample merge` | about 9 minutes |
+| pass the tests | `make setup test` | about 2 minutes |
+
+The times come from the CI run of `reports/ci-budget.md`. `make setup` creates a virtual environment in
+`.venv` inside the clone and installs the package with its test extra, most of a minute. `.ci/run`
+calls `make setup test` and then characterises the CI sample, merges, runs the proofs, maps in Yosys
+and signs off.
+
+## What it gives
+
+The result is one merged Liberty file per library and corner:
+
+| file | cells |
 |---|---|
-| run the main job: characterise and write the sample cells under `build/`, merge the committed libraries | `make setup sample merge` |
-| pass the tests | `make setup test` |
+| `build/lib/nominal-bench/ufcellpower_hd-plain.lib` | `sky130_fd_sc_hd__` `inv_4`, `nor3_1`, `a2bb2oi_1`, `mux2i_2` and `buf_8`, from the kit's plain netlists |
+| `build/lib/nominal-bench/ufcellpower_own1v8.lib` | `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` |
+| `build/lib/nominal-bench/ufcellpower_own3v3.lib` | `ufc_inv_g5v_1` |
 
-`make setup` creates a virtual environment in `.venv` inside the clone and installs the package with
-its test extra. `.ci/run` calls `make setup test` and then characterises the CI sample, merges,
-runs the proofs and signs off.
+`make merge` writes them from the per-cell libraries committed under `liberty/CORNER/LIB/`, each with
+its proof record beside it. The tables lie on grids that refinement extended from the kit's index.
+`sky130_fd_sc_hd__xnor2_1` is left out as a listed miss of the kit comparison of internal power
+(`reports/misses.csv`). Every cell, corner and part not built yet stands on `signoff/pending`.
 
-The written cells at nominal-bench are five of the six hd cells (`inv_4`, `nor3_1`, `a2bb2oi_1`,
-`mux2i_2` and `buf_8`, plain netlists), `ufc_inv_svt_1`, `ufc_inv_lvt_1` and `ufc_inv_hvt_1` (own1v8) and
-`ufc_inv_g5v_1` (own3v3), on grids that refinement extended from the kit's index.
-Their per-cell libraries are committed under `liberty/`. CI characterises the sample, inv_4,
-xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and compares inv_4 and ufc_inv_svt_1 with the
-committed files. xnor2_1 has no committed file, so CI measures its listed miss again and runs the
-planted fault that swaps its edges on the file just written.
-`sky130_fd_sc_hd__xnor2_1` is a listed miss of the kit comparison of internal power (`reports/misses.csv`).
+CI characterises the sample, inv_4, xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and
+compares inv_4 and ufc_inv_svt_1 with the committed files. xnor2_1 has no committed file, so CI
+measures its listed miss again and runs the planted fault that swaps its edges on the file just
+written.
+
+The command line is installed in the virtual environment as `.venv/bin/ufcellpower`. Make calls it as
+`.venv/bin/python -m ufcellpower.cli`, which is the same program.
+
+## Building a whole corner
+
+`make -j8 lib` characterises, writes, proves and merges every cell of the written libraries at
+`CORNER`, nominal-bench by default. On 8 cores it takes about as long as its slowest cell, a2bb2oi_1
+with 33 minutes of sessions, and then the proofs of each cell. Flight-cold (-55 C, ss) is the second
+corner of the specification:
+
+```
+make -j8 lib CORNER=flight-cold
+```
+
+which writes `liberty/flight-cold/LIB/CELL.lib` with its proof records and merges them into
+`build/lib/flight-cold/`. No flight-cold library is committed yet, and its rows stand on the pending
+list.
+
+## Reading a library
+
+OpenSTA reads a merged file as it stands, with its internal power and the short-circuit groups
+declared by `define_group`:
+
+```
+read_liberty build/lib/nominal-bench/ufcellpower_hd-plain.lib
+read_verilog chain.v
+link_design chain
+create_clock -name clock -period 10
+set_power_activity -input_ports [all_inputs] -activity 0.5 -duty 0.5
+report_checks
+report_power
+```
+
+`tests/cases/report_power/` holds such a run, and a proof checks that `report_power` gives the same
+figures with and without the short-circuit groups.
+
+Yosys maps with `abc -liberty`. Set TMPDIR to a short folder, because Yosys's abc hangs under a long
+TMPDIR where TERM is dumb or unset:
+
+```
+TMPDIR=/tmp yosys -p "read_verilog design.v; synth -top top; \
+    abc -liberty build/lib/nominal-bench/ufcellpower_hd-plain.lib; \
+    stat -liberty build/lib/nominal-bench/ufcellpower_hd-plain.lib"
+```
+
+ABC's mappers need a two-input gate of the AND kind, which no written library holds yet, so hd-plain
+maps inverters only. ABC refuses a library of fewer than three functions, which own1v8 and own3v3 are
+today. `make yosys-map` runs the designs of `synth/` this way.
 
 ## Tools the project needs
 
