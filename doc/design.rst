@@ -734,8 +734,8 @@ Changes to the plan
    * - Every committed per-cell library carries the record of its own energy proof, which CI checks
        by its digests without simulating. CI proves the sample on direct runs.
      - ``signoff`` compares energy only within a factor of 1.35, so an old committed file could
-       ship outside the 5% or 2 fJ bound. Proving every committed file in CI took 16 of 28 minutes
-       at eight cells and one corner, and the time grew with the library.
+       ship outside the 5% or 2 fJ bound. The proofs over every committed file took 29.5 of the 41.7
+       minutes of the CI run on d17152e, and their time grew with the library.
    * - No wider bound is ever used. The project reads only the base bounds of
        ``spec/accuracy.toml``. A miss leaves the cell out.
      - A bound widened to a measured miss would let the miss pass.
