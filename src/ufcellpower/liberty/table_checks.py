@@ -234,14 +234,8 @@ def check_template_size(table, place, template, path):
 def template_points(template, key, fault):
     if not template.count(key):
         return 0
-    attribute = template.attribute(key)
-    if attribute is None or len(attribute.values) != 1:
-        raise fault(f"uses template {first_argument(template)}, which has no single quoted {key}")
-    fields = [item.strip() for item in attribute.values[0].split(",")]
-    for item in fields:
-        if not finite(item):
-            raise fault(f"uses template {first_argument(template)}, whose {key} value '{item}' is not a finite number")
-    return len(fields)
+    return len(quoted_numbers(template, key, fault, f"uses template {first_argument(template)}, which has",
+                              f"uses template {first_argument(template)}, whose "))
 
 
 # A table on a template of one variable has one index and one row of values
@@ -323,14 +317,19 @@ def finite(text):
     return bool(NUMBER.fullmatch(text)) and math.isfinite(float(text))
 
 
-def index(table, name, fault):
-    attribute = table.attribute(name)
+def quoted_numbers(group, name, fault, lacking="has", owner=""):
+    attribute = group.attribute(name)
     if attribute is None or len(attribute.values) != 1:
-        raise fault(f"has no single quoted {name}")
+        raise fault(f"{lacking} no single quoted {name}")
     fields = [item.strip() for item in attribute.values[0].split(",")]
     for item in fields:
         if not finite(item):
-            raise fault(f"{name} value '{item}' is not a finite number")
+            raise fault(f"{owner}{name} value '{item}' is not a finite number")
+    return fields
+
+
+def index(table, name, fault):
+    fields = quoted_numbers(table, name, fault)
     for low, high in zip(fields, fields[1:]):
         if not float(high) > float(low):
             raise fault(f"{name} does not rise strictly from {low} to {high}")
