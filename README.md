@@ -13,12 +13,12 @@ On a fresh Debian machine with the tools listed below, from the root of a clone:
 | what | command | time on 2 cores, 24 GiB |
 |---|---|---|
 | run the main job: characterise and write the CI sample under `build/`, merge the committed libraries | `make setup sample merge` | about 9 minutes |
-| pass the tests | `make setup test` | about 2 minutes |
+| pass the tests | `make setup test` | about 3 minutes |
 
-The times come from the CI run of `reports/ci-budget.md`. `make setup` creates a virtual environment in
-`.venv` inside the clone and installs the package with its test extra, most of a minute. `.ci/run`
-calls `make setup test` and then characterises the CI sample, merges, runs the proofs, maps in Yosys
-and signs off.
+The times come from the CI run on 849a3bb that `reports/ci-budget.md` gives. `make setup` creates a
+virtual environment in `.venv` inside the clone and installs the package with its test extra, in
+about a minute. `.ci/run` calls `make setup test` and then characterises the CI sample, merges, runs
+the proofs, maps in Yosys and signs off.
 
 ## What it gives
 
