@@ -46,8 +46,9 @@ The command line is installed in the virtual environment as `.venv/bin/ufcellpow
 ## Building a whole corner
 
 `make -j8 lib` characterises, writes, proves and merges every cell of the written libraries at
-`CORNER`, nominal-bench by default. On 8 cores it takes about as long as its slowest cell, a2bb2oi_1
-with 33 minutes of sessions, and then the proofs of each cell. Flight-cold (-55 C, ss) is the second
+`CORNER`, nominal-bench by default. On 8 cores it takes about as long as its slowest cell and that
+cell's proofs. In the rebuild that wrote the committed files, a2bb2oi_1's sessions took 33 minutes and
+mux2i_2's 24, and `make -j8 records` at f3c7a54 proved all nine files in 21 minutes. Flight-cold (-55 C, ss) is the second
 corner of the specification:
 
 ```
