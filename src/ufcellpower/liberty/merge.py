@@ -257,6 +257,10 @@ def merge(files, out_path, misses_csv, library, corner):
     return out_path
 
 
+def merged_path(out_root, corner_name, library):
+    return Path(out_root) / corner_name / f"ufcellpower_{library}.lib"
+
+
 def merge_library(library, corner_name, liberty_root, out_root, misses_csv, root):
     root = Path(root)
     cells = inputs.load_cells(root / "inputs" / "cells.toml", root)
@@ -267,6 +271,6 @@ def merge_library(library, corner_name, liberty_root, out_root, misses_csv, root
     files = sorted(folder.glob("*.lib"))
     if not files:
         raise InputError(folder, None, "no per-cell library to merge")
-    out = Path(out_root) / corner_name / f"ufcellpower_{library}.lib"
+    out = merged_path(out_root, corner_name, library)
     merge(files, out, Path(misses_csv), cells.libraries[library], corner)
     return out

@@ -12,6 +12,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import logic
 from ..errors import UfcError
+from ..liberty.merge import merged_path
+from ..liberty.reader import text_of
 from .coverage import read_pending
 
 SYNTH = Path("synth")
@@ -56,10 +58,6 @@ class Mapping:
 
 # LIBRARY FUNCTIONS
 
-def text(value):
-    return getattr(value, "value", str(value))
-
-
 def read_cells(path):
     """Each cell of a Liberty file with its input pins and its output functions."""
     try:
@@ -69,15 +67,15 @@ def read_cells(path):
     cells = {}
     for cell in library.get_groups("cell"):
         pins = cell.get_groups("pin")
-        inputs = [text(pin.args[0]) for pin in pins if text(pin.get("direction")) == "input"]
+        inputs = [text_of(pin.args[0]) for pin in pins if text_of(pin.get("direction")) == "input"]
         functions = []
         for pin in pins:
-            if text(pin.get("direction")) == "output" and pin.get("function") is not None:
+            if text_of(pin.get("direction")) == "output" and pin.get("function") is not None:
                 try:
-                    functions.append(logic.parse(text(pin.get("function"))))
+                    functions.append(logic.parse(text_of(pin.get("function"))))
                 except ValueError as error:
-                    raise MappingError(f"{path}: cell {text(cell.args[0])}: {error}") from None
-        cells[text(cell.args[0])] = (inputs, functions)
+                    raise MappingError(f"{path}: cell {text_of(cell.args[0])}: {error}") from None
+        cells[text_of(cell.args[0])] = (inputs, functions)
     return cells
 
 
@@ -203,7 +201,7 @@ def map_design(script, design, liberty, cells, log):
 
 def map_library(root, library, corner, merged, out=OUT):
     root = Path(root)
-    liberty = Path(merged) / corner / f"ufcellpower_{library}.lib"
+    liberty = merged_path(merged, corner, library)
     if not (root / liberty).is_file():
         raise MappingError(f"{liberty} does not exist; make merge writes it")
     cells = read_cells(root / liberty)
