@@ -562,7 +562,7 @@ Device fits
 -----------
 
 The short-circuit model needs each device as the alpha-power law with a quadratic linear region.
-``device/law.py`` holds the law once, for the fitter, the playback deck and the closed form to come.
+``device/law.py`` holds the law once, for the fitter, the playback deck and the closed form.
 
 - ``decks/device_iv.sp`` runs one session per corner. It loads the models once and sweeps every
   device of the flavour table at its unit width and length, VGS from 0 to VDD and VDS from -0.1 V
@@ -587,17 +587,62 @@ both, so no flavour can be played back yet.
 Closed form and solver
 ----------------------
 
-``shortcircuit/closed_form.py`` follows the architecture's three regions for a rising input, and
-the falling input is the rising input of the mirrored inverter. Every branch is named in the result.
+``shortcircuit/closed_form.py`` holds two forms of the short-circuit energy for a rising input, and
+the falling input is the rising input of the mirrored inverter. ``energy`` is ours and the model.
+``document_energy`` is the reference document's form, kept for the comparison. Both share region 1
+(the Verhulst solution), region 3 and the Taylor t1. Every branch is named in the result.
+
+- Region 2 is marched from tn in ``SEGMENTS`` segments of equal length (tp - tn)/k. Each segment's
+  PMOS current is a line that starts from the law's current at the segment's start, on the output
+  so far, and meets the law at the segment's middle along its own output. Vout is closed on each
+  segment and continuous at the joins, and the current may jump there.
+- The march stops in the segment where VDD - Vout reaches VD0' of the PMOS. That segment is matched
+  again ``PASSES`` times at the middle of its unsaturated part, and tsatp found again each time.
+- The window starts at t2, where the law's current along the closed output meets Cgsp VDD/tau. From
+  t2 to tsatp a five-point Gauss-Legendre sum integrates that current, and from tsatp to t3 the
+  saturated integral is closed. Where the PMOS saturates only after t3, the window closes where the
+  current falls back below the Cgsp current.
+
 ``shortcircuit/solver.py`` integrates the same output equation with the full device law, with Radau
-at rtol 1e-9 between the break points tn, tp and tau. ``make closed-form-report`` compares the two
-over the Table I sweep into ``reports/closed_form.md``. ``tests/fixtures/table_i.csv`` is written by
+at rtol 1e-9 between the break points tn, tp and tau. ``tests/fixtures/table_i.csv`` is written by
 ``ufcellpower table-i`` from the reference document's text, and CI reads only the fixture.
 
-- The closed form gives exactly zero where the solver does, except at one falling point (tau 0.2037 ns).
-- At every judged point it lies 6.5% to 57% above the solver, against a bound of 3%. Its t3 matches
-  the solver's, but the straight line through the PMOS current at tp/2 puts tsatp early, so the
-  saturated integral runs long. Each point stands on the pending list with its error.
+``make closed-form-report`` (``shortcircuit/study.py``) runs the solver and both forms over the
+Table I sweep and over two stand-in inverters at 1.8 V and 3.3 V, built from Table I's devices with
+IDO and VDO scaled by the law. The stand-ins hold the flavours' supplies until the study sets of
+device parameters exist. Every setting of 1 to 24 segments and 1 to 4 passes runs every point, and
+the study takes the smallest count of segments from which every larger count holds. The constants
+in the code must equal the report's choice, which a unit test reads.
+
+.. list-table:: Closed form against the solver, ``reports/closed_form.md``
+   :header-rows: 1
+
+   * - case
+     - judged points within 3%
+     - worst judged error, ours
+     - worst judged error, the document's form
+     - zeros matched, ours
+   * - Table I
+     - 15 of 15
+     - +1.42%
+     - +56.60%
+     - 6 of 6
+   * - 1.8 V stand-in
+     - 13 of 13
+     - +1.26%
+     - +104.66%
+     - 9 of 9
+   * - 3.3 V stand-in
+     - 16 of 16
+     - +1.37%
+     - +50.98%
+     - 5 of 5
+
+The document's single line through the PMOS current at tp/2 lies far below the true current in mid
+region 2, and its S' ramp overstates a current that rises, peaks and sags, so its energy comes out
+high at 42 of the 44 judged points. With 1 to 4 segments ours misses by up to 12%, and from 8
+segments on every judged point holds. The passes change the figures by less than 0.01 points from 8
+segments on.
 
 Fixed check points
 ------------------

@@ -374,6 +374,27 @@ with their parts.
        that matches passing), the planted fault ``edited_committed_file`` in
        ``signoff/own1v8.toml``, and ``stale_committed_energy``, which ``make qa-committed`` still
        catches.
+   * - V3
+     - Closed form: after a pass, segments cut over the first tn to tsatp carry more current, so tsatp
+       moves past the span searched and no segment holds it. The other way round, a match point past
+       tsatp takes the linear law at VDS/VD0' above 1, which falls toward zero (a prototype's points
+       at -100%). A count of segments chosen on Table I alone ignores a 1.8 V case that missed by
+       16.5%.
+     - high
+     - Region 2 in segments of fixed length (tp - tn)/k marched from tn, each starting from the law's
+       current on the output so far and stopping in the segment where the PMOS saturates. That segment
+       is matched again at the middle of its unsaturated part for a fixed count of passes, and a pass
+       whose line no longer saturates inside the segment is dropped as ``pass_not_settled``. A match
+       with no root on the linear law takes the saturated current as ``match_in_saturation``. The
+       study runs 1 to 24 segments and 1 to 4 passes at Table I and at stand-ins of 1.8 V and 3.3 V,
+       and takes the smallest count from which every larger count holds. It chose 8 segments and 1
+       pass, with every judged point of every case within 1.42%.
+     - ``tests/unit/test_closed_form.py`` (the segment join, tsatp in the first, a middle and the last
+       segment, a PMOS that never saturates, both named branches of the match and the pass, and the
+       quadrature on a polynomial), ``tests/unit/test_closed_form_study.py`` (the choice where a
+       lucky small count holds, ties in both orders, a study short of a setting, and the constants
+       against the report), ``tests/proof/test_closed_form_runs.py`` (every point of the three
+       cases), and the study table in ``reports/closed_form.md``.
    * - V5
      - Refinement accepted 4% or 1.6 ps against runs at the chosen step, and the study allows 1.25% or
        0.5 ps of step error, so a centre with 1.55 ps of interpolation error and 0.48 ps of step error
@@ -414,3 +435,14 @@ with their parts.
        item of the corner on its own, the union of templates, one name defined twice), and
        ``tests/unit/test_mapping.py`` (a test copy whose template size is wrong, a design that maps
        no cell, a library that ABC refuses, listed and unlisted).
+   * - W3
+     - The closed form, written as the reference document gives it, lay 6.5% to 57% above the solver
+       at every judged Table I point and gave 2.488 fJ at the falling input's 0.2037 ns point, where
+       the solver gives exactly 0. The single region-2 line and the S' ramp carried the error.
+     - high
+     - The segments of V3, and the window by quadrature of the law's current along the closed output
+       from t2, the crossing with the Cgsp current, to tsatp. The document's form is computed beside
+       ours in the report, and the sixteen Table I misses left the pending list.
+     - ``tests/unit/test_closed_form.py`` (the falling 0.2037 ns point exactly zero, the zero branches
+       on both sides of each limit) and ``tests/unit/test_solver.py`` (the solver against DOP853 at
+       rtol 1e-12 on each edge within 1e-6, with unequal edges).

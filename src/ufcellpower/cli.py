@@ -167,7 +167,7 @@ def run_table_i(args):
 
 def run_closed_form_report(args):
     from .shortcircuit import report
-    report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
+    return report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
 
 
 def run_short_circuit_load(args):
@@ -311,7 +311,7 @@ def main(argv=None):
     command.set_defaults(action=run_table_i)
 
     command = commands.add_parser("closed-form-report",
-                                  help="compare the closed form with the numerical solver over the Table I sweep")
+                                  help="the closed form against the solver, with the study of segments and passes")
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
     command.set_defaults(action=run_closed_form_report)
 

@@ -26,7 +26,7 @@ def table_i(vdd_v=2.5, load_f=130e-15, nmos=None, pmos=None):
 
 
 def check(result):
-    times = [getattr(result, field.name) for field in dataclasses.fields(result) if field.name != "branches"]
+    times = [getattr(result, field.name) for field in dataclasses.fields(result) if field.name not in ("branches", "pieces")]
     assert all(math.isfinite(value) for value in times)
     branches = set(result.branches)
     assert (result.energy_j == 0.0) == bool(branches & ZERO)
@@ -99,7 +99,7 @@ def test_without_miller_capacitance_region_1_has_no_overshoot():
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_fast_input_is_exactly_zero(edge):
-    result = closed_form.energy(TABLE_I, 0.1e-9, edge)
+    result = closed_form.document_energy(TABLE_I, 0.1e-9, edge)
     check(result)
     assert result.energy_j == 0.0
     assert OVERSHOOT_PAST_T3 in result.branches
@@ -108,7 +108,7 @@ def test_fast_input_is_exactly_zero(edge):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_slow_input_takes_both_integrals(edge):
-    result = closed_form.energy(TABLE_I, 5e-9, edge)
+    result = closed_form.document_energy(TABLE_I, 5e-9, edge)
     check(result)
     assert not set(result.branches) & ZERO
     assert result.tn < result.t1 < result.t2 < result.tsatp < result.t3 < result.tp
@@ -116,7 +116,7 @@ def test_slow_input_takes_both_integrals(edge):
 
 
 def test_no_branch_at_one_nanosecond():
-    result = closed_form.energy(TABLE_I, 1e-9)
+    result = closed_form.document_energy(TABLE_I, 1e-9)
     check(result)
     assert result.branches == ()
     assert result.energy_j == pytest.approx(quadrature(TABLE_I, 1e-9, result), rel=1e-9)
@@ -125,19 +125,19 @@ def test_no_branch_at_one_nanosecond():
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("tau_s", SWEEP_S)
 def test_sweep_is_finite_and_ordered(edge, tau_s):
-    check(closed_form.energy(TABLE_I, tau_s, edge))
+    check(closed_form.document_energy(TABLE_I, tau_s, edge))
 
 
 @pytest.mark.parametrize("tau_s", [0.5e-9, 2e-9, 5e-9])
 def test_falling_input_is_the_rising_input_of_the_mirrored_inverter(tau_s):
-    fall = closed_form.energy(TABLE_I, tau_s, "fall")
-    assert fall == closed_form.energy(TABLE_I.mirrored(), tau_s, "rise")
-    assert fall.energy_j != closed_form.energy(TABLE_I, tau_s, "rise").energy_j
+    fall = closed_form.document_energy(TABLE_I, tau_s, "fall")
+    assert fall == closed_form.document_energy(TABLE_I.mirrored(), tau_s, "rise")
+    assert fall.energy_j != closed_form.document_energy(TABLE_I, tau_s, "rise").energy_j
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_energy_falls_as_the_load_rises(edge):
-    energies = [closed_form.energy(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
+    energies = [closed_form.document_energy(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
     assert energies[0] > energies[1] > energies[2] > 0
 
 
@@ -148,8 +148,8 @@ def test_miller_charge_is_not_short_circuit_energy(tau_s):
     # about 1.24 pJ.
     small = table_i(nmos={"cgd_f": 0.75e-15}, pmos={"cgs_f": 0.0, "cgd_f": 1.25e-15})
     large = table_i(nmos={"cgd_f": 75e-15}, pmos={"cgs_f": 0.0, "cgd_f": 125e-15})
-    small_result = closed_form.energy(small, tau_s)
-    large_result = closed_form.energy(large, tau_s)
+    small_result = closed_form.document_energy(small, tau_s)
+    large_result = closed_form.document_energy(large, tau_s)
     check(small_result)
     check(large_result)
     assert 0 < large_result.energy_j < small_result.energy_j
@@ -159,7 +159,7 @@ def test_miller_charge_is_not_short_circuit_energy(tau_s):
 
 def test_no_overlap_when_the_thresholds_exceed_the_supply():
     # VTHN + VTHP = 1.3 V
-    result = closed_form.energy(table_i(vdd_v=1.2), 1e-9)
+    result = closed_form.document_energy(table_i(vdd_v=1.2), 1e-9)
     check(result)
     assert NO_OVERLAP in result.branches
     assert result.energy_j == 0.0
@@ -168,7 +168,7 @@ def test_no_overlap_when_the_thresholds_exceed_the_supply():
 @pytest.mark.parametrize("vdd_v, clamped", [(1.62, True), (1.65, False)])
 def test_expansion_point_past_tp(vdd_v, clamped):
     # 1.5 VTHN + VTHP = 1.635 V
-    result = closed_form.energy(table_i(vdd_v=vdd_v), 2e-9)
+    result = closed_form.document_energy(table_i(vdd_v=vdd_v), 2e-9)
     check(result)
     assert (EXPANSION_POINT_CLAMPED in result.branches) == clamped
     assert result.energy_j > 0
@@ -177,7 +177,7 @@ def test_expansion_point_past_tp(vdd_v, clamped):
 @pytest.mark.parametrize("vdd_v, clamped", [(1.95, True), (1.99, False)])
 def test_variant_expansion_point_past_tp(vdd_v, clamped):
     # 2 VTHN + VTHP = 1.97 V
-    result = closed_form.energy(table_i(vdd_v=vdd_v), 2e-9)
+    result = closed_form.document_energy(table_i(vdd_v=vdd_v), 2e-9)
     check(result)
     assert (VARIANT_EXPANSION_POINT_CLAMPED in result.branches) == clamped
     assert EXPANSION_POINT_CLAMPED not in result.branches
@@ -187,14 +187,14 @@ def test_variant_expansion_point_past_tp(vdd_v, clamped):
 def test_slope_match_moves_to_the_overlap_middle_inside_the_margin(offset_v, middle):
     # tp/2 - tn = margin (tp - tn) where VDD = VTHP + VTHN (1 - margin)/(1/2 - margin), 2.1375 V here
     edge_v = PMOS.vth_v + NMOS.vth_v * (1 - SLOPE_MATCH_MARGIN) / (0.5 - SLOPE_MATCH_MARGIN)
-    result = closed_form.energy(table_i(vdd_v=edge_v + offset_v), 2e-9)
+    result = closed_form.document_energy(table_i(vdd_v=edge_v + offset_v), 2e-9)
     check(result)
     assert (SLOPE_AT_OVERLAP_MIDDLE in result.branches) == middle
     assert result.energy_j > 0
 
 
 def test_t1_clamped_to_t3():
-    result = closed_form.energy(TABLE_I, 0.1e-9)
+    result = closed_form.document_energy(TABLE_I, 0.1e-9)
     assert T1_CLAMPED in result.branches
     assert result.t1 == result.t3
 
@@ -202,7 +202,7 @@ def test_t1_clamped_to_t3():
 def test_t1_clamped_to_tn():
     # Low thresholds: at 1.5 tn the output still rises, and the expansion falls through VDD only before tn
     inverter = table_i(nmos={"vth_v": 0.25, "alpha": 1.5}, pmos={"vth_v": 0.25})
-    result = closed_form.energy(inverter, 2e-9)
+    result = closed_form.document_energy(inverter, 2e-9)
     check(result)
     assert T1_CLAMPED in result.branches
     assert result.t1 == result.tn
@@ -210,14 +210,14 @@ def test_t1_clamped_to_tn():
 
 
 def test_complex_root_inside_the_interval_is_named():
-    result = closed_form.energy(TABLE_I, 5e-9)
+    result = closed_form.document_energy(TABLE_I, 5e-9)
     assert T1_CLAMPED in result.branches
     assert result.tn < result.t1 < result.t3
 
 
 def test_tsatp_after_tp():
     inverter = table_i(load_f=13e-15, pmos={"cgd_f": 125e-15})
-    result = closed_form.energy(inverter, 0.1e-9)
+    result = closed_form.document_energy(inverter, 0.1e-9)
     check(result)
     assert TSATP_AFTER_TP in result.branches
     assert result.tsatp == result.tp
@@ -227,7 +227,7 @@ def test_t2_after_tsatp_starts_the_saturated_integral_at_t2():
     inverter = Inverter(Device(alpha=1.3, ido_a=2e-3, vdo_v=2.5, vth_v=0.25, cgs_f=5e-15, cgd_f=2e-15),
                         Device(alpha=1.1, ido_a=2e-3, vdo_v=2.0, vth_v=0.3, cgs_f=50e-15, cgd_f=0.5e-15),
                         vdd_v=2.5, load_f=30e-15)
-    result = closed_form.energy(inverter, 1e-9)
+    result = closed_form.document_energy(inverter, 1e-9)
     check(result)
     assert T2_AFTER_TSATP in result.branches
     assert result.energy_j == pytest.approx(quadrature(inverter, 1e-9, result), rel=1e-9)
@@ -235,7 +235,7 @@ def test_t2_after_tsatp_starts_the_saturated_integral_at_t2():
 
 def test_t1_after_tsatp_takes_the_saturated_integral_from_t1():
     inverter = table_i(load_f=13e-15, nmos={"vth_v": 0.25, "alpha": 1.5, "cgd_f": 75e-15}, pmos={"vth_v": 0.25})
-    result = closed_form.energy(inverter, 0.5e-9)
+    result = closed_form.document_energy(inverter, 0.5e-9)
     check(result)
     assert T1_AFTER_TSATP in result.branches
     assert result.energy_j == pytest.approx(quadrature(inverter, 0.5e-9, result), rel=1e-9)
@@ -243,21 +243,21 @@ def test_t1_after_tsatp_takes_the_saturated_integral_from_t1():
 
 def test_slope_not_positive():
     inverter = table_i(load_f=13e-15, nmos={"vth_v": 0.25, "alpha": 1.5}, pmos={"vth_v": 0.25})
-    result = closed_form.energy(inverter, 0.5e-9)
+    result = closed_form.document_energy(inverter, 0.5e-9)
     check(result)
     assert SLOPE_NOT_POSITIVE in result.branches
     assert result.energy_j == 0.0
 
 
 def test_t3_before_t2():
-    result = closed_form.energy(TABLE_I, 0.15e-9)
+    result = closed_form.document_energy(TABLE_I, 0.15e-9)
     check(result)
     assert T3_BEFORE_T2 in result.branches
     assert result.tn < result.t3 < result.t2
 
 
 def test_t3_before_tn():
-    result = closed_form.energy(table_i(pmos={"cgs_f": 1e-12}), 0.5e-9)
+    result = closed_form.document_energy(table_i(pmos={"cgs_f": 1e-12}), 0.5e-9)
     check(result)
     assert T3_BEFORE_T2 in result.branches
     assert result.t3 < result.tn == result.t1 == result.t2
@@ -268,4 +268,4 @@ def test_t3_before_tn():
 @pytest.mark.parametrize("nmos_alpha, pmos_alpha", [(0.9, 1.2), (1.2, 0.9)])
 def test_alpha_below_one_is_refused(nmos_alpha, pmos_alpha):
     with pytest.raises(ValueError, match="alpha of 1 or more"):
-        closed_form.energy(table_i(nmos={"alpha": nmos_alpha}, pmos={"alpha": pmos_alpha}), 1e-9)
+        closed_form.document_energy(table_i(nmos={"alpha": nmos_alpha}, pmos={"alpha": pmos_alpha}), 1e-9)

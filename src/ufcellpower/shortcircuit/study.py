@@ -1,0 +1,203 @@
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from ..bounds import read_spec
+from ..errors import InputError
+from . import closed_form, solver, table_i
+from .inverter import Inverter
+
+SECTION = "closed_form_numerical"
+EDGES = ("rise", "fall")
+SEGMENT_COUNTS = (1, 2, 4, 8, 12, 16, 24)
+PASS_COUNTS = (1, 2, 3, 4)
+
+# CLASSES OF A POINT
+ZERO = "zero"
+JUDGED = "judged"
+REPORTED = "reported"
+
+
+@dataclass(frozen=True)
+class Sweep:
+    worst_pct: float
+    vdd_v: float
+    load_f: float
+    taus_s: tuple
+    judged_share: float
+
+
+@dataclass(frozen=True)
+class StandIn:
+    """An inverter at another supply built from Table I's devices, until the flavours' study sets exist."""
+    name: str
+    title: str
+    vdd_v: float
+    nmos_vth_v: float
+    pmos_vth_v: float
+    nmos_alpha: float | None
+    pmos_alpha: float | None
+
+
+# Table I's alpha where None. IDO and VDO follow the law from Table I's supply and thresholds to these.
+STAND_INS = (
+    StandIn("standin-1v8", "1.8 V stand-in", 1.8, 0.45, 0.6, 1.3, 1.3),
+    StandIn("standin-3v3", "3.3 V stand-in", 3.3, 0.8, 0.8, None, None),
+)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    title: str
+    inverter: Inverter
+
+
+@dataclass(frozen=True)
+class Reference:
+    """The solver's side of one point, with the class it gives the point."""
+    case: str
+    edge: str
+    tau_s: float
+    solved: solver.Solution
+    kind: str
+
+
+@dataclass(frozen=True)
+class Judgement:
+    reference: Reference
+    closed: closed_form.Result
+
+    @property
+    def error(self):
+        if self.reference.solved.energy_j == 0:
+            return None
+        return self.closed.energy_j / self.reference.solved.energy_j - 1
+
+    @property
+    def absolute_error_j(self):
+        return self.closed.energy_j - self.reference.solved.energy_j
+
+    def passed(self, worst_pct):
+        """True or False for a zero or judged point, None for a point that is only reported."""
+        if self.reference.kind == ZERO:
+            return bool(self.closed.energy_j == 0)
+        if self.reference.kind == JUDGED:
+            return bool(abs(self.error) * 100 <= worst_pct)
+        return None
+
+    @property
+    def key(self):
+        return miss_key(self.reference.case, self.reference.edge, self.reference.tau_s)
+
+
+@dataclass(frozen=True)
+class Setting:
+    segments: int
+    passes: int
+    judgements: tuple
+
+    def judged(self):
+        return [found for found in self.judgements if found.reference.kind == JUDGED]
+
+    def zeros(self):
+        return [found for found in self.judgements if found.reference.kind == ZERO]
+
+    def worst(self, case=None):
+        chosen = [found for found in self.judged() if case is None or found.reference.case == case]
+        return max(chosen, key=lambda found: abs(found.error), default=None)
+
+    def holds(self, worst_pct):
+        return all(found.passed(worst_pct) for found in self.judged() + self.zeros())
+
+
+def miss_key(case, edge, tau_s):
+    return f"ufcellpower:closed-form:{case}/{edge}/{tau_s * 1e9:.4g}ns"
+
+
+# SWEEP AND CASES
+
+def read_sweep(root):
+    path = Path(root) / "spec" / "accuracy.toml"
+    section = read_spec(root).get(SECTION)
+    if section is None:
+        raise InputError(path, None, f"no [{SECTION}] section")
+    names = ("worst_pct", "vdd", "load_ff", "tau_min_ns", "tau_max_ns", "tau_points", "judged_share_of_peak")
+    missing = [name for name in names if name not in section]
+    if missing:
+        raise InputError(path, None, f"[{SECTION}] lacks {', '.join(missing)}")
+    if not (isinstance(section["tau_points"], int) and section["tau_points"] >= 2):
+        raise InputError(path, None, f"[{SECTION}] tau_points is {section['tau_points']!r}, not a count of two or more")
+    taus = np.geomspace(section["tau_min_ns"], section["tau_max_ns"], section["tau_points"]) * 1e-9
+    return Sweep(worst_pct=float(section["worst_pct"]), vdd_v=float(section["vdd"]),
+                 load_f=float(section["load_ff"]) * 1e-15, taus_s=tuple(float(tau) for tau in taus),
+                 judged_share=float(section["judged_share_of_peak"]))
+
+
+def scaled(device, vdd_v, table_vdd_v, vth_v, alpha):
+    alpha = device.alpha if alpha is None else alpha
+    drive = (vdd_v - vth_v) / (table_vdd_v - device.vth_v)
+    return replace(device, alpha=alpha, vth_v=vth_v, ido_a=device.ido_a * drive ** alpha,
+                   vdo_v=device.vdo_v * drive ** (alpha / 2))
+
+
+def stand_in(table, stand):
+    return Inverter(nmos=scaled(table.nmos, stand.vdd_v, table.vdd_v, stand.nmos_vth_v, stand.nmos_alpha),
+                    pmos=scaled(table.pmos, stand.vdd_v, table.vdd_v, stand.pmos_vth_v, stand.pmos_alpha),
+                    vdd_v=stand.vdd_v, load_f=table.load_f)
+
+
+def cases(root, sweep):
+    table = table_i.inverter(root, sweep.vdd_v, sweep.load_f)
+    return [Case("table-i", "Table I", table)] + [Case(stand.name, stand.title, stand_in(table, stand))
+                                                  for stand in STAND_INS]
+
+
+# JUDGING
+
+def kind_of(energy_j, peak_j, share):
+    if energy_j == 0:
+        return ZERO
+    return JUDGED if energy_j >= share * peak_j else REPORTED
+
+
+def references(study_cases, sweep):
+    """The solver at every point of every case, each edge classed against its own sweep's largest E_sc."""
+    found = []
+    for case in study_cases:
+        for edge in EDGES:
+            solved = [solver.energy(case.inverter, tau, edge) for tau in sweep.taus_s]
+            peak = max(point.energy_j for point in solved)
+            found += [Reference(case.name, edge, tau, point, kind_of(point.energy_j, peak, sweep.judged_share))
+                      for tau, point in zip(sweep.taus_s, solved)]
+    return found
+
+
+def judge(study_cases, reference_points, form):
+    inverters = {case.name: case.inverter for case in study_cases}
+    return tuple(Judgement(point, form(inverters[point.case], point.tau_s, point.edge)) for point in reference_points)
+
+
+def settings(study_cases, reference_points):
+    return [Setting(segments, passes, judge(study_cases, reference_points,
+                                            lambda inverter, tau, edge, segments=segments, passes=passes:
+                                            closed_form.energy(inverter, tau, edge, segments, passes)))
+            for segments in SEGMENT_COUNTS for passes in PASS_COUNTS]
+
+
+def choose(found, worst_pct):
+    """(segments, passes): for each count of passes, the smallest count of segments from which every larger
+    count of the study also holds, then the fewest segments and after them the fewest passes. None when no
+    count of segments holds with every larger one."""
+    holds = {(setting.segments, setting.passes): setting.holds(worst_pct) for setting in found}
+    counts = sorted({segments for segments, _ in holds})
+    candidates = []
+    for passes in sorted({passes for _, passes in holds}):
+        if (set((segments, passes) for segments in counts)) - set(holds):
+            raise ValueError(f"the study lacks a count of segments at {passes} passes")
+        for index, segments in enumerate(counts):
+            if all(holds[larger, passes] for larger in counts[index:]):
+                candidates.append((segments, passes))
+                break
+    return min(candidates, default=None)
