@@ -1,7 +1,11 @@
+import functools
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.integrate import quad, solve_ivp
+from scipy.optimize import brentq
 
 from ufcellpower.bounds import read_spec
 from ufcellpower.shortcircuit import solver, table_i
@@ -15,6 +19,52 @@ LOAD_F = SPEC["load_ff"] * 1e-15
 
 def table_i_inverter(load_f=LOAD_F):
     return table_i.inverter(ROOT, VDD, load_f)
+
+
+# A solver run takes about 2 s, so tests at the same point share one
+@functools.cache
+def solved(inverter, tau_s, edge):
+    return solver.energy(inverter, tau_s, edge)
+
+
+def second_method(inverter, tau_s):
+    """E_sc of the rising input from equation (1) integrated by DOP853, and the positive part of Isc by
+    quad between its sign changes on the dense output."""
+    vdd = inverter.vdd_v
+    nmos, pmos = inverter.nmos.law(vdd), inverter.pmos.law(vdd)
+    capacitance = inverter.load_f + inverter.miller_f
+    gate_current = inverter.pmos.cgs_f * vdd / tau_s
+
+    def pmos_current(time, vout):
+        return pmos.drain_current(vdd * (1 - time / tau_s), vdd - vout)
+
+    def rate(time, state):
+        current = pmos_current(time, state[0]) - nmos.drain_current(vdd * time / tau_s, state[0])
+        return [(current + inverter.miller_f * vdd / tau_s) / capacitance]
+
+    tn = tau_s * inverter.nmos.vth_v / vdd
+    tp = tau_s * (1 - inverter.pmos.vth_v / vdd)
+    breaks = sorted({0.0, tn, tp, tau_s})
+    vout, charge = vdd, 0.0
+    for start, end in zip(breaks, breaks[1:]):
+        found = solve_ivp(rate, (start, end), [vout], method="DOP853", rtol=1e-12, atol=1e-15, dense_output=True)
+        assert found.success, found.message
+        vout = found.y[0, -1]
+
+        def short_circuit(time, output=found.sol):
+            return pmos_current(time, output(time)[0]) - gate_current
+
+        # SIGN CHANGES
+        times = np.union1d(found.t, np.linspace(start, end, 201))
+        values = [short_circuit(time) for time in times]
+        edges = [start] + [brentq(short_circuit, before, after, xtol=1e-15 * tau_s)
+                           for before, after, left, right in zip(times, times[1:], values, values[1:])
+                           if left * right < 0] + [end]
+        # POSITIVE STRETCHES
+        for before, after in zip(edges, edges[1:]):
+            if short_circuit((before + after) / 2) > 0:
+                charge += quad(short_circuit, before, after, epsabs=0, epsrel=1e-11, limit=200)[0]
+    return vdd * charge
 
 
 def test_region_1_follows_the_verhulst_solution():
@@ -32,8 +82,8 @@ def test_region_1_follows_the_verhulst_solution():
                         pmos=Device(alpha=0.0, ido_a=1e-3, vdo_v=1.0, vth_v=0.5, cgs_f=0.0, cgd_f=5e-15),
                         vdd_v=2.5, load_f=90e-15)
     output = solver.Output(inverter, 1e-9)
-    assert output.tn == pytest.approx(0.4e-9, rel=1e-12)
-    assert 2.5 - output.vout(0.1e-9) == pytest.approx(-0.01077407, rel=1e-6)
+    assert output.tn == pytest.approx(0.4e-9, rel=1e-12, abs=0)
+    assert 2.5 - output.vout(0.1e-9) == pytest.approx(-0.01077407, rel=1e-6, abs=0)
 
 
 def test_energy_falls_as_the_load_rises():
@@ -61,9 +111,9 @@ def test_the_crossing_times_fall_in_order_inside_the_overlap():
     inverter = table_i_inverter()
     tau = 1e-9
     output = solver.Output(inverter, tau)
-    found = solver.energy(inverter, tau)
+    found = solved(inverter, tau, "rise")
     assert output.tn < found.t1 < found.t2 < found.t3 < output.tp
-    assert output.vout(found.t1) == pytest.approx(VDD, rel=1e-9)
+    assert output.vout(found.t1) == pytest.approx(VDD, rel=1e-9, abs=0)
     ramp = VDD / tau
     peak = max(abs(output.short_circuit_current(time, output.vout(time), ramp))
                for time in (found.t1, (found.t2 + found.t3) / 2))
@@ -74,11 +124,20 @@ def test_the_crossing_times_fall_in_order_inside_the_overlap():
 def test_falling_equals_rising_of_the_mirrored_inverter():
     inverter = table_i_inverter()
     tau = 1e-9
-    falling = solver.energy(inverter, tau, edge="fall")
-    assert falling == solver.energy(inverter.mirrored(), tau, edge="rise")
-    assert falling.energy_j != solver.energy(inverter, tau, edge="rise").energy_j
+    falling = solved(inverter, tau, "fall")
+    assert falling == solved(inverter.mirrored(), tau, "rise")
+    assert falling.energy_j != solved(inverter, tau, "rise").energy_j
 
 
 def test_an_unknown_edge_is_refused():
     with pytest.raises(ValueError, match="rise or fall"):
         solver.energy(table_i_inverter(), 1e-9, edge="both")
+
+
+def test_solver_agrees_with_a_second_integration_method():
+    inverter = table_i_inverter()
+    energies = {edge: solved(inverter, 1e-9, edge).energy_j for edge in ("rise", "fall")}
+    for edge, energy_j in energies.items():
+        assert energy_j == pytest.approx(second_method(inverter.for_edge(edge), 1e-9), rel=1e-6, abs=0)
+    # A swapped edge or a factor of 2 would fail here
+    assert abs(energies["fall"] / energies["rise"] - 1) > 0.1
