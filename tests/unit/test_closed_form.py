@@ -397,7 +397,7 @@ def test_overshoot_past_t3_below_the_limiting_transition_time(tau_s, present):
 @pytest.mark.parametrize("passes, present", [(0, True), (1, False)])
 def test_match_in_saturation_only_without_a_pass(passes, present):
     # At 2 ns the PMOS saturates 38% of the way into its segment, so the segment's middle lies past tsatp
-    result = closed_form.energy(TABLE_I, 2e-9, passes=passes)
+    result = closed_form.energy(TABLE_I, 2e-9, segments=8, passes=passes)
     assert (MATCH_IN_SATURATION in result.branches) == present
     assert result.pieces[-1].linear != present
 
@@ -447,16 +447,17 @@ def test_bad_segments_or_passes_are_refused(segments, passes):
         closed_form.energy(TABLE_I, 1e-9, segments=segments, passes=passes)
 
 
-# MISSES
+# SHORT SEGMENTS
 
-# The march of region 2 follows the law only while a segment is short against the output's time constant.
-# Here the PMOS is twice Table I's and the load 5 fF, and the march saturates the PMOS at 1.88 ns while the
-# solver's output still stands at 2.40 V. Region 3 then drives the output with a saturated PMOS stronger
-# than the NMOS, up to 27 V.
-@pytest.mark.xfail(strict=True, reason="region 3 drives a runaway output above VDD at t3, taken for an overshoot "
-                                       "past t3, where the solver gives 2.01 pJ")
-def test_a_strong_pmos_on_a_small_load_gives_short_circuit_energy():
+# The march follows the law only while a segment is short against the output's time constant. Here the
+# PMOS is twice Table I's and the load 5 fF. With 8 segments the march saturates the PMOS at 1.88 ns while
+# the solver's output still stands at 2.40 V, and region 3 then drives the output with a saturated PMOS
+# stronger than the NMOS, up to 27 V, which reads as an overshoot past t3. The chosen count holds.
+@pytest.mark.parametrize("segments, holds", [(8, False), (closed_form.SEGMENTS, True)])
+def test_a_strong_pmos_on_a_small_load_needs_short_segments(segments, holds):
     inverter = table_i(load_f=5e-15, pmos={"ido_a": 2 * PMOS.ido_a})
-    result = closed_form.energy(inverter, 5e-9)
-    assert OVERSHOOT_PAST_T3 not in result.branches
-    assert result.energy_j > 0
+    result = closed_form.energy(inverter, 5e-9, segments=segments)
+    assert (OVERSHOOT_PAST_T3 not in result.branches) == holds
+    solved = solver.energy(inverter, 5e-9).energy_j
+    assert solved == pytest.approx(2.01e-12, rel=0.01, abs=0)
+    assert (abs(result.energy_j / solved - 1) <= 0.03) == holds

@@ -110,7 +110,8 @@ def test_stand_in_scales_ido_and_vdo_by_the_law():
     # 1.8 V stand-in NMOS from Table I's NMOS (IDO 1.98 mA, VDO 1.167 V, VTH 0.67 V at 2.5 V):
     # drive (1.8 - 0.45)/(2.5 - 0.67) = 0.737705, to alpha 1.3 gives 0.673 and to 0.65 gives 0.8204
     sweep = study.read_sweep(ROOT)
-    case = {case.name: case for case in study.cases(ROOT, sweep)}["standin-1v8"]
+    found = {case.name: case for case in study.cases(ROOT, sweep)}
+    case = found["standin-1v8-130ff"]
     assert case.inverter.vdd_v == 1.8
     assert case.inverter.nmos.ido_a == pytest.approx(1.98e-3 * 0.737705 ** 1.3, rel=1e-5)
     assert case.inverter.nmos.vdo_v == pytest.approx(1.167 * 0.737705 ** 0.65, rel=1e-5)
@@ -137,3 +138,14 @@ def test_sweep_refuses_a_missing_or_garbled_section(tmp_path, text, message):
     (tmp_path / "spec" / "accuracy.toml").write_text(text)
     with pytest.raises(InputError, match=message):
         study.read_sweep(tmp_path)
+
+
+def test_each_stand_in_runs_at_three_loads():
+    sweep = study.read_sweep(ROOT)
+    loads = {}
+    for case in study.cases(ROOT, sweep):
+        loads.setdefault(case.group, []).append(case.inverter.load_f * 1e15)
+    assert loads == {"table-i": [130.0], "standin-1v8": pytest.approx([1.3, 13.0, 130.0], rel=1e-12, abs=0),
+                     "standin-3v3": pytest.approx([1.3, 13.0, 130.0], rel=1e-12, abs=0)}
+    assert [title for _, title in study.groups(study.cases(ROOT, sweep))] == [
+        "Table I", "1.8 V stand-in", "3.3 V stand-in"]

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 # Region 2 in this many segments, its last found again this many times. The study of
 # reports/closed_form.md chose them: the smallest count from which every larger count of the study holds
 # the bound at every judged point, at Table I and at each supply of the study.
-SEGMENTS = 8
+SEGMENTS = 96
 PASSES = 1
 
 # S is matched at tp/2 only while tp/2 lies this share of the overlap tn..tp past tn. Closer to tn the

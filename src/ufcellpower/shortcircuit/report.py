@@ -100,17 +100,20 @@ def case_lines(study_cases):
 
 
 def study_lines(found, study_cases, sweep, choice):
-    titles = " | ".join(f"worst, {case.title}" for case in study_cases)
+    loads = {case.name: case.inverter.load_f for case in study_cases}
+    grouped = study.groups(study_cases)
+    titles = " | ".join(f"worst, {title}" for _, title in grouped)
     lines = [
         f"| segments | passes | {titles} | judged within {sweep.worst_pct:g}% | zeros matched | holds |",
-        "|---|---|" + "---|" * len(study_cases) + "---|---|---|",
+        "|---|---|" + "---|" * len(grouped) + "---|---|---|",
     ]
     for setting in found:
         worst = []
-        for case in study_cases:
-            point = setting.worst(case.name)
+        for group, _ in grouped:
+            point = setting.worst({case.name for case in study_cases if case.group == group})
             worst.append("none judged" if point is None else
-                         f"{percent(point.error)} ({point.reference.edge}, {nanoseconds(point.reference.tau_s)} ns)")
+                         f"{percent(point.error)} ({point.reference.edge}, "
+                         f"{loads[point.reference.case] * 1e15:g} fF, {nanoseconds(point.reference.tau_s)} ns)")
         judged = setting.judged()
         zeros = setting.zeros()
         within = sum(1 for point in judged if point.passed(sweep.worst_pct))
@@ -234,7 +237,7 @@ def report(found, chosen, document, study_cases, sweep, choice, command, started
         "We check the closed form of the short-circuit energy against the numerical solver of the same output "
         "equation, at the device parameters of Table I of the reference document (Short-circuit energy "
         f"dissipation of a CMOS inverter, section 3), read from `{table_i.FIXTURE}`, and at two stand-in "
-        "inverters at 1.8 V and 3.3 V. The study below chooses the closed form's count of region-2 segments "
+        "inverters at 1.8 V and 3.3 V, each at three loads. The study below chooses the closed form's count of region-2 segments "
         "and of passes, and the document's own form is computed beside ours.")
     lines += ["", "## Method", ""]
     lines += bullet(f"Every case is swept over {len(sweep.taus_s)} input transition times tau from {tau_min:g} ns "
@@ -254,9 +257,10 @@ def report(found, chosen, document, study_cases, sweep, choice, command, started
     lines += bullet("The error is the closed form's E_sc over the solver's, less one. Crossing times are in ps. "
                     "The t1 variant is the expansion about 2 VTHN tau/VDD. The closed form's t1 is reported only, "
                     "since its window starts where the law's current meets the Cgsp current.")
-    lines += bullet("The stand-ins take Table I's devices and load with the thresholds and alpha below, and IDO "
-                    "and VDO scaled by the law from Table I's supply and thresholds to theirs. They stand for the "
-                    "flavours' own supplies until the flavours' study sets of device parameters exist.")
+    lines += bullet("The stand-ins take Table I's devices with the thresholds and alpha below, and IDO and VDO "
+                    "scaled by the law from Table I's supply and thresholds to theirs. Each runs at Table I's load "
+                    "and at a tenth and a hundredth of it. They stand for the flavours' own supplies until the "
+                    "flavours' study sets of device parameters exist.")
     lines += [""] + case_lines(study_cases) + [""]
     lines += paragraph(
         "Each point takes its class from the solver's E_sc and the largest E_sc of the same case and edge. The "
@@ -277,8 +281,8 @@ def report(found, chosen, document, study_cases, sweep, choice, command, started
         "Every setting runs every point of every case. A setting holds when every judged point lies within "
         f"{sweep.worst_pct:g}% and every zero is matched. For each count of passes we take the smallest count of "
         "segments from which every larger count of the study also holds, so that a lucky small count is never "
-        "chosen, and then the fewest segments and the fewest passes. The worst judged error of each case names "
-        "its edge and tau.")
+        "chosen, and then the fewest segments and the fewest passes. The worst judged error of each supply "
+        "names its edge, load and tau.")
     lines += [""] + study_lines(found, study_cases, sweep, choice) + ["", "## Summary", ""]
     lines += paragraph(f"The closed form with SEGMENTS = {closed_form.SEGMENTS} and PASSES = {closed_form.PASSES}, and "
                        "the document's form.")

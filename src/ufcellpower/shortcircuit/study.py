@@ -10,7 +10,7 @@ from .inverter import Inverter
 
 SECTION = "closed_form_numerical"
 EDGES = ("rise", "fall")
-SEGMENT_COUNTS = (1, 2, 4, 8, 12, 16, 24)
+SEGMENT_COUNTS = (1, 2, 4, 8, 12, 16, 24, 32, 48, 64, 96, 128, 192, 256)
 PASS_COUNTS = (1, 2, 3, 4)
 
 # CLASSES OF A POINT
@@ -45,12 +45,16 @@ STAND_INS = (
     StandIn("standin-1v8", "1.8 V stand-in", 1.8, 0.45, 0.6, 1.3, 1.3),
     StandIn("standin-3v3", "3.3 V stand-in", 3.3, 0.8, 0.8, None, None),
 )
+# Each stand-in also runs at a tenth and a hundredth of Table I's load, since the flavours' unit inverters
+# run over two decades of load and the segments must be short where the output is fast.
+STAND_IN_LOAD_SHARES = (0.01, 0.1, 1.0)
 
 
 @dataclass(frozen=True)
 class Case:
     name: str
     title: str
+    group: str
     inverter: Inverter
 
 
@@ -104,8 +108,8 @@ class Setting:
     def zeros(self):
         return [found for found in self.judgements if found.reference.kind == ZERO]
 
-    def worst(self, case=None):
-        chosen = [found for found in self.judged() if case is None or found.reference.case == case]
+    def worst(self, cases=None):
+        chosen = [found for found in self.judged() if cases is None or found.reference.case in cases]
         return max(chosen, key=lambda found: abs(found.error), default=None)
 
     def holds(self, worst_pct):
@@ -142,16 +146,29 @@ def scaled(device, vdd_v, table_vdd_v, vth_v, alpha):
                    vdo_v=device.vdo_v * drive ** (alpha / 2))
 
 
-def stand_in(table, stand):
+def stand_in(table, stand, load_f):
     return Inverter(nmos=scaled(table.nmos, stand.vdd_v, table.vdd_v, stand.nmos_vth_v, stand.nmos_alpha),
                     pmos=scaled(table.pmos, stand.vdd_v, table.vdd_v, stand.pmos_vth_v, stand.pmos_alpha),
-                    vdd_v=stand.vdd_v, load_f=table.load_f)
+                    vdd_v=stand.vdd_v, load_f=load_f)
+
+
+def groups(study_cases):
+    """Each group's name and title, in the order of the cases."""
+    titles = {}
+    for case in study_cases:
+        titles.setdefault(case.group, case.title.split(",")[0])
+    return list(titles.items())
 
 
 def cases(root, sweep):
     table = table_i.inverter(root, sweep.vdd_v, sweep.load_f)
-    return [Case("table-i", "Table I", table)] + [Case(stand.name, stand.title, stand_in(table, stand))
-                                                  for stand in STAND_INS]
+    found = [Case("table-i", "Table I", "table-i", table)]
+    for stand in STAND_INS:
+        for share in STAND_IN_LOAD_SHARES:
+            load_ff = f"{table.load_f * share * 1e15:g}"
+            found.append(Case(f"{stand.name}-{load_ff}ff", f"{stand.title}, {load_ff} fF", stand.name,
+                              stand_in(table, stand, table.load_f * share)))
+    return found
 
 
 # JUDGING
