@@ -609,12 +609,13 @@ at rtol 1e-9 between the break points tn, tp and tau. ``tests/fixtures/table_i.c
 
 ``make closed-form-report`` (``shortcircuit/study.py``) runs the solver and both forms over the
 Table I sweep and over two stand-in inverters at 1.8 V and 3.3 V, built from Table I's devices with
-IDO and VDO scaled by the law. The stand-ins hold the flavours' supplies until the study sets of
-device parameters exist. Every setting of 1 to 24 segments and 1 to 4 passes runs every point, and
-the study takes the smallest count of segments from which every larger count holds. The constants
-in the code must equal the report's choice, which a unit test reads.
+IDO and VDO scaled by the law. Each stand-in runs at Table I's 130 fF and at 13 fF and 1.3 fF. The
+stand-ins hold the flavours' supplies until the study sets of device parameters exist. Every setting
+of 1 to 256 segments and 1 to 4 passes runs every point, and the study takes the smallest count of
+segments from which every larger count holds. The constants in the code must equal the report's
+choice, which a unit test reads.
 
-.. list-table:: Closed form against the solver, ``reports/closed_form.md``
+.. list-table:: Closed form against the solver, ``make closed-form-report`` at 8b7e279
    :header-rows: 1
 
    * - case
@@ -622,27 +623,32 @@ in the code must equal the report's choice, which a unit test reads.
      - worst judged error, ours
      - worst judged error, the document's form
      - zeros matched, ours
-   * - Table I
+   * - Table I, 130 fF
      - 15 of 15
-     - +1.42%
+     - +0.31%
      - +56.60%
      - 6 of 6
-   * - 1.8 V stand-in
-     - 13 of 13
-     - +1.26%
-     - +104.66%
-     - 9 of 9
-   * - 3.3 V stand-in
-     - 16 of 16
-     - +1.37%
-     - +50.98%
-     - 5 of 5
+   * - 1.8 V stand-in, three loads
+     - 45 of 45
+     - +1.06%
+     - +123.18%
+     - 20 of 20
+   * - 3.3 V stand-in, three loads
+     - 53 of 53
+     - +0.29%
+     - +74.76%
+     - 10 of 10
 
 The document's single line through the PMOS current at tp/2 lies far below the true current in mid
 region 2, and its S' ramp overstates a current that rises, peaks and sags, so its energy comes out
-high at 42 of the 44 judged points. With 1 to 4 segments ours misses by up to 12%, and from 8
-segments on every judged point holds. The passes change the figures by less than 0.01 points from 8
-segments on.
+high at 103 of the 113 judged points.
+
+Our march needs short segments where the output is fast against the input. At Table I's load alone
+the study chose 8 segments, and those miss the stand-ins at 1.3 fF by up to 65%. A PMOS of twice
+Table I's on 5 fF is worse. With 8 segments the march saturates it early, region 3 then drives the
+output far above VDD, and the energy reads as exactly zero where the solver gives 2.01 pJ. With the
+stand-ins at three loads the study chooses 96 segments and 1 pass. From 96 segments on, the passes
+leave every figure of the study the same to the hundredth of a point.
 
 Fixed check points
 ------------------

@@ -386,15 +386,19 @@ with their parts.
        is matched again at the middle of its unsaturated part for a fixed count of passes, and a pass
        whose line no longer saturates inside the segment is dropped as ``pass_not_settled``. A match
        with no root on the linear law takes the saturated current as ``match_in_saturation``. The
-       study runs 1 to 24 segments and 1 to 4 passes at Table I and at stand-ins of 1.8 V and 3.3 V,
-       and takes the smallest count from which every larger count holds. It chose 8 segments and 1
-       pass, with every judged point of every case within 1.42%.
+       study runs 1 to 256 segments and 1 to 4 passes at Table I and at stand-ins of 1.8 V and 3.3 V,
+       and takes the smallest count from which every larger count holds. With the stand-ins at 130 fF
+       only it chose 8 segments, and a probe then found a PMOS of twice Table I's on 5 fF given
+       exactly zero against the solver's 2.01 pJ, its output driven far above VDD in region 3. The
+       stand-ins now also run at 13 fF and 1.3 fF, where 8 segments miss by up to 65%, and the study
+       chooses 96 segments and 1 pass, with every judged point within 1.06%.
      - ``tests/unit/test_closed_form.py`` (the segment join, tsatp in the first, a middle and the last
-       segment, a PMOS that never saturates, both named branches of the match and the pass, and the
-       quadrature on a polynomial), ``tests/unit/test_closed_form_study.py`` (the choice where a
-       lucky small count holds, ties in both orders, a study short of a setting, and the constants
-       against the report), ``tests/proof/test_closed_form_runs.py`` (every point of the three
-       cases), and the study table in ``reports/closed_form.md``.
+       segment, a PMOS that never saturates, both named branches of the match and the pass, the
+       quadrature on a polynomial, and the strong PMOS on 5 fF with 8 segments and with the chosen
+       count), ``tests/unit/test_closed_form_study.py`` (the choice where a lucky small count holds,
+       fewer segments against fewer passes, a study short of a setting, the stand-ins' loads, and
+       the constants against the report), ``tests/proof/test_closed_form_runs.py`` (every point of
+       the seven cases), and the study table in ``reports/closed_form.md``.
    * - V5
      - Refinement accepted 4% or 1.6 ps against runs at the chosen step, and the study allows 1.25% or
        0.5 ps of step error, so a centre with 1.55 ps of interpolation error and 0.48 ps of step error

@@ -133,16 +133,18 @@ def test_sweep_is_finite_and_ordered(edge, tau_s):
     check(closed_form.document_energy(TABLE_I, tau_s, edge))
 
 
+@pytest.mark.parametrize("form", [closed_form.document_energy, closed_form.energy], ids=["document", "segmented"])
 @pytest.mark.parametrize("tau_s", [0.5e-9, 2e-9, 5e-9])
-def test_falling_input_is_the_rising_input_of_the_mirrored_inverter(tau_s):
-    fall = closed_form.document_energy(TABLE_I, tau_s, "fall")
-    assert fall == closed_form.document_energy(TABLE_I.mirrored(), tau_s, "rise")
-    assert fall.energy_j != closed_form.document_energy(TABLE_I, tau_s, "rise").energy_j
+def test_falling_input_is_the_rising_input_of_the_mirrored_inverter(form, tau_s):
+    fall = form(TABLE_I, tau_s, "fall")
+    assert fall == form(TABLE_I.mirrored(), tau_s, "rise")
+    assert fall.energy_j != form(TABLE_I, tau_s, "rise").energy_j
 
 
+@pytest.mark.parametrize("form", [closed_form.document_energy, closed_form.energy], ids=["document", "segmented"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_energy_falls_as_the_load_rises(edge):
-    energies = [closed_form.document_energy(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
+def test_energy_falls_as_the_load_rises(form, edge):
+    energies = [form(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
     assert energies[0] > energies[1] > energies[2] > 0
 
 
@@ -424,19 +426,6 @@ def test_falling_input_at_the_third_sweep_point_is_exactly_zero():
     tau_s = SWEEP_S[2]
     assert closed_form.energy(TABLE_I, tau_s, "fall").energy_j == 0.0
     assert solver.energy(TABLE_I, tau_s, "fall").energy_j == 0.0
-
-
-@pytest.mark.parametrize("tau_s", [0.5e-9, 2e-9, 5e-9])
-def test_segmented_falling_input_is_the_rising_input_of_the_mirrored_inverter(tau_s):
-    fall = closed_form.energy(TABLE_I, tau_s, "fall")
-    assert fall == closed_form.energy(TABLE_I.mirrored(), tau_s, "rise")
-    assert fall.energy_j != closed_form.energy(TABLE_I, tau_s, "rise").energy_j
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_segmented_energy_falls_as_the_load_rises(edge):
-    energies = [closed_form.energy(table_i(load_f=load), 2e-9, edge).energy_j for load in (50e-15, 130e-15, 200e-15)]
-    assert energies[0] > energies[1] > energies[2] > 0
 
 
 # INPUTS
