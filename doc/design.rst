@@ -796,9 +796,9 @@ Changes to the plan
        written Liberty against an independent channel-current integral at one slow-slew point with
        unequal edges, within 10%, for an inverter and buf_8.
      - Without it a factor of 2 or swapped edges in the short-circuit tables pass every row.
-   * - The closed form matches the PMOS slope S at (tn + tp)/2, as a named branch, wherever tp/2 is
-       not well inside tn to tp. The 3% solver comparison also runs with each flavour's fitted
-       parameters and supply.
+   * - The document's form matches the PMOS slope S at (tn + tp)/2, as a named branch, wherever tp/2
+       is not well inside tn to tp. The 3% solver comparison also runs at each flavour's own supply
+       with its study set of parameters, and with the 1.8 V and 3.3 V stand-ins until those exist.
      - With VTHN = VTHP = VDD/3, tp/2 equals tn and the slope divides by zero.
    * - Each fit writes only ``build/fit/CORNER/``. One make rule builds ``models/alpha_power.csv``
        from both corners' fits.
