@@ -47,6 +47,9 @@ SIMULATED = {
     "test_leakage_against_lower_gmin": lambda kilobytes, states: 8.0 * states,
     "test_edge_points": lambda kilobytes, states: 15.0 + 0.2 * kilobytes,
 }
+# The closed-form proof solves every point of its study in one module fixture, about four minutes on one
+# core on 6639ad4, so its file weighs that whatever its count of tests
+FILE_SECONDS = {"test_closed_form_runs.py": 240.0}
 
 
 def pytest_addoption(parser):
@@ -90,7 +93,14 @@ def lots(items):
     for position, item in enumerate(items):
         key = ("alone", position) if simulated_library(item) else ("file", str(item.path))
         grouped.setdefault(key, []).append(position)
-    return [(sum(weight(items[position]) for position in positions), positions) for positions in grouped.values()]
+    return [(lot_weight(key, [items[position] for position in positions]), positions)
+            for key, positions in grouped.items()]
+
+
+def lot_weight(key, chosen):
+    if key[0] == "file" and Path(key[1]).name in FILE_SECONDS:
+        return FILE_SECONDS[Path(key[1]).name]
+    return sum(weight(item) for item in chosen)
 
 
 def dealt(items, shares):

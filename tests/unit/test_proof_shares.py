@@ -54,6 +54,12 @@ def test_proofs_of_one_file_stay_together(tmp_path):
     assert [0, 1, 2, 3] in chosen and [4] in chosen
 
 
+@pytest.mark.parametrize("count", [10, 300])
+def test_the_closed_form_file_weighs_its_fixture_not_its_count(count):
+    items = [other_item(f"test_{index}", "tests/proof/test_closed_form_runs.py") for index in range(count)]
+    assert shares.lots(items) == [(shares.FILE_SECONDS["test_closed_form_runs.py"], list(range(count)))]
+
+
 def test_leakage_weighs_its_states(tmp_path):
     item = library_item(tmp_path, "cell", 10, proof="test_leakage_against_lower_gmin")
     path = tmp_path / "nominal-bench" / "hd-plain" / "cell.lib"
