@@ -39,8 +39,6 @@ PASS_NOT_SETTLED = "pass_not_settled"
 NO_CROSSING = "no_crossing"
 TSATP_AFTER_T3 = "tsatp_after_t3"
 
-ZERO_BRANCHES = frozenset({NO_OVERLAP, OVERSHOOT_PAST_T3, T3_BEFORE_T2, SLOPE_NOT_POSITIVE, NO_CROSSING})
-
 
 @dataclass(frozen=True)
 class Result:

@@ -211,7 +211,7 @@ def choose(found, worst_pct):
     counts = sorted({segments for segments, _ in holds})
     candidates = []
     for passes in sorted({passes for _, passes in holds}):
-        if (set((segments, passes) for segments in counts)) - set(holds):
+        if {(segments, passes) for segments in counts} - set(holds):
             raise ValueError(f"the study lacks a count of segments at {passes} passes")
         for index, segments in enumerate(counts):
             if all(holds[larger, passes] for larger in counts[index:]):
