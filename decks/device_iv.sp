@@ -8,6 +8,21 @@ vg_{{ device.name }} g_{{ device.name }} 0 0
 vd_{{ device.name }} d_{{ device.name }} 0 0
 x{{ device.name }} d_{{ device.name }} g_{{ device.name }} 0 0 {{ device.model }} w={{ device.w_um }} l={{ device.l_um }}
 {% endfor %}
+{% if trajectory %}
+
+* UNIT INVERTERS
+* Each flavour's unit inverter has its own supply, input and load. The input ramps from share start to
+* share end of the supply, and a run sets every inverter's load by alterparam.
+.param start=0 end=1 ramp=1n{% for inverter in trajectory.inverters %} load_{{ inverter.flavour }}=1f{% endfor %}
+
+{% for inverter in trajectory.inverters %}
+.include "{{ inverter.netlist }}"
+vpwr_{{ inverter.flavour }} vpwr_{{ inverter.flavour }} 0 {{ inverter.vdd }}
+va_{{ inverter.flavour }} a_{{ inverter.flavour }} 0 pwl(0 {{ '{' }}start*{{ inverter.vdd }}{{ '}' }} {{ trajectory.delay_start }} {{ '{' }}start*{{ inverter.vdd }}{{ '}' }} {{ '{' }}{{ trajectory.delay_start }}+ramp{{ '}' }} {{ '{' }}end*{{ inverter.vdd }}{{ '}' }})
+xtrajectory_{{ inverter.flavour }} {{ inverter.nodes }} {{ inverter.cell }}
+cload_{{ inverter.flavour }} y_{{ inverter.flavour }} 0 {{ '{' }}load_{{ inverter.flavour }}{{ '}' }}
+{% endfor %}
+{% endif %}
 
 .control
 set num_threads=1
@@ -49,6 +64,33 @@ while index < count
 end
 destroy all
 {% endfor %}
+{% if trajectory %}
+
+* SWITCHING TRAJECTORIES
+echo BENCH trajectory
+set wr_singlescale
+set wr_vecnames
+{% for run in trajectory.runs %}
+alterparam start={{ run.start }}
+alterparam end={{ run.end }}
+alterparam ramp={{ run.ramp }}
+{% for flavour, load in run.loads.items() %}
+alterparam load_{{ flavour }}={{ load }}
+{% endfor %}
+reset
+* A reset drops the save list, and without it ngspice keeps no device parameter over time
+save{% for inverter in trajectory.inverters %} v(a_{{ inverter.flavour }}) v(y_{{ inverter.flavour }}) {{ inverter.nmos }} {{ inverter.pmos }}{% endfor %}
+
+tran {{ run.step }} {{ run.stop }} 0 {{ run.step }}
+wrdata {{ run.file }}{% for inverter in trajectory.inverters %} v(a_{{ inverter.flavour }}) v(y_{{ inverter.flavour }}) {{ inverter.nmos }} {{ inverter.pmos }}{% endfor %}
+
+let samples = length(time)
+echo POINT {{ run.name }}
+print samples
+echo END
+destroy all
+{% endfor %}
+{% endif %}
 quit
 .endc
 .end

@@ -11,11 +11,13 @@ from pathlib import Path
 import lmfit
 import numpy as np
 
+from .. import header as headers
 from .. import inputs
 from .. import kit as kits
 from ..bench import run_folder
 from ..errors import InputError, MeasurementError
 from . import sweep as sweeps
+from . import trajectory as trajectories
 from .law import Law
 
 KIT = "sky130"
@@ -156,32 +158,100 @@ def check(law, sweep, bounds):
     return Check(rms_pct, worst_pct, ido_pct, int(chosen.sum()), tuple(reasons))
 
 
-def fit(sweep, bounds):
-    vdd = sweep.vdd
-    reference = sweep.current_at(vdd, vdd)
-    chosen = fitted_points(sweep, bounds.current_floor)
+def starting_parameters(vdd, reference):
     parameters = lmfit.Parameters()
     parameters.add("alpha", value=START_ALPHA, min=ALPHA_RANGE[0], max=ALPHA_RANGE[1])
     parameters.add("ido_a", value=reference, min=0.0)
     parameters.add("vdo_v", value=START_VDO_SHARE * vdd, min=VDO_RANGE_SHARE[0] * vdd, max=VDO_RANGE_SHARE[1] * vdd)
     parameters.add("vth_v", value=START_VTH_SHARE * vdd, min=VTH_RANGE_SHARE[0] * vdd, max=VTH_RANGE_SHARE[1] * vdd)
+    return parameters
 
-    def law_of(values):
-        return Law(values["alpha"], values["ido_a"], values["vdo_v"], values["vth_v"], vdd)
 
-    def residual(parameters):
-        return relative_error(law_of(parameters.valuesdict()), sweep, chosen)
+def law_of(values, vdd):
+    return Law(values["alpha"], values["ido_a"], values["vdo_v"], values["vth_v"], vdd)
 
+
+def minimise(residual, parameters):
     # lmfit's report of correlations divides by a zero error bar when a fit is exact. The fit does not
     # use that report, so the warning is silenced here only.
     with np.errstate(invalid="ignore", divide="ignore"):
-        result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS)
-    law = law_of(result.params.valuesdict())
+        return lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS)
+
+
+def fit(sweep, bounds):
+    vdd = sweep.vdd
+    chosen = fitted_points(sweep, bounds.current_floor)
+
+    def residual(parameters):
+        return relative_error(law_of(parameters.valuesdict(), vdd), sweep, chosen)
+
+    result = minimise(residual, starting_parameters(vdd, sweep.current_at(vdd, vdd)))
+    law = law_of(result.params.valuesdict(), vdd)
     found = check(law, sweep, bounds)
     if not result.success:
         found = Check(found.rms_pct, found.worst_pct, found.ido_pct, found.points,
                       found.reasons + (f"no convergence in {result.nfev} evaluations: {result.message}",))
     return Fitted(sweep, law, found)
+
+
+# STUDY SET
+
+@dataclass
+class StudyFit:
+    law: Law
+    trajectory_rms_pct: float
+    sweep_rms_pct: float
+    samples: int
+
+
+def fit_trajectory(sweep, samples, bounds):
+    """The same four parameters fitted on the samples of a switching trajectory, each weighted by the time
+    it stands for, above the fitter's floor of ID(VDD, VDD)."""
+    vdd = sweep.vdd
+    reference = sweep.current_at(vdd, vdd)
+    chosen = trajectories.chosen(samples, bounds.current_floor * reference)
+    if chosen.sum() <= len(starting_parameters(vdd, reference)):
+        raise MeasurementError(f"the {samples.role} of {samples.flavour} has {int(chosen.sum())} trajectory samples "
+                               f"above {bounds.current_floor:g} of ID(VDD, VDD), too few for a fit")
+    vgs, vds, current = samples.vgs[chosen], samples.vds[chosen], samples.current[chosen]
+    shares = samples.seconds[chosen] / samples.seconds[chosen].sum()
+    root_shares = np.sqrt(shares)
+
+    def error(law):
+        return law.drain_current(vgs, vds) / current - 1.0
+
+    def residual(parameters):
+        return root_shares * error(law_of(parameters.valuesdict(), vdd))
+
+    result = minimise(residual, starting_parameters(vdd, reference))
+    if not result.success:
+        raise MeasurementError(f"the trajectory fit of the {samples.role} of {samples.flavour} did not converge in "
+                               f"{result.nfev} evaluations: {result.message}")
+    law = law_of(result.params.valuesdict(), vdd)
+    trajectory_rms = 100 * math.sqrt(float(np.sum(shares * error(law) ** 2)))
+    return StudyFit(law, trajectory_rms, check(law, sweep, bounds).rms_pct, int(chosen.sum()))
+
+
+def study_row(study, sweep, flavour, role, corner):
+    device = sweep.device
+    law = study.law
+    return trajectories.Row(
+        flavour, device.name, role, corner.name, sweep.vdd, corner.temperature, device.w_um, device.l_um, law.alpha,
+        law.ido_a / device.w_um, law.vdo_v, law.vth_v, study.trajectory_rms_pct, study.sweep_rms_pct, study.samples,
+        trajectory_average(sweep, sweep.cgd_f), trajectory_average(sweep, sweep.cgs_f),
+        trajectory_average(sweep, sweep.cdb_f))
+
+
+def study_set(kit, corner, measured, samples, bounds):
+    prefix = inputs.DEVICE_PREFIXES[kit.name]
+    by_name = {sweep.device.name: sweep for sweep in measured}
+    rows = []
+    for flavour in kit.flavours.values():
+        for role, model in (("nmos", flavour.nmos), ("pmos", flavour.pmos)):
+            sweep = by_name[model.removeprefix(prefix)]
+            study = fit_trajectory(sweep, samples[flavour.name, role], bounds)
+            rows.append(study_row(study, sweep, flavour.name, role, corner))
+    return rows
 
 
 def trajectory_average(sweep, values):
@@ -378,6 +448,8 @@ class CornerFit:
     misses_file: Path
     plot: Path
     seconds: float
+    study_rows: list
+    study_file: Path
 
 
 def setting(root):
@@ -388,7 +460,15 @@ def setting(root):
     return kit, corners, bounds
 
 
+def trajectory_plan(root, kit, corner):
+    header = headers.read_header(kit, corner, [])
+    found, _ = trajectories.plan(root, kit, corner, header.slews_s(header.slew_reference))
+    return found
+
+
 def fit_corner(root, corner_name, device_name=None, out=None, run=None):
+    """A fit of every device also runs the unit inverters' trajectories in the same session and fits the
+    study set on them. A fit of one device runs its sweep alone."""
     root = Path(root)
     kit, corners, bounds = setting(root)
     corner = corners.corner(corner_name)
@@ -398,20 +478,26 @@ def fit_corner(root, corner_name, device_name=None, out=None, run=None):
     run = Path(run) if run else root / RUN_ROOT / corner.name / (device_name or "all")
     generator = f"ufcellpower fit --corner {corner.name}" + (f" --device {device_name}" if device_name else "")
     sweep_file = out.parent / sweeps.SWEEP_FILE
+    plan = None if device_name else trajectory_plan(root, kit, corner)
     started = time.monotonic()
     with run_folder.claim(run) as folder:
-        measured = sweeps.run(root, kit, corner, chosen, folder)
+        context = trajectories.deck_context(plan, folder) if plan else None
+        measured, session = sweeps.run(root, kit, corner, chosen, folder, context)
         sweeps.write_sweep(sweep_file, measured, generator)
+        samples = trajectories.read_session(session, plan, folder) if plan else None
     seconds = time.monotonic() - started
     fitted = [fit(sweep, bounds) for sweep in sweeps.read_sweep(sweep_file, kit, corner)]
     rows = [row_of(item, corner) for item in fitted if item.check.passed]
     misses = [miss_of(item, corner) for item in fitted if not item.check.passed]
     write_fits(out, rows, f"{generator} from decks/{sweeps.DECK}", kit, corners)
     misses_file = write_misses(out.parent / MISSES_FILE, misses, generator)
-    plot = None
+    plot = study_rows = study_file = None
     if device_name is None:
         plot = plot_corner(root / "reports" / f"device_iv_{corner.name}.png", fitted, corner, generator)
-    return CornerFit(rows, misses, fitted, out, sweep_file, misses_file, plot, seconds)
+        study_rows = study_set(kit, corner, [item.sweep for item in fitted], samples, bounds)
+        study_file = trajectories.write_rows(out.parent / trajectories.STUDY_FILE, study_rows,
+                                             f"{generator} from decks/{sweeps.DECK}", kit, corners)
+    return CornerFit(rows, misses, fitted, out, sweep_file, misses_file, plot, seconds, study_rows, study_file)
 
 
 def fit_check(root, corner_name, device_name, models, run=None):
@@ -425,7 +511,7 @@ def fit_check(root, corner_name, device_name, models, run=None):
         raise InputError(models, None, f"no row of {device.name} at {corner.name}")
     run = Path(run) if run else root / "build" / "run" / "fit-check" / corner.name / device.name
     with run_folder.claim(run) as folder:
-        measured, = sweeps.run(root, kit, corner, [device], folder)
+        (measured,), _ = sweeps.run(root, kit, corner, [device], folder)
     fitted = fit(measured, bounds)
     if not fitted.check.passed:
         raise MeasurementError(f"the refit of {device.name} at {corner.name} is refused: {'; '.join(fitted.check.reasons)}")

@@ -101,7 +101,7 @@ def number(value):
 
 # DECK
 
-def render(root, kit, corner, chosen):
+def render(root, kit, corner, chosen, trajectory=None):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(Path(root) / "decks")),
         undefined=jinja2.StrictUndefined,
@@ -123,13 +123,15 @@ def render(root, kit, corner, chosen):
     return environment.get_template(DECK).render(
         corner=corner.name, model_library=str(kit.model_library), process=corner.process,
         temperature=number(corner.temperature), devices=entries, trajectory_tolerance=number(GRID_TOLERANCE_V),
+        trajectory=trajectory,
     )
 
 
-def run(root, kit, corner, chosen, folder):
-    session = ngspice.run(render(root, kit, corner, chosen), folder, "device_iv")
+def run(root, kit, corner, chosen, folder, trajectory=None):
+    """The sweeps, and the session itself for the unit inverters' trajectories that it may also run."""
+    session = ngspice.run(render(root, kit, corner, chosen, trajectory), folder, "device_iv")
     return [from_section(session.bench(device.name), device, corner.supply[device.supply], session.deck)
-            for device in chosen]
+            for device in chosen], session
 
 
 def from_section(section, device, vdd, source):
