@@ -26,7 +26,7 @@ CELL_RECORDS = $(CELL_LIBS:.lib=.proof.json)
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load short-circuit-ngspice closed-form-report playback fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -157,6 +157,23 @@ build/fit/%/alpha_power.csv: decks/device_iv.sp inputs/corners.toml spec/accurac
 
 models/alpha_power.csv: $(foreach corner,$(FIT_CORNERS),build/fit/$(corner)/alpha_power.csv)
 	$(UFC) join-fits --out $@ $^
+
+# The study sets of both corners, fitted by the same fits on the unit inverters' trajectories
+reports/short_circuit_parameters.csv: $(foreach corner,$(FIT_CORNERS),build/fit/$(corner)/alpha_power.csv)
+	$(UFC) join-study-sets --out $@ $(foreach corner,$(FIT_CORNERS),build/fit/$(corner)/short_circuit_parameters.csv)
+
+# SHORT-CIRCUIT ENERGY AGAINST NGSPICE
+# One flavour at one corner a job, then one join writes the report and its table of points
+SHORT_CIRCUIT_NGSPICE = build/short-circuit-ngspice
+SHORT_CIRCUIT_FLAVOURS = svt lvt hvt g5v
+SHORT_CIRCUIT_FILES = $(foreach corner,$(FIT_CORNERS),$(foreach flavour,$(SHORT_CIRCUIT_FLAVOURS),$(SHORT_CIRCUIT_NGSPICE)/$(corner)/$(flavour).json))
+
+short-circuit-ngspice: $(SHORT_CIRCUIT_FILES)
+	$(UFC) short-circuit-ngspice $^
+
+# The stem is CORNER/FLAVOUR
+$(SHORT_CIRCUIT_NGSPICE)/%.json: reports/short_circuit_parameters.csv $(STUDY_SOURCES) spec/accuracy.toml $(CODE)
+	$(UFC) short-circuit-ngspice-run --corner $(patsubst %/,%,$(dir $*)) --flavour $(notdir $*) --out $@
 
 # One device fitted again and compared with its committed row
 fit-check:

@@ -134,8 +134,20 @@ def run_fit(args):
               f"VDO {row.vdo_v:.4g} V, VTH {row.vth_v:.4g} V, RMS {row.rms_pct:.2f}%, worst {row.worst_pct:.1f}%")
     for miss in done.misses:
         print(f"ufcellpower fit: {miss.describe()}; list it in signoff/pending", file=sys.stderr)
+    for row in done.study_rows or ():
+        print(f"study set {row.flavour} {row.role} ({row.device}) at {row.corner}: alpha {row.alpha:.4g}, "
+              f"IDO {row.ido_a_per_um:.4g} A/um, VDO {row.vdo_v:.4g} V, VTH {row.vth_v:.4g} V, RMS "
+              f"{row.trajectory_rms_pct:.2f}% over {row.samples} trajectory samples, {row.sweep_rms_pct:.2f}% over the sweep")
     print(f"fitted {len(done.rows)} of {len(done.fitted)} devices at {args.corner} into {done.out} "
-          f"(session {done.seconds:.1f} s), misses in {done.misses_file}")
+          f"(session {done.seconds:.1f} s), misses in {done.misses_file}"
+          + (f", study set in {done.study_file}" if done.study_file else ""))
+
+
+def run_join_study_sets(args):
+    from .device import fitter, trajectory
+    kit, corners, _ = fitter.setting(Path.cwd())
+    out, rows = trajectory.join(args.files, args.out, kit, corners)
+    print(f"joined {len(rows)} rows into {out}")
 
 
 def run_join_fits(args):
@@ -168,6 +180,23 @@ def run_table_i(args):
 def run_closed_form_report(args):
     from .shortcircuit import report
     return report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
+
+
+def run_short_circuit_ngspice_point(args):
+    from .shortcircuit import against_ngspice
+    bounds = against_ngspice.read_bounds(Path.cwd())
+    points = against_ngspice.measure(Path.cwd(), args.flavour, args.corner, bounds)
+    path = against_ngspice.write_points(args.out, points)
+    print(f"wrote {len(points)} points of {args.flavour} at {args.corner} into {path}")
+
+
+def run_short_circuit_ngspice(args):
+    from .shortcircuit import against_ngspice
+    misses = against_ngspice.join(Path.cwd(), args.files, against_ngspice.GENERATOR)
+    print(f"wrote {against_ngspice.REPORT} and {against_ngspice.TABLE}")
+    for key, reason in misses:
+        print(f"ufcellpower short-circuit-ngspice: {key}   {reason}", file=sys.stderr)
+    return 0
 
 
 def run_short_circuit_load(args):
@@ -299,6 +328,11 @@ def main(argv=None):
     command.add_argument("files", type=Path, nargs="+")
     command.set_defaults(action=run_join_fits)
 
+    command = commands.add_parser("join-study-sets", help="join the study sets of every corner into one file")
+    command.add_argument("--out", type=Path, required=True)
+    command.add_argument("files", nargs="+", type=Path)
+    command.set_defaults(action=run_join_study_sets)
+
     command = commands.add_parser("fit-check", help="fit one device again and compare it with the committed row")
     command.add_argument("--corner", required=True)
     command.add_argument("--device", required=True)
@@ -314,6 +348,18 @@ def main(argv=None):
                                   help="the closed form against the solver, with the study of segments and passes")
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
     command.set_defaults(action=run_closed_form_report)
+
+    command = commands.add_parser("short-circuit-ngspice-run",
+                                  help="one flavour's unit inverter at one corner in ngspice, the closed form and the solver")
+    command.add_argument("--flavour", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--out", type=Path, required=True)
+    command.set_defaults(action=run_short_circuit_ngspice_point)
+
+    command = commands.add_parser("short-circuit-ngspice",
+                                  help="join the flavours' comparisons with ngspice into the report and its table")
+    command.add_argument("files", nargs="+", type=Path)
+    command.set_defaults(action=run_short_circuit_ngspice)
 
     command = commands.add_parser("short-circuit-load",
                                   help="short-circuit energy of each flavour's unit inverter and buf_8 at three loads")
