@@ -281,9 +281,10 @@ def main(argv=None):
     command.add_argument("--raw", type=Path, default=RAW)
     command.set_defaults(action=run_short_circuit_report)
 
-    command = commands.add_parser("playback", help="play the fitted device law back in ngspice against the unit inverters")
+    command = commands.add_parser("playback", help="play every accepted device of the fitted law back in ngspice at "
+                                  "its corner, and the unit inverters whose devices are both accepted")
     command.add_argument("--models", type=Path, default=None, help="default models/alpha_power.csv")
-    command.add_argument("--corner", default="nominal-bench")
+    command.add_argument("--corner", default="nominal-bench", help="corner of the unit inverters")
     command.add_argument("--run", type=Path, default=RUN / "playback")
     command.add_argument("--out", type=Path, default=Path("reports/playback.md"))
     command.set_defaults(action=run_playback)

@@ -16,7 +16,7 @@ from ..bench.settings import DELAY_START, END_GUARD, RAMP_SHARE, SETTLE_BASE, nu
 from ..bounds import read_spec
 from ..errors import InputError, MeasurementError
 from ..reporting import commit, picoseconds, run_line
-from . import fitter
+from . import fitter, sweep
 from .law import Law
 
 CORNER = "nominal-bench"
@@ -24,6 +24,8 @@ RUN = Path("build/run/playback")
 REPORT = Path("reports/playback.md")
 GENERATOR = "make playback"
 TEMPLATE = "playback.sp"
+DEVICE_TEMPLATE = "playback_devices.sp"
+DEVICE_RUN = "devices"
 FLAVOURS = ("svt", "lvt", "hvt", "g5v")
 LOAD_F = 5e-15
 # Input edge and the output edge it causes
@@ -141,6 +143,67 @@ def unit_inverter(models, flavour_name, corner, kit):
     return Inverter(flavour_name, corner.name, corner.supply[flavour.supply], nmos, pmos)
 
 
+# ACCEPTED DEVICES
+
+@dataclass(frozen=True)
+class AcceptedDevice:
+    row: object
+    polarity: str
+
+    @property
+    def name(self):
+        return self.row.device
+
+    @property
+    def flavour(self):
+        return self.row.flavour
+
+    @property
+    def vdd(self):
+        return self.row.vdd
+
+    @property
+    def law(self):
+        return self.row.law()
+
+    @property
+    def file(self):
+        return f"dc_{self.name}.txt"
+
+    @property
+    def columns(self):
+        return (f"v(g_{self.name})", f"v(d_{self.name})", f"i(vd_{self.name})")
+
+    def magnitudes(self, gate, drain):
+        if self.polarity == "nmos":
+            return gate, drain
+        return self.vdd - gate, self.vdd - drain
+
+    def context(self):
+        source, gate, drain = (f"{node}_{self.name}" for node in ("s", "g", "d"))
+        nmos = self.polarity == "nmos"
+        # The PMOS law takes magnitudes, so its current flows from the source at VDD into the drain
+        if nmos:
+            current = current_expression(self.law, f"v({gate},{source})", f"v({drain},{source})")
+        else:
+            current = current_expression(self.law, f"v({source},{gate})", f"v({source},{drain})")
+        return dict(name=self.name, vdd=number(self.vdd), source=number(0.0 if nmos else self.vdd),
+                    current_from=drain if nmos else source, current_to=source if nmos else drain,
+                    current=current, drain_from=number(-DC_PAST_RAIL_V), drain_to=number(self.vdd + DC_PAST_RAIL_V),
+                    file=self.file)
+
+
+def accepted_devices(models, corner_name, kit):
+    known = {device.name: device for device in sweep.devices(kit)}
+    return [AcceptedDevice(row, known[row.device].polarity) for row in models.rows if row.corner == corner_name]
+
+
+def render_devices(root, corner, devices):
+    context = dict(corner=corner.name, devices=[device.context() for device in devices], step=number(DC_STEP_V),
+                   reltol=number(DC_RELTOL), abstol=number(DC_ABSTOL))
+    return decks(root).get_template(DEVICE_TEMPLATE).render(context)
+
+
 # DECK
 
 @dataclass(frozen=True)
@@ -194,7 +257,7 @@ def render(root, inverter, corner, kit, transient, plan=None, netlist=None):
 
 @dataclass(frozen=True)
 class DeviceMatch:
-    role: str
+    name: str
     points: int
     judged: int
     worst: float
@@ -203,7 +266,10 @@ class DeviceMatch:
     largest_below_floor_a: float
 
 
-def read_sweep(path):
+INVERTER_COLUMNS = ("v(a_dc)", "v(y_dc)", "i(vvgnd_dc)", "i(vvpwr_dc)")
+
+
+def read_sweep(path, wanted=INVERTER_COLUMNS):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -212,7 +278,6 @@ def read_sweep(path):
     if not lines:
         raise MeasurementError(f"{path}: the DC sweep table is empty")
     names = lines[0].split()
-    wanted = ("v(a_dc)", "v(y_dc)", "i(vvgnd_dc)", "i(vvpwr_dc)")
     missing = [name for name in wanted if name not in names]
     if missing:
         raise MeasurementError(f"{path}: the DC sweep table lacks {missing[0]}")
@@ -225,16 +290,23 @@ def read_sweep(path):
     return {name: table[:, names.index(name)] for name in wanted}
 
 
-def device_match(role, law, vgs, vds, played):
+def device_match(name, law, vgs, vds, played):
+    played = np.asarray(played, dtype=float)
+    if not np.all(np.isfinite(played)):
+        raise MeasurementError(f"{name}: the played-back current is not a number at some point of the DC sweep")
     expected = law.drain_current(vgs, vds)
     judged = np.abs(expected) >= DC_FLOOR_A
     if not judged.any():
-        raise MeasurementError(f"{role}: no point of the DC sweep reaches {DC_FLOOR_A:g} A")
+        raise MeasurementError(f"{name}: no point of the DC sweep reaches {DC_FLOOR_A:g} A")
     error = np.abs(played[judged] - expected[judged]) / np.abs(expected[judged])
     worst = int(np.argmax(error))
     below = np.abs(played[~judged] - expected[~judged])
-    return DeviceMatch(role, len(expected), int(judged.sum()), float(error[worst]), float(vgs[judged][worst]),
+    return DeviceMatch(name, len(expected), int(judged.sum()), float(error[worst]), float(vgs[judged][worst]),
                        float(vds[judged][worst]), float(below.max()) if below.size else 0.0)
+
+
+def exceeds(match, bound_pct):
+    return not match.worst * 100 <= bound_pct
 
 
 def dc_match(inverter, sweep):
@@ -245,19 +317,47 @@ def dc_match(inverter, sweep):
             device_match("pmos", inverter.pmos.law, vdd - gate, vdd - output, -sweep["i(vvpwr_dc)"])]
 
 
-def expected_points(inverter):
-    steps = round((inverter.vdd + 2 * DC_PAST_RAIL_V) / DC_STEP_V) + 1
-    return steps * (round(inverter.vdd / DC_STEP_V) + 1)
+def expected_points(vdd):
+    steps = round((vdd + 2 * DC_PAST_RAIL_V) / DC_STEP_V) + 1
+    return steps * (round(vdd / DC_STEP_V) + 1)
+
+
+def counted_sweep(session, bench, path, wanted, vdd):
+    values = ngspice.require(session.bench(bench), ["sweep"], ["points"], session.deck)["sweep"]
+    table = read_sweep(path, wanted)
+    count = len(table[wanted[0]])
+    if count != values["points"] or count != expected_points(vdd):
+        raise MeasurementError(f"{session.deck}: the DC sweep of bench {bench} gave {count} rows, ngspice counted "
+                               f"{values['points']:g} and the grid has {expected_points(vdd)}")
+    return table
 
 
 def read_dc(inverter, session, folder):
-    values = ngspice.require(session.bench("dc"), ["sweep"], ["points"], session.deck)["sweep"]
-    sweep = read_sweep(Path(folder) / DC_FILE)
-    count = len(sweep["v(y_dc)"])
-    if count != values["points"] or count != expected_points(inverter):
-        raise MeasurementError(f"{session.deck}: the DC sweep gave {count} rows, ngspice counted "
-                               f"{values['points']:g} and the grid has {expected_points(inverter)}")
-    return dc_match(inverter, sweep)
+    return dc_match(inverter, counted_sweep(session, "dc", Path(folder) / DC_FILE, INVERTER_COLUMNS, inverter.vdd))
+
+
+def read_device(device, session, folder):
+    table = counted_sweep(session, device.name, Path(folder) / device.file, device.columns, device.vdd)
+    gate, drain, current = (table[column] for column in device.columns)
+    vgs, vds = device.magnitudes(gate, drain)
+    # ngspice gives the current into the drain source's + node, which is the drain current of a PMOS and
+    # its negative for an NMOS
+    played = -current if device.polarity == "nmos" else current
+    return device_match(device.name, device.law, vgs, vds, played)
+
+
+@dataclass
+class CornerRun:
+    corner: object
+    played: list
+    seconds: float
+
+
+def run_devices(root, corner, devices, folder):
+    for device in devices:
+        (Path(folder) / device.file).unlink(missing_ok=True)
+    session = ngspice.run(render_devices(root, corner, devices), folder, DEVICE_RUN)
+    return CornerRun(corner, [(device, read_device(device, session, folder)) for device in devices], session.seconds)
 
 
 def run_dc(root, inverter, corner, kit, folder):
@@ -385,7 +485,7 @@ def spread_text(name, found):
 
 def flavour_section(run, floor_j, dc_bound):
     inverter = run.inverter
-    lines = [f"## {inverter.flavour}", "",
+    lines = [f"### {inverter.flavour}", "",
              f"`{inverter.cell}` against `{inverter.name}` at {inverter.vdd:g} V, the DC sweep and "
              f"{len(run.points)} transients in one ngspice session of {run.seconds:.0f} s.", "",
              "| device | model | W um | fit line | alpha | IDO uA | VDO V | VTH V | Cgd fF | Cgs fF | Cdb fF |",
@@ -398,10 +498,10 @@ def flavour_section(run, floor_j, dc_bound):
     lines += ["", "| DC current | points | judged | worst error | at VGS V | at VDS V | largest difference below floor |",
               "|---|---|---|---|---|---|---|"]
     for match in run.dc:
-        lines.append(f"| {match.role} | {match.points} | {match.judged} | {match.worst * 100:.2g}% | "
+        lines.append(f"| {match.name} | {match.points} | {match.judged} | {match.worst * 100:.2g}% | "
                      f"{match.worst_vgs:.3f} | {match.worst_vds:.3f} | {match.largest_below_floor_a:.3g} A |")
-    verdict = ("is within the bound of {:g}% at every judged point" if dc_worst(run) * 100 <= dc_bound
-               else "exceeds the bound of {:g}%").format(dc_bound)
+    verdict = ("exceeds the bound of {:g}%" if any(exceeds(match, dc_bound) for match in run.dc)
+               else "is within the bound of {:g}% at every judged point").format(dc_bound)
     found = spreads(run, floor_j)
     lines += ["", f"The DC current {verdict}.", "",
               "| transient | points | median | worst | worst at |", "|---|---|---|---|---|"]
@@ -426,7 +526,7 @@ def summary_table(runs, missing, floor_j):
              "E_sc worst |", "|---|---|---|---|---|---|---|---|---|"]
     for flavour in [flavour for flavour in FLAVOURS if flavour in runs or flavour in missing]:
         if flavour in missing:
-            lines.append(f"| {flavour} | no fit | | | | | | | |")
+            lines.append(f"| {flavour} | not played back | | | | | | | |")
             continue
         run = runs[flavour]
         found = spreads(run, floor_j)
@@ -441,57 +541,94 @@ def summary_line(run, floor_j, dc_bound):
             f"{spread_text('delay', found['delay'])}, {spread_text('E_sc', found['energy'])}")
 
 
-def failures(runs, missing, dc_bound):
-    found = [f"{flavour} was not played back: {reason}" for flavour, reason in missing.items()]
-    found += [f"{flavour} {match.role} DC current is {match.worst * 100:.2g}% off the law, above {dc_bound:g}%"
-              for flavour, run in runs.items() for match in run.dc if match.worst * 100 > dc_bound]
+def device_line(corner_name, device, match):
+    return (f"{device.name} at {corner_name}: DC worst {match.worst * 100:.2g}% over {match.judged} of {match.points} "
+            f"points, at VGS {match.worst_vgs:.3f} V, VDS {match.worst_vds:.3f} V")
+
+
+def device_section(corner_runs, dc_bound):
+    lines = ["## Devices", "",
+             "| device | flavour | corner | points | judged | worst error | where |", "|---|---|---|---|---|---|---|"]
+    played = [(run, device, match) for run in corner_runs for device, match in run.played]
+    for run, device, match in played:
+        lines.append(f"| {device.name} | {device.flavour} | {run.corner.name} | {match.points} | {match.judged} | "
+                     f"{match.worst * 100:.2g}% | VGS {match.worst_vgs:.3f} V, VDS {match.worst_vds:.3f} V |")
+    over = [f"{device.name} at {run.corner.name}" for run, device, match in played if exceeds(match, dc_bound)]
+    if not played:
+        lines += ["", "No device was played back."]
+    elif over:
+        lines += ["", f"Past the bound of {dc_bound:g}%: {', '.join(over)}."]
+    else:
+        lines += ["", f"Every judged point of every device is within the bound of {dc_bound:g}%."]
+    lines.append("")
+    for run in corner_runs:
+        if not run.played:
+            lines.append(f"- {run.corner.name}: the models file has no accepted row here, so no device was played back.")
+            continue
+        names = ", ".join(device.name for device, _ in run.played)
+        lines.append(f"- {run.corner.name} ({run.corner.temperature:g} C): {names} in one session of {run.seconds:.1f} s.")
+        if run.corner.outside_model_range:
+            lines.append(f"  The file states for these rows that {run.corner.outside_model_range}.")
+    return lines + [""]
+
+
+def inverter_section(runs, missing, corner, floor_j, dc_bound):
+    lines = [f"## Unit inverters at {corner.name} ({corner.process}, {corner.temperature:g} C)", ""]
+    lines += summary_table(runs, missing, floor_j) + [""]
+    if missing:
+        lines += ["These flavours have a device without an accepted row, so their inverter was not played back:", ""]
+        lines += [f"- {flavour}: {reason}" for flavour, reason in missing.items()]
+        refusals = fitter.FIT_ROOT / corner.name / fitter.MISSES_FILE
+        lines += ["", f"The fitter lists the devices it refused in `{refusals}`.", ""]
+    for flavour in FLAVOURS:
+        if flavour in runs:
+            lines += flavour_section(runs[flavour], floor_j, dc_bound)
+    return lines
+
+
+def failures(corner_runs, runs, missing, dc_bound):
+    found = [f"no accepted device at {run.corner.name}, so none was played back there"
+             for run in corner_runs if not run.played]
+    found += [f"{device.name} at {run.corner.name}: DC current is {match.worst * 100:.4g}% off the law, "
+              f"above {dc_bound:g}%" for run in corner_runs for device, match in run.played if exceeds(match, dc_bound)]
+    found += [f"{flavour} was not played back: {reason}" for flavour, reason in missing.items()]
+    found += [f"{flavour} {match.name} DC current is {match.worst * 100:.2g}% off the law, above {dc_bound:g}%"
+              for flavour, run in runs.items() for match in run.dc if exceeds(match, dc_bound)]
     return found
 
 
-def report(runs, missing, command, started, revision, models_path, corner, plan, floor_j, dc_bound):
+def report(corner_runs, runs, missing, command, started, revision, models_path, corner, plan, floor_j, dc_bound):
     lines = [
         f"Generated by `{GENERATOR}`. Do not edit this file, run the target again.",
         "",
         "# Playback of the alpha-power fits",
         "",
-        f"Run {run_line(command, started, revision)}, reading `{models_path}` at corner {corner.name} "
-        f"({corner.process}, {corner.temperature:g} C).",
+        f"Run {run_line(command, started, revision)}, reading `{models_path}`.",
         "",
         "## Design",
         "",
-        "We build each flavour's unit inverter from two behavioural current sources and six capacitors, and run",
-        "it in one ngspice session beside the flavour's transistor netlist.",
+        "We play the fitted law back in ngspice and compare it with `drain_current`, the law in Python.",
         "",
-        "- Each current source carries the fitted law as an ngspice B-source expression, which",
-        "  `current_expression` in `src/ufcellpower/device/playback.py` writes from the parameters that",
-        "  `drain_current` takes. IDO is the fitted current per micron times the device's width.",
-        "- Each device adds its fitted Cgd from input to output, Cgs from input to its rail and Cdb from",
-        "  output to its body, each per micron times the width.",
-        f"- The DC sweep forces the input from 0 V to VDD and the output from {DC_PAST_RAIL_V:g} V below ground to",
-        f"  {DC_PAST_RAIL_V:g} V above VDD, both in {DC_STEP_V:g} V steps. It compares each device's rail current with",
-        f"  `drain_current` at every point where the law gives at least {DC_FLOOR_A:g} A, against [playback]",
-        "  dc_pct of `spec/accuracy.toml`.",
-        f"- Both inverters drive {LOAD_F * 1e15:g} fF from one input ramp at each of the kit's {len(plan.slews)} slews, on both",
-        "  input edges. We compare the 50% to 50% delay and the short-circuit energy, VDD times the integral",
-        "  of max(0, min(i_P, i_G)) at the cell's rails.",
-        "- An error is (playback - transistor) / transistor. A median is of magnitudes, and the worst keeps",
-        "  its sign. A delay is judged where the transistor netlist's delay is positive. E_sc is judged where",
-        f"  the transistor netlist gives at least {floor_j * 1e15:g} fJ ([closed_form_ngspice] floor_fj), and smaller",
-        "  points are listed as below floor.",
-        "",
-        "## Summary",
+        "- Each accepted row becomes a B-source at its own corner, with the expression that",
+        "  `current_expression` writes and IDO the fitted current per micron times the row's width. Its",
+        "  source sits at its rail. One session a corner holds every accepted device and loads no models.",
+        f"- The DC sweep forces the gate from 0 V to VDD and the drain from {DC_PAST_RAIL_V:g} V below ground to",
+        f"  {DC_PAST_RAIL_V:g} V above VDD, both in {DC_STEP_V:g} V steps. A point is judged where the law gives",
+        f"  at least {DC_FLOOR_A:g} A, against [playback] dc_pct of `spec/accuracy.toml`, {dc_bound:g}%. VGS and",
+        "  VDS of a PMOS are magnitudes.",
+        "- Where both devices of a flavour are accepted, its unit inverter is built from two such sources",
+        f"  and the six fitted capacitances and runs beside the transistor netlist at {corner.name}. It takes",
+        f"  the same DC sweep, then drives {LOAD_F * 1e15:g} fF at each of the kit's {len(plan.slews)} slews on both input",
+        "  edges.",
+        "- The inverter's delay is 50% to 50%, and E_sc is VDD times the integral of max(0, min(i_P, i_G))",
+        "  at the rails. An error is (playback - transistor) / transistor, judged where the transistor delay",
+        f"  is positive and its E_sc at least {floor_j * 1e15:g} fJ ([closed_form_ngspice] floor_fj). A median",
+        "  is of magnitudes and the worst keeps its sign.",
         "",
     ]
-    lines += summary_table(runs, missing, floor_j) + [""]
-    if missing:
-        lines += ["These flavours have no fit and were not played back:", ""]
-        lines += [f"- {flavour}: {reason}" for flavour, reason in missing.items()]
-        refusals = fitter.FIT_ROOT / corner.name / fitter.MISSES_FILE
-        lines += ["", f"The fitter writes only rows that pass its checks, and lists the devices it refused in `{refusals}`.", ""]
-    for flavour in FLAVOURS:
-        if flavour in runs:
-            lines += flavour_section(runs[flavour], floor_j, dc_bound)
-    return "\n".join(lines) + "\n"
+    lines += device_section(corner_runs, dc_bound)
+    lines += inverter_section(runs, missing, corner, floor_j, dc_bound)
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 # RUN
@@ -524,10 +661,22 @@ def run(root, command, models_path=fitter.MODELS, corner_name=CORNER, run_root=R
     corners = load_corners(root)
     corner = corners.corner(corner_name)
     kit = kits.load_kit(fitter.KIT)
-    if not Path(kit.model_library).is_file():
-        raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
     models = read_models(root / models_path, kit, corners)
     plan = transient_plan(root, corner, kit)
+
+    # DEVICES
+    corner_runs = []
+    for each in corners:
+        devices = accepted_devices(models, each.name, kit)
+        if not devices:
+            corner_runs.append(CornerRun(each, [], 0.0))
+            continue
+        with claim(root / run_root / each.name / DEVICE_RUN) as folder:
+            corner_runs.append(run_devices(root, each, devices, folder))
+        for device, match in corner_runs[-1].played:
+            print(device_line(each.name, device, match))
+
+    # INVERTERS
     runs, missing = {}, {}
     for flavour in FLAVOURS:
         try:
@@ -535,13 +684,16 @@ def run(root, command, models_path=fitter.MODELS, corner_name=CORNER, run_root=R
         except MissingFit as error:
             missing[flavour] = error.message
             continue
+        if not Path(kit.model_library).is_file():
+            raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
         with claim(root / run_root / corner.name / flavour) as folder:
             runs[flavour] = run_flavour(root, inverter, corner, kit, plan, folder)
         print(summary_line(runs[flavour], floor_j, dc_bound))
-    text = report(runs, missing, f"ufcellpower {command}", started, revision, models_path, corner, plan, floor_j,
-                  dc_bound)
+
+    text = report(corner_runs, runs, missing, f"ufcellpower {command}", started, revision, models_path, corner, plan,
+                  floor_j, dc_bound)
     path = root / out
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
-    return failures(runs, missing, dc_bound)
+    return failures(corner_runs, runs, missing, dc_bound)
