@@ -576,13 +576,20 @@ The short-circuit model needs each device as the alpha-power law with a quadrati
   their errors.
 - ``make models/alpha_power.csv`` fits each corner into ``build/fit/CORNER/`` and joins them. CI
   fits one device again with ``make fit-check`` and compares it with its committed row within 1%.
-- ``device/playback.py`` builds a flavour's unit inverter from two B-sources that carry the law
-  and six capacitors, and compares its delay and short-circuit energy with the transistor netlist
-  in ``reports/playback.md``. It needs both devices of the flavour fitted.
+- ``device/playback.py`` plays back every accepted row of ``models/alpha_power.csv`` at its own
+  corner. ``decks/playback_devices.sp`` makes each device a B-source that carries the law, with its
+  source at its rail, and sweeps the gate from 0 V to VDD and the drain from 0.2 V below ground to
+  0.2 V above VDD in 0.05 V steps. One session a corner holds every accepted device and loads no
+  models. The current must equal ``drain_current`` within ``[playback] dc_pct`` wherever the law
+  gives at least 1 pA.
+- Where both devices of a flavour are accepted, ``decks/playback.sp`` also builds the flavour's unit
+  inverter from two such sources and six capacitors, and compares its delay and short-circuit energy
+  with the transistor netlist. Both results go to ``reports/playback.md``.
 
 Of the fourteen devices and corners, only pfet_g5v0d10v5 passes the fitter's bounds at either
 corner. The law has no output conductance and no current below VTH, and the sky130 devices have
-both, so no flavour can be played back yet.
+both. So pfet_g5v0d10v5 is played back at DC at both corners, and no flavour's inverter can be played
+back yet.
 
 Closed form and solver
 ----------------------

@@ -123,7 +123,7 @@ the tests. All are served by PyPI under these names.
 | `short-circuit-load` | short-circuit energy of each flavour's unit inverter and buf_8 at three loads, judged to fall strictly, into `reports/short_circuit.md` |
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
 | `fit-check` | fit one device again and compare it with its committed row within 1% |
-| `playback` | the fitted law played back as an inverter against the transistor netlist, into `reports/playback.md` |
+| `playback` | every accepted device of `models/alpha_power.csv` played back in ngspice at its corner against the law, and each flavour whose devices are both accepted as an inverter against the transistor netlist, into `reports/playback.md` |
 | `closed-form-report` | the closed form against the numerical solver over Table I and two stand-in supplies, with the study of its segments and passes, into `reports/closed_form.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone, or on `QA_CELL` |
