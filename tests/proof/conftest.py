@@ -48,8 +48,9 @@ SIMULATED = {
     "test_edge_points": lambda kilobytes, states: 15.0 + 0.2 * kilobytes,
 }
 # The closed-form proof solves every point of its study in one module fixture, about four minutes on one
-# core on 6639ad4, so its file weighs that whatever its count of tests
-FILE_SECONDS = {"test_closed_form_runs.py": 240.0}
+# core on 6639ad4, so its file weighs that whatever its count of tests. The short-circuit check against a
+# hand integration runs two ngspice sessions, about half a minute
+FILE_SECONDS = {"test_closed_form_runs.py": 240.0, "test_short_circuit_ngspice_runs.py": 35.0}
 
 
 def pytest_addoption(parser):

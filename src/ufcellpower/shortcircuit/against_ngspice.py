@@ -247,6 +247,11 @@ def place(point):
             f"(ngspice {femtojoules(point.ngspice_j)} fJ)")
 
 
+def solver_place(point):
+    return (f"input {point.input_edge}, tau {point.tau_s * 1e9:.3g} ns, {point.load_f * 1e15:.3g} fF "
+            f"(solver {femtojoules(point.solver_j)} fJ)")
+
+
 def spread_cells(found):
     if found is None:
         return "0 | |"
@@ -290,7 +295,7 @@ def slope_row(groups, bounds):
     if not failed:
         return None
     parts = [f"{flavour} at {corner}: {item.judged - item.judged_held} of {item.judged} judged points past "
-             f"{bounds.worst_pct:g}% (worst {item.worst_pct:+.1f}% at {place(item.worst)}), "
+             f"{bounds.worst_pct:g}% (worst {item.worst_pct:+.1f}% at {solver_place(item.worst)}), "
              f"{item.zeros_matched} of {item.zeros} zeros matched"
              for (flavour, corner), item in failed.items()]
     return ("ufcellpower:case:closed-form-slope",
@@ -363,7 +368,7 @@ def report_text(groups, supplies, bounds, command, revision, parameters_revision
     ]
     for (flavour, corner), points in groups.items():
         item = slope(points, bounds.worst_pct, bounds.judged_share)
-        worst = "" if item.worst is None else f"{item.worst_pct:+.2f}% at {place(item.worst)}"
+        worst = "" if item.worst is None else f"{item.worst_pct:+.2f}% at {solver_place(item.worst)}"
         lines.append(f"| {flavour} | {corner} | {item.judged_held} of {item.judged} | {worst} | "
                      f"{item.zeros_matched} of {item.zeros} |")
     lines += ["", f"Every point with its three energies is in `{TABLE}`.", ""]
