@@ -286,7 +286,7 @@ def committed(tmp_path):
 def test_fit_check_compares_with_the_committed_row(monkeypatch, committed):
     measured, row, folder = committed
     models = fitter.write_fits(folder / "alpha_power.csv", [row], "a test", KIT, CORNERS)
-    monkeypatch.setattr(fitter.sweeps, "run", lambda *args: [measured])
+    monkeypatch.setattr(fitter.sweeps, "run", lambda *args: ([measured], None))
     refit, found, differences = fitter.fit_check(ROOT, "nominal-bench", "pfet_g5v0d10v5", models, folder / "run")
     assert abs(fitter.worst_difference(differences)[1]) < 1e-5
 
@@ -325,7 +325,7 @@ def test_a_fit_writes_only_its_own_corner(monkeypatch, committed, tmp_path):
     other = root / "build" / "fit" / "flight-cold" / "alpha_power.csv"
     other.parent.mkdir(parents=True)
     other.write_text("rows of the other corner\n")
-    monkeypatch.setattr(fitter.sweeps, "run", lambda *args: [measured])
+    monkeypatch.setattr(fitter.sweeps, "run", lambda *args: ([measured], None))
     found = fitter.fit_corner(root, "nominal-bench", "pfet_g5v0d10v5")
     assert found.out == root / "build" / "fit" / "nominal-bench" / "pfet_g5v0d10v5" / "alpha_power.csv"
     written = [path.relative_to(root) for path in (root / "build" / "fit").rglob("*") if path.is_file() and path != other]
@@ -343,4 +343,17 @@ def test_one_rule_joins_the_corners_after_both_fits():
         "fit --corner flight-cold",
         "join-fits --out models/alpha_power.csv build/fit/nominal-bench/alpha_power.csv "
         "build/fit/flight-cold/alpha_power.csv",
+    ]
+
+
+def test_one_rule_joins_the_study_sets_after_both_fits():
+    made = subprocess.run(["make", "-n", "-B", "reports/short_circuit_parameters.csv"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert made.returncode == 0, made.stderr
+    commands = [line.split("ufcellpower.cli ", 1)[1] for line in made.stdout.splitlines() if "ufcellpower.cli" in line]
+    assert commands == [
+        "fit --corner nominal-bench",
+        "fit --corner flight-cold",
+        "join-study-sets --out reports/short_circuit_parameters.csv "
+        "build/fit/nominal-bench/short_circuit_parameters.csv build/fit/flight-cold/short_circuit_parameters.csv",
     ]
