@@ -586,6 +586,27 @@ The short-circuit model needs each device as the alpha-power law with a quadrati
   inverter from two such sources and six capacitors, and compares its delay and short-circuit energy
   with the transistor netlist. Both results go to ``reports/playback.md``.
 
+The same session also runs each flavour's unit inverter through its input ramp, for the
+short-circuit study's own parameters.
+
+- Every unit inverter runs in every transient, each with its own supply, input and load, at the
+  kit's seven slews and both input edges. The loads are the two that lie geometrically midway
+  between neighbouring loads of the study (the first, middle and last load of the inverter's
+  written index at nominal-bench). A third midway load, of the outer two, would be the middle study
+  load itself on a geometric index, and ``trajectory_loads`` refuses any load that the study also
+  takes.
+- ``wrdata`` keeps VGS and VDS of both devices and the BSIM4 channel current ``[id]`` of each.
+  ngspice gives that current as a magnitude whichever way it flows, so only samples with the
+  device's own VDS positive are kept. A ``reset`` drops the save list, so the deck saves again
+  before every transient.
+- Each sample inside the ramp stands for half of its two neighbouring intervals. Samples above 1% of
+  ID(VDD, VDD) enter the fit, which takes the fitter's parameters, starting values and ranges, with
+  each relative error weighted by the time its sample stands for.
+- ``make reports/short_circuit_parameters.csv`` joins both corners into the study set, one row a
+  flavour, device and corner, with the RMS error over the trajectory and over the whole sweep and the
+  trajectory capacitances. Its second line says that it is the study's set and not the written
+  model. ``models/alpha_power.csv``, the fitter's gate and its refusals are untouched by it.
+
 Of the fourteen devices and corners, only pfet_g5v0d10v5 passes the fitter's bounds at either
 corner. The law has no output conductance and no current below VTH, and the sky130 devices have
 both. So pfet_g5v0d10v5 is played back at DC at both corners, and no flavour's inverter can be played
@@ -656,6 +677,25 @@ Table I's on 5 fF is worse. With 8 segments the march saturates it early, region
 output far above VDD, and the energy reads as exactly zero where the solver gives 2.01 pJ. With the
 stand-ins at three loads the study chooses 96 segments and 1 pass. From 96 segments on, the passes
 leave every figure of the study the same to the hundredth of a point.
+
+Short-circuit energy against ngspice
+------------------------------------
+
+``make short-circuit-ngspice`` (``shortcircuit/against_ngspice.py``) runs one job a flavour and
+corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/short_circuit_ngspice.csv``.
+
+- The unit inverter runs through the arcs bench at the closed form's 12 input ramps from 0.1 ns to
+  5 ns, rail to rail, at the study's three loads and on both edges. Its short-circuit energy is the
+  written definition, the positive part of min(i_P, i_G) at the stage's source ammeters.
+- Each load runs in a session of its own. A load whose session the bench's window or step rule
+  refuses is left out of the medians and stands on the pending list with the bench's reason.
+- The closed form and the solver take the study set of the same flavour and corner. Co is the load
+  plus both drain junctions, and Cgd and Cgs are the study set's trajectory averages.
+- Against ngspice, a point is judged where ngspice gives 1 fJ or more. The aim is a closed-form
+  median of error magnitudes within 25%, and a flavour and corner that misses it, or has no judged
+  point, stands on the pending list.
+- The closed form is also judged against the solver on the same study sets, as the closed form's own
+  study judges it, and its misses stand on the pending list as ``ufcellpower:case:closed-form-slope``.
 
 Fixed check points
 ------------------

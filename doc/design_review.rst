@@ -399,6 +399,25 @@ with their parts.
        fewer segments against fewer passes, a study short of a setting, the stand-ins' loads, and
        the constants against the report), ``tests/proof/test_closed_form_runs.py`` (every point of
        the seven cases), and the study table in ``reports/closed_form.md``.
+   * - V4
+     - Moving the fitter's check to trajectory samples weighted by time and current would accept
+       pfet_01v8_lvt (9.7%) and nfet_g5v0d10v5 (8.5%), which the sweep refuses (12.7% and 10.8%),
+       with the law unchanged. Pinning IDO to ID(VDD, VDD) makes the 2% check one that cannot fail
+       and fits three parameters. The trajectories came from the loads that the study then judged.
+     - high
+     - The fitter, its gate and its refusals stay as they are. The short-circuit study takes a study
+       set of its own, the same four parameters fitted on the unit inverter's switching trajectory
+       at the kit's slews, each sample weighted by its time, at the loads geometrically midway
+       between the study's loads. It is written to ``reports/short_circuit_parameters.csv``, which
+       says that it is not the written model, and only the comparison with ngspice judges it. Three
+       study loads have two midway loads, so the trajectory takes two, and a load that the study
+       also takes is refused.
+     - ``tests/unit/test_trajectory.py`` (the time of each sample with unequal intervals in both
+       orders, the midway loads, a shared load refused, each flavour's study and trajectory loads
+       apart, a fit on a device that follows the law, the time weights deciding between two laws,
+       missing and garbled tables and study sets), ``tests/unit/test_fitter.py`` (the gate's tests
+       unchanged, and the join of both corners' study sets),
+       ``tests/proof/test_short_circuit_ngspice_runs.py``, and ``reports/short_circuit_ngspice.md``.
    * - V5
      - Refinement accepted 4% or 1.6 ps against runs at the chosen step, and the study allows 1.25% or
        0.5 ps of step error, so a centre with 1.55 ps of interpolation error and 0.48 ps of step error
@@ -450,3 +469,19 @@ with their parts.
      - ``tests/unit/test_closed_form.py`` (the falling 0.2037 ns point exactly zero, the zero branches
        on both sides of each limit) and ``tests/unit/test_solver.py`` (the solver against DOP853 at
        rtol 1e-12 on each edge within 1e-6, with unequal edges).
+   * - W4
+     - No fit of the four-parameter law over the whole sweep passes 10% on six of the seven devices,
+       whatever the starting point, and the best whole-sweep fit is also the worst input to the
+       short-circuit study.
+     - high
+     - The study set of V4. ``make short-circuit-ngspice`` runs each flavour's unit inverter through
+       the arcs bench at 12 input ramps from 0.1 ns to 5 ns, the three study loads and both edges at
+       both corners, and sets the closed form and the solver on the study set beside it. A flavour
+       and corner whose closed-form median misses 25%, that has no point of 1 fJ or more, or whose
+       points ngspice did not give, stands on the pending list with its figures.
+     - ``tests/unit/test_against_ngspice.py`` (medians of magnitudes and signed worsts in both orders,
+       the floor, the aim just inside and just past, a refused load left out and listed, the closed
+       form against the solver just inside and past 3% and at zeros),
+       ``tests/proof/test_short_circuit_ngspice_runs.py`` (both edges of the comparison's ngspice
+       reading of the svt inverter within 2% of a hand-written deck's currents integrated in the
+       test, with edges three times apart), and the figures in ``reports/short_circuit_ngspice.md``.

@@ -303,11 +303,11 @@ def slope_row(groups, bounds):
             + "; ".join(parts))
 
 
-def report_text(groups, supplies, bounds, command, revision, parameters_revision):
+def report_text(groups, supplies, bounds, command, revision):
     lines = [
         "# Short-circuit energy: closed form and solver against ngspice",
         "",
-        f"Made by `{command}` at commit {revision}, from `{PARAMETERS}` ({parameters_revision}).",
+        f"Made by `{command}` at commit {revision}, from the study set in `{PARAMETERS}`.",
         "",
         "## Design",
         "",
@@ -377,15 +377,6 @@ def report_text(groups, supplies, bounds, command, revision, parameters_revision
 
 # RUN
 
-def parameters_revision(root):
-    path = Path(root) / PARAMETERS
-    try:
-        first = path.read_text().splitlines()[0]
-    except (OSError, IndexError):
-        raise InputError(path, 1, "cannot read the study set's first line") from None
-    return first.removeprefix("# ").removesuffix(" Do not edit.").rstrip(".")
-
-
 def grouped(points, kit, corners):
     order = {(flavour, corner.name): index for index, (corner, flavour)
              in enumerate((corner, flavour) for corner in corners for flavour in kit.flavours)}
@@ -416,7 +407,7 @@ def join(root, files, command, report=REPORT, table=TABLE):
     supplies = {(row.flavour, row.corner): row.vdd for row in rows}
     revision = commit(root)
     (root / table).write_text(table_text(points, revision, bounds.floor_j))
-    (root / report).write_text(report_text(groups, supplies, bounds, command, revision, parameters_revision(root)))
+    (root / report).write_text(report_text(groups, supplies, bounds, command, revision))
     misses = miss_rows(groups, bounds)
     found = slope_row(groups, bounds)
     return misses + ([found] if found else [])

@@ -129,8 +129,8 @@ def report_text(rows, command, run, bounds):
         f"A slew is judged where the smallest load gives at least {bounds.floor_j * 1e15:g} fJ, and then the",
         "energy must fall strictly from load to load. Faster slews are reported only.",
         "",
-        "The comparison with the closed form is not in this report. It needs a fitted device law per",
-        "flavour, and the fitter refuses every flavour (see the fit rows of `signoff/pending`).",
+        "The closed form and the solver against ngspice, on the flavours' study sets of device parameters,",
+        "are in `reports/short_circuit_ngspice.md`.",
     ]
     for cell in dict.fromkeys(row.cell for row in rows):
         chosen = [row for row in rows if row.cell == cell]

@@ -123,6 +123,8 @@ the tests. All are served by PyPI under these names.
 | `short-circuit-load` | short-circuit energy of each flavour's unit inverter and buf_8 at three loads, judged to fall strictly, into `reports/short_circuit.md` |
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
 | `fit-check` | fit one device again and compare it with its committed row within 1% |
+| `reports/short_circuit_parameters.csv` | the short-circuit study's set of device parameters, fitted by the same fits on each flavour's unit inverter through its input ramp, at both corners |
+| `short-circuit-ngspice` | each flavour's unit inverter in ngspice at both corners, 12 input ramps, three loads and both edges, beside the closed form and the solver on the study set, one job a flavour and corner, into `reports/short_circuit_ngspice.md` and its table of points |
 | `playback` | every accepted device of `models/alpha_power.csv` played back in ngspice at its corner against the law, and each flavour whose devices are both accepted as an inverter against the transistor netlist, into `reports/playback.md` |
 | `closed-form-report` | the closed form against the numerical solver over Table I and two stand-in supplies, with the study of its segments and passes, into `reports/closed_form.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
