@@ -697,6 +697,94 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
 - The closed form is also judged against the solver on the same study sets, as the closed form's own
   study judges it, and its misses stand on the pending list as ``ufcellpower:case:closed-form-slope``.
 
+.. list-table:: Short-circuit energy against ngspice, ``make short-circuit-ngspice`` at 83266f7
+   :header-rows: 1
+
+   * - flavour
+     - corner
+     - points judged
+     - closed form, median
+     - closed form, worst
+     - solver, median
+     - solver, worst
+     - closed form within 3% of the solver
+   * - svt
+     - nominal-bench
+     - 28
+     - 12.7%
+     - -100.0%
+     - 12.0%
+     - +71.8%
+     - 38 of 41
+   * - lvt
+     - nominal-bench
+     - 32
+     - 9.5%
+     - +533.2%
+     - 10.2%
+     - +17.2%
+     - 44 of 48
+   * - hvt
+     - nominal-bench
+     - 12
+     - 23.4%
+     - +43.6%
+     - 23.3%
+     - +43.3%
+     - 30 of 32
+   * - g5v
+     - nominal-bench
+     - 43
+     - 6.7%
+     - +43.8%
+     - 6.7%
+     - +43.5%
+     - 45 of 45
+   * - svt
+     - flight-cold
+     - 0
+     -
+     -
+     -
+     -
+     - 8 of 10
+   * - lvt
+     - flight-cold
+     - 13
+     - 12.4%
+     - -18.5%
+     - 11.7%
+     - -18.5%
+     - 29 of 30
+   * - hvt
+     - flight-cold
+     - 0
+     -
+     -
+     -
+     -
+     - 0 of 0
+   * - g5v
+     - flight-cold
+     - 31
+     - 9.6%
+     - +49.6%
+     - 9.6%
+     - +49.2%
+     - 37 of 37
+
+Every flavour and corner with a judged point meets the 25% aim, and the closed form and the solver
+err alike, so the error is the law's and not the closed form's. At flight-cold, 1.6 V, svt and hvt
+reach 1 fJ at no point of the sweep, and lvt at nominal-bench lacks its largest load, whose session
+the window rule refused: the off PMOS leaks 3.01 nA there, above a thousandth of the 2.77 uA peak
+of that rail, however long the window runs.
+
+The closed form misses the solver at seven points of 0.5 fF on the falling input of svt and lvt at
+nominal-bench, at tau 1.72 ns and slower (+16% to +619%, and -100% at four points). There the fixed
+linear segments of region 2 are several output time constants long, the instability that the
+architecture's Verhulst segments remove. The five other misses, +3.2% to +19.3%, lie at 0.007 fJ to
+0.11 fJ from the solver, far below the 1 fJ floor of the comparison with ngspice.
+
 Fixed check points
 ------------------
 
