@@ -26,7 +26,7 @@ CELL_RECORDS = $(CELL_LIBS:.lib=.proof.json)
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load closed-form-report playback fit-check clean
+.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load closed-form-report playback histograms fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -145,6 +145,13 @@ closed-form-report:
 
 playback: models/alpha_power.csv
 	$(UFC) playback
+
+# ERROR HISTOGRAMS
+# The unseen-point histograms read the comparisons that make records leaves under $(RUN)/proof/, so a
+# committed cell not proved since the last clean fails its library.
+SHORT_CIRCUIT_CSV ?= build/short_circuit_ngspice.csv
+histograms:
+	$(UFC) histograms --short-circuit $(SHORT_CIRCUIT_CSV) --liberty $(LIBERTY) --run $(RUN)
 
 # DEVICE FITS
 # Each corner's fit writes only build/fit/CORNER/, and one rule joins them, so parallel fits never

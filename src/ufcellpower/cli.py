@@ -201,6 +201,17 @@ def run_qa_edges(args):
     return 1 if failed else 0
 
 
+def run_histograms(args):
+    from .qa import histograms
+    written, failures = histograms.run(Path.cwd(), " ".join(["ufcellpower", *args.argv]), args.short_circuit,
+                                       args.liberty, args.run, args.out)
+    for path in written:
+        print(f"wrote {path}")
+    for failure in failures:
+        print(f"ufcellpower histograms: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def run_yosys_map(args):
     from .qa import mapping
     lines, failures = mapping.map_libraries(Path.cwd(), args.libraries, args.corner, args.merged, args.out)
@@ -319,6 +330,15 @@ def main(argv=None):
                                   help="short-circuit energy of each flavour's unit inverter and buf_8 at three loads")
     command.add_argument("--out", type=Path, default=None, help="default reports/short_circuit.md")
     command.set_defaults(action=run_short_circuit_load)
+
+    command = commands.add_parser("histograms", help="error histograms of short-circuit energy and of the written "
+                                                     "libraries' unseen-point energy, into reports/CORNER/")
+    command.add_argument("--short-circuit", type=Path, required=True,
+                         help="the CSV of the closed form and the solver against ngspice")
+    command.add_argument("--liberty", type=Path, default=LIBERTY)
+    command.add_argument("--run", type=Path, default=RUN, help="the run root whose proof/ holds the proofs' comparisons")
+    command.add_argument("--out", type=Path, default=Path("reports"))
+    command.set_defaults(action=run_histograms)
 
     command = commands.add_parser("yosys-map", help="map a design of synth/ with each merged library in Yosys")
     command.add_argument("--corner", required=True)

@@ -193,6 +193,7 @@ class Compared:
 class Comparisons:
     path: Path
     generator: str
+    where: str
     digests: dict
     rows: list
 
@@ -261,7 +262,7 @@ def read_comparisons(path):
         rows.append(Compared(**names, **numbers, line=line))
     if not rows:
         raise InputError(path, number, "no comparison below the header row")
-    return Comparisons(path, statement.group(1) + " " + statement.group(2), found, rows)
+    return Comparisons(path, statement.group(1), statement.group(2), found, rows)
 
 
 def number_field(path, line, column, text):
