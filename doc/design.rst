@@ -47,7 +47,7 @@ Code layout
      - the closed form, the numerical solver, Table I and short-circuit energy against load
    * - ``qa/``
      - the proofs, the proof records and their check, the kit comparison, the fixed-point check, the
-       convergence study, Yosys mapping, the speed run and the pending-list check
+       convergence study, Yosys mapping, the speed run, the error histograms and the pending-list check
 
 Imports run down this table only. ``bench/`` reads its fixed points and step rule from itself, and the
 proofs import them from there. One import runs the other way: refinement in ``bench/`` judges energy
@@ -318,6 +318,9 @@ A unit test holds ``PROOF_CODE`` to every package module that ``qa/proofs.py`` i
   ``fail`` as up to date on the next run.
 - ``make records`` proves every committed file again as it stands and rewrites its record, without
   raw results, after a change that rewrites the committed files or what their proofs read.
+- ``prove`` also keeps the comparisons of ``energy_points``, one row a figure and point, in
+  ``energy_points.csv`` of its run folder, headed by the record's digests. They stay under ``build/``
+  and feed the error histograms.
 - ``make qa-records`` (``ufcellpower qa records``) reads the record of every committed file without
   simulating and prints one line per file. ``make qa`` runs it before the proofs of the sample.
 
@@ -429,6 +432,52 @@ buf_8 and the seven geometric points up to the written ``max_capacitance`` for a
 - A missing run fails the cell. So does a cell with no judged slew, since nothing was checked.
 - ``reports/short_circuit.md`` names the judged slews per cell.
   ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI.
+
+Error histograms
+----------------
+
+``make histograms`` (``ufcellpower histograms``) draws two kinds of histogram into
+``reports/CORNER/``. Each figure gives its count of points, the median error and the worst error
+with its sign, and names its command and commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - one per
+     - points
+     - error
+   * - ``short_circuit_FLAVOUR.png``
+     - flavour and corner
+     - the judged points of the closed form and the solver against ngspice
+     - (model - ngspice) / ngspice in percent, both models overlaid
+   * - ``unseen_energy_LIBRARY.png``
+     - written library and corner
+     - every comparison of ``energy_points`` of the library's committed cells
+     - (table - direct run) / allowed error, signed, so that the bound lies at -1 and +1
+
+We draw the unseen points as a share of the allowed error, since that is what the proof judges. Where
+the absolute floor of ``[unseen_points]`` is the larger bound, a relative error would mostly show how
+small the direct value is.
+
+The short-circuit comparison comes as a CSV with a generator line and the columns ``flavour``,
+``corner``, ``input_edge``, ``tau_s``, ``load_f``, ``ngspice_j``, ``closed_form_j``, ``solver_j`` and
+``judged``. The reader refuses, with the file and line:
+
+- a missing file, a first line that does not name its generator, or another header row
+- an unknown flavour, corner or input edge, or a value that is not a finite number
+- a point given twice
+- a ``judged`` that disagrees with ``[closed_form_ngspice] floor_fj``
+- a flavour and corner of ``inputs/corners.toml`` with no judged row
+
+An unseen-point histogram reads ``energy_points.csv`` of every committed cell of the library from the
+proof run folders. A cell whose file is missing, carries other digests than its record, counts other
+comparisons or belongs to another version of the written file fails its library, since a cell not
+proved is not a zero. ``make clean`` removes these files, so ``make records`` runs again first.
+
+The two kinds are drawn independently. A library or CSV that fails is printed, the command exits 1,
+and the other figures are still drawn. The comparison with ngspice is not built yet, so its
+histograms stand on the pending list.
 
 Input-pin internal power
 ------------------------

@@ -124,6 +124,7 @@ the tests. All are served by PyPI under these names.
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
 | `fit-check` | fit one device again and compare it with its committed row within 1% |
 | `playback` | the fitted law played back as an inverter against the transistor netlist, into `reports/playback.md` |
+| `histograms` | error histograms into `reports/CORNER/`, of the closed form and the solver against ngspice per flavour from `SHORT_CIRCUIT_CSV`, and of the unseen-point energy of each written library from the comparisons that `make records` leaves under `build/run/proof/` |
 | `closed-form-report` | the closed form against the numerical solver over Table I and two stand-in supplies, with the study of its segments and passes, into `reports/closed_form.md` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone, or on `QA_CELL` |
@@ -141,6 +142,11 @@ per-cell proof on one written file and writes its record, `CELL.proof.json` besi
 `--record` names another path. It exits 1 when a proof fails, after writing the record with verdict
 fail. `ufcellpower qa records [--liberty ROOT] [FILE ...]` checks the records of every per-cell file
 under `ROOT`, or of the files named, prints one line per file and exits 1 on any refusal.
+
+`ufcellpower histograms --short-circuit CSV [--liberty ROOT] [--run RUN] [--out DIR]` draws both
+kinds of histogram. A part that cannot be drawn is printed and the command exits 1, and the other
+part is still drawn. The CSV of the short-circuit comparison does not exist yet, so today the command
+draws the unseen-point histograms and exits 1.
 
 `ufcellpower qa kit --liberty ROOT --library hd-plain --corner CORNER [--report PATH] [CELL ...]` compares
 the internal power of every cell with a per-cell library under `ROOT`, or of the cells named, with the
@@ -163,5 +169,6 @@ listed miss passes, or a cell cannot be compared.
 | `spec/accuracy.toml` | the accuracy bounds, locked |
 | `tests/cases/fixed_points/` | fixed check points of cells whose tables missed between grid points |
 | `models/alpha_power.csv` | the fitted device law per device and corner, generated and committed |
-| `reports/` | short reports and `misses.csv` |
+| `reports/` | short reports, their figures and `misses.csv` |
+| `reports/CORNER/` | the error histograms of the corner |
 | `build/` | raw results, run folders, merged libraries (not committed) |
