@@ -1,5 +1,4 @@
 import csv
-import math
 import re
 import statistics
 import textwrap
@@ -49,8 +48,8 @@ def spread(errors):
     return Spread(len(errors), statistics.median(errors), max(errors, key=lambda value: (abs(value), value)))
 
 
-def signed(value, digits=3):
-    return f"{value:+.{digits}g}"
+def signed(value):
+    return f"{value:+.3g}"
 
 
 # SHORT-CIRCUIT ENERGY AGAINST NGSPICE
