@@ -308,6 +308,12 @@ def test_the_unseen_figure_shows_its_counts_median_and_worst(tmp_path, drawn, or
     assert "larger of 5% of the direct value and 2 fJ" in text
 
 
+def test_one_cell_is_counted_as_one(tmp_path, drawn):
+    prove_by_hand(tmp_path, CELLS[0], FOUND[CELLS[0]])
+    run(tmp_path, tmp_path / "absent.csv")
+    assert "2 comparisons over 1 cell median" in drawn[f"{CORNER}/unseen_energy_{LIBRARY}.png"]
+
+
 def test_a_missing_short_circuit_file_fails_and_the_libraries_are_still_drawn(library, drawn):
     written, failures = run(library, library / "absent.csv")
     assert [path.name for path in written] == [f"unseen_energy_{LIBRARY}.png"]

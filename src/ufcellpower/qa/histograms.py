@@ -254,11 +254,14 @@ def unseen_figure(unseen, spec, caption):
         for bound in (-1, 1):
             axis.axvline(bound, color="tab:red", linestyle="--", linewidth=1)
     axis.axvline(0, color="0.5", linewidth=0.6)
+    cells = f"{len(unseen.cells)} cell" + ("s" if len(unseen.cells) > 1 else "")
     axis.set_title(f"Energy at unseen points of {unseen.library} at {unseen.corner}: {found.count} comparisons over "
-                   f"{len(unseen.cells)} cells\nmedian {signed(found.median)}, worst {signed(found.worst)} of the "
+                   f"{cells}\nmedian {signed(found.median)}, worst {signed(found.worst)} of the "
                    "allowed error, which lies at -1 and +1", fontsize=10)
     axis.set_xlabel("(written table - direct ngspice run) / allowed error")
     axis.set_ylabel("comparisons")
+    # A logarithmic count, so that the few points of the tails show beside the thousands near zero
+    axis.set_yscale("log")
     axis.grid(linewidth=0.3)
     axis.legend(fontsize=8)
     bounds = spec["unseen_points"]
