@@ -475,6 +475,30 @@ proof run folders. A cell whose file is missing, carries other digests than its 
 comparisons or belongs to another version of the written file fails its library, since a cell not
 proved is not a zero. ``make clean`` removes these files, so ``make records`` runs again first.
 
+.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at c9a7c07 on the comparisons of ``make -j3 records`` at 59aee7f
+   :header-rows: 1
+
+   * - library
+     - cells
+     - comparisons
+     - median share
+     - worst share
+   * - hd-plain
+     - 5
+     - 12084
+     - +0.00257
+     - -0.186
+   * - own1v8
+     - 3
+     - 1600
+     - +0.00388
+     - +0.187
+   * - own3v3
+     - 1
+     - 560
+     - +0.0184
+     - +0.322
+
 The two kinds are drawn independently. A library or CSV that fails is printed, the command exits 1,
 and the other figures are still drawn. The comparison with ngspice is not built yet, so its
 histograms stand on the pending list.
