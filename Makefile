@@ -149,7 +149,7 @@ playback: models/alpha_power.csv
 # ERROR HISTOGRAMS
 # The unseen-point histograms read the comparisons that make records leaves under $(RUN)/proof/, so a
 # committed cell not proved since the last clean fails its library.
-SHORT_CIRCUIT_CSV ?= build/short_circuit_ngspice.csv
+SHORT_CIRCUIT_CSV ?= reports/short_circuit_ngspice.csv
 histograms:
 	$(UFC) histograms --short-circuit $(SHORT_CIRCUIT_CSV) --liberty $(LIBERTY) --run $(RUN)
 

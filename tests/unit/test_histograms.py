@@ -85,27 +85,35 @@ def test_a_repeated_point_names_both_lines(tmp_path):
     assert error.line == len(text) + 1 and "first at line 4" in error.message
 
 
-def test_a_flavour_and_corner_without_a_judged_row_is_refused(tmp_path):
-    text = CASE.read_text().splitlines()
-    kept = [line for line in text if not (line.startswith("hvt,flight-cold,") and line.endswith("true"))]
+def without(tmp_path, dropped):
     path = tmp_path / "comparison.csv"
-    path.write_text("\n".join(kept) + "\n")
-    error = refused(path)
-    assert error.line == 27 and "hvt at flight-cold has no judged row" in error.message
+    path.write_text("\n".join(line for line in CASE.read_text().splitlines() if not dropped(line)) + "\n")
+    return path
+
+
+def test_a_flavour_and_corner_without_a_judged_row_is_refused(tmp_path):
+    path = without(tmp_path, lambda line: line.startswith("hvt,flight-cold,") and line.endswith("true"))
+    found = read(path)
+    assert len(histograms.judged_points(found, "hvt", CORNER)[1]) == 3
+    with pytest.raises(InputError) as caught:
+        histograms.judged_points(found, "hvt", "flight-cold")
+    assert (caught.value.path, caught.value.line) == (str(path), 27)
+    assert "hvt at flight-cold has no judged row" in caught.value.message
 
 
 def test_a_flavour_and_corner_without_rows_is_refused(tmp_path):
-    text = CASE.read_text().splitlines()
-    path = tmp_path / "comparison.csv"
-    path.write_text("\n".join(line for line in text if not line.startswith("g5v,flight-cold,")) + "\n")
-    error = refused(path)
-    assert error.line is None and "g5v at flight-cold has no judged row" in error.message
+    path = without(tmp_path, lambda line: line.startswith("g5v,flight-cold,"))
+    with pytest.raises(InputError) as caught:
+        histograms.judged_points(read(path), "g5v", "flight-cold")
+    assert (caught.value.path, caught.value.line) == (str(path), None)
+    assert "g5v at flight-cold has no judged row" in caught.value.message
 
 
 def test_a_file_with_no_rows_is_refused(tmp_path):
     path = tmp_path / "comparison.csv"
     path.write_text("\n".join(CASE.read_text().splitlines()[:2]) + "\n")
-    assert "svt at nominal-bench has no judged row" in refused(path).message
+    error = refused(path)
+    assert error.line == 2 and "no row below the header row" in error.message
 
 
 @pytest.mark.parametrize("ngspice, judged, accepted", [
@@ -125,18 +133,33 @@ def test_judged_follows_the_floor_to_its_edge(tmp_path, ngspice, judged, accepte
 @pytest.mark.parametrize("errors", [(0.3, -0.9, 0.1), (-0.9, 0.1, 0.3), (0.1, 0.3, -0.9)])
 def test_the_worst_keeps_its_sign_in_any_order(errors):
     found = histograms.spread(errors)
-    assert found.worst == -0.9 and found.median == 0.1 and found.count == 3
+    assert found.worst == -0.9 and found.median == 0.3 and found.count == 3
 
 
 @pytest.mark.parametrize("errors", [(-0.3, 0.9), (0.9, -0.3)])
 def test_a_positive_worst_stays_positive(errors):
     found = histograms.spread(errors)
-    assert found.worst == 0.9 and found.median == pytest.approx(0.3)
+    assert found.worst == 0.9 and found.median == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("errors", [(-0.5, 0.5), (0.5, -0.5)])
+def test_a_tie_of_magnitudes_takes_the_positive_error(errors):
+    assert histograms.spread(errors).worst == 0.5
 
 
 def test_no_error_has_no_spread():
     with pytest.raises(ValueError):
         histograms.spread([])
+
+
+@pytest.mark.parametrize("values", [[-100.0, 3.2, 533.2119027150394], [533.2119027150394, -100.0],
+                                    [-0.31, 0.2, 4.0], [7.5, 7.5]])
+def test_the_bins_hold_every_point_to_the_extremes(values):
+    import numpy
+
+    edges = histograms.symmetric_log_bins(values, 30)
+    assert edges[0] <= min(values) and edges[-1] >= max(values)
+    assert numpy.histogram(values, edges)[0].sum() == len(values)
 
 
 def point(ngspice, closed_form, solver, judged=True):
@@ -149,9 +172,9 @@ def test_the_short_circuit_spread_takes_judged_points_alone(order):
               point(1.2e-17, 0.0, 0.0, judged=False)][::order]
     spreads = histograms.short_circuit_spreads(points)
     assert spreads["closed_form_j"].worst == pytest.approx(-10.0)
-    assert spreads["closed_form_j"].median == pytest.approx(-2.5)
+    assert spreads["closed_form_j"].median == pytest.approx(7.5)
     assert spreads["solver_j"].worst == pytest.approx(-10.0)
-    assert spreads["solver_j"].median == pytest.approx(-3.75)
+    assert spreads["solver_j"].median == pytest.approx(6.25)
     assert spreads["solver_j"].count == 2
 
 
@@ -293,7 +316,7 @@ def test_the_short_circuit_figure_shows_its_count_median_and_worst():
     text = texts_of(figure)
     matplotlib.pyplot.close(figure)
     assert "3 judged points of 4" in text
-    assert "closed form: median -8.7%, worst -16.1%" in text
+    assert "closed form: median magnitude 10%, worst -16.1%" in text
     assert f"make short-circuit-ngspice at commit {'0' * 40}" in text
 
 
@@ -304,20 +327,27 @@ def test_the_unseen_figure_shows_its_counts_median_and_worst(tmp_path, drawn, or
     run(tmp_path, tmp_path / "absent.csv")
     text = drawn[f"{CORNER}/unseen_energy_{LIBRARY}.png"]
     assert "4 comparisons over 2 cells" in text
-    assert "median -0.05, worst -0.6 of the allowed error" in text
+    assert "median magnitude 0.25, worst -0.6 of the allowed error" in text
     assert "larger of 5% of the direct value and 2 fJ" in text
 
 
 def test_one_cell_is_counted_as_one(tmp_path, drawn):
     prove_by_hand(tmp_path, CELLS[0], FOUND[CELLS[0]])
     run(tmp_path, tmp_path / "absent.csv")
-    assert "2 comparisons over 1 cell median" in drawn[f"{CORNER}/unseen_energy_{LIBRARY}.png"]
+    assert "2 comparisons over 1 cell median magnitude" in drawn[f"{CORNER}/unseen_energy_{LIBRARY}.png"]
 
 
 def test_a_missing_short_circuit_file_fails_and_the_libraries_are_still_drawn(library, drawn):
     written, failures = run(library, library / "absent.csv")
     assert [path.name for path in written] == [f"unseen_energy_{LIBRARY}.png"]
     assert len(failures) == 1 and "absent.csv" in failures[0] and "missing" in failures[0]
+
+
+def test_a_flavour_without_a_judged_row_fails_alone(library, drawn):
+    path = without(library, lambda line: line.startswith("hvt,flight-cold,") and line.endswith("true"))
+    written, failures = run(library, path)
+    assert len(written) == 8 and "flight-cold/short_circuit_hvt.png" not in drawn
+    assert failures == [f"{path}:27: hvt at flight-cold has no judged row, so it has no histogram"]
 
 
 def test_a_library_that_fails_draws_nothing_and_names_itself(library, drawn):
