@@ -437,8 +437,8 @@ Error histograms
 ----------------
 
 ``make histograms`` (``ufcellpower histograms``) draws two kinds of histogram into
-``reports/CORNER/``. Each figure gives its count of points, the median error and the worst error
-with its sign, and names its command and commit.
+``reports/CORNER/``. Each figure gives its count of points, the median of the errors' magnitudes and
+the worst error with its sign, and names its command and commit.
 
 .. list-table::
    :header-rows: 1
@@ -458,50 +458,31 @@ with its sign, and names its command and commit.
 
 We draw the unseen points as a share of the allowed error, since that is what the proof judges. Where
 the absolute floor of ``[unseen_points]`` is the larger bound, a relative error would mostly show how
-small the direct value is.
+small the direct value is. Their count is logarithmic, so that the few points of the tails show.
 
-The short-circuit comparison comes as a CSV with a generator line and the columns ``flavour``,
-``corner``, ``input_edge``, ``tau_s``, ``load_f``, ``ngspice_j``, ``closed_form_j``, ``solver_j`` and
-``judged``. The reader refuses, with the file and line:
+The short-circuit axis is linear within 10% and logarithmic beyond, because a few closed-form points
+can lie hundreds of percent off while most lie within tens.
 
-- a missing file, a first line that does not name its generator, or another header row
+``SHORT_CIRCUIT_CSV`` names the short-circuit comparison, ``reports/short_circuit_ngspice.csv`` by
+default, with a generator line and the columns ``flavour``, ``corner``, ``input_edge``, ``tau_s``,
+``load_f``, ``ngspice_j``, ``closed_form_j``, ``solver_j`` and ``judged``. The reader refuses the
+whole file, naming the file and line, for
+
+- a missing file, a first line that does not name its generator, another header row or no rows
 - an unknown flavour, corner or input edge, or a value that is not a finite number
 - a point given twice
 - a ``judged`` that disagrees with ``[closed_form_ngspice] floor_fj``
-- a flavour and corner of ``inputs/corners.toml`` with no judged row
+
+A flavour and corner of ``inputs/corners.toml`` without a judged row has no histogram. It fails on its
+own, naming the file and the line of its first row.
 
 An unseen-point histogram reads ``energy_points.csv`` of every committed cell of the library from the
 proof run folders. A cell whose file is missing, carries other digests than its record, counts other
 comparisons or belongs to another version of the written file fails its library, since a cell not
 proved is not a zero. ``make clean`` removes these files, so ``make records`` runs again first.
 
-.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at c9a7c07 on the comparisons of ``make -j3 records`` at 59aee7f
-   :header-rows: 1
-
-   * - library
-     - cells
-     - comparisons
-     - median share
-     - worst share
-   * - hd-plain
-     - 5
-     - 12084
-     - +0.00257
-     - -0.186
-   * - own1v8
-     - 3
-     - 1600
-     - +0.00388
-     - +0.187
-   * - own3v3
-     - 1
-     - 560
-     - +0.0184
-     - +0.322
-
-The two kinds are drawn independently. A library or CSV that fails is printed, the command exits 1,
-and the other figures are still drawn. The comparison with ngspice is not built yet, so its
-histograms stand on the pending list.
+Every figure is drawn on its own. One that fails is printed, the command exits 1, and the others are
+still drawn. No short-circuit histogram is committed yet, and the pending list names them.
 
 Input-pin internal power
 ------------------------

@@ -144,9 +144,8 @@ fail. `ufcellpower qa records [--liberty ROOT] [FILE ...]` checks the records of
 under `ROOT`, or of the files named, prints one line per file and exits 1 on any refusal.
 
 `ufcellpower histograms --short-circuit CSV [--liberty ROOT] [--run RUN] [--out DIR]` draws both
-kinds of histogram. A part that cannot be drawn is printed and the command exits 1, and the other
-part is still drawn. The CSV of the short-circuit comparison does not exist yet, so today the command
-draws the unseen-point histograms and exits 1.
+kinds of histogram. A figure that cannot be drawn is printed and the command exits 1 after drawing
+the others.
 
 `ufcellpower qa kit --liberty ROOT --library hd-plain --corner CORNER [--report PATH] [CELL ...]` compares
 the internal power of every cell with a per-cell library under `ROOT`, or of the cells named, with the
