@@ -484,6 +484,30 @@ proved is not a zero. ``make clean`` removes these files, so ``make records`` ru
 Every figure is drawn on its own. One that fails is printed, the command exits 1, and the others are
 still drawn. No short-circuit histogram is committed yet, and the pending list names them.
 
+.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 51d3c3d on the comparisons of ``make -j3 records`` at 59aee7f
+   :header-rows: 1
+
+   * - library
+     - cells
+     - comparisons
+     - median magnitude of the share
+     - worst share
+   * - hd-plain
+     - 5
+     - 12084
+     - 0.00377
+     - -0.186
+   * - own1v8
+     - 3
+     - 1600
+     - 0.00449
+     - +0.187
+   * - own3v3
+     - 1
+     - 560
+     - 0.0195
+     - +0.322
+
 Input-pin internal power
 ------------------------
 
