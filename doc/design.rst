@@ -473,8 +473,9 @@ whole file, naming the file and line, for
 - a point given twice
 - a ``judged`` that disagrees with ``[closed_form_ngspice] floor_fj``
 
-A flavour and corner of ``inputs/corners.toml`` without a judged row has no histogram. It fails on its
-own, naming the file and the line of its first row.
+A flavour and corner of ``inputs/corners.toml`` without a row has no histogram and fails on its own.
+One whose rows reach no judged point, as svt and hvt at flight-cold do, gets a figure that says so and
+names its row on the pending list.
 
 An unseen-point histogram reads ``energy_points.csv`` of every committed cell of the library from the
 proof run folders. A cell whose file is missing, carries other digests than its record, counts other

@@ -91,14 +91,12 @@ def without(tmp_path, dropped):
     return path
 
 
-def test_a_flavour_and_corner_without_a_judged_row_is_refused(tmp_path):
+def test_a_flavour_and_corner_without_a_judged_row_has_no_judged_point(tmp_path):
     path = without(tmp_path, lambda line: line.startswith("hvt,flight-cold,") and line.endswith("true"))
     found = read(path)
     assert len(histograms.judged_points(found, "hvt", CORNER)[1]) == 3
-    with pytest.raises(InputError) as caught:
-        histograms.judged_points(found, "hvt", "flight-cold")
-    assert (caught.value.path, caught.value.line) == (str(path), 27)
-    assert "hvt at flight-cold has no judged row" in caught.value.message
+    points, judged = histograms.judged_points(found, "hvt", "flight-cold")
+    assert points and judged == []
 
 
 def test_a_flavour_and_corner_without_rows_is_refused(tmp_path):
@@ -106,7 +104,7 @@ def test_a_flavour_and_corner_without_rows_is_refused(tmp_path):
     with pytest.raises(InputError) as caught:
         histograms.judged_points(read(path), "g5v", "flight-cold")
     assert (caught.value.path, caught.value.line) == (str(path), None)
-    assert "g5v at flight-cold has no judged row" in caught.value.message
+    assert "g5v at flight-cold has no row" in caught.value.message
 
 
 def test_a_file_with_no_rows_is_refused(tmp_path):
@@ -343,11 +341,19 @@ def test_a_missing_short_circuit_file_fails_and_the_libraries_are_still_drawn(li
     assert len(failures) == 1 and "absent.csv" in failures[0] and "missing" in failures[0]
 
 
-def test_a_flavour_without_a_judged_row_fails_alone(library, drawn):
+def test_a_flavour_without_a_judged_row_draws_a_figure_that_says_so(library, drawn):
     path = without(library, lambda line: line.startswith("hvt,flight-cold,") and line.endswith("true"))
     written, failures = run(library, path)
+    assert failures == [] and len(written) == 9
+    text = drawn["flight-cold/short_circuit_hvt.png"]
+    assert "so no error is judged" in text and "ufcellpower:closed-form-ngspice:hvt/flight-cold" in text
+
+
+def test_a_flavour_without_rows_fails_alone(library, drawn):
+    path = without(library, lambda line: line.startswith("hvt,flight-cold,"))
+    written, failures = run(library, path)
     assert len(written) == 8 and "flight-cold/short_circuit_hvt.png" not in drawn
-    assert failures == [f"{path}:27: hvt at flight-cold has no judged row, so it has no histogram"]
+    assert failures == [f"{path}: hvt at flight-cold has no row, so it has no histogram"]
 
 
 def test_a_library_that_fails_draws_nothing_and_names_itself(library, drawn):
