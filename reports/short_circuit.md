@@ -1,6 +1,6 @@
 # Short-circuit energy against load
 
-Made by `ufcellpower short-circuit-load` on ac02c7eddf597f59907cf87cdf11002b612ed00d, at nominal-bench.
+Made by `ufcellpower short-circuit-load` on bf6bf2e48184f564b0d729b909f116d40e6892e4, at nominal-bench.
 
 We run each flavour's unit inverter and buf_8 at the kit's slew index and at the first, middle and
 last point of the cell's load index, on both input edges. The short-circuit energy is the written
@@ -8,8 +8,8 @@ definition, the sum over stages of VDD times the integral of the positive part o
 A slew is judged where the smallest load gives at least 1 fJ, and then the
 energy must fall strictly from load to load. Faster slews are reported only.
 
-The comparison with the closed form is not in this report. It needs a fitted device law per
-flavour, and the fitter refuses every flavour (see the fit rows of `signoff/pending`).
+The closed form and the solver against ngspice, on the flavours' study sets of device parameters,
+are in `reports/short_circuit_ngspice.md`.
 
 ## ufc_inv_svt_1 (svt)
 
