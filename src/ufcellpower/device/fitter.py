@@ -1,7 +1,6 @@
 import csv
 import io
 import math
-import os
 import re
 import time
 import tomllib
@@ -17,6 +16,7 @@ from .. import kit as kits
 from ..bench import run_folder
 from ..errors import InputError, MeasurementError
 from . import sweep as sweeps
+from .sweep import write_atomic
 from . import trajectory as trajectories
 from .law import Law
 
@@ -294,16 +294,6 @@ def fits_text(rows, generator, corners):
     for row in rows:
         writer.writerow([formatted(getattr(row, column)) for column in COLUMNS])
     return buffer.getvalue()
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # Written beside and renamed, so that an interrupted write never leaves a short file under the name
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
 
 
 def write_fits(path, rows, generator, kit, corners):

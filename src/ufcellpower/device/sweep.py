@@ -211,14 +211,18 @@ def sweep_text(sweeps, generator):
     return buffer.getvalue()
 
 
-def write_sweep(path, sweeps, generator):
+def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     # Written beside and renamed, so that an interrupted write never leaves a short file under the name
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(sweep_text(sweeps, generator))
+    partial.write_text(text)
     os.replace(partial, path)
     return path
+
+
+def write_sweep(path, sweeps, generator):
+    return write_atomic(path, sweep_text(sweeps, generator))
 
 
 def read_sweep(path, kit, corner):

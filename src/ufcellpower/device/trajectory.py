@@ -1,7 +1,6 @@
 import csv
 import io
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from ..bench.settings import DELAY_START, RAMP_SHARE, number
 from ..errors import InputError, MeasurementError
 from ..liberty.reader import read_written
 from ..netlist import read_only_subcircuit
+from .sweep import write_atomic
 
 BENCH = "trajectory"
 STUDY_FILE = "short_circuit_parameters.csv"
@@ -302,13 +302,7 @@ def rows_text(rows, generator, corners):
 def write_rows(path, rows, generator, kit, corners):
     text = rows_text(rows, generator, corners)
     parse_rows(path, text, kit, corners)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # Written beside and renamed, so that an interrupted write never leaves a short file under the name
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
+    return write_atomic(path, text)
 
 
 def read_rows(path, kit, corners):

@@ -1,7 +1,6 @@
 import csv
 import io
 import json
-import math
 import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
