@@ -776,7 +776,7 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
 - The closed form is also judged against the solver on the same study sets, as the closed form's own
   study judges it, and its misses stand on the pending list as ``ufcellpower:case:closed-form-slope``.
 
-.. list-table:: Short-circuit energy against ngspice, ``make short-circuit-ngspice`` at 83266f7
+.. list-table:: Short-circuit energy against ngspice, ``make short-circuit-ngspice`` at c4554ab
    :header-rows: 1
 
    * - flavour

@@ -1,6 +1,6 @@
 # Short-circuit energy: closed form and solver against ngspice
 
-Made by `make short-circuit-ngspice` at commit 83266f7353762450d02e4f8b895240bdbfb9aab2 with uncommitted changes in the working tree, from the study set in `reports/short_circuit_parameters.csv`.
+Made by `make short-circuit-ngspice` at commit c4554abf86db26745b2a13325c1d5c23d98b499a, from the study set in `reports/short_circuit_parameters.csv`.
 
 ## Design
 
