@@ -483,9 +483,10 @@ comparisons or belongs to another version of the written file fails its library,
 proved is not a zero. ``make clean`` removes these files, so ``make records`` runs again first.
 
 Every figure is drawn on its own. One that fails is printed, the command exits 1, and the others are
-still drawn. No short-circuit histogram is committed yet, and the pending list names them.
+still drawn. The committed figures come from ``make histograms`` at 30e2e2a, on the comparison at
+c4554ab and the comparisons of ``make -j3 records`` at 59aee7f.
 
-.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 51d3c3d on the comparisons of ``make -j3 records`` at 59aee7f
+.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 30e2e2a on the comparisons of ``make -j3 records`` at 59aee7f
    :header-rows: 1
 
    * - library
