@@ -913,11 +913,12 @@ Two limits of ABC decide the verdict whatever the design:
   classes cannot be used."). own1v8 and own3v3 hold one function today and two once NAND2 joins, so
   both fail, and each stands on the pending list.
 
+- ABC's Liberty reader aborts in ``Scl_LibertyScanTable`` on a table whose index length differs from
+  its template's. This is why each table must name a template of its own size.
+
 A library whose mapping stands on the pending list as ``ufcellpower:mapping:LIB`` still runs and
 prints its failure, which does not fail the step. A listed library that maps fails the step until its
 row leaves the list, and a missing pending list fails it.
-- ABC's Liberty reader aborts in ``Scl_LibertyScanTable`` on a table whose index length differs from
-  its template's. This is why each table must name a template of its own size.
 
 Each Yosys run gets a short folder of its own under ``/tmp`` as TMPDIR. Yosys's abc hangs under a
 TMPDIR of 45 characters where TERM is dumb or unset, as in CI, and Yosys keeps ABC's reading of each
