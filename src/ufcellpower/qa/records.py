@@ -12,6 +12,7 @@ from .. import header as headers
 from ..bench import completion
 from ..bench.session import input_digest
 from ..bench.settings import read_transient
+from ..device.sweep import field as number_field
 from ..errors import InputError
 from ..reporting import commit
 from . import proofs
@@ -263,16 +264,6 @@ def read_comparisons(path):
     if not rows:
         raise InputError(path, number, "no comparison below the header row")
     return Comparisons(path, statement.group(1), statement.group(2), found, rows)
-
-
-def number_field(path, line, column, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(path, line, f"{column} is not a number: '{text}'") from None
-    if not math.isfinite(value):
-        raise InputError(path, line, f"{column} is {text}")
-    return value
 
 
 # READING A RECORD
