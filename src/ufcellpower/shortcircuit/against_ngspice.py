@@ -27,7 +27,6 @@ RUN_ROOT = Path("build/run/short-circuit-ngspice")
 EDGES = ("rise", "fall")
 TABLE_COLUMNS = ("flavour", "corner", "input_edge", "tau_s", "load_f", "ngspice_j", "closed_form_j", "solver_j",
                  "judged")
-MODELS = ("closed_form", "solver")
 
 
 @dataclass(frozen=True)
