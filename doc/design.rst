@@ -697,66 +697,49 @@ Closed form and solver
 
 ``shortcircuit/closed_form.py`` holds two forms of the short-circuit energy for a rising input, and
 the falling input is the rising input of the mirrored inverter. ``energy`` is ours and the model.
-``document_energy`` is the reference document's form, kept for the comparison. Both share region 1
-(the Verhulst solution), region 3 and the Taylor t1. Every branch is named in the result.
+``document_energy`` is the reference document's form, kept for the comparison. Both share region 3
+and the Taylor t1. Every branch is named in the result.
 
-- Region 2 is marched from tn in ``SEGMENTS`` segments of equal length (tp - tn)/k. Each segment's
-  PMOS current is a line that starts from the law's current at the segment's start, on the output
-  so far, and meets the law at the segment's middle along its own output. Vout is closed on each
-  segment and continuous at the joins, and the current may jump there.
-- The march stops in the segment where VDD - Vout reaches VD0' of the PMOS. That segment is matched
-  again ``PASSES`` times at the middle of its unsaturated part, and tsatp found again each time.
+- Regions 1 and 2 are marched in ``SEGMENTS`` segments each, of equal length tn/k from 0 and
+  (tp - tn)/k from tn. Each segment freezes the PMOS's ID0' and VD0' at its middle and, in region 2,
+  the saturated NMOS current at its mean over the segment. With u = VDD - Vout each segment then
+  solves (Co + CM) du/dt = b u^2 - a u + c from the value carried over, with c = -CM VDD/tau in
+  region 1 and c = In - CM VDD/tau in region 2.
+- ``verhulst`` writes the closed solution once, as the Moebius map of v = u - a/2b in t, with the
+  ratio tanh(x)/x for real roots, tan(x)/x for complex roots and 1 where they coincide. The three
+  forms join continuously as the discriminant changes sign. ``pole`` gives the time where a solution
+  grows without bound, and no segment is evaluated past it.
+- The march stops in the segment where u reaches VD0' of the PMOS, found by bracketing on that
+  segment's closed solution, which gives tsatp.
 - The window starts at t2, where the law's current along the closed output meets Cgsp VDD/tau. From
-  t2 to tsatp a five-point Gauss-Legendre sum integrates that current, and from tsatp to t3 the
-  saturated integral is closed. Where the PMOS saturates only after t3, the window closes where the
-  current falls back below the Cgsp current.
+  t2 to tsatp a five-point Gauss-Legendre sum in each segment integrates that current, and from
+  tsatp to t3 the saturated integral is closed. Where the PMOS saturates only after t3, the window
+  closes where the current falls back below the Cgsp current.
 
 ``shortcircuit/solver.py`` integrates the same output equation with the full device law, with Radau
-at rtol 1e-9 between the break points tn, tp and tau. ``tests/fixtures/table_i.csv`` is written by
-``ufcellpower table-i`` from the reference document's text, and CI reads only the fixture.
+at rtol 1e-9 between the break points tn, tp and tau. It also gives the largest Ip - Cgsp VDD/tau
+while the PMOS conducts, which the report prints at each zero. ``tests/fixtures/table_i.csv`` is
+written by ``ufcellpower table-i`` from the reference document's text, and CI reads only the fixture.
 
-``make closed-form-report`` (``shortcircuit/study.py``) runs the solver and both forms over the
-Table I sweep and over two stand-in inverters at 1.8 V and 3.3 V, built from Table I's devices with
-IDO and VDO scaled by the law. Each stand-in runs at Table I's 130 fF and at 13 fF and 1.3 fF. The
-stand-ins hold the flavours' supplies until the study sets of device parameters exist. Every setting
-of 1 to 256 segments and 1 to 4 passes runs every point, and the study takes the smallest count of
-segments from which every larger count holds. The constants in the code must equal the report's
-choice, which a unit test reads.
+``make closed-form-report`` (``shortcircuit/study.py``) runs the solver and both forms over 32 cases.
 
-.. list-table:: Closed form against the solver, ``make closed-form-report`` at 8b7e279
-   :header-rows: 1
+- Table I at 130 fF.
+- Two stand-in inverters at 1.8 V and 3.3 V, built from Table I's devices with IDO and VDO scaled by
+  the law, each at 130 fF, 13 fF and 1.3 fF.
+- The unit inverter of sky130-like parameters at 0.5 fF from
+  ``tests/cases/closed_form/sky130_like_inverter.toml``, where lines in time broke down.
+- Each flavour's study set at each corner that ``reports/short_circuit_parameters.csv`` holds, at its
+  own supply and its three study loads, Co adding both drain junctions.
 
-   * - case
-     - judged points within 3%
-     - worst judged error, ours
-     - worst judged error, the document's form
-     - zeros matched, ours
-   * - Table I, 130 fF
-     - 15 of 15
-     - +0.31%
-     - +56.60%
-     - 6 of 6
-   * - 1.8 V stand-in, three loads
-     - 45 of 45
-     - +1.06%
-     - +123.18%
-     - 20 of 20
-   * - 3.3 V stand-in, three loads
-     - 53 of 53
-     - +0.29%
-     - +74.76%
-     - 10 of 10
+Every count of 1 to 128 segments runs every point, with the same count in both regions. The study
+takes the smallest count from which every larger count holds two thirds of the bound, 2%, at every
+judged point and matches every zero, while the proof judges 3%. Near the onset of conduction a point's
+error grows as its energy falls towards the judged share, so a count chosen on the edge of 3% could
+fail after a refit. The constant in the code must equal the report's choice, which a unit test reads.
+The report also gives each region's count on its own with the other at 128, and at each zero the
+solver's margin. ``reports/closed_form.csv`` holds every point, and the report gives the point tables
+of Table I and the sky130-like inverter only.
 
-The document's single line through the PMOS current at tp/2 lies far below the true current in mid
-region 2, and its S' ramp overstates a current that rises, peaks and sags, so its energy comes out
-high at 103 of the 113 judged points.
-
-Our march needs short segments where the output is fast against the input. At Table I's load alone
-the study chose 8 segments, and those miss the stand-ins at 1.3 fF by up to 65%. A PMOS of twice
-Table I's on 5 fF is worse. With 8 segments the march saturates it early, region 3 then drives the
-output far above VDD, and the energy reads as exactly zero where the solver gives 2.01 pJ. With the
-stand-ins at three loads the study chooses 96 segments and 1 pass. From 96 segments on, the passes
-leave every figure of the study the same to the hundredth of a point.
 
 Short-circuit energy against ngspice
 ------------------------------------

@@ -485,3 +485,107 @@ with their parts.
        ``tests/proof/test_short_circuit_ngspice_runs.py`` (both edges of the comparison's ngspice
        reading of the svt inverter within 2% of a hand-written deck's currents integrated in the
        test, with edges three times apart), and the figures in ``reports/short_circuit_ngspice.md``.
+
+Sixth round, the plan changed after the fourth landing
+-------------------------------------------------------
+
+The plan changed in two places after the landings of the study set and the comparison with ngspice.
+Region 2 of the closed form became a march of Verhulst segments after a probe, and the mapping step
+changed after ABC proved unable to map with the written libraries. One reviewer read the requirements
+and the changed plan and stopped at five faults, X1 to X5. Rows X4 and X5 come with the mapping
+part. Building region 2 on the flavours' study sets then showed that one region-1 piece frozen at
+tn/2 misses the overshoot where the PMOS weakens steeply, and region 1 became a march of segments
+too. A second reviewer read the requirements and that change alone and found Z1 to Z5, of which Z1
+to Z3 were computed and Z4 and Z5 reasoned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Bounding each line-in-time segment by a share of the output time constant (Co + CM)/g only
+       bounds its length. On C dV/dt = -gV a line matched at a segment's middle multiplies an error
+       by (r^2 - 3r + 4)/(r + 4) a segment, r = gh/C, which passes 1 at r = 4. At tau 5 ns the march
+       would need about 400 segments at a share of 1.
+     - medium
+     - Each segment freezes ID0', VD0' and the mean NMOS current and solves its own Verhulst
+       equation from the carried value, exact for its frozen coefficients and stable at any length.
+       The share of the time constant and the segment limit are gone.
+     - ``tests/unit/test_closed_form.py`` (each root form against DOP853 within 1e-9 from three
+       start values, a case on each side of the discriminant's sign, the pole of each form, the
+       probe's three points within 3% of the solver), the study table in ``reports/closed_form.md``,
+       and ``tests/proof/test_closed_form_runs.py``.
+   * - X2
+     - Choosing a count k and a share s apart has no single answer. With the shorter of the two
+       rules, k = 1 leaves only s acting and a large k makes every s hold, so the two choices meet
+       at a pair that fails.
+     - medium
+     - s is gone with X1, and k alone is chosen.
+     - ``tests/unit/test_closed_form_study.py`` (a lucky small count, the settings in either order, a
+       count twice, the largest count missing) and the study table.
+   * - X3
+     - A solver zero near the boundary, Table I's falling 0.204 ns, could take a tiny positive energy
+       from a closed form that freezes region 1 differently and fail the exact-zero class at every k.
+     - medium
+     - The rule stays exact. The report gives the solver's margin between the peak of Ip - Cgsp
+       VDD/tau and zero at every zero point, and a zero that fails is a listed miss.
+     - The zero table of ``reports/closed_form.md`` and ``tests/unit/test_solver.py`` (the margin at
+       a zero and at a positive point against a dense DOP853 output, and an input too fast for any
+       conduction).
+   * - Z1
+     - Where a region-2 segment has complex roots its closed solution has a pole, past which the map
+       comes back negative. A march that judged saturation by u at the segment's end would step past
+       tsatp. On the sky130-like inverter at 0.5 fF, 3.504 ns, falling input and 32 segments that
+       gives 55.11 fJ against the solver's 58.33 fJ, and at 1.3 fF, 5 ns, rising input and 16
+       segments 68.80 fJ against 82.81 fJ. The reviewer also saw a carried u above the next
+       segment's frozen VD0'.
+     - high
+     - Already in the code. Saturation is searched on the closed solution against the saturation
+       voltage of the moment, sampled through the segment short of ``pole``, so no point past the
+       pole is evaluated and the window lies before tsatp. The margin at a segment's start is the
+       one judged at the end of the segment before, so no segment starts saturated.
+     - ``tests/cases/closed_form/poles.toml`` in ``tests/unit/test_closed_form.py`` (both points,
+       their pole inside the saturating segment and their energy within 3% of the solver: +0.06%
+       and +0.44%) and the test of a hand-made segment whose pole lies inside it.
+   * - Z2
+     - Near the onset of conduction the closed form's absolute error stays while E_sc falls, so the
+       error of a point grows as its share of the sweep's largest falls towards the judged 1%. On
+       a stand-in for the svt study set at flight-cold, moving VTHN by 23 mV put the 3.504 ns point
+       at a share of 1.1%, and its error at 32 segments rose from +1.5% to +11.0%. A refit could then
+       fail the proof at a count chosen on the edge of the bound, which the first count to hold
+       (+2.97% at 32 segments) was.
+     - high
+     - The count is chosen where every larger count holds two thirds of the bound, 2%, while the
+       proof still judges 3%. The study chooses 48 segments, whose worst point is +1.22%. Judging
+       extra points at the onset found by bisection was not taken: the sweep's points are the
+       specification's, and a study set that moves a point nearer the onset fails the proof at the
+       fixed count, which sends the study to be run again.
+     - ``tests/unit/test_closed_form_study.py`` (a count inside 3% and past 2% not chosen, and chosen
+       with the share at 1) and the study table's two columns of ``reports/closed_form.md``.
+   * - Z3
+     - One count for both regions hides which region needs the segments. Region 1 converges by about
+       8 segments, and what raises the count is region 2 near the onset.
+     - medium
+     - One count stays, since region 1's segments cost little. The report gives each region's count
+       on its own, at 1 to 32 segments with the other region at 128.
+     - The split table of ``reports/closed_form.md`` and ``tests/unit/test_closed_form.py`` (region 1
+       in one piece 40% to 60% off the overshoot of a PMOS of alpha 3.8 integrated by DOP853, and
+       within 1% in 32 segments, and one region-1 segment equal to the document's piece).
+   * - Z4
+     - The rule needs every larger count to hold. If the largest count misses, no count qualifies.
+     - low
+     - The study then chooses nothing, the report says so and ``ufcellpower closed-form-report``
+       exits non-zero. The study table lists every count.
+     - ``tests/unit/test_closed_form_study.py`` (no choice when the largest count misses).
+   * - Z5
+     - Figures of the prototype at 8 and 16 segments in the plan clash with the study of the
+       flavours' study sets, and the plan said that the count follows tau alone.
+     - medium
+     - The design notes give no such figure and name the study's run for each they do give. The
+       count follows the onset of conduction of the study's cases, which the study measures.
+     - ``doc/design.rst``, Closed form and solver.

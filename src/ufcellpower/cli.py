@@ -179,7 +179,7 @@ def run_table_i(args):
 
 def run_closed_form_report(args):
     from .shortcircuit import report
-    return report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT)
+    return report.run(Path.cwd(), " ".join(sys.argv[1:]), args.out or report.REPORT, args.table or report.TABLE)
 
 
 def run_short_circuit_ngspice_point(args):
@@ -357,8 +357,9 @@ def main(argv=None):
     command.set_defaults(action=run_table_i)
 
     command = commands.add_parser("closed-form-report",
-                                  help="the closed form against the solver, with the study of segments and passes")
+                                  help="the closed form against the solver, with the study of its segments")
     command.add_argument("--out", type=Path, default=None, help="default reports/closed_form.md")
+    command.add_argument("--table", type=Path, default=None, help="every point, default reports/closed_form.csv")
     command.set_defaults(action=run_closed_form_report)
 
     command = commands.add_parser("short-circuit-ngspice-run",

@@ -8,6 +8,7 @@ from ufcellpower import inputs
 from ufcellpower import kit as kits
 from ufcellpower.device import trajectory
 from ufcellpower.shortcircuit import against_ngspice as against
+from ufcellpower.shortcircuit import study_set
 from ufcellpower.shortcircuit import closed_form
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -77,8 +78,8 @@ def test_the_comparison_reads_ngspice_as_a_hand_integration_does(run_folder):
     corners = inputs.load_corners(ROOT / "inputs" / "corners.toml")
     corner = corners.corner(CORNER)
     load = trajectory.study_loads(ROOT, FLAVOUR)[-1]
-    rows = against.study_rows(ROOT, kit, corners)
-    inverter = against.inverter_of(rows, FLAVOUR, CORNER, load)
+    rows = study_set.study_rows(ROOT, kit, corners)
+    inverter = study_set.inverter_of(rows, FLAVOUR, CORNER, load)
     measured, refused = against.ngspice_energies(ROOT, FLAVOUR, CORNER, (TAU_S,), (load,), run_folder / "bench")
     assert not refused
 

@@ -9,6 +9,7 @@ from ufcellpower.device import trajectory
 from ufcellpower.errors import InputError, MeasurementError
 from ufcellpower.kit import load_kit
 from ufcellpower.shortcircuit import against_ngspice as against
+from ufcellpower.shortcircuit import study_set
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT = load_kit("sky130")
@@ -132,10 +133,10 @@ def test_each_edge_and_load_is_classed_against_its_own_peak():
 # INVERTER OF THE STUDY SET
 
 def test_the_output_carries_the_load_and_both_drain_junctions():
-    rows = against.study_rows(ROOT)
+    rows = study_set.study_rows(ROOT)
     nmos, pmos = [next(row for row in rows if (row.flavour, row.role, row.corner) == ("svt", role, "nominal-bench"))
                   for role in trajectory.ROLES]
-    inverter = against.inverter_of(rows, "svt", "nominal-bench", 1e-15)
+    inverter = study_set.inverter_of(rows, "svt", "nominal-bench", 1e-15)
     assert inverter.load_f == pytest.approx(1e-15 + nmos.cdb_f_per_um * 0.65 + pmos.cdb_f_per_um * 1.0, rel=1e-12)
     assert inverter.nmos.ido_a == pytest.approx(nmos.ido_a_per_um * 0.65, rel=1e-12)
     assert inverter.pmos.cgs_f == pytest.approx(pmos.cgs_f_per_um * 1.0, rel=1e-12)
@@ -143,9 +144,9 @@ def test_the_output_carries_the_load_and_both_drain_junctions():
 
 
 def test_a_flavour_without_a_study_set_is_refused():
-    rows = [row for row in against.study_rows(ROOT) if not (row.flavour == "svt" and row.role == "pmos")]
+    rows = [row for row in study_set.study_rows(ROOT) if not (row.flavour == "svt" and row.role == "pmos")]
     with pytest.raises(InputError, match="pmos of svt"):
-        against.inverter_of(rows, "svt", "nominal-bench", 1e-15)
+        study_set.inverter_of(rows, "svt", "nominal-bench", 1e-15)
 
 
 # FILES

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from ufcellpower.device import trajectory
 from ufcellpower.errors import InputError
-from ufcellpower.shortcircuit import closed_form, solver, study
+from ufcellpower.shortcircuit import closed_form, solver, study, study_set
 from ufcellpower.shortcircuit.study import JUDGED, REPORTED, ZERO, Judgement, Reference, Setting
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,12 +26,12 @@ def judgement(solver_fj, closed_fj, kind, case="table-i", edge="rise", tau_s=1e-
     return Judgement(reference, closed)
 
 
-def setting(segments, passes, holds):
-    return Setting(segments, passes, (judgement(100.0, 101.0 if holds else 104.0, JUDGED),))
+def setting(segments, holds):
+    return Setting(segments, (judgement(100.0, 101.0 if holds else 104.0, JUDGED),), 0.0)
 
 
-def study_of(holding, counts=(1, 2, 4, 8), passes=(1, 2)):
-    return [setting(count, number, (count, number) in holding) for count in counts for number in passes]
+def study_of(holding, counts=(1, 2, 4, 8)):
+    return [setting(count, count in holding) for count in counts]
 
 
 # CLASSES AND VERDICTS
@@ -56,52 +57,49 @@ def test_reported_point_is_not_judged():
 
 @pytest.mark.parametrize("order", [(101.0, 104.0), (104.0, 101.0)])
 def test_worst_point_of_a_setting_in_both_orders(order):
-    found = Setting(8, 1, tuple(judgement(100.0, value, JUDGED, tau_s=(index + 1) * 1e-9)
-                                for index, value in enumerate(order)))
+    found = Setting(8, tuple(judgement(100.0, value, JUDGED, tau_s=(index + 1) * 1e-9)
+                             for index, value in enumerate(order)), 0.0)
     assert found.worst().closed.energy_j == pytest.approx(104e-15)
     assert found.holds(3.0) is False
 
 
-# CHOICE OF SEGMENTS AND PASSES
+# CHOICE OF SEGMENTS
 
 def test_choice_is_the_smallest_count_from_which_every_larger_holds():
-    holding = {(4, 1), (8, 1), (2, 2), (4, 2), (8, 2)}
-    assert study.choose(study_of(holding), 3.0) == (2, 2)
+    assert study.choose(study_of({2, 4, 8}), 3.0) == 2
 
 
 def test_a_lucky_small_count_is_not_chosen():
     # 1 segment holds, 2 do not, so only 4 and up count
-    holding = {(1, 1), (4, 1), (8, 1), (1, 2), (4, 2), (8, 2)}
-    assert study.choose(study_of(holding), 3.0) == (4, 1)
+    assert study.choose(study_of({1, 4, 8}), 3.0) == 4
 
 
-def test_equal_counts_take_the_fewest_passes():
-    holding = {(4, 1), (8, 1), (4, 2), (8, 2)}
-    assert study.choose(study_of(holding), 3.0) == (4, 1)
+def test_the_order_of_the_settings_does_not_matter():
+    assert study.choose(list(reversed(study_of({1, 4, 8}))), 3.0) == 4
 
 
-def test_fewer_segments_win_over_fewer_passes():
-    holding = {(8, 1), (4, 2), (8, 2)}
-    assert study.choose(study_of(holding), 3.0) == (4, 2)
+@pytest.mark.parametrize("share, chosen", [(study.CHOICE_SHARE, 8), (1.0, 4)])
+def test_a_count_inside_the_bound_but_past_the_share_is_not_chosen(share, chosen):
+    # 2.5% lies inside the 3% bound and past two thirds of it
+    found = [Setting(4, (judgement(100.0, 102.5, JUDGED),), 0.0), Setting(8, (judgement(100.0, 101.0, JUDGED),), 0.0)]
+    assert study.choose(found, 3.0, share) == chosen
 
 
 def test_no_choice_when_the_largest_count_misses():
-    holding = {(1, 1), (2, 1), (4, 1), (1, 2), (2, 2), (4, 2)}
-    assert study.choose(study_of(holding), 3.0) is None
+    assert study.choose(study_of({1, 2, 4}), 3.0) is None
 
 
-def test_a_study_with_a_count_missing_is_refused():
-    found = [found for found in study_of({(8, 1), (8, 2)}) if (found.segments, found.passes) != (4, 2)]
-    with pytest.raises(ValueError, match="lacks a count of segments"):
-        study.choose(found, 3.0)
+def test_a_study_with_a_count_twice_is_refused():
+    with pytest.raises(ValueError, match="twice"):
+        study.choose(study_of({4, 8}) + [setting(4, True)], 3.0)
 
 
-def test_the_constants_are_the_reports_choice():
+def test_the_constant_is_the_reports_choice():
     text = (ROOT / "reports" / "closed_form.md").read_text()
-    found = re.search(r"The study chooses (\d+) segments? and (\d+) pass(?:es)?\.", text)
+    found = re.search(r"The study chooses (\d+) segments?\.", text)
     assert found, "reports/closed_form.md states no choice"
-    assert (int(found[1]), int(found[2])) == (closed_form.SEGMENTS, closed_form.PASSES)
-    assert "The code's constants agree" in text
+    assert int(found[1]) == closed_form.SEGMENTS
+    assert "The code's constant agrees" in text
 
 
 # STAND-INS
@@ -140,12 +138,26 @@ def test_sweep_refuses_a_missing_or_garbled_section(tmp_path, text, message):
         study.read_sweep(tmp_path)
 
 
-def test_each_stand_in_runs_at_three_loads():
+def test_each_stand_in_and_study_set_runs_at_three_loads():
     sweep = study.read_sweep(ROOT)
     loads = {}
     for case in study.cases(ROOT, sweep):
         loads.setdefault(case.group, []).append(case.inverter.load_f * 1e15)
-    assert loads == {"table-i": [130.0], "standin-1v8": pytest.approx([1.3, 13.0, 130.0], rel=1e-12, abs=0),
-                     "standin-3v3": pytest.approx([1.3, 13.0, 130.0], rel=1e-12, abs=0)}
-    assert [title for _, title in study.groups(study.cases(ROOT, sweep))] == [
-        "Table I", "1.8 V stand-in", "3.3 V stand-in"]
+    assert loads.pop("table-i") == [130.0]
+    assert loads.pop("sky130-like") == [0.5]
+    for group in ("standin-1v8", "standin-3v3"):
+        assert loads.pop(group) == pytest.approx([1.3, 13.0, 130.0], rel=1e-12, abs=0)
+    flavours = {(row.flavour, row.corner) for row in study_set.study_rows(ROOT)}
+    assert set(loads) == {f"{flavour}-{corner}" for flavour, corner in flavours}
+    assert all(len(found) == 3 and found == sorted(found) for found in loads.values())
+    assert [title for _, title in study.groups(study.cases(ROOT, sweep))][:4] == [
+        "Table I", "1.8 V stand-in", "3.3 V stand-in", "sky130-like inverter"]
+
+
+def test_a_study_set_case_is_the_inverter_at_its_study_load():
+    sweep = study.read_sweep(ROOT)
+    found = {case.name: case for case in study.cases(ROOT, sweep)}
+    load = trajectory.study_loads(ROOT, "svt")[0]
+    case = found[f"svt-nominal-bench-{load * 1e15:.4g}ff"]
+    assert case.inverter == study_set.inverter_of(study_set.study_rows(ROOT), "svt", "nominal-bench", load)
+    assert case.title.startswith("svt study set at nominal-bench")

@@ -141,3 +141,49 @@ def test_solver_agrees_with_a_second_integration_method():
         assert energy_j == pytest.approx(second_method(inverter.for_edge(edge), 1e-9), rel=1e-6, abs=0)
     # A swapped edge or a factor of 2 would fail here
     assert abs(energies["fall"] / energies["rise"] - 1) > 0.1
+
+
+# MARGIN AT A ZERO
+
+def dense_peak(inverter, tau_s):
+    """The largest Ip - Cgsp VDD/tau of the rising input on a DOP853 output sampled 20,000 times to tp."""
+    vdd = inverter.vdd_v
+    nmos, pmos = inverter.nmos.law(vdd), inverter.pmos.law(vdd)
+    capacitance = inverter.load_f + inverter.miller_f
+    gate_current = inverter.pmos.cgs_f * vdd / tau_s
+
+    def rate(time, state):
+        current = (pmos.drain_current(vdd * (1 - time / tau_s), vdd - state[0])
+                   - nmos.drain_current(vdd * time / tau_s, state[0]))
+        return [(current + inverter.miller_f * vdd / tau_s) / capacitance]
+
+    tn = tau_s * inverter.nmos.vth_v / vdd
+    tp = tau_s * (1 - inverter.pmos.vth_v / vdd)
+    vout, peak = vdd, -gate_current
+    for start, end in zip([0.0, tn], [tn, tp]):
+        found = solve_ivp(rate, (start, end), [vout], method="DOP853", rtol=1e-12, atol=1e-15, dense_output=True)
+        times = np.linspace(start, end, 10001)
+        outputs = found.sol(times)[0]
+        peak = max(peak, max(pmos.drain_current(vdd * (1 - time / tau_s), vdd - output) - gate_current
+                             for time, output in zip(times, outputs)))
+        vout = found.y[0, -1]
+    return peak
+
+
+@pytest.mark.parametrize("tau_s, edge", [(0.2037e-9, "fall"), (0.2906e-9, "rise")], ids=["zero", "positive"])
+def test_peak_margin_against_a_dense_second_integration(tau_s, edge):
+    # At Table I's falling 0.2037 ns point the PMOS current peaks just below the Cgsp current and E_sc is
+    # zero; at the rising 0.2906 ns point it peaks just above it
+    inverter = table_i_inverter()
+    found = solved(inverter, tau_s, edge)
+    mirrored = inverter.for_edge(edge)
+    gate_current = mirrored.pmos.cgs_f * VDD / tau_s
+    assert found.peak_margin_a == pytest.approx(dense_peak(mirrored, tau_s), rel=0, abs=1e-4 * gate_current)
+    assert (found.peak_margin_a <= 0) == (found.energy_j == 0) == (edge == "fall")
+
+
+def test_peak_margin_of_an_input_too_fast_for_any_conduction_is_the_whole_cgsp_current():
+    # Ip never rises above zero while the output overshoots, so the peak is at the edge's start
+    found = solved(table_i_inverter(), 0.1e-9, "rise")
+    assert found.energy_j == 0
+    assert found.peak_margin_a == pytest.approx(-table_i_inverter().pmos.cgs_f * VDD / 0.1e-9, rel=1e-12)

@@ -16,10 +16,8 @@ from ..errors import InputError, MeasurementError
 from ..inputs import load_corners
 from ..liberty import energy
 from . import closed_form, solver, study
-from .inverter import Device, Inverter
+from .study_set import KIT, PARAMETERS, inverter_of, study_rows
 
-KIT = "sky130"
-PARAMETERS = trajectory.REPORT
 REPORT = Path("reports/short_circuit_ngspice.md")
 TABLE = Path("reports/short_circuit_ngspice.csv")
 GENERATOR = "make short-circuit-ngspice"
@@ -69,30 +67,6 @@ def read_bounds(root):
         raise InputError(path, None, f"[closed_form_ngspice] needs median_aim_pct and floor_fj: {error!r}") from None
     sweep = study.read_sweep(root)
     return Bounds(median_aim_pct, floor_j, sweep.worst_pct, sweep.judged_share, sweep.taus_s)
-
-
-# INVERTER OF THE STUDY SET
-
-def study_rows(root, kit=None, corners=None):
-    kit = kit or kits.load_kit(KIT)
-    corners = corners or load_corners(Path(root) / "inputs" / "corners.toml")
-    return trajectory.read_rows(Path(root) / PARAMETERS, kit, corners)
-
-
-def device_of(row):
-    return Device(alpha=row.alpha, ido_a=row.ido_a_per_um * row.w_um, vdo_v=row.vdo_v, vth_v=row.vth_v,
-                  cgs_f=row.cgs_f_per_um * row.w_um, cgd_f=row.cgd_f_per_um * row.w_um)
-
-
-def inverter_of(rows, flavour, corner, load_f):
-    """The unit inverter of the study set, its output carrying the load and both drain junctions."""
-    found = {row.role: row for row in rows if (row.flavour, row.corner) == (flavour, corner)}
-    missing = [role for role in trajectory.ROLES if role not in found]
-    if missing:
-        raise InputError(PARAMETERS, None, f"no study set of the {missing[0]} of {flavour} at {corner}")
-    junctions = sum(row.cdb_f_per_um * row.w_um for row in found.values())
-    return Inverter(nmos=device_of(found["nmos"]), pmos=device_of(found["pmos"]), vdd_v=found["nmos"].vdd,
-                    load_f=load_f + junctions)
 
 
 # ONE FLAVOUR AT ONE CORNER

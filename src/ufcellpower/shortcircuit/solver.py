@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 RTOL = 1e-9
 # The state is the output voltage and the charge drawn through the PMOS less its Cgs current. Each atol
@@ -20,6 +20,8 @@ class Solution:
     t1: float | None
     t2: float | None
     t3: float | None
+    # The largest Ip - Cgsp dVin/dt while the PMOS conducts, which is not positive at a zero
+    peak_margin_a: float | None = None
 
 
 @dataclass(frozen=True)
@@ -88,7 +90,7 @@ class Output:
             return np.array([current / self.capacitance_f, ip - self.inverter.pmos.cgs_f * ramp_v_per_s])
 
         found = solve_ivp(rate, (start_s, end_s), [vout_v, 0.0], method="Radau", rtol=RTOL, atol=ATOL,
-                          dense_output=True, vectorized=True)
+                          dense_output=True)
         if not found.success:
             raise ArithmeticError(f"solve_ivp stopped between {start_s:.6g} s and {end_s:.6g} s: {found.message}")
         return Segment(start_s, end_s, ramp_v_per_s, found.t, found.sol)
@@ -104,6 +106,16 @@ class Output:
                               xtol=CROSSING_SHARE * self.tau_s)
                 found.append((time, 1 if right > 0 else -1))
         return found
+
+    def peak(self, segment, function):
+        """The largest value of function(time, vout) in the segment, refined between the steps beside the
+        largest step."""
+        values = [function(time, segment.vout(time)) for time in segment.steps]
+        best = int(np.argmax(values))
+        low, high = segment.steps[max(best - 1, 0)], segment.steps[min(best + 1, len(values) - 1)]
+        found = minimize_scalar(lambda time: -function(time, segment.vout(time)), bounds=(low, high),
+                                method="bounded", options={"xatol": CROSSING_SHARE * self.tau_s})
+        return max(values[best], -found.fun)
 
     def overshoot_end(self):
         back = lambda time, vout: vout - self.vdd_v
@@ -129,11 +141,13 @@ def energy(inverter, tau_s, edge="rise"):
     energy_j = 0.0
     upward = []
     downward = []
+    peak = -output.inverter.pmos.cgs_f * output.vdd_v / tau_s
     for segment in output.segments:
         # The PMOS is off from tp on, where the short-circuit current is constant and never positive
         if segment.start_s >= output.tp:
             continue
         current = lambda time, vout, ramp=segment.ramp_v_per_s: output.short_circuit_current(time, vout, ramp)
+        peak = max(peak, output.peak(segment, current))
         crossings = output.crossings(segment, current)
         upward += [time for time, sign in crossings if sign > 0]
         downward += [time for time, sign in crossings if sign < 0]
@@ -143,4 +157,4 @@ def energy(inverter, tau_s, edge="rise"):
         charges = [segment.charge(time) for time in times]
         energy_j += output.vdd_v * sum(max(0.0, later - earlier) for earlier, later in zip(charges, charges[1:]))
     return Solution(energy_j=float(energy_j), t1=output.overshoot_end(), t2=upward[0] if upward else None,
-                    t3=downward[-1] if downward else None)
+                    t3=downward[-1] if downward else None, peak_margin_a=float(peak))

@@ -1,17 +1,26 @@
+import time
+import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from ..bounds import read_spec
+from ..device import trajectory
 from ..errors import InputError
-from . import closed_form, solver, table_i
-from .inverter import Inverter
+from . import closed_form, solver, study_set, table_i
+from .inverter import Device, Inverter
 
 SECTION = "closed_form_numerical"
 EDGES = ("rise", "fall")
-SEGMENT_COUNTS = (1, 2, 4, 8, 12, 16, 24, 32, 48, 64, 96, 128, 192, 256)
-PASS_COUNTS = (1, 2, 3, 4)
+SEGMENT_COUNTS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128)
+# The count is chosen where every larger count holds this share of the bound. Near the onset of conduction
+# a point's error grows as its energy falls towards the judged share, so a study set that moves a grid
+# point nearer the onset could otherwise miss at a count chosen on the edge of the bound.
+CHOICE_SHARE = 2 / 3
+# Each region's count on its own, the other held at the study's largest
+SPLIT_COUNTS = (1, 4, 8, 16, 32)
+SKY130_LIKE = Path("tests/cases/closed_form/sky130_like_inverter.toml")
 
 # CLASSES OF A POINT
 ZERO = "zero"
@@ -30,7 +39,7 @@ class Sweep:
 
 @dataclass(frozen=True)
 class StandIn:
-    """An inverter at another supply built from Table I's devices, until the flavours' study sets exist."""
+    """An inverter at another supply built from Table I's devices."""
     name: str
     title: str
     vdd_v: float
@@ -99,8 +108,9 @@ class Judgement:
 @dataclass(frozen=True)
 class Setting:
     segments: int
-    passes: int
     judgements: tuple
+    seconds: float
+    region_one_segments: int | None = None
 
     def judged(self):
         return [found for found in self.judgements if found.reference.kind == JUDGED]
@@ -152,12 +162,50 @@ def stand_in(table, stand, load_f):
                     vdd_v=stand.vdd_v, load_f=load_f)
 
 
+def read_sky130_like(root):
+    """The unit inverter of sky130-like parameters and the probe's points on it, as (inverter, probes)."""
+    path = Path(root) / SKY130_LIKE
+    try:
+        found = tomllib.loads(path.read_text())
+        devices = [Device(alpha=float(found[role]["alpha"]), ido_a=float(found[role]["ido_ma"]) * 1e-3,
+                          vdo_v=float(found[role]["vdo_v"]), vth_v=float(found[role]["vth_v"]),
+                          cgs_f=float(found[role]["cgs_ff"]) * 1e-15, cgd_f=float(found[role]["cgd_ff"]) * 1e-15)
+                   for role in ("nmos", "pmos")]
+        inverter = Inverter(*devices, vdd_v=float(found["vdd"]), load_f=float(found["load_ff"]) * 1e-15)
+        probes = [(float(probe["tau_ns"]) * 1e-9, str(probe["edge"]), float(probe["solver_fj"]) * 1e-15)
+                  for probe in found["probe"]]
+    except OSError as error:
+        raise InputError(path, None, f"cannot read the inverter: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise InputError(path, None, f"garbled inverter: {error!r}") from None
+    if any(edge not in EDGES for _, edge, _ in probes):
+        raise InputError(path, None, f"a probe's edge is not one of {', '.join(EDGES)}")
+    return inverter, probes
+
+
 def groups(study_cases):
     """Each group's name and title, in the order of the cases."""
     titles = {}
     for case in study_cases:
         titles.setdefault(case.group, case.title.split(",")[0])
     return list(titles.items())
+
+
+def load_text(load_f):
+    return f"{load_f * 1e15:.4g}"
+
+
+def flavour_cases(root):
+    """Each flavour's unit inverter on its study set at its own supply, at the three study loads, for every
+    flavour and corner that reports/short_circuit_parameters.csv holds."""
+    rows = study_set.study_rows(root)
+    found = []
+    for corner, flavour in dict.fromkeys((row.corner, row.flavour) for row in rows):
+        for load in trajectory.study_loads(root, flavour):
+            name = f"{flavour}-{corner}-{load_text(load)}ff"
+            found.append(Case(name, f"{flavour} study set at {corner}, {load_text(load)} fF", f"{flavour}-{corner}",
+                              study_set.inverter_of(rows, flavour, corner, load)))
+    return found
 
 
 def cases(root, sweep):
@@ -168,7 +216,10 @@ def cases(root, sweep):
             load_ff = f"{table.load_f * share * 1e15:g}"
             found.append(Case(f"{stand.name}-{load_ff}ff", f"{stand.title}, {load_ff} fF", stand.name,
                               stand_in(table, stand, table.load_f * share)))
-    return found
+    sky130_like, _ = read_sky130_like(root)
+    load_ff = load_text(sky130_like.load_f)
+    found.append(Case(f"sky130-like-{load_ff}ff", f"sky130-like inverter, {load_ff} fF", "sky130-like", sky130_like))
+    return found + flavour_cases(root)
 
 
 # JUDGING
@@ -196,25 +247,32 @@ def judge(study_cases, reference_points, form):
     return tuple(Judgement(point, form(inverters[point.case], point.tau_s, point.edge)) for point in reference_points)
 
 
-def settings(study_cases, reference_points):
-    return [Setting(segments, passes, judge(study_cases, reference_points,
-                                            lambda inverter, tau, edge, segments=segments, passes=passes:
-                                            closed_form.energy(inverter, tau, edge, segments, passes)))
-            for segments in SEGMENT_COUNTS for passes in PASS_COUNTS]
+def timed(study_cases, reference_points, segments, region_one_segments=None):
+    started = time.perf_counter()
+    found = judge(study_cases, reference_points,
+                  lambda inverter, tau, edge: closed_form.energy(inverter, tau, edge, segments, region_one_segments))
+    return Setting(segments, found, time.perf_counter() - started, region_one_segments)
 
 
-def choose(found, worst_pct):
-    """(segments, passes): for each count of passes, the smallest count of segments from which every larger
-    count of the study also holds, then the fewest segments and after them the fewest passes. None when no
-    count of segments holds with every larger one."""
-    holds = {(setting.segments, setting.passes): setting.holds(worst_pct) for setting in found}
-    counts = sorted({segments for segments, _ in holds})
-    candidates = []
-    for passes in sorted({passes for _, passes in holds}):
-        if {(segments, passes) for segments in counts} - set(holds):
-            raise ValueError(f"the study lacks a count of segments at {passes} passes")
-        for index, segments in enumerate(counts):
-            if all(holds[larger, passes] for larger in counts[index:]):
-                candidates.append((segments, passes))
-                break
-    return min(candidates, default=None)
+def settings(study_cases, reference_points, counts=SEGMENT_COUNTS):
+    return [timed(study_cases, reference_points, segments) for segments in counts]
+
+
+def split_settings(study_cases, reference_points, counts=SPLIT_COUNTS, largest=SEGMENT_COUNTS[-1]):
+    """Region 1's count with region 2 at the largest, then region 2's with region 1 at the largest."""
+    return ([timed(study_cases, reference_points, largest, count) for count in counts]
+            + [timed(study_cases, reference_points, count, largest) for count in counts])
+
+
+def choose(found, worst_pct, share=CHOICE_SHARE):
+    """The smallest count of segments from which every larger count of the study holds share of the bound
+    at every judged point and matches every zero, or None when even the largest count misses."""
+    holds = sorted((setting.segments, setting.holds(share * worst_pct)) for setting in found)
+    if len({segments for segments, _ in holds}) != len(holds):
+        raise ValueError("the study holds a count of segments twice")
+    chosen = None
+    for segments, held in reversed(holds):
+        if not held:
+            break
+        chosen = segments
+    return chosen

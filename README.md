@@ -127,7 +127,7 @@ the tests. All are served by PyPI under these names.
 | `short-circuit-ngspice` | each flavour's unit inverter in ngspice at both corners, 12 input ramps, three loads and both edges, beside the closed form and the solver on the study set, one job a flavour and corner, into `reports/short_circuit_ngspice.md` and its table of points |
 | `playback` | every accepted device of `models/alpha_power.csv` played back in ngspice at its corner against the law, and each flavour whose devices are both accepted as an inverter against the transistor netlist, into `reports/playback.md` |
 | `histograms` | error histograms into `reports/CORNER/`, of the closed form and the solver against ngspice per flavour from `SHORT_CIRCUIT_CSV`, and of the unseen-point energy of each written library from the comparisons that `make records` leaves under `build/run/proof/` |
-| `closed-form-report` | the closed form against the numerical solver over Table I and two stand-in supplies, with the study of its segments and passes, into `reports/closed_form.md` |
+| `closed-form-report` | the closed form against the numerical solver over Table I, two stand-in supplies, a sky130-like unit inverter and each flavour's study set, with the study of its segment count, into `reports/closed_form.md` and every point into `reports/closed_form.csv` |
 | `speed` | on one core, one session per cell against one ngspice start per grid point, into `reports/speed.md` |
 | `qa-committed` | the energy proof on the committed per-cell libraries alone, or on `QA_CELL` |
 | `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
