@@ -26,7 +26,7 @@ CELL_RECORDS = $(CELL_LIBS:.lib=.proof.json)
 BENCH_SOURCES = $(wildcard decks/*.sp) $(wildcard cells/*.spice) inputs/cells.toml inputs/corners.toml inputs/transient.toml
 CODE = $(wildcard src/ufcellpower/*.py src/ufcellpower/*/*.py)
 
-.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load short-circuit-ngspice closed-form-report playback histograms fit-check clean
+.PHONY: setup lib characterise write merge records sample rewrite-sample rewrite-built edge-check short-circuit-edges test qa qa-records qa-committed kit-comparison kit-report signoff yosys-map convergence speed short-circuit-report short-circuit-load short-circuit-ngspice closed-form-report playback histograms fit-check clean
 .SECONDEXPANSION:
 
 # SET-UP
@@ -108,6 +108,13 @@ EDGE_CELL ?= hd-plain/sky130_fd_sc_hd__xnor2_1
 EDGE_LIBERTY ?= build/liberty
 edge-check:
 	$(UFC) qa edges --liberty $(EDGE_LIBERTY) --library $(word 1,$(subst /, ,$(EDGE_CELL))) --corner $(CORNER) $(word 2,$(subst /, ,$(EDGE_CELL)))
+
+# Both edges of one cell's written short_circuit_power at its named grid point against a hand deck
+SC_EDGE_CELL ?= own1v8/ufc_inv_svt_1
+SC_EDGE_LIBERTY ?= build/liberty
+short-circuit-edges:
+	$(UFC) qa short-circuit-edges --liberty $(SC_EDGE_LIBERTY) --library $(word 1,$(subst /, ,$(SC_EDGE_CELL))) \
+		--corner $(CORNER) $(word 2,$(subst /, ,$(SC_EDGE_CELL)))
 
 # CONVERGENCE STUDY
 # One run a cell, three at once, then one join writes inputs/transient.toml and the report. The cell

@@ -230,6 +230,15 @@ def run_qa_edges(args):
     return 1 if failed else 0
 
 
+def run_qa_short_circuit_edges(args):
+    from .qa import short_circuit_edges
+    run = args.run or RUN / "short-circuit-edges" / args.library / args.corner / args.cell
+    verdict = short_circuit_edges.check(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
+    for line in short_circuit_edges.describe(verdict):
+        print(line)
+    return 0 if verdict.passed else 1
+
+
 def run_histograms(args):
     from .qa import histograms
     written, failures = histograms.run(Path.cwd(), " ".join(["ufcellpower", *args.argv]), args.short_circuit,
@@ -410,6 +419,14 @@ def main(argv=None):
     command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/edge-points/...")
     cell_arguments(command)
     command.set_defaults(action=run_qa_edges)
+
+    command = checks.add_parser("short-circuit-edges",
+                                help="both edges of written short_circuit_power at the cell's named grid point "
+                                     "against a hand deck's channel-current integral")
+    command.add_argument("--liberty", type=Path, required=True, help="the root that holds CORNER/LIBRARY/CELL.lib")
+    command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/short-circuit-edges/...")
+    cell_arguments(command)
+    command.set_defaults(action=run_qa_short_circuit_edges)
 
     command = checks.add_parser("records", help="the proof record of each committed file, without simulating")
     command.add_argument("--liberty", type=Path, default=LIBERTY)

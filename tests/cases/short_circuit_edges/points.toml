@@ -1,0 +1,27 @@
+# One grid point a cell, at a slow slew of the written grid where the two edges' short-circuit energies
+# lie 25% or more apart. Slew and load are index values of the written tables, in seconds and farads.
+
+[[point]]
+cell = "ufc_inv_svt_1"
+library = "own1v8"
+corner = "nominal-bench"
+output = "Y"
+related_pin = "A"
+when = ""
+slew_s = 1.5e-9
+load_f = 1.758128222e-14
+deck = "ufc_inv_svt_1.sp"
+
+# At the three slowest slews of buf_8's grid the edges lie within 8% of each other. This is the slowest
+# slew whose edges lie 25% apart, at the smallest load.
+[[point]]
+cell = "sky130_fd_sc_hd__buf_8"
+library = "hd-plain"
+corner = "nominal-bench"
+output = "X"
+related_pin = "A"
+when = ""
+slew_s = 1.77477e-9
+load_f = 5e-16
+deck = "sky130_fd_sc_hd__buf_8.sp"
+netlist = "sky130_fd_sc_hd__buf_8.stages.spice"

@@ -1,0 +1,249 @@
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ufcellpower import kit as kits
+from ufcellpower.errors import InputError, MeasurementError
+from ufcellpower.liberty.reader import Table, WrittenCell
+from ufcellpower.qa import short_circuit_edges as edges
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / edges.CASES
+POINT = edges.Point("ufc_inv_svt_1", "own1v8", "nominal-bench", "Y", "A", "", 1.5e-9, 20e-15, "ufc_inv_svt_1.sp")
+FEMTO = 1e-15
+VDD = 1.8
+
+
+def judged(written_rise, written_fall, integrated_rise, integrated_fall):
+    return edges.judge(POINT, "cell.lib", {"rise": written_rise, "fall": written_fall},
+                       {"rise": integrated_rise, "fall": integrated_fall})
+
+
+# EACH EDGE AGAINST ITS INTEGRAL
+
+@pytest.mark.parametrize("edge", edges.EDGES)
+@pytest.mark.parametrize("sign", (1, -1))
+def test_an_edge_just_inside_ten_percent_passes(edge, sign):
+    integrated = {"rise": 6 * FEMTO, "fall": 3 * FEMTO}
+    written = dict(integrated, **{edge: integrated[edge] * (1 + sign * 0.0999)})
+    verdict = edges.judge(POINT, "cell.lib", written, integrated)
+    assert verdict.passed
+    assert any(f"{edge}_power" in line and "within 10%" in line for line in edges.describe(verdict))
+
+
+@pytest.mark.parametrize("edge", edges.EDGES)
+@pytest.mark.parametrize("sign", (1, -1))
+def test_an_edge_just_past_ten_percent_fails_alone(edge, sign):
+    integrated = {"rise": 6 * FEMTO, "fall": 3 * FEMTO}
+    written = dict(integrated, **{edge: integrated[edge] * (1 + sign * 0.1001)})
+    verdict = edges.judge(POINT, "cell.lib", written, integrated)
+    assert not verdict.passed
+    assert [result.edge for result in verdict.edges if not result.passed] == [edge]
+    assert not verdict.swapped
+    assert any(f"{edge}_power" in line and "past 10% of the integral" in line for line in edges.describe(verdict))
+
+
+@pytest.mark.parametrize("larger", edges.EDGES)
+def test_swapped_edges_fail_whichever_edge_is_larger(larger):
+    integrated = {"rise": 3 * FEMTO, "fall": 3 * FEMTO, larger: 5 * FEMTO}
+    verdict = judged(integrated["fall"], integrated["rise"], integrated["rise"], integrated["fall"])
+    assert not verdict.passed
+    assert not any(result.passed for result in verdict.edges)
+    assert verdict.swapped
+    assert any("as if rise_power and fall_power were swapped" in line for line in edges.describe(verdict))
+
+
+def test_doubled_edges_fail_both_and_do_not_look_swapped():
+    verdict = judged(12 * FEMTO, 6 * FEMTO, 6 * FEMTO, 3 * FEMTO)
+    assert [result.error for result in verdict.edges] == pytest.approx([1.0, 1.0])
+    assert not verdict.passed and not verdict.swapped
+
+
+# EDGES APART
+
+@pytest.mark.parametrize("which", ("written", "integrated"))
+def test_edges_just_under_a_quarter_apart_are_refused(which):
+    close = {"rise": 4 * FEMTO, "fall": 4 * FEMTO * (1 - 0.2499)}
+    far = {"rise": 4 * FEMTO, "fall": 2 * FEMTO}
+    written, integrated = (close, far) if which == "written" else (far, close)
+    with pytest.raises(MeasurementError, match=f"{which} short-circuit energy .* less than 25%"):
+        edges.judge(POINT, "cell.lib", written, integrated)
+
+
+def test_edges_just_over_a_quarter_apart_are_judged():
+    apart = {"rise": 4 * FEMTO * (1 - 0.2501), "fall": 4 * FEMTO}
+    assert edges.apart(apart) == pytest.approx(0.2501)
+    assert edges.judge(POINT, "cell.lib", apart, dict(apart)).passed
+
+
+def test_an_edge_without_short_circuit_energy_is_refused():
+    with pytest.raises(MeasurementError, match="without short-circuit energy"):
+        judged(3 * FEMTO, 6 * FEMTO, 0.0, 6 * FEMTO)
+
+
+# WRITTEN GRID POINT
+
+def written_cell():
+    index_1, index_2 = [0.5, 1.0, 1.5], [0.005, 0.02, 0.05]
+    rise = Table(index_1, index_2, [[1e-3 * (row * 3 + column + 1) for column in range(3)] for row in range(3)])
+    fall = Table(index_1, index_2, [[2e-4 * (row * 3 + column + 1) for column in range(3)] for row in range(3)])
+    power = {("Y", "A", ""): {"rise_power": rise, "fall_power": fall,
+                              "short_circuit_rise_power": rise, "short_circuit_fall_power": fall}}
+    return WrittenCell(Path("cell.lib"), 1e-9, 1e-12, 1e-12, 1e-9, {}, power, {}, 0.2e-12, {})
+
+
+def test_the_written_energy_is_read_at_exactly_the_grid_point():
+    read = edges.written_edges(written_cell(), POINT)
+    # Row of 1.5 ns, column of 0.02 pF, in pJ
+    assert read == pytest.approx({"rise": 8e-3 * 1e-12, "fall": 1.6e-3 * 1e-12})
+
+
+@pytest.mark.parametrize("slew, load, what", [(1.5e-9 * 1.0001, 20e-15, "slew"), (1.5e-9, 20e-15 * 0.9999, "load"),
+                                              (1.25e-9, 20e-15, "slew")])
+def test_a_point_off_the_grid_is_refused(slew, load, what):
+    point = replace(POINT, slew_s=slew, load_f=load)
+    with pytest.raises(MeasurementError, match=f"{what} .* lies off the index"):
+        edges.written_edges(written_cell(), point)
+
+
+def test_a_point_of_another_power_group_is_refused():
+    point = replace(POINT, related_pin="B")
+    with pytest.raises(MeasurementError, match="no internal_power of Y/B/-"):
+        edges.written_edges(written_cell(), point)
+
+
+# DECK RESULT
+
+HEADER = "time i(vp_rise_1) i(vg_rise_1) i(vp_fall_1) i(vg_fall_1) v(out_rise) v(out_fall)"
+
+
+def samples_file(folder, text):
+    path = folder / "samples.txt"
+    path.write_text(text)
+    return path
+
+
+def test_a_missing_deck_result_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        edges.read_samples(tmp_path / "samples.txt")
+
+
+@pytest.mark.parametrize("text, said", [
+    ("", "empty"),
+    (f"{HEADER}\n", "0 samples"),
+    (f"{HEADER}\n0 0 0 0 0 0 1.8\n", "1 samples"),
+    ("0 0 0 0 0 0 1.8\n1e-12 0 0 0 0 0 1.8\n", "header"),
+    (f"{HEADER}\n0 0 0 0 0 0 1.8\n1e-12 0 0 0 0 0\n", "6 values for 7 columns"),
+    (f"{HEADER}\n0 0 0 0 0 0 1.8\n1e-12 0 0 abc 0 0 1.8\n", "cannot read"),
+    (f"{HEADER}\n0 0 0 0 0 0 1.8\n1e-12 0 nan 0 0 0 1.8\n", "not finite"),
+    (f"{HEADER}\n0 0 0 0 0 0 1.8\n0 0 0 0 0 0 1.8\n", "time does not increase"),
+], ids=["empty", "no samples", "one sample", "no header", "short line", "unparsed", "nan", "time"])
+def test_a_garbled_deck_result_fails(tmp_path, text, said):
+    with pytest.raises(MeasurementError, match=said):
+        edges.read_samples(samples_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("header, said", [
+    (HEADER.replace(" i(vg_fall_1)", ""), "stage 1 of the fall edge lacks"),
+    (HEADER.replace(" v(out_rise)", ""), "the rise edge lacks"),
+    (HEADER.replace("i(vp_fall_1) i(vg_fall_1)", "i(vp_fall_2) i(vg_fall_2)"), "different stages"),
+    (HEADER.replace("v(out_fall)", "v(a)"), "column v\\(a\\) is neither"),
+])
+def test_a_deck_result_without_its_columns_fails(tmp_path, header, said):
+    columns = len(header.split())
+    rows = "".join(" ".join([f"{row}e-12"] + ["0"] * (columns - 1)) + "\n" for row in range(3))
+    with pytest.raises(MeasurementError, match=said):
+        edges.integrate(edges.read_samples(samples_file(tmp_path, f"{header}\n{rows}")), VDD, "samples.txt")
+
+
+# INTEGRAL OF A HAND-MADE TABLE
+
+def test_the_integral_of_a_hand_made_current_table_matches_a_hand_calculation(tmp_path):
+    # Times in ps. Rising output: stage 1 sees i_P 0, 4, 4, 0 uA and i_G 0, 2, 6, 0 uA, so min is
+    # 0, 2, 4, 0 uA and the trapezoids give (1 + 3 + 2) uA ps; stage 2 has i_G below zero at 1 ps,
+    # which counts as nothing, and min 0, 0, 2, 0 uA gives (0 + 1 + 1) uA ps. Falling output: one lobe
+    # of min 0, 6, 0, 0 uA gives (3 + 3) uA ps, and an i_P below zero at 2 ps gives nothing.
+    header = ("time i(vp_rise_1) i(vg_rise_1) i(vp_rise_2) i(vg_rise_2) i(vp_fall_1) i(vg_fall_1) "
+              "i(vp_fall_2) i(vg_fall_2) v(out_rise) v(out_fall)")
+    micro = 1e-6
+    rows = [
+        (0, 0, 0, 0, 0, 0, 0, 0, 0, 0.0, 1.8),
+        (1, 4, 2, 3, -1, 6, 8, 0, 0, 0.9, 0.9),
+        (2, 4, 6, 2, 5, 0, 1, -2, 3, 1.8, 0.0),
+        (3, 0, 0, 0, 0, 0, 0, 0, 0, 1.8, 0.0),
+    ]
+    text = header + "\n" + "".join(
+        " ".join([f"{row[0]}e-12"] + [f"{value * micro:g}" for value in row[1:9]] + [f"{value:g}" for value in row[9:]])
+        + "\n" for row in rows)
+    energies = edges.integrate(edges.read_samples(samples_file(tmp_path, text)), VDD, "samples.txt")
+    assert energies["rise"] == pytest.approx(VDD * (6 + 2) * micro * 1e-12)
+    assert energies["fall"] == pytest.approx(VDD * 6 * micro * 1e-12)
+
+
+def test_an_output_that_has_not_reached_its_rail_fails(tmp_path):
+    rows = "0 0 0 0 0 0 1.8\n1e-12 1e-6 1e-6 1e-6 1e-6 0.9 0.9\n2e-12 0 0 0 0 1.7 0\n"
+    with pytest.raises(MeasurementError, match="the rise output runs from 0 V to 1.7 V"):
+        edges.integrate(edges.read_samples(samples_file(tmp_path, f"{HEADER}\n{rows}")), VDD, "samples.txt")
+
+
+def test_a_current_that_has_not_settled_fails(tmp_path):
+    rows = "0 0 0 0 0 0 1.8\n1e-12 1e-6 1e-6 1e-6 1e-6 0.9 0.9\n2e-12 1e-8 1e-8 0 0 1.8 0\n"
+    with pytest.raises(MeasurementError, match="the rise edge's short-circuit current ends at 1e-08 A"):
+        edges.integrate(edges.read_samples(samples_file(tmp_path, f"{HEADER}\n{rows}")), VDD, "samples.txt")
+
+
+# NAMED POINTS AND THE HAND COPY OF BUF_8
+
+def test_the_named_points_are_read_and_each_has_its_deck():
+    points = edges.read_points(CASES / edges.POINTS)
+    assert sorted((point.cell, point.library) for point in points) == [
+        ("sky130_fd_sc_hd__buf_8", "hd-plain"), ("ufc_inv_svt_1", "own1v8")]
+    for point in points:
+        assert (CASES / point.deck).is_file()
+        assert point.netlist is None or (CASES / point.netlist).is_file()
+
+
+def test_a_cell_without_a_named_point_is_refused():
+    with pytest.raises(MeasurementError, match="0 named points for ufc_inv_lvt_1"):
+        edges.find_point(edges.read_points(CASES / edges.POINTS), "ufc_inv_lvt_1", "own1v8", "nominal-bench")
+
+
+def test_a_garbled_file_of_named_points_is_refused(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text('[[point]]\ncell = "ufc_inv_svt_1"\nslew_s = "fast"\n')
+    with pytest.raises(InputError, match="missing"):
+        edges.read_points(path)
+
+
+def buf_8_target():
+    kit = kits.load_kit("sky130")
+    cell = SimpleNamespace(netlist_path=lambda kit, root: Path(kit.cell_spice))
+    return SimpleNamespace(cell=cell, kit=kit)
+
+
+def buf_8_point():
+    return next(point for point in edges.read_points(CASES / edges.POINTS) if point.cell == "sky130_fd_sc_hd__buf_8")
+
+
+def test_the_hand_copy_of_buf_8_holds_the_kit_transistors():
+    assert edges.netlist_of(ROOT, buf_8_point(), buf_8_target()) == ROOT / edges.CASES / buf_8_point().netlist
+
+
+def test_a_hand_copy_that_differs_from_the_kit_is_refused(tmp_path):
+    point = buf_8_point()
+    folder = tmp_path / edges.CASES
+    folder.mkdir(parents=True)
+    text = (CASES / point.netlist).read_text().replace("X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u",
+                                                       "X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u")
+    (folder / point.netlist).write_text(text)
+    with pytest.raises(InputError, match="its transistors differ from sky130_fd_sc_hd__buf_8"):
+        edges.netlist_of(tmp_path, point, buf_8_target())
+
+
+def test_the_crowbar_current_is_the_positive_part_of_the_smaller_rail_current():
+    power = np.array([1.0, -1.0, 3.0, 2.0])
+    ground = np.array([2.0, 5.0, -0.5, 2.0])
+    assert edges.crowbar(power, ground).tolist() == [1.0, 0.0, 0.0, 2.0]
