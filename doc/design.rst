@@ -433,6 +433,95 @@ buf_8 and the seven geometric points up to the written ``max_capacitance`` for a
 - ``reports/short_circuit.md`` names the judged slews per cell.
   ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI.
 
+Short-circuit edges
+~~~~~~~~~~~~~~~~~~~
+
+``signoff`` leaves the written ``short_circuit_power`` to us, and the load test still holds after a
+factor of 2 or swapped edges. ``make short-circuit-edges`` (``ufcellpower qa short-circuit-edges``)
+therefore judges both edges of one cell's written table against a second simulation of its own. ``SC_EDGE_CELL`` names the cell as
+LIBRARY/CELL and ``SC_EDGE_LIBERTY`` the root of the written files.
+
+- ``tests/cases/short_circuit_edges/points.toml`` names one grid point a cell by corner, power group,
+  slew and load. The check reads the written table at exactly that index value and refuses a point off
+  the grid.
+- A deck written by hand beside it, not rendered from ``decks/``, runs two copies of the cell, one for
+  each output edge, on the bench's straight ramp of slew / 0.6 with the corner's models, temperature and
+  supply and the point's load. It takes its own 1 ps step and reltol of 1e-4.
+- Each stage reaches the rails through 0 V ammeters of the deck's own, and ``wrdata`` writes their
+  currents and both outputs. Python integrates VDD x sum over stages of max(0, min(i_P,k, i_G,k)) by
+  trapezoids, once each output has reached its rail and the current has fallen below 0.1% of its peak.
+- The kit's buf_8 ties both stages to the cell's rails, so its deck includes a copy whose stages have
+  rail ports of their own. The check refuses the copy unless its transistors, with those ports read as
+  VPWR and VGND, are the kit's.
+- Each written edge must lie within 10% of its integral. The written edges and the integrated edges
+  must both lie 25% of the larger apart, so that swapped edges cannot pass. The locked accuracy file
+  holds neither figure, so ``qa/short_circuit_edges.py`` gives them.
+- A missing or empty samples file, a line that does not read, a value that is not finite, fewer than
+  two samples, a missing column or any ngspice error fails the check.
+
+``tests/proof/test_short_circuit_edges_runs.py`` runs the check on both committed files. The planted
+faults ``short_circuit_edges_swapped`` and ``short_circuit_energy_doubled`` of ``signoff/own1v8.toml``
+patch the writer, write ufc_inv_svt_1 again from its raw results and run the check. At 17d57d9
+``signoff run signoff/own1v8.toml --only faults`` saw the check catch both. With the swap the rising
+edge was written at 2.908 fJ against 5.675 fJ integrated, and with the doubling at 11.35 fJ.
+
+.. list-table:: Short-circuit edges of the committed files, ``make short-circuit-edges`` at 17d57d9
+   :header-rows: 1
+
+   * - cell
+     - slew (ps)
+     - load (fF)
+     - edge
+     - written (fJ)
+     - integrated (fJ)
+     - error
+   * - ufc_inv_svt_1
+     - 1500
+     - 17.58
+     - rise
+     - 5.675
+     - 5.675
+     - +0.01%
+   * - ufc_inv_svt_1
+     - 1500
+     - 17.58
+     - fall
+     - 2.908
+     - 2.909
+     - -0.01%
+   * - sky130_fd_sc_hd__buf_8
+     - 1775
+     - 0.5
+     - rise
+     - 5.146
+     - 5.144
+     - +0.06%
+   * - sky130_fd_sc_hd__buf_8
+     - 1775
+     - 0.5
+     - fall
+     - 7.267
+     - 7.264
+     - +0.05%
+
+At buf_8's four slowest slews, 2.58 ns to 5 ns, the written edges lie at most 19% apart, so its point
+is the slowest slew whose edges lie 25% apart, 29% at the smallest load. Most of the difference is the
+output stage's, as the samples that the run above left in its run folder show when integrated per
+stage.
+
+.. list-table:: buf_8 per stage at 1775 ps and 0.5 fF, from the samples of the run at 17d57d9
+   :header-rows: 1
+
+   * - output edge
+     - input stage (fJ)
+     - output stage (fJ)
+   * - rise
+     - 4.959
+     - 0.184
+   * - fall
+     - 5.096
+     - 2.168
+
 Error histograms
 ----------------
 
@@ -1020,5 +1109,5 @@ Changes to the plan
        from both corners' fits.
      - Two fits under ``make -j`` would otherwise overwrite each other's rows.
 
-The short-circuit gate and the closed-form slope belong to parts not built yet. Their rules stand
-here and their cases on the pending list.
+The closed-form slope belongs to a part not built yet. Its rule stands here and its case on the
+pending list.

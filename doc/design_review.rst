@@ -114,7 +114,10 @@ Second round, cases from reading the plan
      - high
      - A gate on both edges of the written short-circuit tables against an independent
        channel-current integral at one slow-slew point, within 10%, for an inverter and buf_8.
-     - Not built: ``ufcellpower:case:short-circuit-edges``.
+     - ``make short-circuit-edges`` (``qa/short_circuit_edges.py``), run on both committed files by
+       ``tests/proof/test_short_circuit_edges_runs.py`` and judged by
+       ``tests/unit/test_short_circuit_edges.py``. The faults ``short_circuit_edges_swapped`` and
+       ``short_circuit_energy_doubled`` in ``signoff/own1v8.toml``.
    * - S2
      - An old committed library 20% high in energy passes signoff's factor of 1.35 when CI checks only
        the sample.
@@ -235,7 +238,11 @@ ordinary operation, limits and budgets.
      - low
      - The gate names its cell, corner, slew and load, needs edges that differ by at least 25%, and
        comes with planted swap and doubling faults.
-     - Not built: ``ufcellpower:case:short-circuit-edges``.
+     - ``tests/cases/short_circuit_edges/points.toml`` (ufc_inv_svt_1 at 1.5 ns and 17.58 fF, buf_8 at
+       1.775 ns and 0.5 fF), ``tests/unit/test_short_circuit_edges.py`` (edges just under and just
+       over 25% apart, a swap with either edge the larger) and
+       ``tests/proof/test_short_circuit_edges_runs.py``. The faults ``short_circuit_edges_swapped``
+       and ``short_circuit_energy_doubled`` in ``signoff/own1v8.toml``.
 
 Fourth round, the plan changed after the first landing
 ------------------------------------------------------

@@ -12,8 +12,8 @@ slew_s = 1.5e-9
 load_f = 1.758128222e-14
 deck = "ufc_inv_svt_1.sp"
 
-# At the three slowest slews of buf_8's grid the edges lie within 8% of each other. This is the slowest
-# slew whose edges lie 25% apart, at the smallest load.
+# At the four slowest slews of buf_8's grid, 2.58 ns to 5 ns, the edges lie at most 19% apart. This is
+# the slowest slew whose edges lie 25% apart, 29% at the smallest load.
 [[point]]
 cell = "sky130_fd_sc_hd__buf_8"
 library = "hd-plain"

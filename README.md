@@ -133,6 +133,7 @@ the tests. All are served by PyPI under these names.
 | `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
 | `kit-report` | the same comparison, written into `reports/kit_comparison.md` |
 | `edge-check` | each edge's internal energy of `EDGE_CELL` (LIBRARY/CELL) at three grid points of every power table against direct runs |
+| `short-circuit-edges` | both edges of the written `short_circuit_power` of `SC_EDGE_CELL` (LIBRARY/CELL) under `SC_EDGE_LIBERTY` at the cell's named grid point, against a hand deck's stage-current integral within 10%, failing on a miss |
 | `rewrite-built` | `REWRITE` (LIBRARY/CELL) written again from its raw results under `build/liberty/`, for a planted fault |
 
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
