@@ -1,6 +1,3 @@
-# One grid point a cell, at a slow slew of the written grid where the two edges' short-circuit energies
-# lie 25% or more apart. Slew and load are index values of the written tables, in seconds and farads.
-
 [[point]]
 cell = "ufc_inv_svt_1"
 library = "own1v8"
