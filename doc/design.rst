@@ -829,6 +829,52 @@ The report also gives each region's count on its own with the other at 128, and 
 solver's margin. ``reports/closed_form.csv`` holds every point, and the report gives the point tables
 of Table I and the sky130-like inverter only.
 
+.. list-table:: Closed form against the solver at 48 segments, ``make closed-form-report`` at 3fa45d2
+   :header-rows: 1
+
+   * - cases
+     - judged points within 3%
+     - zeros matched
+     - worst judged error
+   * - Table I, 130 fF
+     - 15 of 15
+     - 6 of 6
+     - +0.02%
+   * - 1.8 V stand-in, three loads
+     - 45 of 45
+     - 20 of 20
+     - +0.03%
+   * - 3.3 V stand-in, three loads
+     - 53 of 53
+     - 10 of 10
+     - +0.02%
+   * - sky130-like inverter, 0.5 fF
+     - 23 of 23
+     - 0 of 0
+     - +0.05%
+   * - study sets at nominal-bench, four flavours
+     - 166 of 166
+     - 96 of 96
+     - +0.29%
+   * - study sets at flight-cold, four flavours
+     - 77 of 77
+     - 202 of 202
+     - +1.22%
+
+The document's form lies above the solver at 231 of the 379 judged points, since its single line
+through the PMOS current at tp/2 lies far below the true current in mid region 2 and its S' ramp
+overstates a current that rises, peaks and sags.
+
+The count has moved twice. Region 2 was first marched in lines in time, which needed 96 segments on
+the stand-ins at 1.3 fF and broke down on the sky130-like inverter at 0.5 fF, since a line matched at
+a segment's middle multiplies an error by more than 1 a segment once the segment spans about four
+output time constants. The Verhulst segments are exact for their frozen coefficients and stable at any
+length. The study sets at flight-cold then showed the limit of one region-1 piece frozen at tn/2.
+svt's PMOS there has alpha 3.8 and weakens about fourfold over region 1, and the split table of the
+run above gives +19.4% with region 1 in one piece and region 2 in 128 segments. Near the onset of
+conduction the count now follows region 2, where 32 segments give the svt flight-cold point at 9.57 fF
+and 3.5 ns +2.97% and 48 give +1.22%.
+
 
 Short-circuit energy against ngspice
 ------------------------------------
@@ -847,9 +893,9 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
   median of error magnitudes within 25%, and a flavour and corner that misses it, or has no judged
   point, stands on the pending list.
 - The closed form is also judged against the solver on the same study sets, as the closed form's own
-  study judges it, and its misses stand on the pending list as ``ufcellpower:case:closed-form-slope``.
+  study judges it, and a miss would stand on the pending list as ``ufcellpower:case:closed-form-slope``.
 
-.. list-table:: Short-circuit energy against ngspice, ``make short-circuit-ngspice`` at c4554ab
+.. list-table:: Short-circuit energy against ngspice, ``make short-circuit-ngspice`` at 3fa45d2
    :header-rows: 1
 
    * - flavour
@@ -863,32 +909,32 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
    * - svt
      - nominal-bench
      - 28
-     - 12.7%
-     - -100.0%
+     - 11.9%
+     - +72.1%
      - 12.0%
      - +71.8%
-     - 38 of 41
+     - 41 of 41
    * - lvt
      - nominal-bench
      - 32
-     - 9.5%
-     - +533.2%
+     - 10.1%
+     - +17.2%
      - 10.2%
      - +17.2%
-     - 44 of 48
+     - 48 of 48
    * - hvt
      - nominal-bench
      - 12
      - 23.4%
-     - +43.6%
+     - +43.4%
      - 23.3%
      - +43.3%
-     - 30 of 32
+     - 32 of 32
    * - g5v
      - nominal-bench
      - 43
      - 6.7%
-     - +43.8%
+     - +43.6%
      - 6.7%
      - +43.5%
      - 45 of 45
@@ -899,15 +945,15 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
      -
      -
      -
-     - 8 of 10
+     - 10 of 10
    * - lvt
      - flight-cold
      - 13
-     - 12.4%
-     - -18.5%
+     - 11.6%
+     - -18.4%
      - 11.7%
      - -18.5%
-     - 29 of 30
+     - 30 of 30
    * - hvt
      - flight-cold
      - 0
@@ -920,7 +966,7 @@ corner, and a join writes ``reports/short_circuit_ngspice.md`` and ``reports/sho
      - flight-cold
      - 31
      - 9.6%
-     - +49.6%
+     - +49.3%
      - 9.6%
      - +49.2%
      - 37 of 37
@@ -931,11 +977,11 @@ reach 1 fJ at no point of the sweep, and lvt at nominal-bench lacks its largest 
 the window rule refused: the off PMOS leaks 3.01 nA there, above a thousandth of the 2.77 uA peak
 of that rail, however long the window runs.
 
-The closed form misses the solver at seven points of 0.5 fF on the falling input of svt and lvt at
-nominal-bench, at tau 1.72 ns and slower (+16% to +619%, and -100% at four points). There the fixed
-linear segments of region 2 are several output time constants long, the instability that the
-architecture's Verhulst segments remove. The five other misses, +3.2% to +19.3%, lie at 0.007 fJ to
-0.11 fJ from the solver, far below the 1 fJ floor of the comparison with ngspice.
+At c4554ab, with region 2 in 96 lines in time and region 1 in one piece, the closed form missed the
+solver at twelve points of these study sets. Seven lay at 0.5 fF on the falling input of svt and lvt
+at nominal-bench, up to +619% and four at exactly zero, and five more were +3.2% to +19.3% at 0.007 fJ
+to 0.11 fJ. With the Verhulst segments of both regions every point holds, and the ngspice energies of
+the run above equal those of c4554ab digit for digit.
 
 Fixed check points
 ------------------
@@ -1086,11 +1132,15 @@ Changes to the plan
      - Without it a factor of 2 or swapped edges in the short-circuit tables pass every row.
    * - The document's form matches the PMOS slope S at (tn + tp)/2, as a named branch, wherever tp/2
        is not well inside tn to tp. The 3% solver comparison also runs at each flavour's own supply
-       with its study set of parameters, and with the 1.8 V and 3.3 V stand-ins until those exist.
+       with its study set of parameters, beside the 1.8 V and 3.3 V stand-ins.
      - With VTHN = VTHP = VDD/3, tp/2 equals tn and the slope divides by zero.
+   * - Region 1 of the closed form is marched in segments like region 2, with one count for both,
+       and the count is chosen where every larger count holds two thirds of the 3% bound.
+     - One region-1 piece frozen at tn/2 misses the overshoot where the PMOS weakens steeply over
+       region 1, as svt's study set at flight-cold does (alpha 3.8), and no count of region-2 segments
+       makes up for it. The split table of ``reports/closed_form.md`` gives the figures. A count chosen
+       on the edge of the bound could fail after a refit (review finding Z2).
    * - Each fit writes only ``build/fit/CORNER/``. One make rule builds ``models/alpha_power.csv``
        from both corners' fits.
      - Two fits under ``make -j`` would otherwise overwrite each other's rows.
 
-The closed-form slope belongs to a part not built yet. Its rule stands here and its case on the
-pending list.

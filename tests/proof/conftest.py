@@ -51,7 +51,7 @@ SIMULATED = {
 # core on 6639ad4, so its file weighs that whatever its count of tests. The short-circuit check against a
 # hand integration runs two ngspice sessions, about half a minute, and so does the short-circuit edge
 # check of the inverter and buf_8 (11 s and 16 s)
-FILE_SECONDS = {"test_closed_form_runs.py": 240.0, "test_short_circuit_ngspice_runs.py": 35.0,
+FILE_SECONDS = {"test_closed_form_runs.py": 420.0, "test_short_circuit_ngspice_runs.py": 35.0,
                 "test_short_circuit_edges_runs.py": 30.0}
 
 

@@ -36,13 +36,14 @@ def test_every_listed_miss_is_a_point_of_the_study():
     assert set(MISSES) <= set(keys())
 
 
-def test_each_case_and_edge_has_judged_points(points):
-    # Without judged points the proof of an edge would pass on nothing
+def test_each_case_and_edge_is_judged(points):
+    # Without judged points or zeros the proof of an edge would pass on nothing. Where the solver gives no
+    # short-circuit energy at any tau, as on some study sets at flight-cold, the zeros alone judge the edge.
     for case in CASES:
         for edge in study.EDGES:
             kinds = [point.reference.kind for point in points.values()
                      if (point.reference.case, point.reference.edge) == (case.name, edge)]
-            assert study.JUDGED in kinds, f"{case.name} {edge}: {kinds}"
+            assert study.JUDGED in kinds or set(kinds) == {study.ZERO}, f"{case.name} {edge}: {kinds}"
 
 
 @pytest.mark.parametrize("key", list(cases()))
