@@ -572,8 +572,10 @@ comparisons or belongs to another version of the written file fails its library,
 proved is not a zero. ``make clean`` removes these files, so ``make records`` runs again first.
 
 Every figure is drawn on its own. One that fails is printed, the command exits 1, and the others are
-still drawn. The committed figures come from ``make histograms`` at 30e2e2a, on the comparison at
-c4554ab and the comparisons of ``make -j3 records`` at 59aee7f.
+still drawn. The committed short-circuit figures come from ``make histograms`` at eecd0be, on the
+comparison at 3fa45d2, and the unseen-point figures from ``make histograms`` at 30e2e2a, on the
+comparisons of ``make -j3 records`` at 59aee7f. The run at eecd0be had no proof runs and failed the
+three unseen-point figures, which we left as they were.
 
 .. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 30e2e2a on the comparisons of ``make -j3 records`` at 59aee7f
    :header-rows: 1
