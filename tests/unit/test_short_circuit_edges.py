@@ -26,24 +26,16 @@ def judged(written_rise, written_fall, integrated_rise, integrated_fall):
 
 @pytest.mark.parametrize("edge", edges.EDGES)
 @pytest.mark.parametrize("sign", (1, -1))
-def test_an_edge_just_inside_ten_percent_passes(edge, sign):
+@pytest.mark.parametrize("share, passed", [(0.0999, True), (0.1001, False)], ids=["inside", "past"])
+def test_an_edge_just_inside_and_just_past_ten_percent(edge, sign, share, passed):
     integrated = {"rise": 6 * FEMTO, "fall": 3 * FEMTO}
-    written = dict(integrated, **{edge: integrated[edge] * (1 + sign * 0.0999)})
+    written = dict(integrated, **{edge: integrated[edge] * (1 + sign * share)})
     verdict = edges.judge(POINT, "cell.lib", written, integrated)
-    assert verdict.passed
-    assert any(f"{edge}_power" in line and "within 10%" in line for line in edges.describe(verdict))
-
-
-@pytest.mark.parametrize("edge", edges.EDGES)
-@pytest.mark.parametrize("sign", (1, -1))
-def test_an_edge_just_past_ten_percent_fails_alone(edge, sign):
-    integrated = {"rise": 6 * FEMTO, "fall": 3 * FEMTO}
-    written = dict(integrated, **{edge: integrated[edge] * (1 + sign * 0.1001)})
-    verdict = edges.judge(POINT, "cell.lib", written, integrated)
-    assert not verdict.passed
-    assert [result.edge for result in verdict.edges if not result.passed] == [edge]
+    assert verdict.passed == passed
+    assert [result.edge for result in verdict.edges if not result.passed] == ([] if passed else [edge])
+    said = "within" if passed else "past"
+    assert any(f"{edge}_power" in line and f"{said} 10%" in line for line in edges.describe(verdict))
     assert not verdict.swapped
-    assert any(f"{edge}_power" in line and "past 10% of the integral" in line for line in edges.describe(verdict))
 
 
 @pytest.mark.parametrize("larger", edges.EDGES)
