@@ -222,26 +222,26 @@ def gate_current(case, point):
 def margin_lines(chosen, study_cases, sweep):
     """The solver's margin at each zero: how far the PMOS current's peak stays below the Cgsp current."""
     cases_by_name = {case.name: case for case in study_cases}
-    zeros = [point for point in chosen if point.reference.kind == ZERO]
+    titles = {case.name: case.title for case in study_cases}
+    shares = {}
     lines = [
         "| case | edge | tau ns | Cgsp VDD/tau uA | peak of Ip less Cgsp VDD/tau uA | share of Cgsp VDD/tau "
         "| closed form E_sc fJ |",
         "|---|---|---|---|---|---|---|",
     ]
-    for point in zeros:
+    for point in (point for point in chosen if point.reference.kind == ZERO):
         case = cases_by_name[point.reference.case]
         current = gate_current(case, point)
         margin = point.reference.solved.peak_margin_a
+        shares[point.key] = (margin / current, point)
         lines.append(f"| {case.title} | {point.reference.edge} | {nanoseconds(point.reference.tau_s)} | "
                      f"{microamperes(current)} | {microamperes(margin)} | {percent(margin / current)} | "
                      f"{femtojoules(point.closed.energy_j)} |")
-    closest = max(zeros, key=lambda point: point.reference.solved.peak_margin_a / gate_current(
-        cases_by_name[point.reference.case], point), default=None)
     lines.append("")
-    if closest is not None:
-        share = closest.reference.solved.peak_margin_a / gate_current(cases_by_name[closest.reference.case], closest)
-        lines += paragraph(f"The zero closest to the boundary is {where(closest, {case.name: case.title for case in study_cases})}, "
-                           f"where the PMOS current's peak stays {percent(-share)[1:]} of the Cgsp current below it.")
+    if shares:
+        share, closest = max(shares.values(), key=lambda pair: pair[0])
+        lines += paragraph(f"The zero closest to the boundary is {where(closest, titles)}, where the PMOS current's "
+                           f"peak stays {-share * 100:.2f}% of the Cgsp current below it.")
     return lines
 
 
