@@ -233,10 +233,11 @@ def run_qa_edges(args):
 def run_qa_short_circuit_edges(args):
     from .qa import short_circuit_edges
     run = args.run or RUN / "short-circuit-edges" / args.library / args.corner / args.cell
-    verdict = short_circuit_edges.check(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
-    for line in short_circuit_edges.describe(verdict):
-        print(line)
-    return 0 if verdict.passed else 1
+    verdicts = short_circuit_edges.check(Path.cwd(), args.cell, args.library, args.corner, args.liberty, run)
+    for verdict in verdicts:
+        for line in short_circuit_edges.describe(verdict):
+            print(line)
+    return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
 def run_histograms(args):
@@ -422,8 +423,8 @@ def main(argv=None):
     command.set_defaults(action=run_qa_edges)
 
     command = checks.add_parser("short-circuit-edges",
-                                help="both edges of written short_circuit_power at the cell's named grid point "
-                                     "against a hand deck's channel-current integral")
+                                help="both edges of written short_circuit_power at each of the cell's named grid "
+                                     "points against a hand deck's channel-current integral")
     command.add_argument("--liberty", type=Path, required=True, help="the root that holds CORNER/LIBRARY/CELL.lib")
     command.add_argument("--run", type=Path, default=None, help="run folder, default build/run/short-circuit-edges/...")
     cell_arguments(command)

@@ -20,8 +20,8 @@ CASES = Path("tests") / "cases" / "short_circuit_edges"
 POINTS = "points.toml"
 
 # The locked accuracy file holds neither figure, so they are given here once. Each written edge lies
-# within EDGE_SHARE of its integral, and the two edges lie APART_SHARE of the larger one apart, so that
-# written edges that trade places miss by more than EDGE_SHARE.
+# within EDGE_SHARE of its integral, and at a point that guards the swap the two edges lie APART_SHARE of
+# the larger one apart, so that written edges that trade places miss by more than EDGE_SHARE.
 EDGE_SHARE = 0.10
 APART_SHARE = 0.25
 
@@ -39,6 +39,7 @@ CURRENT_COLUMN = re.compile(r"^i\(v([pg])_(rise|fall)_(\d+)\)$")
 OUTPUT_COLUMN = re.compile(r"^v\(out_(rise|fall)\)$")
 STAGE_RAIL = re.compile(r"^(vpwr|vgnd)_\w+$", re.IGNORECASE)
 POINT_KEYS = {"cell", "library", "corner", "output", "related_pin", "when", "slew_s", "load_f", "deck"}
+OPTIONAL_KEYS = {"netlist", "guards_swap", "settle_s"}
 
 
 # NAMED POINTS
@@ -55,10 +56,16 @@ class Point:
     load_f: float
     deck: str
     netlist: str | None = None
+    guards_swap: bool = True
+    settle_s: float = SETTLE_S
 
     @property
     def group(self):
         return power_group(self.output, self.related_pin, self.when)
+
+    @property
+    def place(self):
+        return (self.cell, self.library, self.corner, self.group, self.slew_s, self.load_f)
 
     def describe(self):
         return (f"{self.cell} of {self.library} at {self.corner}, internal_power {self.group}, "
@@ -79,7 +86,7 @@ def read_points(path):
     points = []
     for number, entry in enumerate(entries, 1):
         missing = POINT_KEYS - set(entry)
-        unknown = set(entry) - POINT_KEYS - {"netlist"}
+        unknown = set(entry) - POINT_KEYS - OPTIONAL_KEYS
         if missing or unknown:
             raise InputError(path, None, f"point {number}: missing {sorted(missing)}, unknown {sorted(unknown)}")
         texts = {key: entry[key] for key in POINT_KEYS - {"slew_s", "load_f"}}
@@ -88,16 +95,28 @@ def read_points(path):
             raise InputError(path, None, f"point {number}: names must be strings")
         if not all(isinstance(entry[key], float) and entry[key] > 0 for key in ("slew_s", "load_f")):
             raise InputError(path, None, f"point {number}: slew_s and load_f must be positive numbers")
-        points.append(Point(**texts, slew_s=entry["slew_s"], load_f=entry["load_f"], netlist=netlist))
+        guards_swap = entry.get("guards_swap", True)
+        if not isinstance(guards_swap, bool):
+            raise InputError(path, None, f"point {number}: guards_swap must be true or false")
+        settle_s = entry.get("settle_s", SETTLE_S)
+        if not isinstance(settle_s, float) or settle_s <= 0:
+            raise InputError(path, None, f"point {number}: settle_s must be a positive number")
+        point = Point(**texts, slew_s=entry["slew_s"], load_f=entry["load_f"], netlist=netlist,
+                      guards_swap=guards_swap, settle_s=settle_s)
+        if any(other.place == point.place for other in points):
+            raise InputError(path, None, f"point {number}: {point.describe()} is named twice")
+        points.append(point)
+    if not any(point.guards_swap for point in points):
+        raise InputError(path, None, "no point guards the swap, so swapped rise_power and fall_power could pass")
     return points
 
 
-def find_point(points, cell, library, corner):
+def find_points(points, cell, library, corner):
     found = [point for point in points if (point.cell, point.library, point.corner) == (cell, library, corner)]
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} named points for {cell} of {library} at {corner}, "
-                               f"the check needs one in {CASES / POINTS}")
-    return found[0]
+    if not found:
+        raise MeasurementError(f"no named point for {cell} of {library} at {corner}, the check needs one or "
+                               f"more in {CASES / POINTS}")
+    return found
 
 
 # WRITTEN TABLES
@@ -133,7 +152,7 @@ def refuse_close(point, what, energies):
     if not all(energies[edge] > 0 for edge in EDGES):
         raise MeasurementError(f"{point.describe()}: {what} short-circuit energy {figures}, "
                                "an edge without short-circuit energy cannot be judged")
-    if apart(energies) < APART_SHARE:
+    if point.guards_swap and apart(energies) < APART_SHARE:
         raise MeasurementError(f"{point.describe()}: {what} short-circuit energy {figures} lies "
                                f"{100 * apart(energies):.2f}% apart, less than {100 * APART_SHARE:g}%, so "
                                "swapped edges could pass; name another point")
@@ -164,6 +183,10 @@ def on_rails(device):
 
 def spice_number(value):
     return f"{value:.12g}"
+
+
+def stop_time(point):
+    return DELAY_START + point.slew_s / RAMP_SHARE + point.settle_s
 
 
 def render_deck(root, point, target, netlist, stop):
@@ -299,7 +322,9 @@ class Verdict:
 
     @property
     def swapped(self):
-        """Each written edge within the bound of the other edge's integral"""
+        """Each written edge within the bound of the other edge's integral, at a point that guards the swap"""
+        if not self.point.guards_swap:
+            return False
         rise, fall = self.edges
         return (abs(rise.written_j - fall.integrated_j) <= EDGE_SHARE * fall.integrated_j
                 and abs(fall.written_j - rise.integrated_j) <= EDGE_SHARE * rise.integrated_j)
@@ -311,21 +336,27 @@ def judge(point, path, written, integrated):
     return Verdict(point, Path(path), tuple(Edge(edge, written[edge], integrated[edge]) for edge in EDGES))
 
 
-def check(root, cell_name, library, corner_name, liberty_root, run_folder):
+def check_point(root, point, liberty_root, run_folder):
     root = Path(root)
-    point = find_point(read_points(root / CASES / POINTS), cell_name, library, corner_name)
-    target = headers.load_target(root, cell_name, library, corner_name)
-    path = Path(liberty_root) / corner_name / library / f"{cell_name}.lib"
-    written = written_edges(read_written(path, cell_name), point)
+    target = headers.load_target(root, point.cell, point.library, point.corner)
+    path = Path(liberty_root) / point.corner / point.library / f"{point.cell}.lib"
+    written = written_edges(read_written(path, point.cell), point)
     refuse_close(point, "written", written)
     netlist = netlist_of(root, point, target)
-    stop = DELAY_START + point.slew_s / RAMP_SHARE + SETTLE_S
+    stop = stop_time(point)
     with run_folders.claim(run_folder):
         session = ngspice.run(render_deck(root, point, target, netlist, stop), run_folder, BENCH)
         session.bench(BENCH)
         samples = Path(run_folder) / SAMPLES
         integrated = integrate(read_samples(samples), target.vdd, samples)
     return judge(point, path, written, integrated)
+
+
+def check(root, cell_name, library, corner_name, liberty_root, run_folder):
+    """Every named point of the cell, each in a run folder of its own under run_folder"""
+    points = find_points(read_points(Path(root) / CASES / POINTS), cell_name, library, corner_name)
+    return [check_point(root, point, liberty_root, Path(run_folder) / f"point_{number}")
+            for number, point in enumerate(points, 1)]
 
 
 # REPORT LINES
