@@ -13,20 +13,21 @@ ROOT = Path(__file__).resolve().parents[2]
 # that starts to pass fails its strict mark.
 MISSES = {
     "sky130_fd_sc_hd__buf_8": "ufcellpower:case:short-circuit-load/sky130_fd_sc_hd__buf_8",
+    "sky130_fd_sc_hd__mux2i_2": "ufcellpower:case:short-circuit-load/sky130_fd_sc_hd__mux2i_2",
 }
 
 
 def cases():
-    for flavour, library, cell in load.TARGETS:
-        marks = ([pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[cell])]
-                 if cell in MISSES else [])
-        yield pytest.param(flavour, library, cell, marks=marks, id=cell)
+    for target in load.TARGETS:
+        marks = ([pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[target.cell])]
+                 if target.cell in MISSES else [])
+        yield pytest.param(target, marks=marks, id=target.cell)
 
 
-@pytest.mark.parametrize("flavour, library, cell", list(cases()))
-def test_short_circuit_energy_falls_as_the_load_rises(flavour, library, cell, root, run_folder):
+@pytest.mark.parametrize("target", list(cases()))
+def test_short_circuit_energy_falls_as_the_load_rises(target, root, run_folder):
     bounds = load.read_bounds(root)
-    rows = load.measure(root, flavour, library, cell, bounds, run_folder)
+    rows = load.measure(root, target, bounds, run_folder)
     found = load.failures(rows)
     assert not found, "\n".join(found)
 
@@ -34,4 +35,4 @@ def test_short_circuit_energy_falls_as_the_load_rises(flavour, library, cell, ro
 def test_every_listed_miss_stands_on_the_pending_list():
     keys = {key for key, _, _ in read_pending(ROOT / "signoff" / "pending")}
     assert set(MISSES.values()) <= keys
-    assert set(MISSES) <= {cell for _, _, cell in load.TARGETS}
+    assert set(MISSES) <= {target.cell for target in load.TARGETS}

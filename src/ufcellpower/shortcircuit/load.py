@@ -16,13 +16,29 @@ GENERATOR = "make short-circuit-load"
 CORNER = "nominal-bench"
 RUN_ROOT = Path("build/run/short-circuit-load")
 
-# Each flavour's unit inverter, and buf_8, whose two stages switch in opposite directions
+
+
+@dataclass(frozen=True)
+class Target:
+    flavour: str
+    library: str
+    cell: str
+    output: str | None = None
+    related_pin: str | None = None
+
+    def takes(self, arc):
+        return self.output in (None, arc.output) and self.related_pin in (None, arc.related)
+
+
+# Each flavour's unit inverter, buf_8, whose two stages switch in opposite directions, and mux2i_2 on S
+# to Y, where a side input holds one branch of the output stage off
 TARGETS = (
-    ("svt", "own1v8", "ufc_inv_svt_1"),
-    ("lvt", "own1v8", "ufc_inv_lvt_1"),
-    ("hvt", "own1v8", "ufc_inv_hvt_1"),
-    ("g5v", "own3v3", "ufc_inv_g5v_1"),
-    ("two stages", "hd-plain", "sky130_fd_sc_hd__buf_8"),
+    Target("svt", "own1v8", "ufc_inv_svt_1"),
+    Target("lvt", "own1v8", "ufc_inv_lvt_1"),
+    Target("hvt", "own1v8", "ufc_inv_hvt_1"),
+    Target("g5v", "own3v3", "ufc_inv_g5v_1"),
+    Target("two stages", "hd-plain", "sky130_fd_sc_hd__buf_8"),
+    Target("S to Y", "hd-plain", "sky130_fd_sc_hd__mux2i_2", "Y", "S"),
 )
 
 
@@ -36,6 +52,7 @@ class Bounds:
 class Row:
     flavour: str
     cell: str
+    when: str
     input_edge: str
     slew_s: float
     loads_f: tuple
@@ -88,25 +105,33 @@ def rows_of(flavour, cell, arcs, slews, loads, results, vdd, floor_j):
                     raise MeasurementError(f"{cell}: no direct run of input {arc.input_edge} at slew {slew!r} s, "
                                            f"load {load!r} F")
                 energies.append(energy.short_circuit_energy(vdd, results[key][3]["qshort"]))
-            rows.append(Row(flavour, cell, arc.input_edge, slew, tuple(loads), tuple(energies), floor_j))
+            rows.append(Row(flavour, cell, arc.when, arc.input_edge, slew, tuple(loads), tuple(energies), floor_j))
     return rows
 
 
-def measure(root, flavour, library, cell, bounds, run_root=RUN_ROOT):
-    run_folder = Path(run_root) / library / cell
+def chosen_arcs(target, arcs):
+    chosen = [arc for arc in arcs if target.takes(arc)]
+    if not chosen:
+        raise MeasurementError(f"{target.cell}: no arc from {target.related_pin} to {target.output}")
+    return chosen
+
+
+def measure(root, target, bounds, run_root=RUN_ROOT):
+    run_folder = Path(run_root) / target.library / target.cell
     with run_folders.claim(run_folder):
-        bench, header = session.prepare(root, cell, library, CORNER, run_folder)
-        index, max_capacitance = base_loads(root, cell, library, header)
+        bench, header = session.prepare(root, target.cell, target.library, CORNER, run_folder)
+        index, max_capacitance = base_loads(root, target.cell, target.library, header)
         loads = chosen_loads(index, bounds.loads)
-        slews = header.slews_s(cell)
-        arcs = arc_bench.enumerate_arcs(bench.cell)
+        slews = header.slews_s(target.cell)
+        arcs = chosen_arcs(target, arc_bench.enumerate_arcs(bench.cell))
         results = session.run_groups(bench, [(arc, slews, loads) for arc in arcs], max_capacitance,
                                      "short_circuit_load")
-        return rows_of(flavour, cell, arcs, slews, loads, results, bench.vdd, bounds.floor_j)
+        return rows_of(target.flavour, target.cell, arcs, slews, loads, results, bench.vdd, bounds.floor_j)
 
 
 def failures(rows):
-    found = [f"{row.cell} input {row.input_edge} at slew {row.slew_s * 1e12:.4g} ps: "
+    found = [f"{row.cell} input {row.input_edge}{f' when {row.when}' if row.when else ''} "
+             f"at slew {row.slew_s * 1e12:.4g} ps: "
              + ", ".join(f"{value * 1e15:.4g} fJ" for value in row.energies_j)
              + " does not fall strictly as the load rises" for row in rows if row.passed is False]
     for cell in sorted({row.cell for row in rows}):
@@ -123,9 +148,10 @@ def report_text(rows, command, run, bounds):
         "",
         f"Made by `{command}` on {run or 'a tree outside git'}, at {CORNER}.",
         "",
-        "We run each flavour's unit inverter and buf_8 at the kit's slew index and at the first, middle and",
-        "last point of the cell's load index, on both input edges. The short-circuit energy is the written",
-        "definition, the sum over stages of VDD times the integral of the positive part of min(i_P, i_G).",
+        "We run each flavour's unit inverter, buf_8 and the S to Y arcs of mux2i_2 at the kit's slew index",
+        "and at the first, middle and last point of the cell's load index, on both input edges and at each",
+        "side state. The short-circuit energy is the written definition, the sum over stages of VDD times",
+        "the integral of the positive part of min(i_P, i_G).",
         f"A slew is judged where the smallest load gives at least {bounds.floor_j * 1e15:g} fJ, and then the",
         "energy must fall strictly from load to load. Faster slews are reported only.",
         "",
@@ -142,13 +168,15 @@ def report_text(rows, command, run, bounds):
             "",
             f"Loads {loads} fF. Judged slews: {', '.join(judged) + ' ps' if judged else 'none'}.",
             "",
-            "| input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |",
-            "|---|---|---|---|---|---|",
+            "| side state | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) "
+            "| verdict |",
+            "|---|---|---|---|---|---|---|",
         ]
         for row in chosen:
             verdict = {None: "reported", True: "falls", False: "does not fall"}[row.passed]
             energies = " | ".join(f"{value * 1e15:.4g}" for value in row.energies_j)
-            lines.append(f"| {row.input_edge} | {row.slew_s * 1e12:.4g} | {energies} | {verdict} |")
+            lines.append(f"| {row.when or '-'} | {row.input_edge} | {row.slew_s * 1e12:.4g} | {energies} "
+                         f"| {verdict} |")
     return "\n".join(lines) + "\n"
 
 
@@ -156,8 +184,8 @@ def run(root, command, out=REPORT, targets=TARGETS):
     root = Path(root)
     bounds = read_bounds(root)
     rows = []
-    for flavour, library, cell in targets:
-        rows += measure(root, flavour, library, cell, bounds, root / RUN_ROOT)
+    for target in targets:
+        rows += measure(root, target, bounds, root / RUN_ROOT)
     out = root / out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report_text(rows, command, commit(root), bounds))
