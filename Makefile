@@ -109,7 +109,7 @@ EDGE_LIBERTY ?= build/liberty
 edge-check:
 	$(UFC) qa edges --liberty $(EDGE_LIBERTY) --library $(word 1,$(subst /, ,$(EDGE_CELL))) --corner $(CORNER) $(word 2,$(subst /, ,$(EDGE_CELL)))
 
-# Both edges of one cell's written short_circuit_power at its named grid point against a hand deck
+# Both edges of one cell's written short_circuit_power at each of its named grid points against a hand deck
 SC_EDGE_CELL ?= own1v8/ufc_inv_svt_1
 SC_EDGE_LIBERTY ?= build/liberty
 short-circuit-edges:
@@ -142,7 +142,7 @@ speed:
 short-circuit-report:
 	$(UFC) short-circuit-report --raw $(RAW)
 
-# Each flavour's unit inverter and buf_8 at three loads, into reports/short_circuit.md
+# Each flavour's unit inverter, buf_8 and mux2i_2's S to Y arcs at three loads, into reports/short_circuit.md
 short-circuit-load:
 	$(UFC) short-circuit-load
 

@@ -423,47 +423,77 @@ Short-circuit energy against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make short-circuit-load`` runs the unit inverter of each flavour (svt, lvt and hvt in own1v8, g5v in
-own3v3) and buf_8 at the kit's slew index, on both input edges, at three loads. The loads are the
-first, middle and last point of the cell's load index before refinement, which is the kit's index for
-buf_8 and the seven geometric points up to the written ``max_capacitance`` for an own cell.
+own3v3), buf_8 and mux2i_2 at the kit's slew index, on both input edges, at three loads. The loads are
+the first, middle and last point of the cell's load index before refinement, which is the kit's index
+for a kit cell and the seven geometric points up to the written ``max_capacitance`` for an own cell.
+The energy is the arcs bench's own, so the test follows whatever rule the bench books.
 
+- mux2i_2 runs only its S to Y arcs, at both side states A0&!A1 and !A0&A1. A ``Target`` of
+  ``shortcircuit/load.py`` names the output and related pin where a cell runs only some of its arcs.
 - A slew is judged where the smallest load gives at least ``[short_circuit_against_load] floor_fj``.
   Its energy must then fall strictly from load to load. Faster slews are reported only.
-- A missing run fails the cell. So does a cell with no judged slew, since nothing was checked.
-- ``reports/short_circuit.md`` names the judged slews per cell.
-  ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI.
+- A missing run fails the cell. So does a cell with no judged slew, since nothing was checked, and a
+  target whose output and related pin name no arc.
+- ``reports/short_circuit.md`` names the judged slews per cell, and each row its side state.
+  ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI. buf_8 and mux2i_2 are
+  listed misses there, under ``ufcellpower:case:short-circuit-load/CELL``.
 
 Short-circuit edges
 ~~~~~~~~~~~~~~~~~~~
 
 ``signoff`` leaves the written ``short_circuit_power`` to us, and the load test still holds after a
 factor of 2 or swapped edges. ``make short-circuit-edges`` (``ufcellpower qa short-circuit-edges``)
-therefore judges both edges of one cell's written table against a second simulation of its own. ``SC_EDGE_CELL`` names the cell as
-LIBRARY/CELL and ``SC_EDGE_LIBERTY`` the root of the written files.
+therefore judges both edges of a cell's written table at each of its named points against a second
+simulation of its own. ``SC_EDGE_CELL`` names the cell as LIBRARY/CELL and ``SC_EDGE_LIBERTY`` the
+root of the written files. Each point runs in a folder of its own, ``point_N`` under the cell's run
+folder, and the command fails when any point fails.
 
-- ``tests/cases/short_circuit_edges/points.toml`` names one grid point a cell by corner, power group,
-  slew and load. The check reads the written table at exactly that index value and refuses a point off
-  the grid.
+- ``tests/cases/short_circuit_edges/points.toml`` names grid points by cell, corner, power group with
+  its side state, slew and load. The check reads the written table at exactly that index value and
+  refuses a point off the grid or a point named twice.
 - A deck written by hand beside it, not rendered from ``decks/``, runs two copies of the cell, one for
   each output edge, on the bench's straight ramp of slew / 0.6 with the corner's models, temperature and
-  supply and the point's load. It takes its own 1 ps step and reltol of 1e-4.
+  supply, the point's load and the side inputs held at the point's state. It takes its own 1 ps step
+  and reltol of 1e-4, and runs 3 ns past the ramp unless the point gives ``settle_s``.
 - Each stage reaches the rails through 0 V ammeters of the deck's own, and ``wrdata`` writes their
   currents and both outputs. Python integrates VDD x sum over stages of max(0, min(i_P,k, i_G,k)) by
   trapezoids, once each output has reached its rail and the current has fallen below 0.1% of its peak.
 - The kit's buf_8 ties both stages to the cell's rails, so its deck includes a copy whose stages have
   rail ports of their own. The check refuses the copy unless its transistors, with those ports read as
   VPWR and VGND, are the kit's.
-- Each written edge must lie within 10% of its integral. The written edges and the integrated edges
-  must both lie 25% of the larger apart, so that swapped edges cannot pass. The locked accuracy file
-  holds neither figure, so ``qa/short_circuit_edges.py`` gives them.
+- Each written edge must lie within 10% of its integral. At a point that guards the swap, which is
+  the default, the written edges and the integrated edges must both lie 25% of the larger apart, so
+  that swapped edges cannot pass. A point with ``guards_swap = false`` is judged on 10% alone, and the
+  check refuses a file in which no point guards the swap. The locked accuracy file holds neither
+  figure, so ``qa/short_circuit_edges.py`` gives them.
 - A missing or empty samples file, a line that does not read, a value that is not finite, fewer than
   two samples, a missing column or any ngspice error fails the check.
 
-``tests/proof/test_short_circuit_edges_runs.py`` runs the check on both committed files. The planted
+mux2i_2 has six points on S to Y, at A0&!A1 and at !A0&A1, each at 1.5 ns and at the first, middle
+and last load of the written grid (0.5, 7.3499 and 108.042 fF). At 108.042 fF the output takes longer
+than 3 ns to settle, so those points run 6 ns. The integrated edges of a point lie at most 8% apart,
+so no mux2i_2 point guards the swap.
+
+- Its copy gives each branch rail ports of its own. These are the select inverter (X12, X15), the
+  devices on S (X8/X9, X10/X16) and the devices on the inner select node a_27_47# (X0/X3, X14/X17).
+- The deck of each side state writes the select inverter as stage 1 and, as stage 2, only the branch
+  that has a path from rail to rail at that state. That is the a_27_47# branch at A0&!A1 and the S
+  branch at !A0&A1. The other branch keeps its ammeters but is not integrated.
+- Y follows S at A0&!A1 and !S at !A0&A1, so the copy with the rising output has S rising in the first
+  deck and falling in the second.
+- The comparison with the kit cannot see a device moved to another branch's port, so
+  ``tests/unit/test_short_circuit_edges.py`` pins each branch's devices, each deck's side inputs,
+  stage ammeters and ramp directions.
+
+``tests/proof/test_short_circuit_edges_runs.py`` runs the check at every named point of the committed
+files. The mux2i_2 points are listed misses under
+``ufcellpower:case:short-circuit-split/sky130_fd_sc_hd__mux2i_2``. The planted
 faults ``short_circuit_edges_swapped`` and ``short_circuit_energy_doubled`` of ``signoff/own1v8.toml``
 patch the writer, write ufc_inv_svt_1 again from its raw results and run the check. At 17d57d9
 ``signoff run signoff/own1v8.toml --only faults`` saw the check catch both. With the swap the rising
-edge was written at 2.908 fJ against 5.675 fJ integrated, and with the doubling at 11.35 fJ.
+edge was written at 2.908 fJ against 5.675 fJ integrated, and with the doubling at 11.35 fJ. At
+3369fad each patch, applied with ``git apply`` and followed by the fault's build and command, failed the
+check with the same figures and lines.
 
 .. list-table:: Short-circuit edges of the committed files, ``make short-circuit-edges`` at 17d57d9
    :header-rows: 1

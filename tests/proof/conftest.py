@@ -49,10 +49,10 @@ SIMULATED = {
 }
 # The closed-form proof solves every point of its study in one module fixture, about four minutes on one
 # core on 6639ad4, so its file weighs that whatever its count of tests. The short-circuit check against a
-# hand integration runs two ngspice sessions, about half a minute, and so does the short-circuit edge
-# check of the inverter and buf_8 (11 s and 16 s)
+# hand integration runs two ngspice sessions, about half a minute. On one core at 3369fad the short-circuit
+# edge check of its eight points took 114 s and the load test of its six cells 213 s.
 FILE_SECONDS = {"test_closed_form_runs.py": 420.0, "test_short_circuit_ngspice_runs.py": 35.0,
-                "test_short_circuit_edges_runs.py": 30.0}
+                "test_short_circuit_edges_runs.py": 115.0, "test_short_circuit_load_runs.py": 215.0}
 
 
 def pytest_addoption(parser):

@@ -120,7 +120,7 @@ the tests. All are served by PyPI under these names.
 | `sample` | the CI sample, characterised and written under `build/` |
 | `convergence` | the transient settings study, one run a cell for inv_4, buf_8 and ufc_inv_lvt_1, three at once, then a join that rewrites `inputs/transient.toml` and `reports/convergence.md` |
 | `short-circuit-report` | the share of internal energy that is short-circuit energy over the sample's grids, into `reports/short_circuit_split.md` and its PNG |
-| `short-circuit-load` | short-circuit energy of each flavour's unit inverter and buf_8 at three loads, judged to fall strictly, into `reports/short_circuit.md` |
+| `short-circuit-load` | short-circuit energy of each flavour's unit inverter, buf_8 and mux2i_2's S to Y arcs at both side states at three loads, judged to fall strictly, into `reports/short_circuit.md` |
 | `models/alpha_power.csv` | sweep every device at both corners in ngspice and fit the alpha-power law |
 | `fit-check` | fit one device again and compare it with its committed row within 1% |
 | `reports/short_circuit_parameters.csv` | the short-circuit study's set of device parameters, fitted by the same fits on each flavour's unit inverter through its input ramp, at both corners |
@@ -133,7 +133,7 @@ the tests. All are served by PyPI under these names.
 | `kit-comparison` | internal power of the committed hd-plain cells at `CORNER` against the kit's Liberty, judged by the median bound |
 | `kit-report` | the same comparison, written into `reports/kit_comparison.md` |
 | `edge-check` | each edge's internal energy of `EDGE_CELL` (LIBRARY/CELL) at three grid points of every power table against direct runs |
-| `short-circuit-edges` | both edges of the written `short_circuit_power` of `SC_EDGE_CELL` (LIBRARY/CELL) under `SC_EDGE_LIBERTY` at the cell's named grid point, against a hand deck's stage-current integral within 10%, failing on a miss |
+| `short-circuit-edges` | both edges of the written `short_circuit_power` of `SC_EDGE_CELL` (LIBRARY/CELL) under `SC_EDGE_LIBERTY` at each of the cell's named grid points, against a hand deck's stage-current integral within 10%, failing on a miss at any point |
 | `rewrite-built` | `REWRITE` (LIBRARY/CELL) written again from its raw results under `build/liberty/`, for a planted fault |
 
 `ufcellpower fixed-points --library LIB --corner CORNER --liberty build/liberty CELL` runs a cell's
