@@ -53,12 +53,12 @@ while index < length(block_loads)
     meas tran vend find v({{ output }}) at=$&tend
     meas tran ipeak max isupplyabs from={{ delay_start }} to=$&tend
     meas tran iend find isupply at=$&tend
-{% for index, power, ground in this.stages %}
-    let ipower_stage{{ index }} = i(v.xdut.{{ power }})
-    let iground_stage{{ index }} = i(v.xdut.{{ ground }})
-    let ishort_stage{{ index }} = (ipower_stage{{ index }} lt iground_stage{{ index }}) * ipower_stage{{ index }} + (ipower_stage{{ index }} ge iground_stage{{ index }}) * iground_stage{{ index }}
-    let icrowbar_stage{{ index }} = ishort_stage{{ index }} * (ishort_stage{{ index }} gt 0)
-    meas tran qshort_stage{{ index }} integ icrowbar_stage{{ index }} from={{ delay_start }} to=$&tend
+{% for stage in block.stages %}
+    let ipower_stage{{ stage.index }} = {{ stage.power }}
+    let iground_stage{{ stage.index }} = {{ stage.ground }}
+    let ishort_stage{{ stage.index }} = (ipower_stage{{ stage.index }} lt iground_stage{{ stage.index }}) * ipower_stage{{ stage.index }} + (ipower_stage{{ stage.index }} ge iground_stage{{ stage.index }}) * iground_stage{{ stage.index }}
+    let icrowbar_stage{{ stage.index }} = ishort_stage{{ stage.index }} * (ishort_stage{{ stage.index }} gt 0)
+    meas tran qshort_stage{{ stage.index }} integ icrowbar_stage{{ stage.index }} from={{ delay_start }} to=$&tend
 {% endfor %}
     let settled = (tend gt {{ delay_start }} + {{ slew }} / {{ ramp_share }}) & (abs(vend - {{ block.rail }}) le {{ this.rail_band }}) & (abs(iend) le {{ this.current_share }} * ipeak)
     if settled = 0
@@ -85,7 +85,7 @@ while index < length(block_loads)
     end
   end
   echo POINT {{ block.group }}:{{ slew }}:$&index
-  print delay transition qsupply qground vstart vend ipeak iend tend load factor maxstep reruns{% for index, power, ground in this.stages %} qshort_stage{{ index }}{% endfor %}
+  print delay transition qsupply qground vstart vend ipeak iend tend load factor maxstep reruns{% for stage in block.stages %} qshort_stage{{ stage.index }}{% endfor %}
 
   echo END
   destroy all

@@ -1,5 +1,4 @@
 from dataclasses import dataclass
-from typing import NamedTuple
 
 from .errors import InputError
 from .inputs import DEVICE_PREFIXES
@@ -8,6 +7,7 @@ from .netlist import VALUE_KINDS
 POWER = "VPWR"
 GROUND = "VGND"
 RAILS = (POWER.lower(), GROUND.lower())
+PFET_PREFIX = DEVICE_PREFIXES["sky130"] + "pfet"
 TRANSISTOR_PREFIXES = tuple(DEVICE_PREFIXES["sky130"] + kind for kind in ("nfet", "pfet"))
 DRAIN, GATE, SOURCE, BODY = range(4)
 
@@ -18,34 +18,37 @@ class Stage:
     transistors: tuple
     nets: tuple
 
-    def reaches(self, rail):
-        return any(device.nodes[terminal].lower() == rail.lower()
-                   for device in self.transistors for terminal in (DRAIN, SOURCE))
 
-
-class StageSources(NamedTuple):
-    power: str | None
-    ground: str | None
+# A group of one stage's rail terminals read through one 0 V source. counted holds, for each side state
+# of the cell, whether its devices lie on a path from VPWR to VGND at that state.
+@dataclass(frozen=True)
+class Ammeter:
+    stage: int
+    rail: str
+    source: str
+    node: str
+    devices: tuple
+    counted: tuple
 
 
 def is_transistor(device):
     return device.model is not None and device.model.startswith(TRANSISTOR_PREFIXES)
 
 
-def power_node(index):
-    return f"pwr_stage{index}"
+def is_pfet(device):
+    return device.model.startswith(PFET_PREFIX)
 
 
-def ground_node(index):
-    return f"gnd_stage{index}"
+def meter_node(rail, index, suffix=""):
+    return f"{'pwr' if rail == POWER else 'gnd'}_stage{index}{suffix}"
 
 
-def power_source(index):
-    return f"vpwr_stage{index}"
+def meter_source(rail, index, suffix=""):
+    return f"v{meter_node(rail, index, suffix)}"
 
 
-def ground_source(index):
-    return f"vgnd_stage{index}"
+def _on_rail(device, rail):
+    return any(device.nodes[terminal].lower() == rail.lower() for terminal in (DRAIN, SOURCE))
 
 
 # STAGE FINDER
@@ -111,10 +114,157 @@ def find_stages(subcircuit):
     return stages
 
 
-def stage_sources(stages):
-    return [StageSources(power_source(stage.index) if stage.reaches(POWER) else None,
-                         ground_source(stage.index) if stage.reaches(GROUND) else None)
-            for stage in stages]
+# HELD NETS
+
+def held_levels(subcircuit, stages, assignment):
+    """The nets that keep one level through an arc: the rails, the side inputs at their assignment, and
+    every channel net that one rail reaches through devices held on while the other rail cannot reach it
+    through any device that may conduct."""
+    ports = {port.lower() for port in subcircuit.ports}
+    levels = {POWER.lower(): True, GROUND.lower(): False}
+    for pin, value in assignment.items():
+        if pin.lower() not in ports or pin.lower() in RAILS:
+            raise ValueError(f"side input {pin} is not an input port of {subcircuit.name}")
+        levels[pin.lower()] = bool(value)
+    while True:
+        found = {}
+        for stage in stages:
+            found.update(_settled_levels(stage, levels))
+        if not found.keys() - levels.keys():
+            return levels
+        levels.update(found)
+
+
+def held_off(device, levels):
+    level = levels.get(device.nodes[GATE].lower())
+    if level is None:
+        return False
+    return level if is_pfet(device) else not level
+
+
+def held_on(device, levels):
+    level = levels.get(device.nodes[GATE].lower())
+    if level is None:
+        return False
+    return not level if is_pfet(device) else level
+
+
+def _reached(rail, devices):
+    other = (set(RAILS) - {rail.lower()}).pop()
+    neighbours = {}
+    for device in devices:
+        drain, source = device.nodes[DRAIN].lower(), device.nodes[SOURCE].lower()
+        neighbours.setdefault(drain, set()).add(source)
+        neighbours.setdefault(source, set()).add(drain)
+    reached = {rail.lower()}
+    frontier = [rail.lower()]
+    while frontier:
+        net = frontier.pop()
+        for neighbour in neighbours.get(net, ()):
+            if neighbour not in reached and neighbour != other:
+                reached.add(neighbour)
+                frontier.append(neighbour)
+    return reached
+
+
+def _settled_levels(stage, levels):
+    on = [device for device in stage.transistors if held_on(device, levels)]
+    possible = [device for device in stage.transistors if not held_off(device, levels)]
+    high, low = _reached(POWER, on), _reached(GROUND, on)
+    could_rise, could_fall = _reached(POWER, possible), _reached(GROUND, possible)
+    found = {}
+    for net in (net.lower() for net in stage.nets):
+        if net in high and net not in could_fall:
+            found[net] = True
+        elif net in low and net not in could_rise:
+            found[net] = False
+    return found
+
+
+# RAIL-TO-RAIL PATHS
+
+def path_devices(stage, levels):
+    """Names of the stage's devices that lie on a simple path from VPWR to VGND through devices that
+    the held levels do not turn off.
+
+    An edge lies on such a path exactly when it shares a block (biconnected component) with an added
+    edge from VPWR to VGND, so the blocks are found once instead of listing the paths."""
+    edges = [(device.nodes[DRAIN].lower(), device.nodes[SOURCE].lower(), device.name.lower())
+             for device in stage.transistors if not held_off(device, levels)]
+    closing = len(edges)
+    edges.append((POWER.lower(), GROUND.lower(), None))
+    neighbours = {}
+    for number, (one, other, _) in enumerate(edges):
+        if one != other:
+            neighbours.setdefault(one, []).append((other, number))
+            neighbours.setdefault(other, []).append((one, number))
+
+    order, low, stack = {}, {}, []
+    found = set()
+
+    def visit(net, arriving):
+        order[net] = low[net] = len(order)
+        for neighbour, number in neighbours.get(net, ()):
+            if number == arriving:
+                continue
+            if neighbour not in order:
+                stack.append(number)
+                visit(neighbour, number)
+                low[net] = min(low[net], low[neighbour])
+                if low[neighbour] >= order[net]:
+                    block = set()
+                    while True:
+                        taken = stack.pop()
+                        block.add(taken)
+                        if taken == number:
+                            break
+                    if closing in block:
+                        found.update(block)
+            elif order[neighbour] < order[net]:
+                stack.append(number)
+                low[net] = min(low[net], order[neighbour])
+
+    visit(POWER.lower(), None)
+    return frozenset(edges[number][2] for number in found if number != closing)
+
+
+# AMMETERS
+
+def ammeters(subcircuit, stages, assignments):
+    """The 0 V sources of the rewrite. A stage's rail terminals whose devices lie on a rail-to-rail path
+    at the same side states share one source, the one on a path at every state keeping the plain name.
+    Terminals on no path at any state stay on the rail."""
+    paths = [{stage.index: path_devices(stage, levels) for stage in stages}
+             for levels in (held_levels(subcircuit, stages, assignment) for assignment in assignments)]
+    meters = []
+    for stage in stages:
+        for rail in (POWER, GROUND):
+            groups = {}
+            for device in stage.transistors:
+                if _on_rail(device, rail):
+                    counted = tuple(device.name.lower() in state[stage.index] for state in paths)
+                    if any(counted):
+                        groups.setdefault(counted, []).append(device.name)
+            numbered = 0
+            for counted, names in groups.items():
+                suffix = ""
+                if not all(counted):
+                    numbered += 1
+                    suffix = f"_{numbered}"
+                meters.append(Ammeter(stage.index, rail, meter_source(rail, stage.index, suffix),
+                                      meter_node(rail, stage.index, suffix), tuple(names), counted))
+    return meters
+
+
+def counted_stages(meters, state):
+    """(stage, power sources, ground sources) of the stages with a rail-to-rail path at side state number
+    state, the only ones whose current is booked as short-circuit current."""
+    found = {}
+    for meter in meters:
+        if meter.counted[state]:
+            found.setdefault(meter.stage, {POWER: [], GROUND: []})[meter.rail].append(meter.source)
+    return [(index, tuple(rails[POWER]), tuple(rails[GROUND])) for index, rails in sorted(found.items())
+            if rails[POWER] and rails[GROUND]]
 
 
 # REWRITE
@@ -134,19 +284,9 @@ def _rail_spelling(subcircuit, rail):
     return next((port for port in subcircuit.ports if port.lower() == rail.lower()), rail)
 
 
-def _moved_nodes(device, index):
-    nodes = list(device.nodes)
-    for terminal in (DRAIN, SOURCE):
-        if nodes[terminal].lower() == POWER.lower():
-            nodes[terminal] = power_node(index)
-        elif nodes[terminal].lower() == GROUND.lower():
-            nodes[terminal] = ground_node(index)
-    return nodes
-
-
-def _check_names(subcircuit, stages):
-    taken_nodes = {power_node(stage.index) for stage in stages} | {ground_node(stage.index) for stage in stages}
-    taken_devices = {power_source(stage.index) for stage in stages} | {ground_source(stage.index) for stage in stages}
+def _check_names(subcircuit, meters):
+    taken_nodes = {meter.node.lower() for meter in meters}
+    taken_devices = {meter.source.lower() for meter in meters}
     for device in subcircuit.devices:
         clash = [node for node in device.nodes if node.lower() in taken_nodes]
         if device.name.lower() in taken_devices:
@@ -156,30 +296,38 @@ def _check_names(subcircuit, stages):
                              f"device {device.name} uses {clash[0]}, a name the stage rewrite needs for its own")
 
 
-def rewrite(subcircuit, stages):
+def rewrite(subcircuit, stages, meters=None):
+    """The subcircuit with each ammeter's rail terminals moved onto its node. Without ammeters, those of
+    one side state with no input held."""
     stage_of = {device.name.lower(): stage.index for stage in stages for device in stage.transistors}
     transistors = {device.name.lower() for device in subcircuit.devices if is_transistor(device)}
     members = sum(len(stage.transistors) for stage in stages)
     if set(stage_of) != transistors or members != len(transistors):
         raise ValueError(f"stages do not cover the transistors of {subcircuit.name} once each")
-    _check_names(subcircuit, stages)
+    if meters is None:
+        meters = ammeters(subcircuit, stages, [{}])
+    _check_names(subcircuit, meters)
+    moved = {(name.lower(), meter.rail): meter.node for meter in meters for name in meter.devices}
 
     lines = [" ".join([".subckt", subcircuit.name, *subcircuit.ports])]
     # Parameters of the .subckt line are written as .param lines too. The bench's instance passes none,
     # so every parameter keeps the value it had.
     lines += [f".param {key}={value}" for key, value in subcircuit.params.items()]
     for device in subcircuit.devices:
-        index = stage_of.get(device.name.lower())
-        nodes = device.nodes if index is None else _moved_nodes(device, index)
+        nodes = list(device.nodes)
+        if device.name.lower() in stage_of:
+            for terminal in (DRAIN, SOURCE):
+                rail = {POWER.lower(): POWER, GROUND.lower(): GROUND}.get(nodes[terminal].lower())
+                nodes[terminal] = moved.get((device.name.lower(), rail), nodes[terminal])
         lines.append(_card(device, nodes))
 
     # Braces keep the netlist reader from taking a bare 0 for a model name; ngspice reads {0} as 0 V.
     power = _rail_spelling(subcircuit, POWER)
     ground = _rail_spelling(subcircuit, GROUND)
-    for stage, sources in zip(stages, stage_sources(stages)):
-        if sources.power:
-            lines.append(f"{sources.power} {power} {power_node(stage.index)} {{0}}")
-        if sources.ground:
-            lines.append(f"{sources.ground} {ground_node(stage.index)} {ground} {{0}}")
+    for meter in meters:
+        if meter.rail == POWER:
+            lines.append(f"{meter.source} {power} {meter.node} {{0}}")
+        else:
+            lines.append(f"{meter.source} {meter.node} {ground} {{0}}")
     lines.append(f".ends {subcircuit.name}")
     return "\n".join(lines) + "\n"

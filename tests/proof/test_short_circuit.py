@@ -67,7 +67,7 @@ def stage_lines(index, power, ground):
     lines = [line.strip() for line in STAGE_LINE.findall(ARCS_DECK.read_text())]
     assert len(lines) == 4, f"{ARCS_DECK} no longer has the four stage current lines these checks reuse"
     return jinja2.Template("\n".join(lines), undefined=jinja2.StrictUndefined).render(
-        index=index, power=power, ground=ground)
+        stage=dict(index=index, power=arcs.rail_current([power]), ground=arcs.rail_current([ground])))
 
 
 def run_deck(text, folder, name, points, values):
@@ -124,7 +124,7 @@ def test_short_circuit_energy_of_the_inverter_matches_its_channel_current_less_g
 
 def test_output_overshoot_gives_no_short_circuit_current(run_folder):
     bench, _ = session.prepare(ROOT, *INVERTER, run_folder)
-    (index, power, ground), = bench.stage_currents()
+    (index, (power,), (ground,)), = bench.stage_currents({})
     netlist = bench.staged_netlist()
     context = corner_context(bench, OVERSHOOT_SLEW)
     stop = DELAY_START + OVERSHOOT_SLEW / RAMP_SHARE + OVERSHOOT_SPAN
@@ -156,12 +156,13 @@ def test_stages_that_switch_in_opposite_directions_book_no_short_circuit_energy(
     bench, _ = session.prepare(ROOT, *INVERTER, run_folder)
     subcircuit = read_only_subcircuit(CASES / "opposite_stages.spice")
     stages = stage_finder.find_stages(subcircuit)
-    sources = stage_finder.stage_sources(stages)
+    meters = stage_finder.ammeters(subcircuit, stages, [{}])
+    sources = [(power, ground) for _, (power,), (ground,) in stage_finder.counted_stages(meters, 0)]
     members = [[device.name for device in stage.transistors] for stage in stages]
     assert members == [["XMN1", "XMP1"], ["XMP2", "XMN2"]]
-    assert all(power and ground for power, ground in sources)
+    assert len(sources) == len(stages)
     netlist = run_folder / f"{subcircuit.name}.stages.spice"
-    netlist.write_text(stage_finder.rewrite(subcircuit, stages))
+    netlist.write_text(stage_finder.rewrite(subcircuit, stages, meters))
 
     stop = DELAY_START + OPPOSITE_SLEW / RAMP_SHARE + OPPOSITE_SPAN
     text = render("opposite_stages.sp", cell=subcircuit.name, netlist=str(netlist.resolve()),

@@ -5,7 +5,7 @@ import pytest
 from ufcellpower.errors import InputError
 from ufcellpower.kit import load_kit
 from ufcellpower.netlist import read_only_subcircuit, read_subcircuit
-from ufcellpower.stages import find_stages, rewrite, stage_sources
+from ufcellpower.stages import (ammeters, counted_stages, find_stages, held_levels, path_devices, rewrite)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "stages"
@@ -128,21 +128,155 @@ def test_fet_of_another_model_fails():
     assert "XPASS uses sky130_fd_pr__special_nfet_01v8" in caught.value.message
 
 
-# SOURCES
+# HELD NETS
 
-def test_sources_of_two_stages(kit):
-    assert stage_sources(find_stages(kit_cell(kit, "buf_2"))) == [
-        ("vpwr_stage0", "vgnd_stage0"), ("vpwr_stage1", "vgnd_stage1")]
+def held(subcircuit, assignment):
+    levels = held_levels(subcircuit, find_stages(subcircuit), assignment)
+    return {net: level for net, level in levels.items() if net not in ("vpwr", "vgnd")}
 
 
-@pytest.mark.parametrize("name, expected", [
-    ("half_stages.spice", [("vpwr_stage0", None), (None, "vgnd_stage1"), (None, None)]),
-    ("half_stages_reversed.spice", [(None, "vgnd_stage0"), (None, None), ("vpwr_stage2", None)]),
+@pytest.mark.parametrize("assignment, expected", [
+    ({"A0": True, "A1": False}, {"a0": True, "a1": False}),
+    ({"A0": False, "A1": True}, {"a0": False, "a1": True}),
+    ({"A1": False, "S": False}, {"a1": False, "s": False, "a_27_47#": True}),
+    ({"A0": True, "S": True}, {"a0": True, "s": True, "a_27_47#": False}),
 ])
-def test_sources_of_one_rail_stages(name, expected):
-    sources = stage_sources(find_stages(read_only_subcircuit(CASES / name)))
-    assert sources == expected
-    assert [(source.power, source.ground) for source in sources] == expected
+def test_kit_mux2i_held_nets(kit, assignment, expected):
+    assert held(kit_cell(kit, "mux2i_2"), assignment) == expected
+
+
+def test_a_net_held_through_a_stage_whose_other_gate_switches(kit):
+    # a_47_47# is the NAND of A and B, so B at 0 holds it at 1 while A switches
+    xnor = kit_cell(kit, "xnor2_1")
+    assert held(xnor, {"B": False}) == {"b": False, "a_47_47#": True}
+    assert held(xnor, {"B": True}) == {"b": True}
+
+
+def test_a_floating_net_stays_unknown(kit):
+    # A1_N at 1 turns off X8, so a_109_297# reaches neither rail
+    levels = held(kit_cell(kit, "a2bb2oi_1"), {"A1_N": True, "A2_N": True, "B2": True})
+    assert "a_109_297#" not in levels
+    assert levels["a_109_47#"] is False
+
+
+def test_a_net_both_rails_reach_stays_unknown():
+    paths = read_only_subcircuit(CASES / "paths.spice")
+    assert held(paths, {"E": False, "G": False}) == {"e": False, "g": False, "f": True, "out": False}
+    assert held(paths, {"E": False, "G": True}) == {"e": False, "g": True}
+    assert held(paths, {"E": True, "G": True}) == {"e": True, "g": True, "f": False, "out": True}
+
+
+@pytest.mark.parametrize("pin", ["D", "VPWR", "vgnd"])
+def test_a_side_input_that_is_no_input_port_fails(kit, pin):
+    mux = kit_cell(kit, "mux2i_2")
+    with pytest.raises(ValueError, match=f"side input {pin} is not an input port of sky130_fd_sc_hd__mux2i_2"):
+        held_levels(mux, find_stages(mux), {pin: True})
+
+
+# RAIL-TO-RAIL PATHS
+
+MUX_OUTPUT = {"A0&!A1": {"X14", "X17", "X4", "X7", "X2", "X6", "X0", "X3"},
+              "!A0&A1": {"X10", "X16", "X5", "X11", "X1", "X13", "X8", "X9"}}
+
+
+@pytest.mark.parametrize("when, assignment", [
+    ("A0&!A1", {"A0": True, "A1": False}),
+    ("!A0&A1", {"A0": False, "A1": True}),
+])
+def test_kit_mux2i_paths_of_the_select_arc(kit, when, assignment):
+    mux = kit_cell(kit, "mux2i_2")
+    stages = find_stages(mux)
+    levels = held_levels(mux, stages, assignment)
+    assert path_devices(stages[0], levels) == {name.lower() for name in MUX_OUTPUT[when]}
+    assert path_devices(stages[1], levels) == {"x12", "x15"}
+
+
+def test_paths_leave_out_a_dangling_branch_and_a_shorted_device():
+    paths = read_only_subcircuit(CASES / "paths.spice")
+    stages = find_stages(paths)
+    inverter = stages[0]
+    assert [device.name for device in inverter.transistors] == ["XP1", "XN1", "XN2", "XD1", "XD2"]
+    assert path_devices(inverter, held_levels(paths, stages, {})) == {"xp1", "xn1", "xn2"}
+
+
+def test_paths_through_a_fight_and_through_a_held_off_device():
+    paths = read_only_subcircuit(CASES / "paths.spice")
+    stages = find_stages(paths)
+    fight = stages[1]
+    assert path_devices(fight, held_levels(paths, stages, {"E": False, "G": True})) == {"xfp", "xfn"}
+    assert path_devices(fight, held_levels(paths, stages, {"E": False, "G": False})) == frozenset()
+    assert path_devices(fight, held_levels(paths, stages, {"E": True, "G": True})) == frozenset()
+
+
+def test_a_stage_with_one_rail_has_no_path():
+    halves = read_only_subcircuit(CASES / "half_stages.spice")
+    stages = find_stages(halves)
+    assert [path_devices(stage, held_levels(halves, stages, {})) for stage in stages] == [frozenset()] * 3
+
+
+# AMMETERS
+
+MUX_STATES = [{"A0": True, "A1": False}, {"A0": False, "A1": True}]
+
+
+def summary(meters):
+    return [(meter.stage, meter.rail, meter.source, meter.node, meter.devices, meter.counted) for meter in meters]
+
+
+def test_kit_mux2i_ammeters_of_the_select_arcs(kit):
+    mux = kit_cell(kit, "mux2i_2")
+    assert summary(ammeters(mux, find_stages(mux), MUX_STATES)) == [
+        (0, "VPWR", "vpwr_stage0_1", "pwr_stage0_1", ("X10", "X16"), (False, True)),
+        (0, "VPWR", "vpwr_stage0_2", "pwr_stage0_2", ("X14", "X17"), (True, False)),
+        (0, "VGND", "vgnd_stage0_1", "gnd_stage0_1", ("X0", "X3"), (True, False)),
+        (0, "VGND", "vgnd_stage0_2", "gnd_stage0_2", ("X8", "X9"), (False, True)),
+        (1, "VPWR", "vpwr_stage1", "pwr_stage1", ("X15",), (True, True)),
+        (1, "VGND", "vgnd_stage1", "gnd_stage1", ("X12",), (True, True)),
+    ]
+
+
+def test_single_input_cells_keep_one_ammeter_a_stage_and_rail(kit):
+    buffer = kit_cell(kit, "buf_2")
+    assert [(meter.source, meter.devices, meter.counted) for meter in ammeters(buffer, find_stages(buffer), [{}])] == [
+        ("vpwr_stage0", ("X3", "X4"), (True,)), ("vgnd_stage0", ("X0", "X2"), (True,)),
+        ("vpwr_stage1", ("X1",), (True,)), ("vgnd_stage1", ("X5",), (True,))]
+
+
+def test_nor3_pull_downs_are_booked_only_at_their_own_arc(kit):
+    nor = kit_cell(kit, "nor3_1")
+    states = [{"B": False, "C": False}, {"A": False, "C": False}, {"A": False, "B": False}]
+    meters = ammeters(nor, find_stages(nor), states)
+    assert [(meter.source, meter.devices, meter.counted) for meter in meters] == [
+        ("vpwr_stage0", ("X2",), (True, True, True)),
+        ("vgnd_stage0_1", ("X0",), (True, False, False)),
+        ("vgnd_stage0_2", ("X1",), (False, True, False)),
+        ("vgnd_stage0_3", ("X3",), (False, False, True)),
+    ]
+    assert [counted_stages(meters, state) for state in range(3)] == [
+        [(0, ("vpwr_stage0",), ("vgnd_stage0_1",))],
+        [(0, ("vpwr_stage0",), ("vgnd_stage0_2",))],
+        [(0, ("vpwr_stage0",), ("vgnd_stage0_3",))],
+    ]
+
+
+def test_a_stage_without_a_path_at_a_state_is_not_booked(kit):
+    # At B = 0 the NAND stage of xnor2 holds its output, so A toggles it without a path between the rails
+    xnor = kit_cell(kit, "xnor2_1")
+    meters = ammeters(xnor, find_stages(xnor), [{"B": False}, {"B": True}])
+    assert [index for index, _, _ in counted_stages(meters, 0)] == [0]
+    assert [index for index, _, _ in counted_stages(meters, 1)] == [0, 1]
+
+
+def test_a_stage_with_a_counted_source_on_one_rail_only_is_not_booked():
+    halves = read_only_subcircuit(CASES / "half_stages.spice")
+    assert ammeters(halves, find_stages(halves), [{}]) == []
+    meters = ammeters(read_only_subcircuit(CASES / "nand2.spice"),
+                      find_stages(read_only_subcircuit(CASES / "nand2.spice")), [{"B": True}])
+    lopsided = [meter for meter in meters if meter.rail == "VPWR"]
+    assert counted_stages(lopsided, 0) == []
+    assert counted_stages(meters, 0) == [(0, ("vpwr_stage0",), ("vgnd_stage0",))]
+    # B at 1 holds XMP2 off at the only state, so its terminal stays on the rail
+    assert [meter.devices for meter in meters] == [("XMP1",), ("XMN2",)]
 
 
 # REWRITE
@@ -227,18 +361,33 @@ def test_rewrite_is_one_device_a_line():
     assert lines[-1] == ".ends stage_buffer"
 
 
-@pytest.mark.parametrize("name, added", [
-    ("half_stages.spice", [("vpwr_stage0", ["VPWR", "pwr_stage0"]), ("vgnd_stage1", ["gnd_stage1", "VGND"])]),
-    ("half_stages_reversed.spice", [("vgnd_stage0", ["gnd_stage0", "VGND"]), ("vpwr_stage2", ["VPWR", "pwr_stage2"])]),
-])
-def test_one_rail_stages_get_one_source(name, added, tmp_path):
+@pytest.mark.parametrize("name", ["half_stages.spice", "half_stages_reversed.spice"])
+def test_stages_on_no_path_stay_on_the_rails(name, tmp_path):
     halves = read_only_subcircuit(CASES / name)
     staged = staged_copy(halves, tmp_path)
-    assert [(device.name, device.nodes) for device in staged.devices[len(halves.devices):]] == added
+    assert [fields(device) for device in staged.devices] == [fields(device) for device in halves.devices]
+
+
+def test_kit_mux2i_rewrite_moves_each_group_onto_its_own_node(kit, tmp_path):
+    mux = kit_cell(kit, "mux2i_2")
+    stages = find_stages(mux)
+    path = tmp_path / "mux.stages.spice"
+    path.write_text(rewrite(mux, stages, ammeters(mux, stages, MUX_STATES)))
+    staged = read_only_subcircuit(path)
     nodes = {device.name: device.nodes for device in staged.devices}
-    assert nodes["XPASS"] == ["Q", "C", "A", "VNB"]
-    assert nodes["RP"] == ["P", "VGND"]
-    assert nodes["RN"] == ["N", "VPWR"]
+    assert nodes["X10"][2] == nodes["X16"][0] == "pwr_stage0_1"
+    assert nodes["X14"][2] == nodes["X17"][0] == "pwr_stage0_2"
+    assert nodes["X0"][2] == nodes["X3"][0] == "gnd_stage0_1"
+    assert nodes["X8"][2] == nodes["X9"][0] == "gnd_stage0_2"
+    assert nodes["X15"][2] == "pwr_stage1" and nodes["X12"][2] == "gnd_stage1"
+    assert nodes["vpwr_stage0_1"] == ["VPWR", "pwr_stage0_1"]
+    assert nodes["vgnd_stage0_2"] == ["gnd_stage0_2", "VGND"]
+    assert len(staged.devices) == len(mux.devices) + 6
+    for original in mux.devices:
+        moved = nodes[original.name]
+        assert [node for node in moved if node.startswith(("pwr_", "gnd_"))] or not (
+            {"VPWR", "VGND"} & {original.nodes[0], original.nodes[2]})
+        assert (moved[1], moved[3]) == (original.nodes[1], original.nodes[3])
 
 
 def test_kit_xnor2_reads_back(kit, tmp_path):

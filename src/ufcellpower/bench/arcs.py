@@ -18,8 +18,8 @@ VALUES = ("delay", "transition", "qsupply", "qground", "vstart", "vend", "ipeak"
           "maxstep", "reruns")
 
 
-def stage_values(bench):
-    return tuple(f"qshort_stage{index}" for index, _, _ in bench.stage_currents())
+def stage_values(bench, arc):
+    return tuple(f"qshort_stage{index}" for index, _, _ in bench.stage_currents(arc.assignment))
 
 
 @dataclass
@@ -74,7 +74,13 @@ def block(bench, group, arc, slews, loads):
         rail=number(bench.vdd if arc.output_edge == "rise" else 0.0),
         transition_from=number(low if arc.output_edge == "rise" else high),
         transition_to=number(high if arc.output_edge == "rise" else low),
+        stages=[dict(index=index, power=rail_current(power), ground=rail_current(ground))
+                for index, power, ground in bench.stage_currents(arc.assignment)],
     )
+
+
+def rail_current(sources):
+    return " + ".join(f"i(v.xdut.{source})" for source in sources)
 
 
 def first_step(bench, slew):
@@ -93,7 +99,6 @@ def context(bench, plan):
         current_share=number(rules.CURRENT_SHARE),
         step_share=number(bench.transient.step_per_ramp), rerun_divisor=number(rules.RERUN_DIVISOR),
         step_reruns=rules.STEP_RERUNS,
-        stages=bench.stage_currents(),
     )
 
 
@@ -119,7 +124,13 @@ def read(bench, plan, session):
                     raise ValueError(f"{kind} point of arc {arc.index} at {number(slew)} s, {number(load)} F asked twice")
                 asked.add(point)
                 expected[f"{group}:{number(slew)}:{index}"] = (kind, arc, slew, load)
-    values = ngspice.require(section, list(expected), VALUES + stage_values(bench), session.deck)
+    values = ngspice.require(section, list(expected), VALUES, session.deck)
+    # Each arc prints the stages booked at its own side state
+    for key, (_, arc, _, _) in expected.items():
+        for name in stage_values(bench, arc):
+            if name not in section.points[key]:
+                raise MeasurementError(f"{session.deck}: bench {section.name} point {key} lacks {name}")
+            values[key][name] = section.points[key][name]
     results = {}
     unsettled = []
     short = []
@@ -138,7 +149,7 @@ def read(bench, plan, session):
                                    bench.transient.step_per_ramp, RAMP_SHARE, point["reruns"])
             if not step.held:
                 short.append((arc, slew, load, step.reason))
-        point["qshort"] = sum(point[name] for name in stage_values(bench))
+        point["qshort"] = sum(point[name] for name in stage_values(bench, arc))
         results.setdefault(kind, {})[(arc.index, number(slew), number(load))] = (arc, slew, load, point)
     if unsettled:
         arc, slew, load, reason = unsettled[0]

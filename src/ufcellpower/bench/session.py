@@ -49,27 +49,30 @@ class Bench:
     digest: dict = None
     subcircuit: object = None
     stages: list = field(default_factory=list)
+    side_states: list = field(default_factory=list)
+    meters: list = field(default_factory=list)
     sessions: list = field(default_factory=list)
 
     def level(self, value):
         return number(self.vdd) if value else "0"
 
-    def stage_currents(self):
-        # Stages with both rails, the only ones that can carry short-circuit current
-        return [(index, power, ground) for index, (power, ground) in enumerate(stage_finder.stage_sources(self.stages))
-                if power and ground]
+    def stage_currents(self, assignment):
+        """(stage, power sources, ground sources) booked as short-circuit current at an arc's side state"""
+        if assignment not in self.side_states:
+            raise ValueError(f"{self.cell.name} has no arc at side state {assignment}")
+        return stage_finder.counted_stages(self.meters, self.side_states.index(assignment))
 
     def saved(self):
         return ([f"v({pin})" for pin in self.cell.inputs + self.cell.outputs]
                 + ["i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)"]
                 + [f"i(v{pin})" for pin in self.cell.inputs]
-                + [f"i(v.xdut.{name})" for _, power, ground in self.stage_currents() for name in (power, ground)])
+                + [f"i(v.xdut.{meter.source})" for meter in self.meters])
 
     def staged_netlist(self):
         # Each stage reaches the rails through 0 V sources of its own, written beside the deck
         self.run_folder.mkdir(parents=True, exist_ok=True)
         path = self.run_folder / f"{self.cell.name}.stages.spice"
-        path.write_text(stage_finder.rewrite(self.subcircuit, self.stages))
+        path.write_text(stage_finder.rewrite(self.subcircuit, self.stages, self.meters))
         return path
 
     def render(self, benches, plan):
@@ -159,13 +162,16 @@ def prepare(root, cell_name, library, corner_name, run_folder, transient=None):
     cell, kit, header = target.cell, target.kit, target.header
     subcircuit = inputs.check_netlist(cell, kit, root)
     stages = stage_finder.find_stages(subcircuit)
+    side_states = list({tuple(sorted(arc.assignment.items())): arc.assignment
+                        for arc in arcs.enumerate_arcs(cell)}.values())
+    meters = stage_finder.ammeters(subcircuit, stages, side_states)
     if not Path(kit.model_library).is_file():
         raise InputError(kit.model_library, None, f"missing device model library of kit {kit.name}")
     if transient is None:
         transient = read_transient(root / "inputs" / "transient.toml")
     bench = Bench(cell, target.corner, library, target.vdd, cell.netlist_path(kit, root), kit, root,
                   Path(run_folder), transient, bench_thresholds(header), input_digest(root, target, transient),
-                  subcircuit, stages)
+                  subcircuit, stages, side_states, meters)
     return bench, header
 
 
