@@ -156,10 +156,17 @@ def test_stages_that_switch_in_opposite_directions_book_no_short_circuit_energy(
     bench, _ = session.prepare(ROOT, *INVERTER, run_folder)
     subcircuit = read_only_subcircuit(CASES / "opposite_stages.spice")
     stages = stage_finder.find_stages(subcircuit)
-    meters = stage_finder.ammeters(subcircuit, stages, [{}])
-    sources = [(power, ground) for _, (power,), (ground,) in stage_finder.counted_stages(meters, 0)]
     members = [[device.name for device in stage.transistors] for stage in stages]
     assert members == [["XMN1", "XMP1"], ["XMP2", "XMN2"]]
+    # The held-off devices lie on no rail-to-rail path, so the bench books neither stage. Both rails of
+    # each stage are metered here all the same, so that min() itself is shown to book nothing.
+    assert stage_finder.ammeters(subcircuit, stages, [{}]) == []
+    meters = [stage_finder.Ammeter(stage.index, rail, stage_finder.meter_source(rail, stage.index),
+                                   stage_finder.meter_node(rail, stage.index),
+                                   tuple(device.name for device in stage.transistors
+                                         if rail in (device.nodes[0], device.nodes[2])), (True,))
+              for stage in stages for rail in ("VPWR", "VGND")]
+    sources = [(power, ground) for _, (power,), (ground,) in stage_finder.counted_stages(meters, 0)]
     assert len(sources) == len(stages)
     netlist = run_folder / f"{subcircuit.name}.stages.spice"
     netlist.write_text(stage_finder.rewrite(subcircuit, stages, meters))
