@@ -403,21 +403,55 @@ have no committed file.
 Short-circuit split
 -------------------
 
-The short-circuit part of internal energy is taken per channel-connected stage, so that current one
-stage draws to switch the next is never booked as a crowbar current.
+The short-circuit part of internal energy is taken per channel-connected stage, and within a stage
+only over the devices that can carry current from VPWR to VGND at the arc's side state. Current one
+stage draws to switch the next, and current of a branch that a side input cuts off, is never booked as
+a crowbar current.
 
 - ``stages.find_stages`` groups the transistors of the cell's subcircuit that share a drain or source
   net other than VPWR and VGND. Gates and bodies never join stages.
-- ``stages.rewrite`` moves each stage's VPWR and VGND terminals onto nodes of its own, which reach the
-  rails through 0 V sources ``vpwr_stageK`` and ``vgnd_stageK``. The session includes this rewrite,
+- ``stages.held_levels`` gives the nets that keep one level through an arc. These are the rails, the
+  side inputs at the arc's state, and every channel net that one rail reaches through devices held on
+  while the other rail cannot reach it through any device that may conduct. A device is held off when
+  its gate is held at 0 (NMOS) or 1 (PMOS).
+- ``stages.path_devices`` gives the devices of a stage on a simple path from VPWR to VGND through
+  devices that are not held off. These are the devices in the block (biconnected component) of the
+  stage's graph that holds an added VPWR-VGND edge.
+- ``stages.ammeters`` groups a stage's VPWR and VGND terminals by the side states at which their devices
+  lie on such a path, over every side state of the cell's arcs. ``stages.rewrite`` moves each group
+  onto a node of its own, which reaches the rail through a 0 V source ``vpwr_stageK`` or
+  ``vgnd_stageK`` for the group on a path at every state and ``vpwr_stageK_J`` or ``vgnd_stageK_J`` for
+  the others. Terminals on no path at any state stay on the rail. The session includes this rewrite,
   written into the run folder, instead of the netlist. Bodies and capacitors stay where they are.
-- The arcs bench integrates max(0, min(i_P,k, i_G,k)) of each stage with both rails over the edge
-  window. The raw results keep the sum as ``short_circuit_charge_c`` beside the supply charge.
+- For each arc the deck sums i_P,k and i_G,k over the groups of stage k counted at the arc's side state
+  and integrates max(0, min(i_P,k, i_G,k)) over the edge window, for each stage with a counted group
+  on both rails. The raw results keep the sum over stages as ``short_circuit_charge_c`` beside the
+  supply charge. The supply charge is read at the bench's own rail sources, so the rewrite does not
+  change the internal energy.
 - ``write`` puts VDD times that charge into a ``short_circuit_power`` group with ``rise_power`` and
   ``fall_power`` inside each ``internal_power`` group, on the same grid, and declares the group with
   ``define_group (short_circuit_power, internal_power)`` in the header.
 - ``reports/short_circuit_split.md`` gives the share of internal energy that is short-circuit energy
   over the sample's grids.
+
+A single-input cell has one side state and every device on a path, so each stage keeps one source a
+rail. The table gives the groups of mux2i_2's arcs from S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side state
+     - output stage, VPWR
+     - output stage, VGND
+     - select inverter
+   * - A0&!A1
+     - X14, X17 (``vpwr_stage0_2``)
+     - X0, X3 (``vgnd_stage0_1``)
+     - X15, X12
+   * - !A0&A1
+     - X10, X16 (``vpwr_stage0_1``)
+     - X8, X9 (``vgnd_stage0_2``)
+     - X15, X12
 
 Short-circuit energy against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1175,4 +1209,9 @@ Changes to the plan
    * - Each fit writes only ``build/fit/CORNER/``. One make rule builds ``models/alpha_power.csv``
        from both corners' fits.
      - Two fits under ``make -j`` would otherwise overwrite each other's rows.
+   * - Within a stage, short-circuit current is booked only at the rail terminals of devices on a path
+       from VPWR to VGND at the arc's side state. Those terminals reach the rails through sources of
+       their own, grouped by the side states at which they lie on a path.
+     - A branch that a side input cuts off still draws capacitive current from one rail while the load
+       current flows on the other, and min() over the whole stage booked it (mux2i_2 from S).
 
