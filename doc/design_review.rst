@@ -114,7 +114,7 @@ Second round, cases from reading the plan
      - high
      - A gate on both edges of the written short-circuit tables against an independent
        channel-current integral at one slow-slew point, within 10%, for an inverter and buf_8.
-     - ``make short-circuit-edges`` (``qa/short_circuit_edges.py``), run on both committed files by
+     - ``make short-circuit-edges`` (``qa/short_circuit_edges.py``), run at every named point by
        ``tests/proof/test_short_circuit_edges_runs.py`` and judged by
        ``tests/unit/test_short_circuit_edges.py``. The faults ``short_circuit_edges_swapped`` and
        ``short_circuit_energy_doubled`` in ``signoff/own1v8.toml``.
@@ -596,3 +596,89 @@ to Z3 were computed and Z4 and Z5 reasoned.
      - The design notes give no such figure and name the study's run for each they do give. The
        count follows the onset of conduction of the study's cases, which the study measures.
      - ``doc/design.rst``, Closed form and solver.
+
+Seventh round, the short-circuit split at side states
+-----------------------------------------------------
+
+The plan changed in one place. Within a stage, short-circuit current is now booked only at the rail
+terminals of devices on a path from VPWR to VGND at the arc's side state. One reviewer read the
+requirements and the changed plan, ran ngspice decks of its own on kit cells, and stopped at eight
+findings, Y1 to Y8. The plan it read took a net as held only where every gate of its stage was held.
+Row Y0 is the fault that made the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y0
+     - mux2i_2 S to Y at A0&!A1 booked capacitive current of branches a side input cuts off, rising
+       135% with load.
+     - high
+     - Book only rail terminals on a path at the side state.
+     - mux2i_2 points of ``make short-circuit-edges``.
+   * - Y1
+     - The rail currents hold the input's gate-source current, so against the channel current alone
+       (the model's drain current) the inverter books 26% to 99% less at 1.5 ns.
+     - high
+     - None. The reference document defines the inverter's short-circuit current as Ip - Cgsp
+       dVin/dt, which is the turning-off device's rail current, and the plan follows it.
+     - ``tests/proof/test_short_circuit.py`` (the inverter's bench against Ip - Cgsp dVin/dt of a
+       second simulation).
+   * - Y2
+     - xor2_1, A falling at B = 0. X4 on A lies on a path, in parallel with X3, which B holds on. Its
+       source carries the input's gate-source current while the pull-down carries the load, and the
+       output stage books 0.30 to 1.20 fJ rising with load.
+     - high
+     - Not fixed in this change. X4 also shares the crowbar current with X3, so leaving its terminal
+       out would lose real current. Splitting a terminal's current needs the channel current, which
+       parts from the reference document's definition. xor2_1 is not in the cell list. a2bb2oi_1 has
+       the same pair (X4 and X5 on B1 and B2), and its B arcs are not judged against load.
+     - Named in the closing note of this change.
+   * - Y3
+     - max(0, min()) rectifies numerical ringing, so the figure follows the step control. mux2i_2's
+       output stage at A0&!A1 and 0.5 fF gave 0 fJ under gear, 0.126 fJ under trap at 10 ps.
+     - high
+     - The bench fixes gear and its step from the convergence study. The hand decks run at a 1 ps
+       step and a reltol of 1e-4, finer than the bench.
+     - The six mux2i_2 points of ``make short-circuit-edges``, bench step against the hand decks.
+   * - Y4
+     - fa_1 A to SUM at B = CIN = 0. a_76_199# is 1 whatever A does, but its stage has a gate on A,
+       so it stayed unknown and X19, X5 and the COUT inverter were booked.
+     - medium
+     - Already in the code. A net is held where one rail reaches it through devices held on and the
+       other cannot reach it through any device that may conduct, stage by stage until nothing
+       changes, so a stage need not have all its gates held.
+     - ``tests/unit/test_stages.py`` (fa_1 at B = CIN = 0, xor2_1 at B = 1, xnor2_1 at B = 0).
+   * - Y5
+     - An internal stage driven by the related input does not see the load, so a strict fall with
+       load cannot hold where it dominates. mux2i_2's select inverter gives 1.369, 1.371 and 1.371 fJ
+       at A0&!A1 on the rising input at 1.5 ns.
+     - medium
+     - None. The strict fall is the specification's, taken over the cell, and a row that misses is a
+       listed miss.
+     - ``tests/proof/test_short_circuit_load_runs.py`` (mux2i_2 on its S arcs, listed).
+   * - Y6
+     - Toggles that leave the output steady write no ``short_circuit_power``, though mux2i_2's S toggles
+       drive the select inverter's crowbar current.
+     - medium
+     - Not built yet, and outside this change.
+     - ``ufcellpower:part:input-short-circuit`` in ``signoff/pending``.
+   * - Y7
+     - Cells with a further supply (KAPWR, LOWLVPWR) have a stage without a VPWR terminal and book
+       nothing.
+     - low
+     - None in this change. The cell list holds no such cell, and the bench drives only the four
+       supply pins.
+     - None.
+   * - Y8
+     - An input that switches two outputs (fa_1) books every stage in both arcs.
+     - low
+     - None in this change. The bench runs the first output of a cell, and the cell list holds only
+       single-output cells.
+     - None.
+

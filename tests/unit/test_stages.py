@@ -152,6 +152,22 @@ def test_a_net_held_through_a_stage_whose_other_gate_switches(kit):
     assert held(xnor, {"B": True}) == {"b": True}
 
 
+def test_nets_held_through_stages_that_the_related_input_drives(kit):
+    # Review finding Y4. B and CIN at 0 hold a_76_199# at 1 and COUT at 0 whatever A does, so X19 is
+    # held off, X5 lies on no path and the COUT inverter has none.
+    adder = kit_cell(kit, "fa_1")
+    stages = find_stages(adder)
+    levels = held_levels(adder, stages, {"B": False, "CIN": False})
+    assert levels["a_76_199#"] is True and levels["cout"] is False
+    booked = set().union(*(path_devices(stage, levels) for stage in stages))
+    assert not booked & {"x5", "x19", "x24", "x25"}
+    xor = kit_cell(kit, "xor2_1")
+    stages = find_stages(xor)
+    levels = held_levels(xor, stages, {"B": True})
+    assert levels["a_35_297#"] is False
+    assert "x2" not in set().union(*(path_devices(stage, levels) for stage in stages))
+
+
 def test_a_floating_net_stays_unknown(kit):
     # A1_N at 1 turns off X8, so a_109_297# reaches neither rail
     levels = held(kit_cell(kit, "a2bb2oi_1"), {"A1_N": True, "A2_N": True, "B2": True})
