@@ -472,6 +472,10 @@ The energy is the arcs bench's own, so the test follows whatever rule the bench 
   ``tests/proof/test_short_circuit_load_runs.py`` runs the same test in CI. buf_8 and mux2i_2 are
   listed misses there, under ``ufcellpower:case:short-circuit-load/CELL``.
 
+At fa4c0e1 three of mux2i_2's four judged rows fall. At A0&!A1 on the rising input at 1.5 ns it gives
+1.37, 1.371 and 1.372 fJ, which is the select inverter's energy, since that stage does not see the load
+and the output stage books below 0.001 fJ there.
+
 Short-circuit edges
 ~~~~~~~~~~~~~~~~~~~
 
@@ -520,9 +524,7 @@ so no mux2i_2 point guards the swap.
   stage ammeters and ramp directions.
 
 ``tests/proof/test_short_circuit_edges_runs.py`` runs the check at every named point of the committed
-files. The mux2i_2 points are listed misses under
-``ufcellpower:case:short-circuit-split/sky130_fd_sc_hd__mux2i_2``. The planted
-faults ``short_circuit_edges_swapped`` and ``short_circuit_energy_doubled`` of ``signoff/own1v8.toml``
+files. The planted faults ``short_circuit_edges_swapped`` and ``short_circuit_energy_doubled`` of ``signoff/own1v8.toml``
 patch the writer, write ufc_inv_svt_1 again from its raw results and run the check. At 17d57d9
 ``signoff run signoff/own1v8.toml --only faults`` saw the check catch both. With the swap the rising
 edge was written at 2.908 fJ against 5.675 fJ integrated, and with the doubling at 11.35 fJ. At

@@ -636,8 +636,9 @@ Row Y0 is the fault that made the change.
      - high
      - Not fixed in this change. X4 also shares the crowbar current with X3, so leaving its terminal
        out would lose real current. Splitting a terminal's current needs the channel current, which
-       parts from the reference document's definition. xor2_1 is not in the cell list. a2bb2oi_1 has
-       the same pair (X4 and X5 on B1 and B2), and its B arcs are not judged against load.
+       parts from the reference document's definition. xor2_1 is not in the cell list. Of the cells
+       listed, only xnor2_1 has such a pair (X8 on A beside X4 on B, and the other way round), and it
+       is left out of the library as a listed miss.
      - Named in the closing note of this change.
    * - Y3
      - max(0, min()) rectifies numerical ringing, so the figure follows the step control. mux2i_2's

@@ -14,9 +14,7 @@ pytestmark = pytest.mark.ngspice
 # Each is a cell whose written short_circuit_power lies past 10% of the hand deck's integral, listed in
 # signoff/pending under its key with the figures measured by make short-circuit-edges. A point that
 # starts to pass fails its strict mark.
-MISSES = {
-    "sky130_fd_sc_hd__mux2i_2": "ufcellpower:case:short-circuit-split/sky130_fd_sc_hd__mux2i_2",
-}
+MISSES = {}
 
 
 def name(point):

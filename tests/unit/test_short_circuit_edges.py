@@ -327,14 +327,20 @@ def test_the_hand_copy_of_buf_8_holds_the_kit_transistors():
     assert edges.netlist_of(ROOT, buf_8_point(), kit_target()) == ROOT / edges.CASES / buf_8_point().netlist
 
 
-def test_a_hand_copy_that_differs_from_the_kit_is_refused(tmp_path):
-    point = buf_8_point()
+@pytest.mark.parametrize("cell, kept, changed", [
+    ("sky130_fd_sc_hd__buf_8", "X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u",
+     "X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u"),
+    ("sky130_fd_sc_hd__mux2i_2", "X9 VGND_S S a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u",
+     "X9 VGND_S S a_193_47# VNB sky130_fd_pr__nfet_01v8 w=420000u"),
+])
+def test_a_hand_copy_that_differs_from_the_kit_is_refused(cell, kept, changed, tmp_path):
+    point = buf_8_point() if cell == "sky130_fd_sc_hd__buf_8" else mux2i_points()[0]
     folder = tmp_path / edges.CASES
     folder.mkdir(parents=True)
-    text = (CASES / point.netlist).read_text().replace("X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u",
-                                                       "X21 VPWR_X a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u")
-    (folder / point.netlist).write_text(text)
-    with pytest.raises(InputError, match="its transistors differ from sky130_fd_sc_hd__buf_8"):
+    text = (CASES / point.netlist).read_text()
+    assert kept in text
+    (folder / point.netlist).write_text(text.replace(kept, changed))
+    with pytest.raises(InputError, match=f"its transistors differ from {cell}"):
         edges.netlist_of(tmp_path, point, kit_target())
 
 
@@ -353,17 +359,6 @@ def mux2i_points():
 def test_the_hand_copy_of_mux2i_2_holds_the_kit_transistors():
     point = mux2i_points()[0]
     assert edges.netlist_of(ROOT, point, kit_target()) == ROOT / edges.CASES / point.netlist
-
-
-def test_a_hand_copy_of_mux2i_2_that_differs_from_the_kit_is_refused(tmp_path):
-    point = mux2i_points()[0]
-    folder = tmp_path / edges.CASES
-    folder.mkdir(parents=True)
-    text = (CASES / point.netlist).read_text().replace("X9 VGND_S S a_193_47# VNB sky130_fd_pr__nfet_01v8 w=650000u",
-                                                       "X9 VGND_S S a_193_47# VNB sky130_fd_pr__nfet_01v8 w=420000u")
-    (folder / point.netlist).write_text(text)
-    with pytest.raises(InputError, match="its transistors differ from sky130_fd_sc_hd__mux2i_2"):
-        edges.netlist_of(tmp_path, point, kit_target())
 
 
 def test_each_branch_of_the_mux2i_2_copy_reaches_rail_ports_of_its_own():

@@ -17,7 +17,6 @@ CORNER = "nominal-bench"
 RUN_ROOT = Path("build/run/short-circuit-load")
 
 
-
 @dataclass(frozen=True)
 class Target:
     flavour: str

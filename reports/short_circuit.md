@@ -1,6 +1,6 @@
 # Short-circuit energy against load
 
-Made by `ufcellpower short-circuit-load` on bb2427c596e411ebd1b2b55ae1c90ae8b4cee12c, at nominal-bench.
+Made by `ufcellpower short-circuit-load` on fa4c0e11ee03a8ab1a19e350fa39f7506816bdaf, at nominal-bench.
 
 We run each flavour's unit inverter, buf_8 and the S to Y arcs of mux2i_2 at the kit's slew index
 and at the first, middle and last point of the cell's load index, on both input edges and at each
@@ -119,35 +119,35 @@ Loads 0.5, 50, 5000 fF. Judged slews: 1775, 5000 ps.
 
 ## sky130_fd_sc_hd__mux2i_2 (S to Y)
 
-Loads 0.5, 7.35, 108 fF. Judged slews: 10, 23.05, 53.13, 122.5, 282.3, 650.7, 1500 ps.
+Loads 0.5, 7.35, 108 fF. Judged slews: 1500 ps.
 
 | side state | input edge | slew (ps) | smallest load (fJ) | middle load (fJ) | largest load (fJ) | verdict |
 |---|---|---|---|---|---|---|
-| !A0&A1 | rise | 10 | 5.457 | 5.461 | 5.462 | does not fall |
-| !A0&A1 | rise | 23.05 | 5.332 | 5.352 | 5.356 | does not fall |
-| !A0&A1 | rise | 53.13 | 5.204 | 5.118 | 5.123 | does not fall |
-| !A0&A1 | rise | 122.5 | 5.081 | 5.07 | 5.065 | falls |
-| !A0&A1 | rise | 282.3 | 5.019 | 5.002 | 4.96 | falls |
-| !A0&A1 | rise | 650.7 | 5.233 | 5.264 | 5.106 | does not fall |
-| !A0&A1 | rise | 1500 | 7.641 | 7.546 | 6.632 | falls |
-| !A0&A1 | fall | 10 | 4.887 | 4.888 | 4.889 | does not fall |
-| !A0&A1 | fall | 23.05 | 4.773 | 4.775 | 4.775 | does not fall |
-| !A0&A1 | fall | 53.13 | 4.585 | 4.588 | 4.589 | does not fall |
-| !A0&A1 | fall | 122.5 | 4.372 | 4.375 | 4.376 | does not fall |
-| !A0&A1 | fall | 282.3 | 4.286 | 4.278 | 4.277 | falls |
-| !A0&A1 | fall | 650.7 | 4.573 | 4.529 | 4.474 | falls |
-| !A0&A1 | fall | 1500 | 7.064 | 6.631 | 5.925 | falls |
-| A0&!A1 | rise | 10 | 0.006002 | 0.005861 | 0.005545 | reported |
-| A0&!A1 | rise | 23.05 | 0.001266 | 0.001121 | 0.003885 | reported |
-| A0&!A1 | rise | 53.13 | 0.1245 | 0.1214 | 0.1164 | reported |
-| A0&!A1 | rise | 122.5 | 1.015 | 1.016 | 1.012 | does not fall |
-| A0&!A1 | rise | 282.3 | 1.737 | 1.743 | 1.741 | does not fall |
-| A0&!A1 | rise | 650.7 | 1.08 | 2.239 | 2.425 | does not fall |
-| A0&!A1 | rise | 1500 | 1.716 | 2.296 | 4.031 | does not fall |
-| A0&!A1 | fall | 10 | 0.1393 | 0.1405 | 0.1411 | reported |
-| A0&!A1 | fall | 23.05 | 0.06076 | 0.06051 | 0.06401 | reported |
-| A0&!A1 | fall | 53.13 | 0.02833 | 0.02703 | 0.02649 | reported |
-| A0&!A1 | fall | 122.5 | 0.1116 | 0.1128 | 0.1351 | reported |
-| A0&!A1 | fall | 282.3 | 1.001 | 1.012 | 1.01 | does not fall |
-| A0&!A1 | fall | 650.7 | 1.117 | 1.39 | 2.091 | does not fall |
-| A0&!A1 | fall | 1500 | 1.942 | 2.021 | 3.915 | does not fall |
+| !A0&A1 | rise | 10 | 0.002054 | 0.002402 | 0.002508 | reported |
+| !A0&A1 | rise | 23.05 | 0.001466 | 0.00211 | 0.001963 | reported |
+| !A0&A1 | rise | 53.13 | 0.0005927 | 0.0008264 | 0.0008653 | reported |
+| !A0&A1 | rise | 122.5 | 0.0002989 | 0.0003665 | 0.0004338 | reported |
+| !A0&A1 | rise | 282.3 | 0.000162 | 0.0001656 | 0.0002206 | reported |
+| !A0&A1 | rise | 650.7 | 0.1521 | 0.1458 | 0.1458 | reported |
+| !A0&A1 | rise | 1500 | 2.564 | 2.123 | 1.371 | falls |
+| !A0&A1 | fall | 10 | 0.005757 | 0.004667 | 0.004641 | reported |
+| !A0&A1 | fall | 23.05 | 0.002879 | 0.002864 | 0.002861 | reported |
+| !A0&A1 | fall | 53.13 | 0.00134 | 0.001433 | 0.001481 | reported |
+| !A0&A1 | fall | 122.5 | 0.0005854 | 0.0006402 | 0.0006714 | reported |
+| !A0&A1 | fall | 282.3 | 0.0002366 | 0.0002524 | 0.000362 | reported |
+| !A0&A1 | fall | 650.7 | 0.207 | 0.207 | 0.2071 | reported |
+| !A0&A1 | fall | 1500 | 2.381 | 1.968 | 1.404 | falls |
+| A0&!A1 | rise | 10 | 0.001524 | 0.001415 | 0.001033 | reported |
+| A0&!A1 | rise | 23.05 | 0.002711 | 0.002532 | 0.000686 | reported |
+| A0&!A1 | rise | 53.13 | 0.000998 | 0.0007943 | 0.0003909 | reported |
+| A0&!A1 | rise | 122.5 | 0.0009357 | 0.0007705 | 0.0003646 | reported |
+| A0&!A1 | rise | 282.3 | 0.000299 | 0.0001512 | 0.0002018 | reported |
+| A0&!A1 | rise | 650.7 | 0.1462 | 0.1464 | 0.146 | reported |
+| A0&!A1 | rise | 1500 | 1.37 | 1.371 | 1.372 | does not fall |
+| A0&!A1 | fall | 10 | 0.003647 | 0.003674 | 0.004186 | reported |
+| A0&!A1 | fall | 23.05 | 0.001148 | 0.0009145 | 0.001405 | reported |
+| A0&!A1 | fall | 53.13 | 0.0007149 | 0.0004586 | 0.0009494 | reported |
+| A0&!A1 | fall | 122.5 | 0.0002795 | 0.0002102 | 0.0007014 | reported |
+| A0&!A1 | fall | 282.3 | 8.891e-05 | 9.356e-05 | 0.0005825 | reported |
+| A0&!A1 | fall | 650.7 | 0.207 | 0.2071 | 0.2071 | reported |
+| A0&!A1 | fall | 1500 | 1.404 | 1.404 | 1.403 | falls |
