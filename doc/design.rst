@@ -474,7 +474,7 @@ The energy is the arcs bench's own, so the test follows whatever rule the bench 
 
 At fa4c0e1 three of mux2i_2's four judged rows fall. At A0&!A1 on the rising input at 1.5 ns it gives
 1.37, 1.371 and 1.372 fJ, which is the select inverter's energy, since that stage does not see the load
-and the output stage books below 0.001 fJ there.
+and the hand decks of the edge check give the output stage below 0.001 fJ there.
 
 Short-circuit edges
 ~~~~~~~~~~~~~~~~~~~
@@ -531,10 +531,11 @@ edge was written at 2.908 fJ against 5.675 fJ integrated, and with the doubling 
 3369fad each patch, applied with ``git apply`` and followed by the fault's build and command, failed the
 check with the same figures and lines.
 
-.. list-table:: Short-circuit edges of the committed files, ``make short-circuit-edges`` at 17d57d9
+.. list-table:: Short-circuit edges of the committed files, ``make short-circuit-edges`` at 30370c4
    :header-rows: 1
 
    * - cell
+     - side state
      - slew (ps)
      - load (fF)
      - edge
@@ -542,6 +543,7 @@ check with the same figures and lines.
      - integrated (fJ)
      - error
    * - ufc_inv_svt_1
+     - -
      - 1500
      - 17.58
      - rise
@@ -549,6 +551,7 @@ check with the same figures and lines.
      - 5.675
      - +0.01%
    * - ufc_inv_svt_1
+     - -
      - 1500
      - 17.58
      - fall
@@ -556,6 +559,7 @@ check with the same figures and lines.
      - 2.909
      - -0.01%
    * - sky130_fd_sc_hd__buf_8
+     - -
      - 1775
      - 0.5
      - rise
@@ -563,12 +567,109 @@ check with the same figures and lines.
      - 5.144
      - +0.06%
    * - sky130_fd_sc_hd__buf_8
+     - -
      - 1775
      - 0.5
      - fall
      - 7.267
      - 7.264
      - +0.05%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 0.5
+     - rise
+     - 1.37
+     - 1.369
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 0.5
+     - fall
+     - 1.404
+     - 1.404
+     - +0.01%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 7.35
+     - rise
+     - 1.371
+     - 1.371
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 7.35
+     - fall
+     - 1.404
+     - 1.404
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 108
+     - rise
+     - 1.372
+     - 1.371
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - A0&!A1
+     - 1500
+     - 108
+     - fall
+     - 1.403
+     - 1.403
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 0.5
+     - rise
+     - 2.381
+     - 2.381
+     - +0.00%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 0.5
+     - fall
+     - 2.564
+     - 2.564
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 7.35
+     - rise
+     - 1.968
+     - 1.968
+     - +0.01%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 7.35
+     - fall
+     - 2.123
+     - 2.122
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 108
+     - rise
+     - 1.404
+     - 1.403
+     - +0.02%
+   * - sky130_fd_sc_hd__mux2i_2
+     - !A0&A1
+     - 1500
+     - 108
+     - fall
+     - 1.371
+     - 1.371
+     - +0.02%
 
 At buf_8's four slowest slews, 2.58 ns to 5 ns, the written edges lie at most 19% apart, so its point
 is the slowest slew whose edges lie 25% apart, 29% at the smallest load. Most of the difference is the
@@ -639,11 +740,11 @@ proved is not a zero. ``make clean`` removes these files, so ``make records`` ru
 
 Every figure is drawn on its own. One that fails is printed, the command exits 1, and the others are
 still drawn. The committed short-circuit figures come from ``make histograms`` at eecd0be, on the
-comparison at 3fa45d2, and the unseen-point figures from ``make histograms`` at 30e2e2a, on the
-comparisons of ``make -j3 records`` at 59aee7f. The run at eecd0be had no proof runs and failed the
-three unseen-point figures, which we left as they were.
+comparison at 3fa45d2, and the unseen-point figures from ``make histograms`` at 30370c4, on the
+comparisons of the proofs that ``make lib`` and ``make prove/...`` ran at 9fbd2ca. Of that run we
+committed the three unseen-point figures only.
 
-.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 30e2e2a on the comparisons of ``make -j3 records`` at 59aee7f
+.. list-table:: Unseen-point energy at nominal-bench, ``make histograms`` at 30370c4 on the comparisons of the proofs at 9fbd2ca
    :header-rows: 1
 
    * - library
@@ -654,7 +755,7 @@ three unseen-point figures, which we left as they were.
    * - hd-plain
      - 5
      - 12084
-     - 0.00377
+     - 0.00348
      - -0.186
    * - own1v8
      - 3
