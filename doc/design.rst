@@ -14,7 +14,10 @@ Flow
   ngspice session for the cell and corner in ``build/run/LIB/CORNER/CELL/``. The raw results go to
   ``build/raw/LIB/CORNER/CELL/`` in SI units.
 - ``ufcellpower write`` turns raw results into ``liberty/CORNER/LIB/CELL.lib``. Internal energy is the
-  supply energy less the window's leakage, less C_load x VDD x dV on a rising output.
+  supply energy less the window's leakage, less C_load x VDD x dV on a rising output. Each ``timing``
+  group has no ``when``. At each grid point it holds the slowest side state's delay and the largest
+  transition of the arc, so it bounds max-delay analysis and is optimistic for min-delay (hold)
+  analysis where the side states differ.
 - ``ufcellpower prove`` runs the per-cell proofs on a written file and writes its proof record
   ``liberty/CORNER/LIB/CELL.proof.json`` beside it.
 - ``make merge`` joins the per-cell files of each library folder into

@@ -35,6 +35,10 @@ its proof record beside it. The tables lie on grids that refinement extended fro
 `sky130_fd_sc_hd__xnor2_1` is left out as a listed miss of the kit comparison of internal power
 (`reports/misses.csv`). Every cell, corner and part not built yet stands on `signoff/pending`.
 
+Each `timing` group has no `when`. At each grid point it holds the slowest side state's delay and the
+largest transition of the arc, so it bounds max-delay analysis and is optimistic for min-delay (hold)
+analysis where the side states differ.
+
 CI characterises the sample, inv_4, xnor2_1 and ufc_inv_svt_1, again under `build/liberty/` and
 compares inv_4 and ufc_inv_svt_1 with the committed files. xnor2_1 has no committed file, so CI
 measures its listed miss again and runs the planted fault that swaps its edges on the file just
