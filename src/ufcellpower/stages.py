@@ -126,13 +126,15 @@ def held_levels(subcircuit, stages, assignment):
         if pin.lower() not in ports or pin.lower() in RAILS:
             raise ValueError(f"side input {pin} is not an input port of {subcircuit.name}")
         levels[pin.lower()] = bool(value)
+    # A net already held keeps its level, so that a rail reaching a side input never overrides the bench
     while True:
         found = {}
         for stage in stages:
             found.update(_settled_levels(stage, levels))
-        if not found.keys() - levels.keys():
+        new = {net: level for net, level in found.items() if net not in levels}
+        if not new:
             return levels
-        levels.update(found)
+        levels.update(new)
 
 
 def held_off(device, levels):

@@ -182,6 +182,12 @@ def test_a_net_both_rails_reach_stays_unknown():
     assert held(paths, {"E": True, "G": True}) == {"e": True, "g": True, "f": False, "out": True}
 
 
+def test_a_side_input_keeps_its_level_where_a_rail_reaches_its_net():
+    # XP1, held on by C, ties A0 towards VPWR, but the bench holds A0 at 0
+    tied = read_only_subcircuit(CASES / "input_on_channel.spice")
+    assert held(tied, {"A0": False, "B": False, "C": False}) == {"a0": False, "b": False, "c": False, "z": True}
+
+
 @pytest.mark.parametrize("pin", ["D", "VPWR", "vgnd"])
 def test_a_side_input_that_is_no_input_port_fails(kit, pin):
     mux = kit_cell(kit, "mux2i_2")
